@@ -1,0 +1,1 @@
+"""stagerect analysis: ngspice runner, rectifier benches, hand analysis, spec check."""

@@ -1,0 +1,119 @@
+//! `stagerect` command line.
+
+use stagerect::{netlist, params};
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+const USAGE: &str = "\
+usage:
+  stagerect netlist <variant.toml> -o <outdir> [--set key=value ...] [--name NEW]
+      write <outdir>/<name>.spice (simulation) and <outdir>/<name>.cdl (LVS)
+  stagerect check <variant.toml> [--set key=value ...] [--name NEW]
+      validate only, print `ok: <path>`
+  stagerect --version
+  stagerect --help
+
+  --set key=value   override a dotted key before validation (value parsed as
+                    TOML; a bare word is taken as a string), e.g. --set main.w_um=1.6
+  --name NEW        same as --set name=NEW";
+
+struct Args {
+    cmd: String,
+    variant: PathBuf,
+    out: Option<PathBuf>,
+    sets: Vec<String>,
+}
+
+fn fail(msg: &str) -> ExitCode {
+    eprintln!("stagerect: error: {msg}");
+    ExitCode::from(1)
+}
+
+fn parse_args(argv: &[String]) -> Result<Args, String> {
+    let cmd = argv
+        .first()
+        .ok_or("missing subcommand (try --help)")?
+        .clone();
+    let mut variant = None;
+    let mut out = None;
+    let mut sets = Vec::new();
+    let mut it = argv[1..].iter();
+    while let Some(a) = it.next() {
+        let mut val = |flag: &str| it.next().cloned().ok_or(format!("{flag} needs a value"));
+        match a.as_str() {
+            "-o" | "--out" => out = Some(PathBuf::from(val(a)?)),
+            "--set" => sets.push(val(a)?),
+            "--name" => sets.push(format!("name={}", toml::Value::String(val(a)?))),
+            s if s.starts_with("--set=") => sets.push(s["--set=".len()..].to_string()),
+            s if s.starts_with('-') && s.len() > 1 => return Err(format!("unknown option `{s}`")),
+            s => {
+                if variant.is_some() {
+                    return Err(format!("unexpected argument `{s}`"));
+                }
+                variant = Some(PathBuf::from(s));
+            }
+        }
+    }
+    let variant = variant.ok_or("missing <variant.toml>")?;
+    Ok(Args {
+        cmd,
+        variant,
+        out,
+        sets,
+    })
+}
+
+fn write_netlists(v: &params::Variant, src: &Path, out: &Path) -> Result<(), String> {
+    let c = netlist::rectifier(v);
+    let shown = src.display().to_string();
+    let spice = netlist::spice(&c, &shown);
+    let cdl = netlist::cdl(&c, &shown);
+    std::fs::create_dir_all(out).map_err(|e| format!("{}: cannot create: {e}", out.display()))?;
+    for (ext, text) in [("spice", spice), ("cdl", cdl)] {
+        let p = out.join(format!("{}.{ext}", v.name));
+        std::fs::write(&p, text).map_err(|e| format!("{}: cannot write: {e}", p.display()))?;
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let argv: Vec<String> = std::env::args().skip(1).collect();
+    match argv.first().map(String::as_str) {
+        Some("--version" | "-V") => {
+            println!("stagerect {}", stagerect::VERSION);
+            return ExitCode::SUCCESS;
+        }
+        Some("--help" | "-h") | None => {
+            println!("{USAGE}");
+            return if argv.is_empty() {
+                ExitCode::from(2)
+            } else {
+                ExitCode::SUCCESS
+            };
+        }
+        _ => {}
+    }
+    let args = match parse_args(&argv) {
+        Ok(a) => a,
+        Err(e) => return fail(&e),
+    };
+    if args.cmd != "netlist" && args.cmd != "check" {
+        return fail(&format!("unknown subcommand `{}` (try --help)", args.cmd));
+    }
+    if args.cmd == "netlist" && args.out.is_none() {
+        return fail("netlist needs -o <outdir>");
+    }
+    // Validate everything before touching the output directory.
+    let v = match params::load(&args.variant, &args.sets) {
+        Ok(v) => v,
+        Err(e) => return fail(&e.to_string()),
+    };
+    if args.cmd == "check" {
+        println!("ok: {}", args.variant.display());
+        return ExitCode::SUCCESS;
+    }
+    match write_netlists(&v, &args.variant, args.out.as_deref().unwrap()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => fail(&e),
+    }
+}

@@ -1,0 +1,260 @@
+//! One internal circuit model and two writers:
+//! [`spice`] (simulation, kit devices as `X` subckt calls, ideal sources kept)
+//! and [`cdl`] (LVS for KLayout, `M`/`C`/`R` elements, ideal sources omitted).
+//!
+//! Element naming: the model stores base names (`M2`, `CC1`, `CS1`, `VX2`).
+//! The simulation writer prefixes `X` (`XM2`, `XCC1`); the CDL writer prefixes
+//! the SPICE element letter (`MM2`, `CCC1`, `CCS1`, `R<name>`).
+
+pub mod rectifier;
+
+pub use rectifier::rectifier;
+
+pub const PMOS_MODEL: &str = "sg13_hv_pmos";
+pub const NMOS_MODEL: &str = "sg13_hv_nmos";
+pub const CAP_MODEL: &str = "cap_cmim";
+pub const RES_MODEL: &str = "rhigh";
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum MosKind {
+    Nmos,
+    Pmos,
+}
+
+impl MosKind {
+    pub fn model(self) -> &'static str {
+        match self {
+            MosKind::Nmos => NMOS_MODEL,
+            MosKind::Pmos => PMOS_MODEL,
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Element {
+    /// Kit hv MOS (sg13_hv_nmos / sg13_hv_pmos).
+    Mos {
+        name: String,
+        kind: MosKind,
+        d: String,
+        g: String,
+        s: String,
+        b: String,
+        w_um: f64,
+        l_um: f64,
+        ng: i64,
+        m: i64,
+    },
+    /// Kit MIM capacitor cap_cmim.
+    Cap {
+        name: String,
+        plus: String,
+        minus: String,
+        w_um: f64,
+        l_um: f64,
+        m: i64,
+    },
+    /// Kit rhigh resistor (not used by the rectifier yet).
+    Res {
+        name: String,
+        a: String,
+        b: String,
+        bulk: String,
+        w_um: f64,
+        l_um: f64,
+        bends: i64,
+        m: i64,
+    },
+    /// Ideal DC voltage source (hand analysis only; not in LVS).
+    IdealV {
+        name: String,
+        pos: String,
+        neg: String,
+        volts: f64,
+        comment: String,
+    },
+    /// A comment line, e.g. a stage boundary.
+    Comment(String),
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Circuit {
+    /// Subckt name.
+    pub name: String,
+    /// Variant name the circuit was built from.
+    pub variant: String,
+    pub ports: Vec<String>,
+    /// Extra header comment lines (without the leading `* `).
+    pub notes: Vec<String>,
+    pub elements: Vec<Element>,
+}
+
+impl Circuit {
+    pub fn has_ideal(&self) -> bool {
+        self.elements
+            .iter()
+            .any(|e| matches!(e, Element::IdealV { .. }))
+    }
+}
+
+/// A length in um as a SPICE number with the `u` suffix, shortest exact
+/// decimal (0.4 -> `0.4u`, 16.0 -> `16u`).
+pub fn um(x: f64) -> String {
+    format!("{}u", num(x))
+}
+
+/// Shortest decimal that round-trips to the same f64.
+pub fn num(x: f64) -> String {
+    format!("{x}")
+}
+
+fn header(c: &Circuit, kind: &str, source: &str) -> String {
+    let mut s = format!(
+        "* stagerect {}: {kind} netlist of variant {}\n* generated from {source}, do not edit\n",
+        env!("CARGO_PKG_VERSION"),
+        c.variant,
+    );
+    for n in &c.notes {
+        s += &format!("* {n}\n");
+    }
+    s
+}
+
+fn mos_line(prefix: &str, e: &Element) -> Option<String> {
+    match e {
+        Element::Mos {
+            name,
+            kind,
+            d,
+            g,
+            s,
+            b,
+            w_um,
+            l_um,
+            ng,
+            m,
+        } => Some(format!(
+            "{prefix}{name} {d} {g} {s} {b} {} w={} l={} ng={ng} m={m}",
+            kind.model(),
+            um(*w_um),
+            um(*l_um)
+        )),
+        Element::Cap {
+            name,
+            plus,
+            minus,
+            w_um,
+            l_um,
+            m,
+        } => Some(format!(
+            "{prefix}{name} {plus} {minus} {CAP_MODEL} w={} l={} m={m}",
+            um(*w_um),
+            um(*l_um)
+        )),
+        Element::Res {
+            name,
+            a,
+            b,
+            bulk,
+            w_um,
+            l_um,
+            bends,
+            m,
+        } => Some(format!(
+            "{prefix}{name} {a} {b} {bulk} {RES_MODEL} w={} l={} b={bends} m={m}",
+            um(*w_um),
+            um(*l_um)
+        )),
+        _ => None,
+    }
+}
+
+/// Simulation netlist (ngspice with the kit's subckt models).
+pub fn spice(c: &Circuit, source: &str) -> String {
+    let mut s = header(c, "simulation", source);
+    s += &format!(".subckt {} {}\n", c.name, c.ports.join(" "));
+    for e in &c.elements {
+        match e {
+            Element::Comment(t) => s += &format!("* {t}\n"),
+            Element::IdealV {
+                name,
+                pos,
+                neg,
+                volts,
+                comment,
+            } => {
+                if !comment.is_empty() {
+                    s += &format!("* {comment}\n");
+                }
+                s += &format!("{name} {pos} {neg} {}\n", num(*volts));
+            }
+            _ => s += &(mos_line("X", e).expect("kit device") + "\n"),
+        }
+    }
+    s += &format!(".ends {}\n", c.name);
+    s
+}
+
+/// LVS netlist (CDL for KLayout). Element letter + base name; ideal sources
+/// become comments and the header warns that the netlist is not signable.
+pub fn cdl(c: &Circuit, source: &str) -> String {
+    let mut s = header(c, "LVS (CDL)", source);
+    if c.has_ideal() {
+        s += "* WARNING: contains ideal elements; this netlist is not signable\n";
+    }
+    s += &format!(".subckt {} {}\n", c.name, c.ports.join(" "));
+    for e in &c.elements {
+        match e {
+            Element::Comment(t) => s += &format!("* {t}\n"),
+            Element::IdealV {
+                name,
+                pos,
+                neg,
+                volts,
+                ..
+            } => {
+                s += &format!(
+                    "* ideal {name} {pos} {neg} {} (hand-analysis only, omitted from LVS)\n",
+                    num(*volts)
+                )
+            }
+            Element::Mos { .. } => s += &(mos_line("M", e).unwrap() + "\n"),
+            Element::Cap { .. } => s += &(mos_line("C", e).unwrap() + "\n"),
+            Element::Res { .. } => s += &(mos_line("R", e).unwrap() + "\n"),
+        }
+    }
+    s += &format!(".ends {}\n", c.name);
+    s
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn um_is_shortest_exact() {
+        assert_eq!(um(16.0), "16u");
+        assert_eq!(um(0.40), "0.4u");
+        assert_eq!(um(0.45), "0.45u");
+        assert_eq!(um(44.665), "44.665u");
+        assert_eq!(um(0.1 * 3.0), "0.30000000000000004u"); // exact, never rounded
+    }
+
+    #[test]
+    fn res_line_formats() {
+        let e = Element::Res {
+            name: "R1".into(),
+            a: "a".into(),
+            b: "b".into(),
+            bulk: "vss".into(),
+            w_um: 0.5,
+            l_um: 10.0,
+            bends: 0,
+            m: 1,
+        };
+        assert_eq!(
+            mos_line("R", &e).unwrap(),
+            "RR1 a b vss rhigh w=0.5u l=10u b=0 m=1"
+        );
+    }
+}

@@ -1,0 +1,544 @@
+//! Typed rectifier variant, read from TOML.
+//!
+//! Reading happens in three steps so every error can name the file and a
+//! dotted field:
+//! 1. the file is parsed into a plain `toml::Table`;
+//! 2. `--set key=value` overrides are applied to that table;
+//! 3. the table is deserialised into [`Variant`] (serde, strict keys) and then
+//!    checked against the kit rules in [`Variant::validate`].
+
+use serde::{Deserialize, Deserializer, Serialize};
+use std::fmt;
+use std::path::Path;
+
+/// Tolerance for comparing user numbers against kit minimums (um).
+const EPS: f64 = 1e-9;
+
+/// hv PMOS minimum gate length, rule Gat.a4.
+pub const L_MIN_HV_PMOS_UM: f64 = 0.40;
+/// hv NMOS minimum gate length, rule Gat.a3.
+pub const L_MIN_HV_NMOS_UM: f64 = 0.45;
+/// Minimum width per finger of the hv MOS models.
+pub const W_PER_FINGER_MIN_UM: f64 = 0.30;
+/// cap_cmim minimum side, rule MIM.a.
+pub const CMIM_SIDE_MIN_UM: f64 = 1.14;
+/// cap_cmim maximum area, rule MIM.g.
+pub const CMIM_AREA_MAX_UM2: f64 = 5625.0;
+pub const STAGES_MAX: i64 = 20;
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Variant {
+    pub name: String,
+    pub description: String,
+    pub stages: i64,
+    #[serde(deserialize_with = "de_f64")]
+    pub freq_hz: f64,
+    pub operating: Operating,
+    pub load: Load,
+    pub main: MainDevice,
+    pub first: FirstDevice,
+    pub caps: Caps,
+    pub compensation: Compensation,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Operating {
+    #[serde(deserialize_with = "de_f64")]
+    pub temp_min_c: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub temp_max_c: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Load {
+    #[serde(deserialize_with = "de_f64")]
+    pub r_ohm: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub c_out_pf: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MainDevice {
+    #[serde(deserialize_with = "de_f64")]
+    pub w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub l_um: f64,
+    pub ng: i64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum FirstKind {
+    Nmos,
+    Pmos,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FirstDevice {
+    pub device: FirstKind,
+    #[serde(deserialize_with = "de_f64")]
+    pub w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub l_um: f64,
+    pub ng: i64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Caps {
+    #[serde(deserialize_with = "de_f64")]
+    pub coupling_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub coupling_l_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub storage_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub storage_l_um: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum CompMode {
+    Ideal,
+    Aux,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Compensation {
+    pub mode: CompMode,
+    #[serde(default, deserialize_with = "de_opt_f64")]
+    pub vx_v: Option<f64>,
+}
+
+/// Accept a TOML float or integer for a float field (`w_um = 16` is fine);
+/// anything else (string, bool, ...) is a type error.
+fn de_f64<'de, D: Deserializer<'de>>(d: D) -> Result<f64, D::Error> {
+    struct V;
+    impl serde::de::Visitor<'_> for V {
+        type Value = f64;
+        fn expecting(&self, f: &mut fmt::Formatter) -> fmt::Result {
+            f.write_str("a number")
+        }
+        fn visit_f64<E>(self, v: f64) -> Result<f64, E> {
+            Ok(v)
+        }
+        fn visit_i64<E>(self, v: i64) -> Result<f64, E> {
+            Ok(v as f64)
+        }
+        fn visit_u64<E>(self, v: u64) -> Result<f64, E> {
+            Ok(v as f64)
+        }
+    }
+    d.deserialize_any(V)
+}
+
+fn de_opt_f64<'de, D: Deserializer<'de>>(d: D) -> Result<Option<f64>, D::Error> {
+    de_f64(d).map(Some)
+}
+
+/// An error tied to one (dotted) field of the variant, or to the whole file.
+#[derive(Debug, Clone, PartialEq)]
+pub struct FieldError {
+    /// Dotted path, e.g. `main.l_um`; empty for whole-file errors (syntax).
+    pub field: String,
+    pub msg: String,
+}
+
+impl FieldError {
+    fn new(field: impl Into<String>, msg: impl Into<String>) -> Self {
+        FieldError {
+            field: field.into(),
+            msg: msg.into(),
+        }
+    }
+}
+
+impl fmt::Display for FieldError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        if self.field.is_empty() {
+            write!(f, "{}", self.msg)
+        } else {
+            write!(f, "field `{}`: {}", self.field, self.msg)
+        }
+    }
+}
+
+/// Error while loading a variant file: the file plus the field error.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LoadError {
+    pub path: String,
+    pub err: FieldError,
+}
+
+impl fmt::Display for LoadError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}: {}", self.path, self.err)
+    }
+}
+
+impl std::error::Error for LoadError {}
+
+/// Keep an error message on one line.
+fn one_line(s: &str) -> String {
+    s.split_whitespace().collect::<Vec<_>>().join(" ")
+}
+
+/// Parse TOML text into a table (syntax only).
+pub fn parse_table(text: &str) -> Result<toml::Table, FieldError> {
+    text.parse::<toml::Table>()
+        .map_err(|e| FieldError::new("", format!("TOML syntax error: {}", one_line(e.message()))))
+}
+
+/// Apply one `key.path=value` override. The value is parsed as a TOML value;
+/// if it is not valid TOML (e.g. a bare word) it is taken as a string.
+pub fn apply_set(table: &mut toml::Table, spec: &str) -> Result<(), FieldError> {
+    let (key, raw) = spec
+        .split_once('=')
+        .ok_or_else(|| FieldError::new("", format!("--set `{spec}`: expected key=value")))?;
+    let key = key.trim();
+    let raw = raw.trim();
+    let parts: Vec<&str> = key.split('.').collect();
+    if parts.iter().any(|p| p.is_empty()) {
+        return Err(FieldError::new(key, format!("--set: bad key `{key}`")));
+    }
+    let value = match format!("v = {raw}").parse::<toml::Table>() {
+        Ok(mut t) => t.remove("v").expect("key v present"),
+        Err(_) => toml::Value::String(raw.to_string()),
+    };
+    let mut cur = table;
+    for (i, p) in parts[..parts.len() - 1].iter().enumerate() {
+        let entry = cur
+            .entry(p.to_string())
+            .or_insert_with(|| toml::Value::Table(toml::Table::new()));
+        cur = match entry {
+            toml::Value::Table(t) => t,
+            _ => {
+                return Err(FieldError::new(
+                    parts[..=i].join("."),
+                    "--set: not a table, cannot set a key inside it",
+                ))
+            }
+        };
+    }
+    cur.insert(parts[parts.len() - 1].to_string(), value);
+    Ok(())
+}
+
+/// Deserialise a table into a Variant, naming the failing field.
+pub fn from_table(table: toml::Table) -> Result<Variant, FieldError> {
+    serde_path_to_error::deserialize::<_, Variant>(table).map_err(|e| {
+        let path = e.path().to_string();
+        let path = if path == "." { String::new() } else { path };
+        let msg = one_line(e.inner().message());
+        // unknown / missing keys: the path is the enclosing table, the key
+        // name is only in the message.
+        let mut field = path.clone();
+        for pre in ["unknown field `", "missing field `"] {
+            if let Some(rest) = msg.strip_prefix(pre) {
+                if let Some(k) = rest.split('`').next() {
+                    // serde_path_to_error already ends the path with the
+                    // key for unknown fields, not for missing ones.
+                    field = if path.is_empty() {
+                        k.to_string()
+                    } else if path.rsplit('.').next() == Some(k) {
+                        path.clone()
+                    } else {
+                        format!("{path}.{k}")
+                    };
+                }
+            }
+        }
+        let msg = if msg.starts_with("unknown field") {
+            format!("unknown key ({msg})")
+        } else {
+            msg
+        };
+        FieldError::new(field, msg)
+    })
+}
+
+/// Parse, override, deserialise and validate a variant from text.
+pub fn variant_from_str(text: &str, sets: &[String]) -> Result<Variant, FieldError> {
+    let mut table = parse_table(text)?;
+    for s in sets {
+        apply_set(&mut table, s)?;
+    }
+    let v = from_table(table)?;
+    v.validate()?;
+    Ok(v)
+}
+
+/// Read and fully validate a variant file. Errors name the path as given.
+pub fn load(path: &Path, sets: &[String]) -> Result<Variant, LoadError> {
+    let shown = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|e| LoadError {
+        path: shown.clone(),
+        err: FieldError::new("", format!("cannot read file: {e}")),
+    })?;
+    variant_from_str(&text, sets).map_err(|err| LoadError { path: shown, err })
+}
+
+fn positive(field: &str, v: f64, unit: &str) -> Result<(), FieldError> {
+    if v.is_finite() && v > 0.0 {
+        Ok(())
+    } else {
+        Err(FieldError::new(field, format!("{v} {unit} must be > 0")))
+    }
+}
+
+fn mos_checks(
+    sec: &str,
+    w: f64,
+    l: f64,
+    ng: i64,
+    model: &str,
+    lmin: f64,
+    rule: &str,
+) -> Result<(), FieldError> {
+    positive(&format!("{sec}.w_um"), w, "um")?;
+    positive(&format!("{sec}.l_um"), l, "um")?;
+    if l < lmin - EPS {
+        return Err(FieldError::new(
+            format!("{sec}.l_um"),
+            format!("{l} um is below the kit minimum {lmin:.2} um for {model} (rule {rule})"),
+        ));
+    }
+    if ng < 1 {
+        return Err(FieldError::new(
+            format!("{sec}.ng"),
+            format!("{ng} must be an integer >= 1"),
+        ));
+    }
+    let wf = w / ng as f64;
+    if wf < W_PER_FINGER_MIN_UM - EPS {
+        return Err(FieldError::new(
+            format!("{sec}.w_um"),
+            format!(
+                "width per finger w_um/ng = {w}/{ng} = {wf:.4} um is below the minimum {W_PER_FINGER_MIN_UM:.2} um for {model} (model minimum width per finger)"
+            ),
+        ));
+    }
+    Ok(())
+}
+
+fn cap_checks(which: &str, w: f64, l: f64) -> Result<(), FieldError> {
+    for (f, v) in [
+        (format!("caps.{which}_w_um"), w),
+        (format!("caps.{which}_l_um"), l),
+    ] {
+        positive(&f, v, "um")?;
+        if v < CMIM_SIDE_MIN_UM - EPS {
+            return Err(FieldError::new(
+                f,
+                format!(
+                    "{v} um is below the cap_cmim minimum side {CMIM_SIDE_MIN_UM} um (rule MIM.a)"
+                ),
+            ));
+        }
+    }
+    let a = w * l;
+    if a > CMIM_AREA_MAX_UM2 + EPS {
+        return Err(FieldError::new(
+            format!("caps.{which}_w_um"),
+            format!(
+                "cap_cmim area {w} um x {l} um = {a} um^2 exceeds the maximum {CMIM_AREA_MAX_UM2} um^2 (rule MIM.g)"
+            ),
+        ));
+    }
+    Ok(())
+}
+
+impl Variant {
+    /// Check all values against the schema ranges and kit rules.
+    pub fn validate(&self) -> Result<(), FieldError> {
+        let n = &self.name;
+        let ok_name = n.chars().next().is_some_and(|c| c.is_ascii_lowercase())
+            && n.chars()
+                .all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
+        if !ok_name {
+            return Err(FieldError::new(
+                "name",
+                format!("{n:?} must match [a-z][a-z0-9_]*"),
+            ));
+        }
+        if !(1..=STAGES_MAX).contains(&self.stages) {
+            return Err(FieldError::new(
+                "stages",
+                format!("{} is out of range 1..={STAGES_MAX}", self.stages),
+            ));
+        }
+        positive("freq_hz", self.freq_hz, "Hz")?;
+        let o = &self.operating;
+        for (f, v) in [
+            ("operating.temp_min_c", o.temp_min_c),
+            ("operating.temp_max_c", o.temp_max_c),
+        ] {
+            if !v.is_finite() {
+                return Err(FieldError::new(f, format!("{v} must be finite")));
+            }
+        }
+        if o.temp_max_c <= o.temp_min_c {
+            return Err(FieldError::new(
+                "operating.temp_max_c",
+                format!(
+                    "{} C must be > temp_min_c ({} C)",
+                    o.temp_max_c, o.temp_min_c
+                ),
+            ));
+        }
+        positive("load.r_ohm", self.load.r_ohm, "Ohm")?;
+        positive("load.c_out_pf", self.load.c_out_pf, "pF")?;
+        let m = &self.main;
+        mos_checks(
+            "main",
+            m.w_um,
+            m.l_um,
+            m.ng,
+            "sg13_hv_pmos",
+            L_MIN_HV_PMOS_UM,
+            "Gat.a4",
+        )?;
+        let f = &self.first;
+        match f.device {
+            FirstKind::Nmos => mos_checks(
+                "first",
+                f.w_um,
+                f.l_um,
+                f.ng,
+                "sg13_hv_nmos",
+                L_MIN_HV_NMOS_UM,
+                "Gat.a3",
+            )?,
+            FirstKind::Pmos => mos_checks(
+                "first",
+                f.w_um,
+                f.l_um,
+                f.ng,
+                "sg13_hv_pmos",
+                L_MIN_HV_PMOS_UM,
+                "Gat.a4",
+            )?,
+        }
+        cap_checks("coupling", self.caps.coupling_w_um, self.caps.coupling_l_um)?;
+        cap_checks("storage", self.caps.storage_w_um, self.caps.storage_l_um)?;
+        match self.compensation.mode {
+            CompMode::Aux => {
+                return Err(FieldError::new(
+                    "compensation.mode",
+                    "\"aux\" (auxiliary compensation chain) is reserved but not yet implemented; use mode = \"ideal\"",
+                ))
+            }
+            CompMode::Ideal => match self.compensation.vx_v {
+                None => {
+                    return Err(FieldError::new("compensation.vx_v", "required when mode = \"ideal\""))
+                }
+                Some(vx) if !(0.0..=1.0).contains(&vx) => {
+                    return Err(FieldError::new(
+                        "compensation.vx_v",
+                        format!("{vx} V is out of range 0 <= vx_v <= 1.0"),
+                    ))
+                }
+                Some(_) => {}
+            },
+        }
+        Ok(())
+    }
+
+    /// The ideal Vx in volts, if the compensation is ideal.
+    pub fn ideal_vx(&self) -> Option<f64> {
+        match self.compensation.mode {
+            CompMode::Ideal => self.compensation.vx_v,
+            CompMode::Aux => None,
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    pub const TAG: &str = include_str!("../../../variants/tag.toml");
+
+    #[test]
+    fn tag_parses() {
+        let v = variant_from_str(TAG, &[]).unwrap();
+        assert_eq!(v.stages, 5);
+        assert_eq!(v.main.w_um, 16.0);
+        assert_eq!(v.first.device, FirstKind::Nmos);
+        assert_eq!(v.ideal_vx(), Some(0.35));
+    }
+
+    #[test]
+    fn integer_accepted_for_float() {
+        let v =
+            variant_from_str(TAG, &["main.w_um=16".into(), "freq_hz=920000000".into()]).unwrap();
+        assert_eq!(v.main.w_um, 16.0);
+        assert_eq!(v.freq_hz, 920e6);
+    }
+
+    #[test]
+    fn float_rejected_for_integer() {
+        let e = variant_from_str(TAG, &["main.ng=4.0".into()]).unwrap_err();
+        assert_eq!(e.field, "main.ng");
+    }
+
+    #[test]
+    fn string_rejected_for_float() {
+        let e = variant_from_str(TAG, &["main.w_um=\"ten\"".into()]).unwrap_err();
+        assert_eq!(e.field, "main.w_um");
+    }
+
+    #[test]
+    fn set_override_applies_and_validates() {
+        let v = variant_from_str(TAG, &["main.w_um=1.6".into(), "name=tag_b".into()]).unwrap();
+        assert_eq!(v.main.w_um, 1.6);
+        assert_eq!(v.name, "tag_b");
+        let e = variant_from_str(TAG, &["main.l_um=0.2".into()]).unwrap_err();
+        assert_eq!(e.field, "main.l_um");
+        assert!(e.msg.contains("Gat.a4"), "{e}");
+        let e = variant_from_str(TAG, &["main.bogus=1".into()]).unwrap_err();
+        assert_eq!(e.field, "main.bogus");
+        let e = variant_from_str(TAG, &["stages.x=1".into()]).unwrap_err();
+        assert_eq!(e.field, "stages");
+    }
+
+    #[test]
+    fn first_nmos_vs_pmos_length() {
+        // 0.40 is fine for a pmos first device but below the nmos minimum.
+        let e = variant_from_str(TAG, &["first.l_um=0.40".into()]).unwrap_err();
+        assert_eq!(e.field, "first.l_um");
+        assert!(e.msg.contains("Gat.a3"));
+        variant_from_str(
+            TAG,
+            &["first.l_um=0.40".into(), "first.device=\"pmos\"".into()],
+        )
+        .unwrap();
+    }
+
+    #[test]
+    fn missing_vx_for_ideal() {
+        let t = TAG.replace("vx_v = 0.35", "");
+        let e = variant_from_str(&t, &[]).unwrap_err();
+        assert_eq!(e.field, "compensation.vx_v");
+    }
+
+    #[test]
+    fn name_pattern() {
+        for bad in ["\"Tag\"", "\"1tag\"", "\"tag-x\"", "\"\""] {
+            let e = variant_from_str(TAG, &[format!("name={bad}")]).unwrap_err();
+            assert_eq!(e.field, "name", "{bad}");
+        }
+    }
+
+    #[test]
+    fn temp_order() {
+        let e = variant_from_str(TAG, &["operating.temp_max_c=-50".into()]).unwrap_err();
+        assert_eq!(e.field, "operating.temp_max_c");
+    }
+}

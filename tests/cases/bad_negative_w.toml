@@ -1,0 +1,38 @@
+# test case (must be rejected): tag.toml with one fault: main.w_um = -16.0
+# stagerect variant: one Dickson rectifier for the IHP SG13G2 kit.
+# Float fields accept integers too (w_um = 16 is fine); stages and ng must be integers.
+# Unknown keys are errors.
+
+name = "tag"                 # [a-z][a-z0-9_]*, used for subckt name "<name>_rect" and file names
+description = "5-stage 920 MHz Dickson for RFID tag, 1 MOhm load"   # free text
+stages = 5                   # number of Dickson stages N, integer 1..=20 (2N devices, N coupling caps, N-1 storage caps)
+freq_hz = 920.0e6            # RF carrier frequency in Hz, > 0
+
+[operating]                  # operating temperature range (benches / corners)
+temp_min_c = -40.0           # minimum temperature in deg C
+temp_max_c = 125.0           # maximum temperature in deg C, must be > temp_min_c
+
+[load]                       # testbench load (ideal, bench only; not part of the block)
+r_ohm = 1.0e6                # load resistance on vout in Ohm, > 0
+c_out_pf = 10.0              # output (last storage) capacitor on vout in pF, > 0
+
+[main]                       # main-chain sg13_hv_pmos, bulk tied to drain
+w_um = -16.0                 # total width in um, > 0; w_um/ng >= 0.30 (model minimum width per finger)
+l_um = 0.40                  # gate length in um, >= 0.40 (kit rule Gat.a4 / model minimum for hv pmos)
+ng = 4                       # number of gate fingers, integer >= 1
+
+[first]                      # first device of the chain (from vss to node a1)
+device = "nmos"              # "nmos" (sg13_hv_nmos, bulk=drain=vss) or "pmos" (sg13_hv_pmos, bulk=drain=a1)
+w_um = 8.0                   # total width in um, > 0; w_um/ng >= 0.30
+l_um = 0.45                  # gate length in um: nmos >= 0.45 (rule Gat.a3), pmos >= 0.40 (rule Gat.a4)
+ng = 2                       # number of gate fingers, integer >= 1
+
+[caps]                       # cap_cmim, w and l in um; each >= 1.14 (MIM.a) and w*l <= 5625 (MIM.g)
+coupling_w_um = 25.0         # coupling caps CC1..CCN (rf to pumped node a_k): width
+coupling_l_um = 25.0         # coupling caps: length
+storage_w_um = 25.0          # storage caps CS1..CS(N-1) (b_k to vss): width
+storage_l_um = 25.0          # storage caps: length
+
+[compensation]               # threshold compensation of the gates
+mode = "ideal"               # "ideal": ideal Vx sources (hand analysis only). "aux" is reserved for the auxiliary chain (not yet implemented: rejected)
+vx_v = 0.35                  # compensation voltage in V; required when mode = "ideal"; 0 <= vx_v <= 1.0
