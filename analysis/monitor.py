@@ -1,0 +1,213 @@
+"""Rail monitor (brown-out detector) benches: thresholds, hysteresis, Iq, PG at 0.7 V, start-up.
+
+The cell is benches/monitor_cell.cir filled with the sizes below (``Sizes``); the
+benches are ngspice control-script templates (benches/monitor_ramp.cir,
+benches/monitor_startup.cir) filled with str.format and run through
+analysis.runner (one ngspice thread per process, a job pool).
+
+Definitions (spec/monitor.toml):
+  vth_rise  rail at which PG crosses half the rail on a slow rising ramp
+  vth_fall  same on the slow falling ramp;  hyst = vth_rise - vth_fall
+  iq        rail current at 1.2 V (both ramp directions reported; the ramp is slow,
+            so the capacitive part is far below 1 nA)
+  pg_0v7    PG at a 0.7 V rail, on the rising and the falling ramp (the larger is reported)
+  startup   max PG/rail while the rail is below vth_fall, ramps 1 us / 100 us / 10 ms to 3.3 V
+Usage: python -m analysis.monitor [--quick] [--mc N] [--startup]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+from dataclasses import dataclass, asdict, field
+from pathlib import Path
+
+import numpy as np
+
+from . import runner
+
+BENCHES = runner.REPO / "benches"
+CELL = BENCHES / "monitor_cell.cir"
+RAMP = BENCHES / "monitor_ramp.cir"
+STARTUP = BENCHES / "monitor_startup.cir"
+OUT = runner.BUILD / "monitor"
+
+# rhigh: 1360 ohm/sq on weff = w - 0.04 um (w = 0.5 um): ~2.96 kOhm per um of length
+RHIGH_OHM_PER_UM = 1360.0 / 0.46
+
+
+@dataclass
+class Sizes:
+    nw: float = 2.0      # um, nmos mirrors / pair / diode
+    nl: float = 10.0
+    pw: float = 2.0      # um, pmos mirrors
+    pl: float = 10.0
+    kb: int = 8          # beta-multiplier area ratio
+    rb: int = 9          # rhigh bends per resistor body (leff ~ (rb+1)*seg)
+    su_l: float = 200.0  # start-up pull-up pmos length (two in series)
+    rdy_pl: float = 20.0   # reference-ready lock: pmos mirror length (about half the bias current)
+    rdy_nl: float = 20.0   # reference-ready lock: nmos (w 0.5 um) length, gate at vr
+    r1_l: float = 5400.0   # um total length of R1 (PTAT current)
+    r2_l: float = 29000.0  # um total length of R2 (PTAT voltage in the reference)
+    rt_l: float = 4896.0   # divider top
+    ra_l: float = 9378.0   # divider bottom (always in)
+    rs_l: float = 2637.0   # divider hysteresis segment (shorted while PG low)
+
+    def fill(self, name: str = "stagerect") -> str:
+        seg = lambda L: f"{L / (self.rb + 1):.4g}"  # noqa: E731
+        return CELL.read_text().format(
+            name=name, nw=self.nw, nl=self.nl, pw=self.pw, pl=self.pl, kb=self.kb, rb=self.rb,
+            su_l=self.su_l, rdy_pl=self.rdy_pl, rdy_nl=self.rdy_nl, r1_seg=seg(self.r1_l), r2_seg=seg(self.r2_l), rt_seg=seg(self.rt_l),
+            ra_seg=seg(self.ra_l), rs_seg=seg(self.rs_l))
+
+
+def divider_for(vr: float, vrise: float = 1.2, vfall: float = 1.09, r_total_ohm: float = 50e6):
+    """Divider lengths (rt, ra, rs in um) for a reference vr: rising vr*(rt+ra)/ra = vrise,
+    falling vr*(rt+ra+rs)/(ra+rs) = vfall, rt+ra+rs = r_total (PG-high state)."""
+    a = vrise / vr - 1.0   # rt/ra
+    b = vfall / vr - 1.0   # rt/(ra+rs)
+    rt = r_total_ohm / (1.0 + 1.0 / b)
+    ra = rt / a
+    rs = rt / b - ra
+    k = RHIGH_OHM_PER_UM
+    return rt / k, ra / k, rs / k
+
+
+@dataclass
+class Cond:
+    mos: str = "mos_tt"
+    res: str = "res_typ"
+    temp: float = 27.0
+    seed: int = 1
+
+    @property
+    def tag(self) -> str:
+        return f"{self.mos.replace('mos_', '')}_{self.res.replace('res_', '')}_{self.temp:g}C_s{self.seed}"
+
+
+def _crossings(t, y, level):
+    """Times where y - level changes sign (linear interpolation); returns list of (t, direction)."""
+    d = y - level
+    out = []
+    for i in np.nonzero(np.sign(d[:-1]) != np.sign(d[1:]))[0]:
+        f = d[i] / (d[i] - d[i + 1])
+        out.append((t[i] + f * (t[i + 1] - t[i]), 1 if d[i + 1] > d[i] else -1))
+    return out
+
+
+def analyse_ramp(t, vdd, pg, idd, vmid=1.2, v07=0.7):
+    """Measure a ramp up / ramp down record (vdd rises, holds, falls)."""
+    ipk = int(np.argmax(vdd))
+    up = slice(0, ipk + 1)
+    dn = slice(ipk, len(t))
+    res = {}
+    frac = pg / np.maximum(vdd, 1e-3)
+    # rising threshold: last upward crossing of pg = vdd/2 on the rising part (above 0.3 V rail)
+    mask_up = vdd[up] > 0.3
+    tu, fu, vu = t[up][mask_up], frac[up][mask_up], vdd[up][mask_up]
+    xs = [c for c in _crossings(tu, fu, 0.5) if c[1] > 0]
+    res["vth_rise"] = float(np.interp(xs[-1][0], tu, vu)) if xs else float("nan")
+    td, fd, vd = t[dn], frac[dn], vdd[dn]
+    xs = [c for c in _crossings(td, fd, 0.5) if c[1] < 0]
+    res["vth_fall"] = float(np.interp(xs[0][0], td, vd)) if xs else float("nan")
+    res["hyst"] = res["vth_rise"] - res["vth_fall"]
+
+    def at(part, v):
+        tv, vv = t[part], vdd[part]
+        order = np.argsort(vv)
+        return lambda y: float(np.interp(v, vv[order], y[part][order]))
+    res["iq_up_1v2"] = -at(up, vmid)(idd)
+    res["iq_dn_1v2"] = -at(dn, vmid)(idd) if vdd[dn].min() <= vmid else float("nan")
+    res["iq"] = max(res["iq_up_1v2"], res["iq_dn_1v2"] if np.isfinite(res["iq_dn_1v2"]) else 0)
+    res["pg_0v7_up"] = at(up, v07)(pg)
+    res["pg_0v7_dn"] = at(dn, v07)(pg) if vdd[dn].min() <= v07 else float("nan")
+    res["pg_0v7"] = np.nanmax([res["pg_0v7_up"], res["pg_0v7_dn"]])
+    res["pg_0v7"] = float(res["pg_0v7"])
+    return res
+
+
+def run_ramp(cond: Cond, sizes: Sizes, name="stagerect", tr=10e-3, th=1e-3, vhi=1.6, vlo=0.6,
+             root: Path = OUT) -> dict:
+    rd = Path(root) / "ramp" / cond.tag
+    rd.mkdir(parents=True, exist_ok=True)
+    (rd / "cell.cir").write_text(sizes.fill(name))
+    deck = RAMP.read_text().format(
+        mos=cond.mos, res=cond.res, temp=cond.temp, seed=cond.seed, cell="cell.cir", name=name,
+        vhi=vhi, vlo=vlo, tr=tr, th=th, t2=tr + th, t3=2 * tr + th, tstep=tr / 2000, out="ramp.txt")
+    runner.run_deck(deck, rd, "ramp")
+    t, (vdd, pg, idd), _ = runner.read_wrdata(rd / "ramp.txt")
+    r = analyse_ramp(t, vdd, pg, idd)
+    r.update(asdict(cond))
+    return r
+
+
+def run_startup(cond: Cond, sizes: Sizes, tr: float, vfall: float, name="stagerect", vhi=3.3,
+                root: Path = OUT) -> dict:
+    rd = Path(root) / "startup" / f"{cond.tag}_tr{tr:g}"
+    rd.mkdir(parents=True, exist_ok=True)
+    (rd / "cell.cir").write_text(sizes.fill(name))
+    th = max(tr, 1e-4)
+    deck = STARTUP.read_text().format(
+        mos=cond.mos, res=cond.res, temp=cond.temp, seed=cond.seed, cell="cell.cir", name=name,
+        vhi=vhi, tr=tr, th=th, t2=tr + th, tstep=(tr + th) / 4000, out="startup.txt")
+    runner.run_deck(deck, rd, "startup")
+    t, (vdd, pg, idd), _ = runner.read_wrdata(rd / "startup.txt")
+    below = vdd < vfall
+    frac = pg[below] / np.maximum(vdd[below], 0.05)
+    # ignore the first few mV of the ramp where PG/rail is ill-defined
+    sel = vdd[below] > 0.1
+    r = {"tr": tr, "vfall": vfall, "max_pg_frac_below_fall": float(frac[sel].max()) if sel.any() else 0.0,
+         "max_pg_below_fall": float(pg[below].max()) if below.any() else 0.0,
+         "pg_final": float(pg[-1]), "vdd_final": float(vdd[-1])}
+    r.update(asdict(cond))
+    return r
+
+
+def sweep(conds, sizes: Sizes, workers=None, label="monitor"):
+    jobs = [(c.tag, (lambda c=c: run_ramp(c, sizes))) for c in conds]
+    return runner.pool(jobs, label, workers=workers)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corners", default="mos_tt,mos_ss,mos_ff")
+    ap.add_argument("--temps", default="-40,27,125")
+    ap.add_argument("--mc", type=int, default=0, help="mismatch seeds at tt 27 C")
+    ap.add_argument("--startup", action="store_true")
+    ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--out", default=str(OUT / "results.json"))
+    a = ap.parse_args(argv)
+    sizes = Sizes()
+    conds = [Cond(m, "res_typ", float(t)) for m in a.corners.split(",") for t in a.temps.split(",")]
+    conds += [Cond("mos_tt_mismatch", "res_typ_mismatch", 27.0, s) for s in range(1, a.mc + 1)]
+    res = {"sizes": asdict(sizes), "ramp": sweep(conds, sizes, a.workers)}
+    Path(a.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.out).write_text(json.dumps(res, indent=1))
+    if a.startup:
+        jobs = []
+        for r in res["ramp"]:
+            if r["seed"] != 1 or "mismatch" in r["mos"]:
+                continue
+            c = Cond(r["mos"], r["res"], r["temp"], r["seed"])
+            for tr in (1e-6, 1e-4, 1e-2):
+                jobs.append((f"{c.tag}_tr{tr:g}", (lambda c=c, tr=tr, vf=r["vth_fall"]: run_startup(c, sizes, tr, vf))))
+        res["startup"] = runner.pool(jobs, "startup", workers=a.workers)
+    Path(a.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.out).write_text(json.dumps(res, indent=1))
+    print(table(res))
+
+
+def table(res) -> str:
+    lines = ["| condition | vth_rise V | vth_fall V | hyst mV | Iq@1.2 up/dn nA | PG@0.7 mV |", "|---|---|---|---|---|---|"]
+    for r in res["ramp"]:
+        cond = f"{r['mos']} {r['res']} {r['temp']:g} C" + (f" seed {r['seed']}" if "mismatch" in r["mos"] else "")
+        lines.append(f"| {cond} | {r['vth_rise']:.4f} | {r['vth_fall']:.4f} | {1e3 * r['hyst']:.1f} | "
+                     f"{1e9 * r['iq_up_1v2']:.1f} / {1e9 * r['iq_dn_1v2']:.1f} | {1e3 * r['pg_0v7']:.2f} |")
+    for s in res.get("startup", []):
+        lines.append(f"startup {s['mos']} {s['temp']:g} C tr={s['tr']:g}: max PG/rail below vth_fall "
+                     f"{s['max_pg_frac_below_fall']:.3g}, final PG {s['pg_final']:.3f} V")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    main()

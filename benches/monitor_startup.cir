@@ -1,0 +1,19 @@
+* stagerect monitor bench: start-up ramp 0 -> {vhi} V in {tr} s (linear), then hold {th} s
+* corner {mos} / {res}  T={temp} C
+.lib cornerMOShv.lib {mos}
+.lib cornerRES.lib {res}
+.options seed={seed} gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear
+.temp {temp}
+.include {cell}
+Vdd vdd 0 PWL(0 0 {tr} {vhi} {t2} {vhi})
+X1 vdd pg 0 {name}_mon
+Cl pg 0 10f
+.tran {tstep} {t2}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {out} v(vdd) v(pg) i(vdd)
+.endc
+.end
