@@ -1,7 +1,7 @@
 """Rail monitor (brown-out detector) benches: thresholds, hysteresis, Iq, PG at 0.7 V, start-up.
 
-The cell is benches/monitor_cell.cir filled with the sizes below (``Sizes``); the
-benches are ngspice control-script templates (benches/monitor_ramp.cir,
+The cell is the ``<name>_mon`` subckt written by our netlister (``stagerect netlist``)
+from the variant's [monitor] table (variants/tag.toml); the benches are ngspice control-script templates (benches/monitor_ramp.cir,
 benches/monitor_startup.cir) filled with str.format and run through
 analysis.runner (one ngspice thread per process, a job pool).
 
@@ -18,7 +18,7 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
+import tomllib
 from dataclasses import dataclass, asdict, field
 from pathlib import Path
 
@@ -27,7 +27,7 @@ import numpy as np
 from . import runner
 
 BENCHES = runner.REPO / "benches"
-CELL = BENCHES / "monitor_cell.cir"
+VARIANT = runner.REPO / "variants" / "tag.toml"
 RAMP = BENCHES / "monitor_ramp.cir"
 STARTUP = BENCHES / "monitor_startup.cir"
 OUT = runner.BUILD / "monitor"
@@ -36,29 +36,27 @@ OUT = runner.BUILD / "monitor"
 RHIGH_OHM_PER_UM = 1360.0 / 0.46
 
 
-@dataclass
-class Sizes:
-    nw: float = 2.0      # um, nmos mirrors / pair / diode
-    nl: float = 10.0
-    pw: float = 2.0      # um, pmos mirrors
-    pl: float = 10.0
-    kb: int = 8          # beta-multiplier area ratio
-    rb: int = 9          # rhigh bends per resistor body (leff ~ (rb+1)*seg)
-    su_l: float = 200.0  # start-up pull-up pmos length (two in series)
-    rdy_pl: float = 20.0   # reference-ready lock: pmos mirror length (about half the bias current)
-    rdy_nl: float = 20.0   # reference-ready lock: nmos (w 0.5 um) length, gate at vr
-    r1_l: float = 5400.0   # um total length of R1 (PTAT current)
-    r2_l: float = 29000.0  # um total length of R2 (PTAT voltage in the reference)
-    rt_l: float = 4896.0   # divider top
-    ra_l: float = 9378.0   # divider bottom (always in)
-    rs_l: float = 2637.0   # divider hysteresis segment (shorted while PG low)
+def sizes(variant: Path = VARIANT, overrides: dict | None = None) -> dict:
+    """The [monitor] table of the variant with dotted ``monitor.*`` overrides applied (for the record)."""
+    t = tomllib.loads(Path(variant).read_text()).get("monitor")
+    if t is None:
+        raise ValueError(f"{variant}: no [monitor] table")
+    t = dict(t)
+    for k, v in (overrides or {}).items():
+        t[k.removeprefix("monitor.")] = v
+    return t
 
-    def fill(self, name: str = "stagerect") -> str:
-        seg = lambda L: f"{L / (self.rb + 1):.4g}"  # noqa: E731
-        return CELL.read_text().format(
-            name=name, nw=self.nw, nl=self.nl, pw=self.pw, pl=self.pl, kb=self.kb, rb=self.rb,
-            su_l=self.su_l, rdy_pl=self.rdy_pl, rdy_nl=self.rdy_nl, r1_seg=seg(self.r1_l), r2_seg=seg(self.r2_l), rt_seg=seg(self.rt_l),
-            ra_seg=seg(self.ra_l), rs_seg=seg(self.rs_l))
+
+def cell(rundir: Path, variant: Path = VARIANT, overrides: dict | None = None) -> tuple[str, str]:
+    """Netlist the variant with our netlister into ``rundir``; return (file name, subckt name).
+
+    The monitor subckt ``<name>_mon vdd pg vss`` comes from crates/stagerect/src/netlist/monitor.rs,
+    the single source of the circuit; ``overrides`` are dotted keys (``monitor.r2_l_um``) passed as --set."""
+    path = runner.netlist(Path(variant), Path(rundir), overrides)
+    name = path.stem
+    if f".subckt {name}_mon vdd pg vss" not in path.read_text():
+        raise RuntimeError(f"{path}: no {name}_mon subckt (does the variant have a [monitor] table?)")
+    return path.name, f"{name}_mon"
 
 
 def divider_for(vr: float, vrise: float = 1.2, vfall: float = 1.09, r_total_ohm: float = 50e6):
@@ -79,6 +77,10 @@ class Cond:
     res: str = "res_typ"
     temp: float = 27.0
     seed: int = 1
+
+    @property
+    def cap(self) -> str:
+        return "cap_typ_mismatch" if "mismatch" in self.mos else "cap_typ"
 
     @property
     def tag(self) -> str:
@@ -126,13 +128,13 @@ def analyse_ramp(t, vdd, pg, idd, vmid=1.2, v07=0.7):
     return res
 
 
-def run_ramp(cond: Cond, sizes: Sizes, name="stagerect", tr=10e-3, th=1e-3, vhi=1.6, vlo=0.6,
+def run_ramp(cond: Cond, overrides: dict | None = None, tr=10e-3, th=1e-3, vhi=1.6, vlo=0.6,
              root: Path = OUT) -> dict:
     rd = Path(root) / "ramp" / cond.tag
     rd.mkdir(parents=True, exist_ok=True)
-    (rd / "cell.cir").write_text(sizes.fill(name))
+    cellfile, sub = cell(rd, VARIANT, overrides)
     deck = RAMP.read_text().format(
-        mos=cond.mos, res=cond.res, temp=cond.temp, seed=cond.seed, cell="cell.cir", name=name,
+        mos=cond.mos, res=cond.res, cap=cond.cap, temp=cond.temp, seed=cond.seed, cell=cellfile, sub=sub,
         vhi=vhi, vlo=vlo, tr=tr, th=th, t2=tr + th, t3=2 * tr + th, tstep=tr / 2000, out="ramp.txt")
     runner.run_deck(deck, rd, "ramp")
     t, (vdd, pg, idd), _ = runner.read_wrdata(rd / "ramp.txt")
@@ -141,15 +143,15 @@ def run_ramp(cond: Cond, sizes: Sizes, name="stagerect", tr=10e-3, th=1e-3, vhi=
     return r
 
 
-def run_startup(cond: Cond, sizes: Sizes, tr: float, vfall: float, name="stagerect", vhi=3.3,
+def run_startup(cond: Cond, overrides: dict | None, tr: float, vfall: float, vhi=3.3,
                 root: Path = OUT) -> dict:
     rd = Path(root) / "startup" / f"{cond.tag}_tr{tr:g}"
     rd.mkdir(parents=True, exist_ok=True)
-    (rd / "cell.cir").write_text(sizes.fill(name))
-    th = max(tr, 1e-4)
+    cellfile, sub = cell(rd, VARIANT, overrides)
+    th = max(tr, 2e-3)  # vr settles over ~1 ms (R2 body RC); hold 2 ms after the ramp
     deck = STARTUP.read_text().format(
-        mos=cond.mos, res=cond.res, temp=cond.temp, seed=cond.seed, cell="cell.cir", name=name,
-        vhi=vhi, tr=tr, th=th, t2=tr + th, tstep=(tr + th) / 4000, out="startup.txt")
+        mos=cond.mos, res=cond.res, cap=cond.cap, temp=cond.temp, seed=cond.seed, cell=cellfile, sub=sub,
+        vhi=vhi, tr=tr, th=th, t2=tr + th, tstep=(tr + th) / 4000, tmax=min(tr / 20, th / 200), out="startup.txt")
     runner.run_deck(deck, rd, "startup")
     t, (vdd, pg, idd), _ = runner.read_wrdata(rd / "startup.txt")
     below = vdd < vfall
@@ -163,24 +165,28 @@ def run_startup(cond: Cond, sizes: Sizes, tr: float, vfall: float, name="stagere
     return r
 
 
-def sweep(conds, sizes: Sizes, workers=None, label="monitor"):
-    jobs = [(c.tag, (lambda c=c: run_ramp(c, sizes))) for c in conds]
+def sweep(conds, overrides: dict | None = None, workers=None, label="monitor"):
+    jobs = [(c.tag, (lambda c=c: run_ramp(c, overrides))) for c in conds]
     return runner.pool(jobs, label, workers=workers)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--corners", default="mos_tt,mos_ss,mos_ff")
+    ap.add_argument("--corners", default="mos_tt,mos_ss,mos_ff,mos_sf,mos_fs")
     ap.add_argument("--temps", default="-40,27,125")
     ap.add_argument("--mc", type=int, default=0, help="mismatch seeds at tt 27 C")
     ap.add_argument("--startup", action="store_true")
     ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--set", action="append", default=[], metavar="monitor.KEY=VALUE",
+                    help="override a [monitor] size of the variant (passed to stagerect netlist --set)")
     ap.add_argument("--out", default=str(OUT / "results.json"))
     a = ap.parse_args(argv)
-    sizes = Sizes()
+    over = dict(kv.split("=", 1) for kv in a.set)
+    over = {k: float(v) if "." in v or "e" in v else int(v) for k, v in over.items()}
     conds = [Cond(m, "res_typ", float(t)) for m in a.corners.split(",") for t in a.temps.split(",")]
     conds += [Cond("mos_tt_mismatch", "res_typ_mismatch", 27.0, s) for s in range(1, a.mc + 1)]
-    res = {"sizes": asdict(sizes), "ramp": sweep(conds, sizes, a.workers)}
+    res = {"variant": str(VARIANT.relative_to(runner.REPO)), "sizes": sizes(VARIANT, over),
+           "ramp": sweep(conds, over, a.workers)}
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text(json.dumps(res, indent=1))
     if a.startup:
@@ -190,7 +196,7 @@ def main(argv=None):
                 continue
             c = Cond(r["mos"], r["res"], r["temp"], r["seed"])
             for tr in (1e-6, 1e-4, 1e-2):
-                jobs.append((f"{c.tag}_tr{tr:g}", (lambda c=c, tr=tr, vf=r["vth_fall"]: run_startup(c, sizes, tr, vf))))
+                jobs.append((f"{c.tag}_tr{tr:g}", (lambda c=c, tr=tr, vf=r["vth_fall"]: run_startup(c, over, tr, vf))))
         res["startup"] = runner.pool(jobs, "startup", workers=a.workers)
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text(json.dumps(res, indent=1))

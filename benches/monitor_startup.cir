@@ -2,13 +2,14 @@
 * corner {mos} / {res}  T={temp} C
 .lib cornerMOShv.lib {mos}
 .lib cornerRES.lib {res}
+.lib cornerCAP.lib {cap}
 .options seed={seed} gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear
 .temp {temp}
 .include {cell}
 Vdd vdd 0 PWL(0 0 {tr} {vhi} {t2} {vhi})
-X1 vdd pg 0 {name}_mon
+X1 vdd pg 0 {sub}
 Cl pg 0 10f
-.tran {tstep} {t2}
+.tran {tstep} {t2} 0 {tmax}
 .control
 run
 set wr_singlescale

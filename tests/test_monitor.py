@@ -38,7 +38,27 @@ def test_divider_closes_on_targets():
     assert (rt + ra + rs) * monitor.RHIGH_OHM_PER_UM == pytest.approx(50e6)
 
 
-def test_cell_template_fills():
-    text = monitor.Sizes().fill("tag")
+def test_sizes_come_from_variant():
+    s = monitor.sizes(overrides={"monitor.r2_l_um": 1000.0})
+    assert s["r2_l_um"] == 1000.0
+    assert s["res_w_um"] == 0.5
+
+
+def test_cell_is_netlister_subckt(tmp_path):
+    try:
+        monitor.runner.stagerect_bin()
+    except RuntimeError:
+        pytest.skip("stagerect binary not built")
+    f, sub = monitor.cell(tmp_path, overrides={"monitor.rs_l_um": 2000.0})
+    text = (tmp_path / f).read_text()
+    assert sub == "tag_mon"
     assert ".subckt tag_mon vdd pg vss" in text
-    assert "{" not in text and "}" not in text
+    assert "XRS h vss vss rhigh w=0.5u l=200u b=9 m=1" in text
+
+
+def test_bench_templates_fill():
+    for tpl in (monitor.RAMP, monitor.STARTUP):
+        text = tpl.read_text().format(
+            mos="mos_tt", res="res_typ", cap="cap_typ", temp=27, seed=1, cell="tag.spice", sub="tag_mon",
+            vhi=1.6, vlo=0.6, tr=1e-3, th=2e-3, t2=3e-3, t3=4e-3, tstep=1e-6, tmax=1e-5, out="x.txt")
+        assert "X1 vdd pg 0 tag_mon" in text and ".include tag.spice" in text

@@ -7,7 +7,8 @@ use std::process::ExitCode;
 const USAGE: &str = "\
 usage:
   stagerect netlist <variant.toml> -o <outdir> [--set key=value ...] [--name NEW]
-      write <outdir>/<name>.spice (simulation) and <outdir>/<name>.cdl (LVS)
+      write <outdir>/<name>.spice (simulation) and <outdir>/<name>.cdl (LVS):
+      <name>_rect, and <name>_mon when the variant has a [monitor] table
   stagerect check <variant.toml> [--set key=value ...] [--name NEW]
       validate only, print `ok: <path>`
   stagerect --version
@@ -66,8 +67,14 @@ fn parse_args(argv: &[String]) -> Result<Args, String> {
 fn write_netlists(v: &params::Variant, src: &Path, out: &Path) -> Result<(), String> {
     let c = netlist::rectifier(v);
     let shown = src.display().to_string();
-    let spice = netlist::spice(&c, &shown);
-    let cdl = netlist::cdl(&c, &shown);
+    let mut spice = netlist::spice(&c, &shown);
+    let mut cdl = netlist::cdl(&c, &shown);
+    if let Some(m) = netlist::monitor(v) {
+        spice += "\n";
+        spice += &netlist::spice(&m, &shown);
+        cdl += "\n";
+        cdl += &netlist::cdl(&m, &shown);
+    }
     std::fs::create_dir_all(out).map_err(|e| format!("{}: cannot create: {e}", out.display()))?;
     for (ext, text) in [("spice", spice), ("cdl", cdl)] {
         let p = out.join(format!("{}.{ext}", v.name));

@@ -40,6 +40,184 @@ pub struct Variant {
     pub first: FirstDevice,
     pub caps: Caps,
     pub compensation: Compensation,
+    /// Optional rail monitor (brown-out detector), emitted as `<name>_mon`.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub monitor: Option<Monitor>,
+}
+
+/// Rail monitor sizes (see docs/monitor_design.md). All lengths and widths in um.
+/// Resistors are rhigh of width `res_w_um`, each drawn as one body with
+/// `res_bends` bends, so each segment is `<total length> / (res_bends + 1)`.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Monitor {
+    /// nmos mirrors, diff pair, reference diode (sg13_hv_nmos)
+    #[serde(deserialize_with = "de_f64")]
+    pub nmos_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub nmos_l_um: f64,
+    /// pmos mirrors (sg13_hv_pmos)
+    #[serde(deserialize_with = "de_f64")]
+    pub pmos_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub pmos_l_um: f64,
+    /// beta-multiplier area ratio (multiplier of MN2)
+    pub beta_ratio: i64,
+    /// start-up pull-up pmos (two in series, w 0.3 um): length of each
+    #[serde(deserialize_with = "de_f64")]
+    pub startup_l_um: f64,
+    /// reference-ready lock: pmos mirror length and nmos (w 0.5 um) length
+    #[serde(deserialize_with = "de_f64")]
+    pub ready_pmos_l_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub ready_nmos_l_um: f64,
+    /// start-up delay: pmos mirror length charging the delay cap
+    #[serde(deserialize_with = "de_f64")]
+    pub delay_pmos_l_um: f64,
+    /// start-up delay cap_cmim side (square)
+    #[serde(deserialize_with = "de_f64")]
+    pub delay_cap_side_um: f64,
+    /// rhigh width and bends per resistor body
+    #[serde(deserialize_with = "de_f64")]
+    pub res_w_um: f64,
+    pub res_bends: i64,
+    /// total rhigh lengths: R1 (PTAT current), R2 (PTAT voltage), divider RT / RA / RS
+    #[serde(deserialize_with = "de_f64")]
+    pub r1_l_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub r2_l_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub rt_l_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub ra_l_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub rs_l_um: f64,
+}
+
+/// rhigh minimum width (GatPoly), rule Rhi.a.
+pub const RHIGH_W_MIN_UM: f64 = 0.50;
+/// rhigh minimum body (SalBlock) length, rule Rhi.f.
+pub const RHIGH_L_MIN_UM: f64 = 0.50;
+
+impl Monitor {
+    /// Segment length of a resistor of total length `total` (um).
+    pub fn seg(&self, total: f64) -> f64 {
+        total / (self.res_bends + 1) as f64
+    }
+
+    fn validate(&self) -> Result<(), FieldError> {
+        let f = |k: &str| format!("monitor.{k}");
+        let lmin = |k: &str, v: f64, lmin: f64, model: &str, rule: &str| {
+            positive(&f(k), v, "um")?;
+            if v < lmin - EPS {
+                return Err(FieldError::new(
+                    f(k),
+                    format!(
+                        "{v} um is below the kit minimum {lmin:.2} um for {model} (rule {rule})"
+                    ),
+                ));
+            }
+            Ok(())
+        };
+        let n = "sg13_hv_nmos";
+        let p = "sg13_hv_pmos";
+        lmin(
+            "nmos_w_um",
+            self.nmos_w_um,
+            W_PER_FINGER_MIN_UM,
+            n,
+            "model minimum width per finger",
+        )?;
+        lmin("nmos_l_um", self.nmos_l_um, L_MIN_HV_NMOS_UM, n, "Gat.a3")?;
+        lmin(
+            "pmos_w_um",
+            self.pmos_w_um,
+            W_PER_FINGER_MIN_UM,
+            p,
+            "model minimum width per finger",
+        )?;
+        lmin("pmos_l_um", self.pmos_l_um, L_MIN_HV_PMOS_UM, p, "Gat.a4")?;
+        lmin(
+            "startup_l_um",
+            self.startup_l_um,
+            L_MIN_HV_PMOS_UM,
+            p,
+            "Gat.a4",
+        )?;
+        lmin(
+            "ready_pmos_l_um",
+            self.ready_pmos_l_um,
+            L_MIN_HV_PMOS_UM,
+            p,
+            "Gat.a4",
+        )?;
+        lmin(
+            "ready_nmos_l_um",
+            self.ready_nmos_l_um,
+            L_MIN_HV_NMOS_UM,
+            n,
+            "Gat.a3",
+        )?;
+        lmin(
+            "delay_pmos_l_um",
+            self.delay_pmos_l_um,
+            L_MIN_HV_PMOS_UM,
+            p,
+            "Gat.a4",
+        )?;
+        if !(2..=64).contains(&self.beta_ratio) {
+            return Err(FieldError::new(
+                f("beta_ratio"),
+                format!("{} is out of range 2..=64", self.beta_ratio),
+            ));
+        }
+        let c = self.delay_cap_side_um;
+        positive(&f("delay_cap_side_um"), c, "um")?;
+        if c < CMIM_SIDE_MIN_UM - EPS {
+            return Err(FieldError::new(
+                f("delay_cap_side_um"),
+                format!(
+                    "{c} um is below the cap_cmim minimum side {CMIM_SIDE_MIN_UM} um (rule MIM.a)"
+                ),
+            ));
+        }
+        if c * c > CMIM_AREA_MAX_UM2 + EPS {
+            return Err(FieldError::new(
+                f("delay_cap_side_um"),
+                format!(
+                    "cap_cmim area {c} um x {c} um = {} um^2 exceeds the maximum {CMIM_AREA_MAX_UM2} um^2 (rule MIM.g)",
+                    c * c
+                ),
+            ));
+        }
+        lmin("res_w_um", self.res_w_um, RHIGH_W_MIN_UM, "rhigh", "Rhi.a")?;
+        if !(0..=100).contains(&self.res_bends) {
+            return Err(FieldError::new(
+                f("res_bends"),
+                format!("{} is out of range 0..=100", self.res_bends),
+            ));
+        }
+        for (k, v) in [
+            ("r1_l_um", self.r1_l_um),
+            ("r2_l_um", self.r2_l_um),
+            ("rt_l_um", self.rt_l_um),
+            ("ra_l_um", self.ra_l_um),
+            ("rs_l_um", self.rs_l_um),
+        ] {
+            positive(&f(k), v, "um")?;
+            let s = self.seg(v);
+            if s < RHIGH_L_MIN_UM - EPS {
+                return Err(FieldError::new(
+                    f(k),
+                    format!(
+                        "segment length {v}/({}+1) = {s} um is below the rhigh minimum body length {RHIGH_L_MIN_UM:.2} um (rule Rhi.f)",
+                        self.res_bends
+                    ),
+                ));
+            }
+        }
+        Ok(())
+    }
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -447,6 +625,9 @@ impl Variant {
                 Some(_) => {}
             },
         }
+        if let Some(m) = &self.monitor {
+            m.validate()?;
+        }
         Ok(())
     }
 
@@ -534,6 +715,43 @@ mod tests {
             let e = variant_from_str(TAG, &[format!("name={bad}")]).unwrap_err();
             assert_eq!(e.field, "name", "{bad}");
         }
+    }
+
+    #[test]
+    fn monitor_table() {
+        let v = variant_from_str(TAG, &[]).unwrap();
+        let m = v.monitor.as_ref().expect("tag has [monitor]");
+        assert_eq!(m.res_w_um, 0.5);
+        // without the table the variant is still valid
+        let mut t = parse_table(TAG).unwrap();
+        t.remove("monitor");
+        let v = from_table(t).unwrap();
+        v.validate().unwrap();
+        assert!(v.monitor.is_none());
+        for (set, field, rule) in [
+            ("monitor.res_w_um=0.4", "monitor.res_w_um", "Rhi.a"),
+            ("monitor.nmos_l_um=0.4", "monitor.nmos_l_um", "Gat.a3"),
+            ("monitor.pmos_l_um=0.3", "monitor.pmos_l_um", "Gat.a4"),
+            (
+                "monitor.delay_cap_side_um=80",
+                "monitor.delay_cap_side_um",
+                "MIM.g",
+            ),
+            (
+                "monitor.delay_cap_side_um=1",
+                "monitor.delay_cap_side_um",
+                "MIM.a",
+            ),
+            ("monitor.rs_l_um=4", "monitor.rs_l_um", "Rhi.f"),
+        ] {
+            let e = variant_from_str(TAG, &[set.into()]).unwrap_err();
+            assert_eq!(e.field, field, "{set}");
+            assert!(e.msg.contains(rule), "{set}: {e}");
+        }
+        let e = variant_from_str(TAG, &["monitor.bogus=1".into()]).unwrap_err();
+        assert_eq!(e.field, "monitor.bogus");
+        let e = variant_from_str(TAG, &["monitor.beta_ratio=8.0".into()]).unwrap_err();
+        assert_eq!(e.field, "monitor.beta_ratio");
     }
 
     #[test]

@@ -6,8 +6,10 @@
 //! The simulation writer prefixes `X` (`XM2`, `XCC1`); the CDL writer prefixes
 //! the SPICE element letter (`MM2`, `CCC1`, `CCS1`, `R<name>`).
 
+pub mod monitor;
 pub mod rectifier;
 
+pub use monitor::monitor;
 pub use rectifier::rectifier;
 
 pub const PMOS_MODEL: &str = "sg13_hv_pmos";
@@ -54,7 +56,7 @@ pub enum Element {
         l_um: f64,
         m: i64,
     },
-    /// Kit rhigh resistor (not used by the rectifier yet).
+    /// Kit rhigh resistor (monitor; not used by the rectifier).
     Res {
         name: String,
         a: String,

@@ -1,0 +1,146 @@
+//! Rail monitor (brown-out detector) builder, subckt `<name>_mon vdd pg vss`.
+//!
+//! Topology (docs/monitor_design.md):
+//! - bias: subthreshold beta multiplier MP1/MP2, MN1 (diode), MN2 (x beta_ratio) with R1;
+//!   start-up MS1A/MS1B (weak pull-up of su), MS2 (su low once n1 is up), MS3 (pulls pb down);
+//! - reference vr = Vgs(MN3) + I*R2 (MP3 mirror);
+//! - divider RT/RA/RS from the rail, MH shorts RS while PG is low (hysteresis);
+//! - comparator MN4/MN5 pair, MP4/MP5 load, MN6 tail, MP6/MN7 second stage (o2 high = good);
+//! - reference-ready lock: MPR mirror vs MNR (gate vr) in series with MND (gate nd);
+//!   nd is a start-up delay (MPD mirror charging CD, reset by MNDR while the bias is dead);
+//!   while nr is high MNQ holds o2 low; MNQ2 holds o2 low while the bias is dead (su high);
+//! - skewed inverters MP8/MN8 (pgb) and MP9/MN9 (pg) that default to PG low at a low rail.
+//!
+//! Every sg13_hv_pmos has bulk = vdd, every sg13_hv_nmos bulk = vss, every rhigh body = vss.
+
+use super::{Circuit, Element, MosKind};
+use crate::params::{Monitor, Variant};
+
+struct B {
+    el: Vec<Element>,
+}
+
+#[allow(clippy::too_many_arguments)]
+impl B {
+    #[allow(clippy::too_many_arguments)]
+    fn mos(
+        &mut self,
+        name: &str,
+        kind: MosKind,
+        d: &str,
+        g: &str,
+        s: &str,
+        w: f64,
+        l: f64,
+        m: i64,
+    ) {
+        let b = match kind {
+            MosKind::Pmos => "vdd",
+            MosKind::Nmos => "vss",
+        };
+        self.el.push(Element::Mos {
+            name: name.into(),
+            kind,
+            d: d.into(),
+            g: g.into(),
+            s: s.into(),
+            b: b.into(),
+            w_um: w,
+            l_um: l,
+            ng: 1,
+            m,
+        });
+    }
+    fn p(&mut self, name: &str, d: &str, g: &str, s: &str, w: f64, l: f64, m: i64) {
+        self.mos(name, MosKind::Pmos, d, g, s, w, l, m)
+    }
+    fn n(&mut self, name: &str, d: &str, g: &str, s: &str, w: f64, l: f64, m: i64) {
+        self.mos(name, MosKind::Nmos, d, g, s, w, l, m)
+    }
+    fn r(&mut self, name: &str, a: &str, b: &str, mon: &Monitor, total: f64) {
+        self.el.push(Element::Res {
+            name: name.into(),
+            a: a.into(),
+            b: b.into(),
+            bulk: "vss".into(),
+            w_um: mon.res_w_um,
+            l_um: mon.seg(total),
+            bends: mon.res_bends,
+            m: 1,
+        });
+    }
+    fn c(&mut self, t: &str) {
+        self.el.push(Element::Comment(t.into()));
+    }
+}
+
+/// Build the monitor of a variant, or `None` when it has no `[monitor]` table.
+pub fn monitor(v: &Variant) -> Option<Circuit> {
+    let m = v.monitor.as_ref()?;
+    let (nw, nl, pw, pl) = (m.nmos_w_um, m.nmos_l_um, m.pmos_w_um, m.pmos_l_um);
+    let mut b = B { el: Vec::new() };
+    b.c("--- bias: beta multiplier, I = n*UT*ln(beta_ratio)/R1 ---");
+    b.p("MP1", "n1", "pb", "vdd", pw, pl, 1);
+    b.p("MP2", "pb", "pb", "vdd", pw, pl, 1);
+    b.n("MN1", "n1", "n1", "vss", nw, nl, 1);
+    b.n("MN2", "pb", "n1", "ns", nw, nl, m.beta_ratio);
+    b.r("R1", "ns", "vss", m, m.r1_l_um);
+    b.c("--- start-up ---");
+    b.p("MS1A", "su", "vss", "sa", 0.3, m.startup_l_um, 1);
+    b.p("MS1B", "sa", "vss", "vdd", 0.3, m.startup_l_um, 1);
+    b.n("MS2", "su", "n1", "vss", 10.0, 0.5, 2);
+    b.n("MS3", "pb", "su", "vss", 0.3, 2.0, 1);
+    b.c("--- reference vr = Vgs(MN3) + I*R2 ---");
+    b.p("MP3", "vr", "pb", "vdd", pw, pl, 1);
+    b.r("R2", "vr", "vr2", m, m.r2_l_um);
+    b.n("MN3", "vr2", "vr2", "vss", nw, nl, 1);
+    b.c("--- divider with hysteresis (MH shorts RS while PG is low) ---");
+    b.r("RT", "vdd", "tap", m, m.rt_l_um);
+    b.r("RA", "tap", "h", m, m.ra_l_um);
+    b.r("RS", "h", "vss", m, m.rs_l_um);
+    b.n("MH", "h", "pgb", "vss", 1.0, 1.0, 1);
+    b.c("--- comparator (o2 high = rail good) ---");
+    b.n("MN4", "d4", "vr", "tl", nw, nl, 2);
+    b.n("MN5", "o1", "tap", "tl", nw, nl, 2);
+    b.n("MN6", "tl", "n1", "vss", nw, nl, 1);
+    b.p("MP4", "d4", "d4", "vdd", pw, pl, 1);
+    b.p("MP5", "o1", "d4", "vdd", pw, pl, 1);
+    b.p("MP6", "o2", "o1", "vdd", pw, pl, 1);
+    b.n("MN7", "o2", "n1", "vss", nw, nl, 1);
+    b.c("--- reference-ready lock with start-up delay ---");
+    b.p("MPR", "nr", "pb", "vdd", pw, m.ready_pmos_l_um, 1);
+    b.n("MNR", "nr", "vr", "nx", 0.5, m.ready_nmos_l_um, 1);
+    b.n("MND", "nx", "nd", "vss", 0.5, 2.0, 1);
+    b.p("MPD", "nd", "pb", "vdd", pw, m.delay_pmos_l_um, 1);
+    b.el.push(Element::Cap {
+        name: "CD".into(),
+        plus: "nd".into(),
+        minus: "vss".into(),
+        w_um: m.delay_cap_side_um,
+        l_um: m.delay_cap_side_um,
+        m: 1,
+    });
+    b.n("MNDR", "nd", "su", "vss", 0.5, 20.0, 1);
+    b.n("MNQ2", "o2", "su", "vss", 1.0, 4.0, 1);
+    b.n("MNQ", "o2", "nr", "vss", 1.0, 1.0, 1);
+    b.c("--- output: skewed inverters, PG low by default ---");
+    b.p("MP8", "pgb", "o2", "vdd", 2.0, 0.5, 1);
+    b.n("MN8", "pgb", "o2", "vss", 0.5, 4.0, 1);
+    b.p("MP9", "pg", "pgb", "vdd", 0.5, 4.0, 1);
+    b.n("MN9", "pg", "pgb", "vss", 2.0, 0.5, 1);
+    Some(Circuit {
+        name: format!("{}_mon", v.name),
+        variant: v.name.clone(),
+        ports: vec!["vdd".into(), "pg".into(), "vss".into()],
+        notes: vec![
+            "rail monitor (brown-out detector): pg high = rail above the rising threshold".into(),
+            format!(
+                "rhigh w={} um, {} bends per body; segment = total length / {}",
+                m.res_w_um,
+                m.res_bends,
+                m.res_bends + 1
+            ),
+        ],
+        elements: b.el,
+    })
+}
