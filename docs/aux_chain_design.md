@@ -1,0 +1,122 @@
+# Auxiliary Vx chain for the tag rectifier: design groundwork (issue 3)
+
+Status: hand-written SPICE prototype, tt 27 C only. The netlister does not implement this yet
+(`mode = "aux"` is still rejected). All numbers come from `analysis/rectbench.py`
+(the secant settle, then 200 recorded cycles with the last 50 measured; every point reported here is `settled`) on a modified copy of
+`build/tag/tag.spice`: main chain W=40u ng=8 L=0.4u, M1 hv nmos 8u/0.45u, 25x25 um coupling/storage
+caps, 1 MOhm / 10 pF bench load, 920 MHz. Dev files (not committed): `build/aux_dev/`
+(`gen_aux.py` writes the netlists, `run.py` is the sweep driver, `res_*.json` holds the results).
+
+## 1. Topology (paper Fig. 5 idea, simplified)
+
+The paper (sec. 4) biases every main PMOS gate below its drain with a PMOS diode (P0..P6) fed by
+a high-impedance NMOS diode stack to ground. On the RF-swinging drains of M3/M5/M7 it uses DC-block caps,
+and it biases the NMOS M1 from the top of a divider. We keep the idea but make one change. The bias current
+comes from one shared current reference mirrored into every gate, not from a separate divider stack per gate.
+A divider's current is exponential in its own node voltage, so Vx would follow Pin strongly.
+
+Per main device Mk (k = 2..10, drain node D = b1,a2,b2,a3,b3,a4,b4,a5,vout):
+
+```
+XM2   b1 g2 a1 b1 sg13_hv_pmos w=40u l=0.4u ng=8      * main device, bulk = drain
+XPA2_1 x2_1 x2_1 b1  x2_1 sg13_hv_pmos w=4u l=0.4u ng=1   * 2 diode-connected pmos, bulk = drain (low side)
+XPA2_2 g2   g2   x2_1 g2  sg13_hv_pmos w=4u l=0.4u ng=1   *   -> Vx = 2 x Vsg(Isink)
+XCG2  b1 g2 cap_cmim w=25u l=25u                          * gate-to-drain cap: bypass (b nodes) / AC copy (a nodes)
+XNS2  g2 vbn vss vss sg13_hv_nmos w=0.5u l=20u ng=1       * nA mirror sink to vss
+...
+XRREF vout vbn vss rhigh w=0.5u l=9191u b=0               * ~25 MOhm reference resistor from vout
+XNREF vbn vbn vss vss sg13_hv_nmos w=1u l=1u ng=1         * reference diode; vbn is also M1's gate
+XCBN  vbn vss cap_cmim w=25u l=25u
+XM1   vss vbn a1 vss sg13_hv_nmos w=8u l=0.45u ng=2       * Vx1 = Vgs of the reference diode (~0.56-0.64 V)
+```
+
+- The cap from gate to drain makes the gate follow the drain's RF swing, so the same cell serves both the DC
+  drains (b_k, vout) and the RF drains (a_k) of the paper. On an a-node it acts as the DC-block cap. Over the
+  measured window the ripple in the generated Vx (drain minus gate) is only 7-26 mV p-p (1 pF against ~75 fF of gate).
+- Only devices that are in the kit are used: sg13_hv_pmos (bulk = drain), sg13_hv_nmos, cap_cmim and one rhigh.
+
+## 2. Sizing rationale
+
+- **Why two diodes per gate.** The hand-analysis optimum is about 0.49 V at tt 27, 0.65 V at ss -40 and 0.26 V at ff 125.
+  Almost all of that spread comes from temperature (about -2.4 mV/K); the corner itself adds roughly +-30 mV. A DC check of
+  thick-oxide pmos diodes (build/aux_dev/dc) gave these Vsg values at constant current:
+
+  | diode (W/L), I | -40 C | 27 C | 125 C | TC |
+  |---|---|---|---|---|
+  | 1 x 0.5u/10u, 1 nA | 0.437 | 0.375 | 0.265 | about -1.0 mV/K |
+  | 2 x 2u/0.4u, 1 nA | 0.644 | 0.473 | 0.197 | about -2.7 mV/K |
+  | 2 x 0.5u/2u, 0.1 nA | 0.699 | 0.528 | 0.249 | about -2.7 mV/K |
+
+  A single diode tracks only half of the optimum's slope. A stack of two small diodes at about 1 nA tracks the
+  optimum's level and slope closely, provided the current stays roughly constant over temperature.
+  The cost is that Vx moves by 2·n·Vt ≈ 78 mV for each e-fold change in current, so the current has to be Pin-stable.
+- **Current.** 4u/0.4u diodes at a sink current of about 2 nA give Vx ≈ 0.48 V at -20 dBm. The sinks are
+  0.5u/20u, mirrored at about 1/40 from the 1u/1u reference. Total bias current = Iref + 9 sinks ≈ 1.2 x Iref
+  (the per-sink current was estimated from the mirror ratio, not measured).
+- **Reference.** The current is (Vout - Vbn)/R through a 25 MOhm rhigh: 72 nA at -20 dBm and 147 nA at -15 dBm, which is 3 % of the load current.
+  Because this current follows Vout, Vx climbs with Pin (see the table). The rhigh is 9.2 mm of 0.5 um line,
+  roughly 0.01 mm2. Both the area and the Pin dependence argue for a different reference (see section 5).
+- **M1.** Its gate sits on vbn: the Vgs of an NMOS diode at Iref, which also tracks Vth(T). It reads 0.56 V at
+  -20 dBm, slightly above the 0.49 V target. The reference diode could be widened about 2x.
+- **Start-up.** The network draws its power from vout. At -28 dBm with vout near 0, the chain stays dead:
+  uncompensated thick-oxide diodes at 0.2 V amplitude pump nothing, and the secant collapsed to 1 mV.
+  From a start near the settled vout, the circuit holds. So the compensated state and the dead state are both
+  stable; a cold-start bench and a start-up aid are needed (see section 5). The bench's .ic does not show this problem.
+
+## 3. Measured, tt 27 C (design "auxC": 2 x 4u/0.4u diodes, 0.5u/20u sinks, no limiter)
+
+Generated Vx = mean(V(drain) - V(gate)) over the last 50 cycles. Vx1 is V(vbn), i.e. gate minus drain of M1. The ideal-Vx
+reference chain uses 0.45 V, with the same devices, interpolated to the same Pin.
+
+| Pin dBm | Vx1 | Vx2 | Vx3..Vx6 | Vx7 | Vx8 | Vx9 | Vx10 | Vout aux / ideal (V) | PCE aux / ideal | Iref (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| -19.7 | 0.565 | 0.448 | 0.482-0.484 | 0.485 | 0.485 | 0.485 | 0.485 | 2.36 / 2.57 | 51.6 % / 59.9 % | 72 |
+| -14.8 | 0.594 | 0.512 | 0.513 | 0.514 | 0.514 | 0.515 | 0.517 | 4.27 / 4.80 | 54.6 % / 67.8 % | 147 |
+| -9.9 | 0.621 | 0.537 | 0.537-0.541 | 0.547 | 0.556 | 0.568 | 0.582 | 7.38 / 8.80 | 53.5 % / 74.7 % | 271 |
+| -6.8 | 0.636 | 0.549 | 0.550-0.569 | 0.586 | 0.604 | 0.622 | 0.638 | 9.92 / 12.84 | 47.0 % / 78.5 % | 371 |
+
+(Pin is whatever each drive amplitude delivered: amplitudes 0.4, 0.63, 1.0 and 1.3 V. A -5 dBm point was not run.)
+
+- From -20 to -15 dBm, Vx stays within about 0.03 V of the 0.49 V optimum. Above that it rises by about 6 mV/dB because
+  Iref follows Vout. The upper devices rise fastest (Vx10 = 0.64 V at -6.8 dBm) because their sinks leave saturation
+  less cleanly and their drains carry the most voltage. Over -20 to -5 dBm the "within 50 mV" row is **not met**
+  with an unclamped Vout. With a limiter holding Vout at 3.3 V, Iref is capped near 110 nA, so Vx should stay below
+  about 0.52 V (expected, not measured).
+- The PCE deficit against the ideal chain is 8 points at -20 dBm and 13 at -15. The causes are Vx above 0.45 V
+  (more reverse conduction), the 3 % bias current, and the 1 pF gate caps. At high Pin the rising Vx dominates.
+- An earlier sizing (1u/0.4u diodes, sinks 5u L) gave Vx = 0.62 V. With 0.5u/20u sinks (auxB) it gave 0.55 V, with
+  Vout higher than the ideal chain but PCE only 38.7 % at -17.8 dBm. Vx above the optimum costs a lot.
+- Stress without a limiter (-6.8 dBm, Vout = 9.9 V): the main-chain devices see only |Vds| <= 2.27 V and
+  |Vgs| <= 1.67 V. The devices that are overstressed are the aux sinks and the reference. XNS10 has its drain at
+  about vout - 0.64 V against vss (9.3 V), and the rhigh and XNREF side sits at vout. The n-well-to-substrate
+  junctions (not in the model) sit at the chain nodes too. The limiter is therefore needed mainly for the aux network and the rail.
+
+## 4. Shunt limiter at vout (first try; not yet working)
+
+The proposal is a shunt NMOS 40u/0.45u ng=8 from vout to vss. Its gate lg is fed from vout through a stack of
+bulk-to-drain PMOS diodes, and lg is pulled down by one more nA mirror sink from vbn. The shunt turns on once
+vout exceeds (stack drop at nA) + Vth_n. At 0 dBm it has to sink about 1 mW / 3.3 V = 0.3 mA.
+
+- First try, 6 x 1u/0.4u diodes ("auxCL"): the onset is far too low. At -18.3 dBm lg = 0.50 V, Vout = 2.12 V and
+  PCE = 30 % (against 51.6 % without the limiter). Six diodes at nA drop only about 1.6 V.
+  The points at higher amplitude (1, 2, 3 V) did not settle within the time box; the run was stopped.
+- Next steps: use 9-10 diodes, or longer or narrower ones (0.5u/10u drops about 0.37 V at 1 nA). Aim for onset
+  (shunt at 10 nA) near 2.6 V and full clamp (0.3 mA) at 3.3 V or below.
+  The stack's TC is about -1 mV/K per diode, so the clamp comes in ~0.8 V earlier at 125 C, which is the safe direction.
+  At -40 C, check that the full clamp stays below 3.6 V. Then verify |Vds| and |Vgs| of every device,
+  including the aux sinks and the shunt itself, up to 0 dBm delivered.
+
+## 5. What remains
+
+1. **A reference that does not depend on Pin.** Replace the rhigh-from-vout with a subthreshold beta-multiplier
+   (I = n·Vt·ln K / R; with K = 8 it is about 10 nA from an 8 MOhm rhigh). Its current is roughly PTAT, which adds only about +20 mV to a
+   2-diode Vx at 125 C, and it needs only about 0.7 V of supply. It needs a start-up device. This addresses the Pin
+   creep, the 0.01 mm2 resistor and part of the bias cost together.
+2. **Cold start.** The compensated state is reachable only from above. Add a start-up bench (vout = 0, ramped RF)
+   and a start-up aid, such as leaving M1 and M2 uncompensated or weakly self-biased, like the paper's uncompensated M9/M10.
+3. Temperature and corners: ss -40 / ff 125 / tt ±T sweeps were not run. The DC diode data predicts 0.64 V / 0.20 V
+   for the Vx stack, against 0.65 / 0.26 optimum (at constant current).
+4. Re-center Vx at about 0.45-0.49 V: widen the diodes to about 5u, or cut the sink current, and re-measure the PCE gap.
+   Check the source-bulk forward bias of the aux diodes and trade CG (1 pF, 625 um2 x 9) against Vx ripple.
+5. Finish the limiter sizing (section 4) and the stress table up to 0 dBm. Then the netlister work: `mode = "aux"`
+   with these parameters, and the planted fault "one aux diode with bulk tied to source".
