@@ -9,7 +9,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must point at the open PDKs holding ihp-sg13g2)
 endif
 
-.PHONY: all setup tag tag-netlist hand sweeps test test-rust test-py clean
+.PHONY: all setup tag tag-netlist hand sweeps test test-rust test-py clean check-tag check-tag-short mc
 
 all: tag
 
@@ -36,7 +36,7 @@ sweeps: setup
 # milestone 1: netlists + hand analysis summary (sweeps take ~15 min on 8 cores)
 tag: tag-netlist hand sweeps
 
-test: setup test-rust test-py
+test: setup test-rust test-py check-tag-short
 
 test-rust:
 	cargo test --release --quiet
@@ -44,5 +44,34 @@ test-rust:
 test-py:
 	$(PY) -m pytest -q tests
 
+# spec gate (issue 3): full = all corners x temperatures + 40-run MC, writes the committed report;
+# short = spec ci_conditions (tt 27, ss 125, ff -40) + 40-run MC (run by make test)
+check-tag: setup
+	$(PY) -m analysis.checktag --full --variant variants/tag.toml --report reports/tag_schematic.md
+
+check-tag-short: setup
+	$(PY) -m analysis.checktag --short --variant variants/tag.toml
+
+N ?= 40
+mc: setup
+	$(PY) -m analysis.mc --n $(N) --variant variants/tag.toml
+
 clean:
 	rm -rf build
+
+# layout sign-off (issue 4): netlist, GDS, LEF, KLayout DRC (full deck, --no_density: density/fill
+# belong to a finished tile), LVS (outcome parsed), guard-ring check, area
+.PHONY: signoff-tag layout-png
+SIGNOFF_V := tag
+signoff-tag: setup
+	$(BIN) netlist variants/$(SIGNOFF_V).toml -o build/$(SIGNOFF_V)
+	$(BIN) gds variants/$(SIGNOFF_V).toml -o build/$(SIGNOFF_V)
+	$(BIN) lef variants/$(SIGNOFF_V).toml -o build/$(SIGNOFF_V)
+	verify/drc.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/drc
+	verify/lvs.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds build/$(SIGNOFF_V)/$(SIGNOFF_V).cdl $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/lvs
+	klayout -b -r verify/guardring.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect
+	klayout -b -r verify/area.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect
+
+layout-png: signoff-tag
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r verify/png.py \
+	    -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd png=docs/img/layout_$(SIGNOFF_V).png

@@ -1,4 +1,4 @@
-# test case (must be rejected): tag.toml with one fault: compensation.mode = "aux" (reserved, not yet implemented)
+# test case (must be rejected): tag.toml with one fault: compensation.mode = "aux" without the [aux] table
 # stagerect variant: one Dickson rectifier for the IHP SG13G2 kit.
 # Float fields accept integers too (w_um = 16 is fine); stages and ng must be integers.
 # Unknown keys are errors.
@@ -17,9 +17,9 @@ r_ohm = 1.0e6                # load resistance on vout in Ohm, > 0
 c_out_pf = 10.0              # output (last storage) capacitor on vout in pF, > 0
 
 [main]                       # main-chain sg13_hv_pmos, bulk tied to drain
-w_um = 16.0                  # total width in um, > 0; w_um/ng >= 0.30 (model minimum width per finger)
+w_um = 32.0                  # total width in um, > 0; w_um/ng >= 0.30 (model minimum width per finger)
 l_um = 0.40                  # gate length in um, >= 0.40 (kit rule Gat.a4 / model minimum for hv pmos)
-ng = 4                       # number of gate fingers, integer >= 1
+ng = 8                       # number of gate fingers, integer >= 1
 
 [first]                      # first device of the chain (from vss to node a1)
 device = "nmos"              # "nmos" (sg13_hv_nmos, bulk=drain=vss) or "pmos" (sg13_hv_pmos, bulk=drain=a1)
@@ -34,5 +34,25 @@ storage_w_um = 25.0          # storage caps CS1..CS(N-1) (b_k to vss): width
 storage_l_um = 25.0          # storage caps: length
 
 [compensation]               # threshold compensation of the gates
-mode = "aux"                 # "ideal": ideal Vx sources (hand analysis only). "aux" is reserved for the auxiliary chain (not yet implemented: rejected)
-vx_v = 0.35                  # compensation voltage in V; required when mode = "ideal"; 0 <= vx_v <= 1.0
+mode = "aux"                 # "aux": auxiliary Vx network of [aux] (kit devices only). "ideal": ideal Vx sources, hand analysis only (variants/tag_ideal.toml)
+# vx_v = 0.44                # only with mode = "ideal": compensation voltage in V, 0 <= vx_v <= 1.0
+
+
+[monitor]                    # optional rail monitor (brown-out detector), subckt "<name>_mon vdd pg vss"; see docs/monitor_design.md
+nmos_w_um = 2.0              # sg13_hv_nmos mirrors, pair, reference diode: width (>= 0.30)
+nmos_l_um = 10.0             # ... length (>= 0.45, Gat.a3)
+pmos_w_um = 2.0              # sg13_hv_pmos mirrors: width (>= 0.30)
+pmos_l_um = 10.0             # ... length (>= 0.40, Gat.a4)
+beta_ratio = 8               # beta-multiplier area ratio (MN2 multiplier), integer 2..=64
+startup_l_um = 200.0         # start-up pull-up pmos (two in series, w 0.3 um): length of each
+ready_pmos_l_um = 20.0       # reference-ready lock: pmos mirror length (about I/2)
+ready_nmos_l_um = 20.0       # reference-ready lock: nmos (w 0.5 um, gate vr) length
+delay_pmos_l_um = 40.0       # start-up delay: pmos mirror length (about I/4 into the delay cap)
+delay_cap_side_um = 31.6     # start-up delay cap_cmim side (square, ~1.5 pF); MIM.a / MIM.g
+res_w_um = 0.5               # rhigh width (>= 0.50, Rhi.a)
+res_bends = 9                # rhigh bends per resistor body; segment = total / (bends + 1) >= 0.50 (Rhi.f)
+r1_l_um = 5400.0             # total rhigh length of R1 (PTAT bias current)
+r2_l_um = 29000.0            # total rhigh length of R2 (PTAT part of the reference)
+rt_l_um = 5023.0             # divider top
+ra_l_um = 9378.0             # divider bottom (always in)
+rs_l_um = 2581.0             # divider hysteresis segment (shorted while PG is low)

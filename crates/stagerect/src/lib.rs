@@ -4,6 +4,8 @@
 //! - [`netlist`]: the circuit model, the rectifier builder and the
 //!   simulation (SPICE) and LVS (CDL) writers.
 
+pub mod layout;
+pub mod lef;
 pub mod netlist;
 pub mod params;
 

@@ -1,6 +1,6 @@
 //! `stagerect` command line.
 
-use stagerect::{netlist, params};
+use stagerect::{layout, lef, netlist, params};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -9,6 +9,13 @@ usage:
   stagerect netlist <variant.toml> -o <outdir> [--set key=value ...] [--name NEW]
       write <outdir>/<name>.spice (simulation) and <outdir>/<name>.cdl (LVS):
       <name>_rect, and <name>_mon when the variant has a [monitor] table
+  stagerect gds <variant.toml> -o <outdir> [--set ...] [--name NEW]
+      write <outdir>/<name>.gds (top cell <name>_rect): device leaves from the
+      kit PCells via pdk/leaves.py (klayout -zz -r, needs PDK_ROOT; leaves in
+      <outdir>/leaves/), wells, rings, routing and pins drawn here
+  stagerect lef <variant.toml> -o <outdir> [--set ...] [--name NEW]
+      write <outdir>/<name>.lef: abstract of the same layout (pins rf, vout,
+      vss on their metal, one OBS per metal layer)
   stagerect check <variant.toml> [--set key=value ...] [--name NEW]
       validate only, print `ok: <path>`
   stagerect --version
@@ -83,6 +90,27 @@ fn write_netlists(v: &params::Variant, src: &Path, out: &Path) -> Result<(), Str
     Ok(())
 }
 
+fn build_layout(v: &params::Variant, out: &Path) -> Result<(netlist::Circuit, gds21::GdsLibrary), String> {
+    let c = netlist::rectifier(v);
+    let specs = layout::leaf_specs(&c)?;
+    let dir = out.join("leaves");
+    std::fs::create_dir_all(&dir).map_err(|e| format!("{}: cannot create: {e}", dir.display()))?;
+    let spec = dir.join("spec.json");
+    std::fs::write(&spec, layout::leaf_specs_json(&specs))
+        .map_err(|e| format!("{}: cannot write: {e}", spec.display()))?;
+    let script = std::env::var("STAGERECT_LEAVES").unwrap_or_else(|_| "pdk/leaves.py".into());
+    layout::run_leaves(Path::new(&script), &spec, &dir)?;
+    let leaves = layout::read_leaves(&dir, &specs)?;
+    let lib = layout::build(&c, &leaves)?;
+    Ok((c, lib))
+}
+
+fn write_gds(v: &params::Variant, out: &Path) -> Result<(), String> {
+    let (_, lib) = build_layout(v, out)?;
+    let p = out.join(format!("{}.gds", v.name));
+    std::fs::write(&p, layout::to_bytes(&lib)?).map_err(|e| format!("{}: cannot write: {e}", p.display()))
+}
+
 fn main() -> ExitCode {
     let argv: Vec<String> = std::env::args().skip(1).collect();
     match argv.first().map(String::as_str) {
@@ -104,11 +132,11 @@ fn main() -> ExitCode {
         Ok(a) => a,
         Err(e) => return fail(&e),
     };
-    if args.cmd != "netlist" && args.cmd != "check" {
+    if !["netlist", "check", "gds", "lef"].contains(&args.cmd.as_str()) {
         return fail(&format!("unknown subcommand `{}` (try --help)", args.cmd));
     }
-    if args.cmd == "netlist" && args.out.is_none() {
-        return fail("netlist needs -o <outdir>");
+    if args.cmd != "check" && args.out.is_none() {
+        return fail(&format!("{} needs -o <outdir>", args.cmd));
     }
     // Validate everything before touching the output directory.
     let v = match params::load(&args.variant, &args.sets) {
@@ -118,6 +146,24 @@ fn main() -> ExitCode {
     if args.cmd == "check" {
         println!("ok: {}", args.variant.display());
         return ExitCode::SUCCESS;
+    }
+    if args.cmd == "lef" {
+        let out = args.out.as_deref().unwrap();
+        let r = build_layout(&v, out).and_then(|(c, lib)| {
+            let text = lef::to_string(&lef::abstract_of(&lib, &c.name, &c.ports)?)?;
+            let p = out.join(format!("{}.lef", v.name));
+            std::fs::write(&p, text).map_err(|e| format!("{}: cannot write: {e}", p.display()))
+        });
+        return match r {
+            Ok(()) => ExitCode::SUCCESS,
+            Err(e) => fail(&e),
+        };
+    }
+    if args.cmd == "gds" {
+        return match write_gds(&v, args.out.as_deref().unwrap()) {
+            Ok(()) => ExitCode::SUCCESS,
+            Err(e) => fail(&e),
+        };
     }
     match write_netlists(&v, &args.variant, args.out.as_deref().unwrap()) {
         Ok(()) => ExitCode::SUCCESS,

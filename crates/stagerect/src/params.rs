@@ -40,6 +40,10 @@ pub struct Variant {
     pub first: FirstDevice,
     pub caps: Caps,
     pub compensation: Compensation,
+    /// Auxiliary Vx network, reference and limiter sizes; required when
+    /// `compensation.mode = "aux"` (see docs/aux_chain_design.md).
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub aux: Option<Aux>,
     /// Optional rail monitor (brown-out detector), emitted as `<name>_mon`.
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub monitor: Option<Monitor>,
@@ -218,6 +222,207 @@ impl Monitor {
         }
         Ok(())
     }
+}
+
+/// Auxiliary compensation network of `compensation.mode = "aux"` (docs/aux_chain_design.md).
+/// All widths/lengths in um; every MOS is a single finger (ng = 1).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Aux {
+    /// diode-connected sg13_hv_pmos (bulk = drain) per main gate, drain -> gate
+    pub diodes: i64,
+    #[serde(deserialize_with = "de_f64")]
+    pub diode_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub diode_l_um: f64,
+    /// cap_cmim gate-to-drain of every compensated main device
+    #[serde(deserialize_with = "de_f64")]
+    pub gate_cap_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub gate_cap_l_um: f64,
+    /// sg13_hv_nmos current sink per gate (gate = vbn)
+    #[serde(deserialize_with = "de_f64")]
+    pub sink_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub sink_l_um: f64,
+    /// beta multiplier: nmos diode MRN1 (w, l), MRN2 = ref_ratio x MRN1 (m)
+    #[serde(deserialize_with = "de_f64")]
+    pub ref_n_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub ref_n_l_um: f64,
+    pub ref_ratio: i64,
+    /// beta multiplier: pmos mirror MRP1/MRP2 (bulk = source = vout)
+    #[serde(deserialize_with = "de_f64")]
+    pub ref_p_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub ref_p_l_um: f64,
+    /// beta multiplier resistor (rhigh, body vss): width, total length, bends
+    #[serde(deserialize_with = "de_f64")]
+    pub ref_res_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub ref_res_l_um: f64,
+    pub ref_res_bends: i64,
+    /// cap_cmim side (square) from vbn to vss
+    #[serde(deserialize_with = "de_f64")]
+    pub bias_cap_side_um: f64,
+    /// start-up: zero-Vgs leak pull-up MSU and kick MS1 (sg13_hv_nmos)
+    #[serde(deserialize_with = "de_f64")]
+    pub startup_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub startup_l_um: f64,
+    /// shunt limiter: lim_diodes pmos diodes (bulk = drain) vout -> lg, sink on lg,
+    /// shunt sg13_hv_nmos ML (vout -> vss, gate lg)
+    pub lim_diodes: i64,
+    #[serde(deserialize_with = "de_f64")]
+    pub lim_diode_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub lim_diode_l_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub lim_sink_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub lim_sink_l_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub lim_w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub lim_l_um: f64,
+    pub lim_ng: i64,
+}
+
+impl Aux {
+    pub fn res_seg(&self) -> f64 {
+        self.ref_res_l_um / (self.ref_res_bends + 1) as f64
+    }
+
+    fn validate(&self) -> Result<(), FieldError> {
+        let f = |k: &str| format!("aux.{k}");
+        let p = "sg13_hv_pmos";
+        let n = "sg13_hv_nmos";
+        let wmin = |k: &str, v: f64, model: &str| -> Result<(), FieldError> {
+            positive(&f(k), v, "um")?;
+            if v < W_PER_FINGER_MIN_UM - EPS {
+                return Err(FieldError::new(
+                    f(k),
+                    format!("{v} um is below the minimum {W_PER_FINGER_MIN_UM:.2} um for {model} (model minimum width per finger)"),
+                ));
+            }
+            Ok(())
+        };
+        let lmin = |k: &str, v: f64, model: &str| -> Result<(), FieldError> {
+            positive(&f(k), v, "um")?;
+            let (lm, rule) = if model == p {
+                (L_MIN_HV_PMOS_UM, "Gat.a4")
+            } else {
+                (L_MIN_HV_NMOS_UM, "Gat.a3")
+            };
+            if v < lm - EPS {
+                return Err(FieldError::new(
+                    f(k),
+                    format!("{v} um is below the kit minimum {lm:.2} um for {model} (rule {rule})"),
+                ));
+            }
+            Ok(())
+        };
+        let int = |k: &str, v: i64, lo: i64, hi: i64| -> Result<(), FieldError> {
+            if !(lo..=hi).contains(&v) {
+                return Err(FieldError::new(
+                    f(k),
+                    format!("{v} is out of range {lo}..={hi}"),
+                ));
+            }
+            Ok(())
+        };
+        int("diodes", self.diodes, 1, 8)?;
+        wmin("diode_w_um", self.diode_w_um, p)?;
+        lmin("diode_l_um", self.diode_l_um, p)?;
+        cap_side(
+            "aux.gate_cap_w_um",
+            "aux.gate_cap_l_um",
+            self.gate_cap_w_um,
+            self.gate_cap_l_um,
+        )?;
+        wmin("sink_w_um", self.sink_w_um, n)?;
+        lmin("sink_l_um", self.sink_l_um, n)?;
+        wmin("ref_n_w_um", self.ref_n_w_um, n)?;
+        lmin("ref_n_l_um", self.ref_n_l_um, n)?;
+        int("ref_ratio", self.ref_ratio, 2, 64)?;
+        wmin("ref_p_w_um", self.ref_p_w_um, p)?;
+        lmin("ref_p_l_um", self.ref_p_l_um, p)?;
+        positive(&f("ref_res_w_um"), self.ref_res_w_um, "um")?;
+        if self.ref_res_w_um < RHIGH_W_MIN_UM - EPS {
+            return Err(FieldError::new(
+                f("ref_res_w_um"),
+                format!(
+                    "{} um is below the kit minimum {RHIGH_W_MIN_UM:.2} um for rhigh (rule Rhi.a)",
+                    self.ref_res_w_um
+                ),
+            ));
+        }
+        int("ref_res_bends", self.ref_res_bends, 0, 100)?;
+        positive(&f("ref_res_l_um"), self.ref_res_l_um, "um")?;
+        if self.res_seg() < RHIGH_L_MIN_UM - EPS {
+            return Err(FieldError::new(
+                f("ref_res_l_um"),
+                format!(
+                    "segment length {}/({}+1) = {} um is below the rhigh minimum body length {RHIGH_L_MIN_UM:.2} um (rule Rhi.f)",
+                    self.ref_res_l_um, self.ref_res_bends, self.res_seg()
+                ),
+            ));
+        }
+        cap_side(
+            "aux.bias_cap_side_um",
+            "aux.bias_cap_side_um",
+            self.bias_cap_side_um,
+            self.bias_cap_side_um,
+        )?;
+        wmin("startup_w_um", self.startup_w_um, n)?;
+        lmin("startup_l_um", self.startup_l_um, n)?;
+        int("lim_diodes", self.lim_diodes, 1, 20)?;
+        wmin("lim_diode_w_um", self.lim_diode_w_um, p)?;
+        lmin("lim_diode_l_um", self.lim_diode_l_um, p)?;
+        wmin("lim_sink_w_um", self.lim_sink_w_um, n)?;
+        lmin("lim_sink_l_um", self.lim_sink_l_um, n)?;
+        lmin("lim_l_um", self.lim_l_um, n)?;
+        if self.lim_ng < 1 {
+            return Err(FieldError::new(
+                f("lim_ng"),
+                format!("{} must be an integer >= 1", self.lim_ng),
+            ));
+        }
+        positive(&f("lim_w_um"), self.lim_w_um, "um")?;
+        let wf = self.lim_w_um / self.lim_ng as f64;
+        if wf < W_PER_FINGER_MIN_UM - EPS {
+            return Err(FieldError::new(
+                f("lim_w_um"),
+                format!("width per finger lim_w_um/lim_ng = {wf:.4} um is below the minimum {W_PER_FINGER_MIN_UM:.2} um for {n} (model minimum width per finger)"),
+            ));
+        }
+        Ok(())
+    }
+}
+
+/// cap_cmim side and area checks for a pair of fields.
+fn cap_side(fw: &str, fl: &str, w: f64, l: f64) -> Result<(), FieldError> {
+    for (f, v) in [(fw, w), (fl, l)] {
+        positive(f, v, "um")?;
+        if v < CMIM_SIDE_MIN_UM - EPS {
+            return Err(FieldError::new(
+                f,
+                format!(
+                    "{v} um is below the cap_cmim minimum side {CMIM_SIDE_MIN_UM} um (rule MIM.a)"
+                ),
+            ));
+        }
+    }
+    if w * l > CMIM_AREA_MAX_UM2 + EPS {
+        return Err(FieldError::new(
+            fw,
+            format!(
+                "cap_cmim area {w} um x {l} um = {} um^2 exceeds the maximum {CMIM_AREA_MAX_UM2} um^2 (rule MIM.g)",
+                w * l
+            ),
+        ));
+    }
+    Ok(())
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -607,14 +812,28 @@ impl Variant {
         cap_checks("storage", self.caps.storage_w_um, self.caps.storage_l_um)?;
         match self.compensation.mode {
             CompMode::Aux => {
-                return Err(FieldError::new(
-                    "compensation.mode",
-                    "\"aux\" (auxiliary compensation chain) is reserved but not yet implemented; use mode = \"ideal\"",
-                ))
+                if self.compensation.vx_v.is_some() {
+                    return Err(FieldError::new(
+                        "compensation.vx_v",
+                        "only for mode = \"ideal\"; with mode = \"aux\" the [aux] network generates Vx",
+                    ));
+                }
+                match &self.aux {
+                    None => {
+                        return Err(FieldError::new(
+                            "aux",
+                            "table [aux] is required when compensation.mode = \"aux\"",
+                        ))
+                    }
+                    Some(a) => a.validate()?,
+                }
             }
             CompMode::Ideal => match self.compensation.vx_v {
                 None => {
-                    return Err(FieldError::new("compensation.vx_v", "required when mode = \"ideal\""))
+                    return Err(FieldError::new(
+                        "compensation.vx_v",
+                        "required when mode = \"ideal\"",
+                    ))
                 }
                 Some(vx) if !(0.0..=1.0).contains(&vx) => {
                     return Err(FieldError::new(
@@ -622,7 +841,11 @@ impl Variant {
                         format!("{vx} V is out of range 0 <= vx_v <= 1.0"),
                     ))
                 }
-                Some(_) => {}
+                Some(_) => {
+                    if let Some(a) = &self.aux {
+                        a.validate()?;
+                    }
+                }
             },
         }
         if let Some(m) = &self.monitor {
@@ -645,14 +868,20 @@ mod tests {
     use super::*;
 
     pub const TAG: &str = include_str!("../../../variants/tag.toml");
+    pub const TAG_IDEAL: &str = include_str!("../../../variants/tag_ideal.toml");
 
     #[test]
     fn tag_parses() {
         let v = variant_from_str(TAG, &[]).unwrap();
         assert_eq!(v.stages, 5);
-        assert_eq!(v.main.w_um, 16.0);
+        assert_eq!(v.main.w_um, 32.0);
         assert_eq!(v.first.device, FirstKind::Nmos);
-        assert_eq!(v.ideal_vx(), Some(0.35));
+        assert_eq!(v.compensation.mode, CompMode::Aux);
+        assert_eq!(v.ideal_vx(), None);
+        assert_eq!(v.aux.as_ref().unwrap().diodes, 2);
+        let v = variant_from_str(TAG_IDEAL, &[]).unwrap();
+        assert_eq!(v.main.w_um, 32.0);
+        assert_eq!(v.ideal_vx(), Some(0.44));
     }
 
     #[test]
@@ -667,6 +896,10 @@ mod tests {
     fn float_rejected_for_integer() {
         let e = variant_from_str(TAG, &["main.ng=4.0".into()]).unwrap_err();
         assert_eq!(e.field, "main.ng");
+        let e = variant_from_str(TAG, &["aux.diodes=2.0".into()]).unwrap_err();
+        assert_eq!(e.field, "aux.diodes");
+        let e = variant_from_str(TAG, &["main.ng=4.0".into()]).unwrap_err();
+        assert_eq!(e.field, "main.ng");
     }
 
     #[test]
@@ -677,8 +910,8 @@ mod tests {
 
     #[test]
     fn set_override_applies_and_validates() {
-        let v = variant_from_str(TAG, &["main.w_um=1.6".into(), "name=tag_b".into()]).unwrap();
-        assert_eq!(v.main.w_um, 1.6);
+        let v = variant_from_str(TAG, &["main.w_um=3.2".into(), "name=tag_b".into()]).unwrap();
+        assert_eq!(v.main.w_um, 3.2);
         assert_eq!(v.name, "tag_b");
         let e = variant_from_str(TAG, &["main.l_um=0.2".into()]).unwrap_err();
         assert_eq!(e.field, "main.l_um");
@@ -704,7 +937,8 @@ mod tests {
 
     #[test]
     fn missing_vx_for_ideal() {
-        let t = TAG.replace("vx_v = 0.35", "");
+        let t = TAG_IDEAL.replace("vx_v = 0.44", "");
+        assert_ne!(t, TAG_IDEAL);
         let e = variant_from_str(&t, &[]).unwrap_err();
         assert_eq!(e.field, "compensation.vx_v");
     }
@@ -752,6 +986,46 @@ mod tests {
         assert_eq!(e.field, "monitor.bogus");
         let e = variant_from_str(TAG, &["monitor.beta_ratio=8.0".into()]).unwrap_err();
         assert_eq!(e.field, "monitor.beta_ratio");
+    }
+
+    #[test]
+    fn aux_table_rules() {
+        for (set, field, rule) in [
+            ("aux.diode_l_um=0.3", "aux.diode_l_um", "Gat.a4"),
+            ("aux.sink_l_um=0.4", "aux.sink_l_um", "Gat.a3"),
+            ("aux.diode_w_um=0.2", "aux.diode_w_um", "minimum width"),
+            ("aux.gate_cap_w_um=300", "aux.gate_cap_w_um", "MIM.g"),
+            ("aux.bias_cap_side_um=1", "aux.bias_cap_side_um", "MIM.a"),
+            ("aux.ref_res_w_um=0.4", "aux.ref_res_w_um", "Rhi.a"),
+            ("aux.ref_res_l_um=4", "aux.ref_res_l_um", "Rhi.f"),
+            ("aux.lim_w_um=2", "aux.lim_w_um", "width per finger"),
+            ("aux.diodes=0", "aux.diodes", "1..=8"),
+            ("aux.lim_diodes=21", "aux.lim_diodes", "1..=20"),
+            ("aux.ref_ratio=65", "aux.ref_ratio", "2..=64"),
+            (
+                "compensation.vx_v=0.4",
+                "compensation.vx_v",
+                "mode = \"ideal\"",
+            ),
+        ] {
+            let e = variant_from_str(TAG, &[set.into()]).unwrap_err();
+            assert_eq!(e.field, field, "{set}");
+            assert!(e.msg.contains(rule), "{set}: {e}");
+        }
+        let mut t = parse_table(TAG).unwrap();
+        t.remove("aux");
+        let e = from_table(t).unwrap().validate().unwrap_err();
+        assert_eq!(e.field, "aux");
+        // ideal mode ignores (but still validates) an [aux] table
+        let v = variant_from_str(
+            TAG,
+            &[
+                "compensation.mode=\"ideal\"".into(),
+                "compensation.vx_v=0.44".into(),
+            ],
+        )
+        .unwrap();
+        assert_eq!(v.ideal_vx(), Some(0.44));
     }
 
     #[test]

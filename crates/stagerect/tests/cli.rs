@@ -11,7 +11,7 @@ fn bin() -> Command {
 }
 
 /// (case file, field that the error must name)
-const BAD: [(&str, &str); 9] = [
+const BAD: [(&str, &str); 14] = [
     ("bad_zero_stages.toml", "stages"),
     ("bad_l_below_min.toml", "main.l_um"),
     ("bad_negative_w.toml", "main.w_um"),
@@ -20,7 +20,12 @@ const BAD: [(&str, &str); 9] = [
     ("bad_missing_field.toml", "load.r_ohm"),
     ("bad_w_per_finger.toml", "main.w_um"),
     ("bad_cap_too_big.toml", "caps.coupling_w_um"),
-    ("bad_mode_aux.toml", "compensation.mode"),
+    ("bad_mode_aux.toml", "aux"),
+    ("bad_aux_diode_l.toml", "aux.diode_l_um"),
+    ("bad_aux_res_segment.toml", "aux.ref_res_l_um"),
+    ("bad_aux_vx_given.toml", "compensation.vx_v"),
+    ("bad_aux_unknown_key.toml", "aux.diode_m"),
+    ("bad_aux_ratio.toml", "aux.ref_ratio"),
 ];
 
 fn assert_one_line_error(stderr: &[u8], file: &str, field: &str) {
@@ -62,7 +67,9 @@ fn bad_rule_names_appear() {
     for (case, rule) in [
         ("bad_l_below_min.toml", "rule Gat.a4"),
         ("bad_cap_too_big.toml", "rule MIM.g"),
-        ("bad_mode_aux.toml", "not yet implemented"),
+        ("bad_mode_aux.toml", "[aux] is required"),
+        ("bad_aux_diode_l.toml", "rule Gat.a4"),
+        ("bad_aux_res_segment.toml", "rule Rhi.f"),
         ("bad_unknown_key.toml", "unknown key"),
     ] {
         let r = bin()
@@ -88,6 +95,18 @@ fn good_case_writes_both_netlists() {
     let cdl = std::fs::read_to_string(out.join("tag.cdl")).unwrap();
     assert!(spice.contains(".subckt tag_rect rf vout vss\n"));
     assert!(spice.contains("* generated from variants/tag.toml, do not edit\n"));
+    // tag.toml is mode = "aux": no ideal element, so the CDL is signable
+    assert!(!cdl.contains("not signable"), "{cdl}");
+    assert!(!spice.lines().any(|l| l.starts_with('V')));
+
+    // the hand-analysis variant keeps its ideal sources and the warning
+    let r = bin()
+        .args(["netlist", "variants/tag_ideal.toml", "-o"])
+        .arg(&out)
+        .output()
+        .unwrap();
+    assert!(r.status.success(), "{}", String::from_utf8_lossy(&r.stderr));
+    let cdl = std::fs::read_to_string(out.join("tag_ideal.cdl")).unwrap();
     assert!(cdl.contains("* WARNING: contains ideal elements; this netlist is not signable\n"));
 
     let r = bin().args(["check", "variants/tag.toml"]).output().unwrap();
@@ -126,7 +145,7 @@ fn set_override_applies_and_is_validated() {
             "netlist",
             "variants/tag.toml",
             "--set",
-            "main.w_um=1.6",
+            "main.w_um=3.2",
             "--set",
             "stages=3",
             "--name",
@@ -140,7 +159,7 @@ fn set_override_applies_and_is_validated() {
     let spice = std::fs::read_to_string(out.join("tag_w1p6.spice")).unwrap();
     assert!(spice.contains(".subckt tag_w1p6_rect rf vout vss\n"));
     assert!(
-        spice.contains("XM2 b1 g2 a1 b1 sg13_hv_pmos w=1.6u l=0.4u ng=4 m=1\n"),
+        spice.contains("XM2 b1 g2 a1 b1 sg13_hv_pmos w=3.2u l=0.4u ng=8 m=1\n"),
         "{spice}"
     );
     assert!(

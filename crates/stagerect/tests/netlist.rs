@@ -7,12 +7,18 @@ use stagerect::netlist::{self, Circuit, Element, MosKind};
 use stagerect::params::variant_from_str;
 use std::collections::BTreeSet;
 
+/// Ideal-Vx chain (the hand-analysis variant, with the milestone-0 sizes the exact-line
+/// assertions below were written for).
 fn build(stages: i64, first: &str) -> Circuit {
     let v = variant_from_str(
-        TAG,
+        TAG_IDEAL,
         &[
             format!("stages={stages}"),
             format!("first.device=\"{first}\""),
+            "name=\"tag\"".into(),
+            "main.w_um=16".into(),
+            "main.ng=4".into(),
+            "compensation.vx_v=0.35".into(),
         ],
     )
     .unwrap();
@@ -298,7 +304,7 @@ fn writers_are_deterministic() {
 #[test]
 fn no_float_noise() {
     let v = variant_from_str(
-        TAG,
+        TAG_IDEAL,
         &[
             "main.w_um=44.665".into(),
             "main.l_um=0.4".into(),

@@ -6,6 +6,7 @@
 //! The simulation writer prefixes `X` (`XM2`, `XCC1`); the CDL writer prefixes
 //! the SPICE element letter (`MM2`, `CCC1`, `CCS1`, `R<name>`).
 
+pub mod aux;
 pub mod monitor;
 pub mod rectifier;
 
@@ -162,13 +163,50 @@ fn mos_line(prefix: &str, e: &Element) -> Option<String> {
             l_um,
             bends,
             m,
-        } => Some(format!(
-            "{prefix}{name} {a} {b} {bulk} {RES_MODEL} w={} l={} b={bends} m={m}",
-            um(*w_um),
-            um(*l_um)
-        )),
+        } => {
+            if prefix == "R" && *bends > 0 {
+                // LVS view: the kit's extractor reports a bent rhigh with a longer
+                // segment length and ps=0.18u; write what it measures.
+                let off = rhigh_lvs_offset_um(*w_um, *bends).unwrap_or_else(|| {
+                    panic!(
+                        "rhigh {name}: no measured LVS length offset for w={w_um} um, b={bends}; \
+                         measure it with the kit's LVS and add it to RHIGH_LVS_OFFSETS"
+                    )
+                });
+                Some(format!(
+                    "{prefix}{name} {a} {b} {bulk} {RES_MODEL} w={} l={} ps=0.18u b={bends} m={m}",
+                    um(*w_um),
+                    um(((*l_um + off) * 1e6).round() / 1e6)
+                ))
+            } else {
+                Some(format!(
+                    "{prefix}{name} {a} {b} {bulk} {RES_MODEL} w={} l={} b={bends} m={m}",
+                    um(*w_um),
+                    um(*l_um)
+                ))
+            }
+        }
         _ => None,
     }
+}
+
+/// Segment-length offsets (um) that the kit's KLayout LVS extractor adds to a
+/// bent rhigh drawn by the SG13_dev PCell, measured with the kit's own LVS on
+/// leaves of each (w, bends) (docs/layout_notes.md). Independent of l.
+pub const RHIGH_LVS_OFFSETS: &[(f64, i64, f64)] = &[
+    (0.5, 1, 0.5),
+    (0.5, 3, 0.845),
+    (0.5, 9, 1.055),
+    (1.0, 1, 1.0),
+    (1.0, 3, 1.595),
+    (1.0, 9, 1.955),
+];
+
+pub fn rhigh_lvs_offset_um(w_um: f64, bends: i64) -> Option<f64> {
+    RHIGH_LVS_OFFSETS
+        .iter()
+        .find(|(w, b, _)| (*w - w_um).abs() < 1e-9 && *b == bends)
+        .map(|(_, _, o)| *o)
 }
 
 /// Simulation netlist (ngspice with the kit's subckt models).

@@ -5,7 +5,7 @@
 //! Stage k holds M(2k-1) (b(k-1) or vss -> a_k), M(2k) (a_k -> b_k), CCk, CSk.
 //! Every sg13_hv_pmos has bulk = drain; a first nmos has bulk = drain = vss.
 
-use super::{Circuit, Element, MosKind};
+use super::{aux, Circuit, Element, MosKind};
 use crate::params::{FirstKind, Variant};
 
 fn a(k: i64) -> String {
@@ -48,6 +48,10 @@ fn vx(idx: i64, pos: String, neg: String, volts: f64, comment: &str) -> Element 
 pub fn rectifier(v: &Variant) -> Circuit {
     let n = v.stages;
     let vxv = v.ideal_vx();
+    let ax = match v.compensation.mode {
+        crate::params::CompMode::Aux => v.aux.as_ref(),
+        crate::params::CompMode::Ideal => None,
+    };
     let mut el = Vec::new();
     for k in 1..=n {
         el.push(Element::Comment(format!("--- stage {k} ---")));
@@ -61,7 +65,7 @@ pub fn rectifier(v: &Variant) -> Circuit {
                         name: "M1".into(),
                         kind: MosKind::Nmos,
                         d: "vss".into(),
-                        g: "g1".into(),
+                        g: if ax.is_some() { "vbn".into() } else { "g1".into() },
                         s: a(1),
                         b: "vss".into(),
                         w_um: f.w_um,
@@ -89,6 +93,9 @@ pub fn rectifier(v: &Variant) -> Circuit {
                     if let Some(x) = vxv {
                         el.push(vx(1, a(1), "g1".into(), x, ""));
                     }
+                    if let Some(ax) = ax {
+                        el.extend(aux::gate_bias(ax, 1, &a(1), "g1"));
+                    }
                 }
             }
         } else {
@@ -96,12 +103,18 @@ pub fn rectifier(v: &Variant) -> Circuit {
             if let Some(x) = vxv {
                 el.push(vx(idx, a(k), format!("g{idx}"), x, ""));
             }
+            if let Some(ax) = ax {
+                el.extend(aux::gate_bias(ax, idx, &a(k), &format!("g{idx}")));
+            }
         }
         // M(2k): a_k -> b_k
         let idx = 2 * k;
         el.push(pmos(idx, b(k, n), a(k), v));
         if let Some(x) = vxv {
             el.push(vx(idx, b(k, n), format!("g{idx}"), x, ""));
+        }
+        if let Some(ax) = ax {
+            el.extend(aux::gate_bias(ax, idx, &b(k, n), &format!("g{idx}")));
         }
         el.push(Element::Cap {
             name: format!("CC{k}"),
@@ -122,6 +135,9 @@ pub fn rectifier(v: &Variant) -> Circuit {
             });
         }
     }
+    if let Some(ax) = ax {
+        el.extend(aux::bias_and_limiter(ax));
+    }
     let mut notes = vec![format!(
         "{} ({} stages, {} Hz)",
         v.description, n, v.freq_hz
@@ -131,6 +147,9 @@ pub fn rectifier(v: &Variant) -> Circuit {
             "compensation: ideal Vx = {} V (hand-analysis variant, not for sign-off)",
             x
         ));
+    }
+    if ax.is_some() {
+        notes.push("compensation: auxiliary Vx network (diode stacks, beta-multiplier reference, shunt limiter); kit devices only".into());
     }
     notes.push("output capacitor and load are added by the bench, not in this block".into());
     Circuit {

@@ -5,6 +5,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 pub const TAG: &str = include_str!("../../../../variants/tag.toml");
+/// Hand-analysis variant (ideal Vx sources).
+pub const TAG_IDEAL: &str = include_str!("../../../../variants/tag_ideal.toml");
 
 pub fn repo_root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
@@ -92,6 +94,17 @@ pub fn parse(text: &str, cdl: bool) -> (String, Vec<String>, Vec<Dev>, Vec<Dev>)
                 (k.to_string(), v.to_string())
             })
             .collect();
+        let mut params: BTreeMap<String, String> = params;
+        if cdl && model == "rhigh" && params.contains_key("ps") {
+            // undo the LVS view's extractor length offset (see netlist::RHIGH_LVS_OFFSETS)
+            assert_eq!(params.remove("ps").as_deref(), Some("0.18u"), "{line}");
+            let um = |v: &str| v.trim_end_matches('u').parse::<f64>().unwrap();
+            let w = um(&params["w"]);
+            let b: i64 = params["b"].parse().unwrap();
+            let off = stagerect::netlist::rhigh_lvs_offset_um(w, b).expect("offset");
+            let l = ((um(&params["l"]) - off) * 1e6).round() / 1e6;
+            params.insert("l".into(), format!("{}u", l));
+        }
         devs.push(Dev {
             name: tok[0][1..].to_string(),
             model,

@@ -1,0 +1,756 @@
+//! Layout generator (GDS via gds21).
+//!
+//! Device leaves come from the kit's SG13_dev PCells through `pdk/leaves.py`
+//! (KLayout, `-zz -r`); this module only reads their GDS and the terminal
+//! JSON, places them and draws everything else:
+//!
+//! - one row of MOS tiles (netlist order). A tile is the leaf plus a gate poly
+//!   bar with contact (the PCells draw none), Metal1 extensions and Metal2
+//!   bars joining sources (below) and drains (above), and a tap ring: n-tap
+//!   (Activ in NWell, no pSD) inside its own NWell + ThickGateOx for a PMOS, p-tap
+//!   (Activ + pSD) inside ThickGateOx for an NMOS. Every MOS tile has its own
+//!   well and ring, so bulk nets never share a well.
+//! - one row of cap_cmim leaves (netlist order) with a Metal5 tab (MINUS) and a
+//!   TopMetal1 tab down to a Metal5 island (PLUS).
+//! - a routing channel between the rows: one horizontal Metal3 track per net
+//!   with two or more terminals (or a port); Metal2 verticals drop from the
+//!   MOS row, Metal4 verticals rise from the cap row, Via2/Via3 on the track.
+//! - a p+ substrate guard ring around everything, tied to `vss` at its left
+//!   side; port tracks run out through it to pins (Metal3 x/2 + x/25 label).
+//!
+//! Coordinates are integers in database units (1 nm). Output is fully
+//! deterministic (fixed dates, netlist order, BTreeMaps).
+
+pub mod geom;
+
+use crate::netlist::{Circuit, Element, MosKind};
+use geom::*;
+use gds21::{GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// One distinct device for `pdk/leaves.py` (parameters as kit strings).
+#[derive(Debug, Clone, PartialEq)]
+pub struct LeafSpec {
+    pub name: String,
+    pub kind: &'static str,
+    pub params: Vec<(&'static str, String)>,
+}
+
+impl LeafSpec {
+    pub fn json(&self) -> String {
+        let mut s = format!("{{\"name\": \"{}\", \"kind\": \"{}\"", self.name, self.kind);
+        for (k, v) in &self.params {
+            s += &format!(", \"{k}\": \"{v}\"");
+        }
+        s + "}"
+    }
+}
+
+/// Terminal shapes of a leaf, as written by `pdk/leaves.py`.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+pub struct LeafInfo {
+    pub kind: String,
+    pub bbox: [i32; 4],
+    #[serde(default)]
+    pub activ: Option<[i32; 4]>,
+    #[serde(default)]
+    pub sd: Vec<[i32; 4]>,
+    #[serde(default)]
+    pub poly: Vec<[i32; 4]>,
+    #[serde(default)]
+    pub mim: Option<[i32; 4]>,
+    #[serde(default)]
+    pub metal5: Option<[i32; 4]>,
+    #[serde(default)]
+    pub topmetal1: Option<[i32; 4]>,
+    #[serde(default)]
+    pub pins: Vec<[i32; 4]>,
+}
+
+fn tag(x: f64) -> String {
+    crate::netlist::num(x).replace('.', "p")
+}
+
+/// Leaf name and spec of a kit device element (None for comments/ideal sources).
+pub fn leaf_of(e: &Element) -> Option<Result<LeafSpec, String>> {
+    use crate::netlist::um;
+    match e {
+        Element::Mos {
+            kind,
+            w_um,
+            l_um,
+            ng,
+            ..
+        } => {
+            let k = match kind {
+                MosKind::Pmos => "pmos",
+                MosKind::Nmos => "nmos",
+            };
+            Some(Ok(LeafSpec {
+                name: format!("{k}_w{}_l{}_ng{ng}", tag(*w_um), tag(*l_um)),
+                kind: k,
+                params: vec![("w", um(*w_um)), ("l", um(*l_um)), ("ng", ng.to_string())],
+            }))
+        }
+        Element::Cap { w_um, l_um, .. } => Some(Ok(LeafSpec {
+            name: format!("cmim_w{}_l{}", tag(*w_um), tag(*l_um)),
+            kind: "cmim",
+            params: vec![("w", um(*w_um)), ("l", um(*l_um))],
+        })),
+        Element::Res { w_um, l_um, bends, .. } => Some(Ok(LeafSpec {
+            name: format!("rhigh_w{}_l{}_b{bends}", tag(*w_um), tag(*l_um)),
+            kind: "rhigh",
+            params: vec![("w", um(*w_um)), ("l", um(*l_um)), ("b", bends.to_string())],
+        })),
+        _ => None,
+    }
+}
+
+/// Distinct leaves of a circuit, in first-use order.
+pub fn leaf_specs(c: &Circuit) -> Result<Vec<LeafSpec>, String> {
+    let mut out: Vec<LeafSpec> = Vec::new();
+    for e in &c.elements {
+        if let Some(s) = leaf_of(e) {
+            let s = s?;
+            if !out.iter().any(|o| o.name == s.name) {
+                out.push(s);
+            }
+        }
+    }
+    Ok(out)
+}
+
+pub fn leaf_specs_json(specs: &[LeafSpec]) -> String {
+    let rows: Vec<String> = specs.iter().map(|s| format!(" {}", s.json())).collect();
+    format!("[\n{}\n]\n", rows.join(",\n"))
+}
+
+/// Run `pdk/leaves.py` under KLayout (KLAYOUT_PATH from $PDK_ROOT).
+pub fn run_leaves(script: &Path, spec: &Path, out: &Path) -> Result<(), String> {
+    let pdk = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let klayout = std::env::var("KLAYOUT").unwrap_or_else(|_| "klayout".into());
+    let st = std::process::Command::new(&klayout)
+        .env("KLAYOUT_PATH", format!("{pdk}/ihp-sg13g2/libs.tech/klayout"))
+        .env("PDK", "ihp-sg13g2")
+        .arg("-zz")
+        .arg("-r")
+        .arg(script)
+        .arg("-rd")
+        .arg(format!("spec={}", spec.display()))
+        .arg("-rd")
+        .arg(format!("out={}", out.display()))
+        .status()
+        .map_err(|e| format!("{klayout}: {e}"))?;
+    if !st.success() {
+        return Err(format!("{}: failed ({st})", script.display()));
+    }
+    Ok(())
+}
+
+/// Leaf terminal JSON and leaf GDS structs (one per leaf, by name).
+pub struct Leaves {
+    pub info: BTreeMap<String, LeafInfo>,
+    pub structs: BTreeMap<String, GdsStruct>,
+}
+
+pub fn read_leaves(dir: &Path, specs: &[LeafSpec]) -> Result<Leaves, String> {
+    let jp = dir.join("leaves.json");
+    let text = std::fs::read_to_string(&jp).map_err(|e| format!("{}: {e}", jp.display()))?;
+    let info: BTreeMap<String, LeafInfo> =
+        serde_json::from_str(&text).map_err(|e| format!("{}: {e}", jp.display()))?;
+    let mut structs = BTreeMap::new();
+    for s in specs {
+        let p = dir.join(format!("{}.gds", s.name));
+        let lib = GdsLibrary::open(&p).map_err(|e| format!("{}: {e:?}", p.display()))?;
+        // skip $$$CONTEXT_INFO$$$ or anything else: take the leaf's own cell
+        let st = lib
+            .structs
+            .into_iter()
+            .find(|x| x.name == s.name)
+            .ok_or(format!("{}: no cell {}", p.display(), s.name))?;
+        if !info.contains_key(&s.name) {
+            return Err(format!("{}: no entry {}", jp.display(), s.name));
+        }
+        structs.insert(s.name.clone(), st);
+    }
+    Ok(Leaves { info, structs })
+}
+
+// ---- drawing constants (nm) ----
+const VIA: i32 = 190; // Via1..Via4 (V1.a, Vn.a)
+const CNT: i32 = 160; // Cont (Cnt.a)
+const VW: i32 = 400; // vertical wire width (Metal2 / Metal4)
+const TRACK_W: i32 = 500; // Metal3 track width
+const TRACK_P: i32 = 1200; // Metal3 track pitch
+const RING_W: i32 = 500; // tap ring width (Activ, Metal1)
+const TILE_GAP: i32 = 3000; // between tiles (NW.b1 1.8 um for different nets)
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum VLayer {
+    M2,
+    M4,
+}
+
+#[derive(Debug, Clone)]
+struct Term {
+    net: String,
+    x: i32,
+    y: i32,
+    layer: VLayer,
+}
+
+fn ring(sh: &mut Shapes, inner: Rect, ptap: bool) {
+    let o = inner.grow(RING_W);
+    let sides = [
+        Rect::new(o.x0, o.y0, o.x1, inner.y0),
+        Rect::new(o.x0, inner.y1, o.x1, o.y1),
+        Rect::new(o.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, o.x1, inner.y1),
+    ];
+    for (i, r) in sides.iter().enumerate() {
+        sh.rect(ACTIV, *r);
+        sh.rect(METAL1, *r);
+        // contacts: full length on bottom/top, between them on the sides
+        if i < 2 {
+            sh.cut_row(CONT, *r, CNT, 500, 170);
+        } else {
+            sh.cut_row(CONT, *r, CNT, 500, 200);
+        }
+        if ptap {
+            sh.rect(PSD, r.grow(200));
+        }
+    }
+}
+
+fn via_stack(sh: &mut Shapes, cx: i32, cy: i32, from: Layer, to: Layer) {
+    // Metal1..Metal4 stacks used here: M1->M3 (vss tie)
+    let _ = (from, to);
+    sh.rect(VIA1, Rect::sq(cx, cy, VIA));
+    sh.rect(METAL2, Rect::sq(cx, cy, VW));
+    sh.rect(VIA2, Rect::sq(cx, cy, VIA));
+}
+
+/// MOS tile drawn at origin (ox, oy) (leaf origin). Returns (shapes, terms, tile box).
+fn mos_tile(
+    sh: &mut Shapes,
+    li: &LeafInfo,
+    kind: MosKind,
+    nets: [&str; 4], // d g s b
+    ox: i32,
+    oy: i32,
+    terms: &mut Vec<Term>,
+) -> Result<Rect, String> {
+    let act = Rect::from_arr(li.activ.ok_or("mos leaf without activ")?);
+    let (xr, wf) = (act.x1, act.y1);
+    if li.sd.len() < 2 || li.poly.is_empty() {
+        return Err("mos leaf without S/D strips or poly".into());
+    }
+    let mut loc = Shapes::default();
+    let pl = Rect::from_arr(*li.poly.last().unwrap());
+    let pf = Rect::from_arr(li.poly[0]);
+    // gate: poly bar joining the finger ends below Activ, contact at its left
+    loc.rect(GATPOLY, Rect::new(-1100, -580, pl.x1, pf.y0));
+    loc.rect(CONT, Rect::new(-1000, -460, -840, -300));
+    loc.rect(METAL1, Rect::new(-1100, -560, -740, -200));
+    loc.rect(VIA1, Rect::sq(-920, -380, VIA));
+    loc.rect(METAL2, Rect::new(-1120, -580, -720, -180));
+    // sources (even strips) down to a Metal2 bar, drains (odd) up to a bar
+    let strips: Vec<Rect> = li.sd.iter().map(|a| Rect::from_arr(*a)).collect();
+    let s_c: Vec<i32> = strips.iter().step_by(2).map(|r| r.cx()).collect();
+    let d_c: Vec<i32> = strips.iter().skip(1).step_by(2).map(|r| r.cx()).collect();
+    for &c in &s_c {
+        loc.rect(METAL1, Rect::new(c - 150, -1450, c + 150, act.y0));
+        loc.rect(VIA1, Rect::sq(c, -1250, VIA));
+    }
+    loc.rect(METAL2, Rect::new(s_c[0] - 200, -1450, s_c.last().unwrap() + 200, -1050));
+    for &c in &d_c {
+        loc.rect(METAL1, Rect::new(c - 150, wf, c + 150, wf + 1450));
+        loc.rect(VIA1, Rect::sq(c, wf + 1250, VIA));
+    }
+    loc.rect(METAL2, Rect::new(d_c[0] - 200, wf + 1050, xr + 1200, wf + 1450));
+    // tap ring
+    let inner = Rect::new(-1720, -2050, xr + 1800, wf + 2050);
+    let pt = kind == MosKind::Nmos;
+    ring(&mut loc, inner, pt);
+    let outer = inner.grow(RING_W);
+    loc.rect(VIA1, Rect::sq(xr + 1750, outer.y0 + RING_W / 2, VIA));
+    let tile = if pt {
+        loc.rect(THICKGATEOX, outer.grow(500));
+        outer.grow(500)
+    } else {
+        loc.rect(NWELL, outer.grow(700));
+        loc.rect(THICKGATEOX, outer.grow(700));
+        outer.grow(700)
+    };
+    let [d, g, s, b] = nets;
+    for (net, x, y) in [
+        (g, -920, -380),
+        (s, s_c[0], -1250),
+        (d, xr + 1000, wf + 1250),
+        (b, xr + 1750, outer.y0 + RING_W / 2),
+    ] {
+        terms.push(Term {
+            net: net.to_string(),
+            x: x + ox,
+            y: y + oy,
+            layer: VLayer::M2,
+        });
+    }
+    for (l, r) in loc.rects {
+        sh.rect(l, r.shift(ox, oy));
+    }
+    Ok(tile.shift(ox, oy))
+}
+
+/// Cap tabs at MIM origin (ox, oy). Returns the cap tile box.
+fn cap_tile(
+    sh: &mut Shapes,
+    li: &LeafInfo,
+    plus: &str,
+    minus: &str,
+    ox: i32,
+    oy: i32,
+    terms: &mut Vec<Term>,
+) -> Result<Rect, String> {
+    let mim = Rect::from_arr(li.mim.ok_or("cmim leaf without MIM")?);
+    let m5 = Rect::from_arr(li.metal5.ok_or("cmim leaf without Metal5")?);
+    let tm = Rect::from_arr(li.topmetal1.ok_or("cmim leaf without TopMetal1")?);
+    let w = mim.x1;
+    let top = m5.y1;
+    let mut loc = Shapes::default();
+    if mim.w() < 8000 {
+        // small cap: MINUS tab out of the bottom plate's left edge, PLUS tab up
+        // from the top plate's centre to a Metal5 island above the plate.
+        let cx = mim.cx();
+        let (mx, my) = (m5.x0 - 1100, top - 700);
+        loc.rect(METAL5, Rect::new(m5.x0 - 1800, top - 1400, m5.x0 + 100, top));
+        loc.rect(VIA4, Rect::sq(mx, my, VIA));
+        loc.rect(METAL4, Rect::sq(mx, my, VW));
+        loc.rect(TOPMETAL1, Rect::new(cx - 1000, tm.y1 - 1000, cx + 1000, top + 3500));
+        loc.rect(METAL5, Rect::new(cx - 1000, top + 1500, cx + 1000, top + 3500));
+        loc.rect(TOPVIA1, Rect::sq(cx, top + 2000, 420));
+        loc.rect(VIA4, Rect::sq(cx, top + 3100, VIA));
+        loc.rect(METAL4, Rect::sq(cx, top + 3100, VW));
+        terms.push(Term { net: minus.into(), x: mx + ox, y: my + oy, layer: VLayer::M4 });
+        terms.push(Term { net: plus.into(), x: cx + ox, y: top + 3100 + oy, layer: VLayer::M4 });
+        for (l, r) in loc.rects {
+            sh.rect(l, r.shift(ox, oy));
+        }
+        return Ok(Rect::new(m5.x0 - 1800, m5.y0, m5.x1, top + 3500).shift(ox, oy));
+    }
+    // MINUS: Metal5 tab from the bottom plate
+    loc.rect(METAL5, Rect::new(1000, top - 100, 2000, top + 1000));
+    loc.rect(VIA4, Rect::sq(1500, top + 700, VIA));
+    loc.rect(METAL4, Rect::sq(1500, top + 700, VW));
+    // PLUS: TopMetal1 tab out over the plate edge to a Metal5 island
+    loc.rect(TOPMETAL1, Rect::new(w - 4530, tm.y1 - 1000, w - 2530, top + 3500));
+    loc.rect(METAL5, Rect::new(w - 4530, top + 1500, w - 2530, top + 3500));
+    loc.rect(TOPVIA1, Rect::sq(w - 3530, top + 2000, 420));
+    loc.rect(VIA4, Rect::sq(w - 3530, top + 3100, VIA));
+    loc.rect(METAL4, Rect::sq(w - 3530, top + 3100, VW));
+    terms.push(Term { net: minus.into(), x: 1500 + ox, y: top + 700 + oy, layer: VLayer::M4 });
+    terms.push(Term { net: plus.into(), x: w - 3530 + ox, y: top + 3100 + oy, layer: VLayer::M4 });
+    for (l, r) in loc.rects {
+        sh.rect(l, r.shift(ox, oy));
+    }
+    Ok(Rect::new(m5.x0, m5.y0, m5.x1, top + 3500).shift(ox, oy))
+}
+
+/// rhigh leaf rotated by 90 degrees (lying along x, contact pads at its right
+/// end), placed with its rotated bounding box at (x, y0). Each pad gets a
+/// Metal1 stub to the right and a Via1..Via3 stack to a Metal4 landing.
+/// Returns (sref, tile box).
+fn res_tile(
+    sh: &mut Shapes,
+    name: &str,
+    li: &LeafInfo,
+    nets: [&str; 2],
+    x: i32,
+    y0: i32,
+    terms: &mut Vec<Term>,
+) -> Result<(GdsElement, Rect), String> {
+    if li.pins.len() != 2 {
+        return Err(format!("{name}: rhigh leaf needs 2 pins, has {}", li.pins.len()));
+    }
+    let bb = Rect::from_arr(li.bbox);
+    // rotation (x, y) -> (-y, x): rotated bbox = [-bb.y1, bb.x0, -bb.y0, bb.x1]
+    let ox = x + bb.y1;
+    let oy = y0 - bb.x0;
+    let rot = |r: Rect| Rect::new(-r.y1 + ox, r.x0 + oy, -r.y0 + ox, r.x1 + oy);
+    let mut pins: Vec<Rect> = li.pins.iter().map(|p| rot(Rect::from_arr(*p))).collect();
+    pins.sort_by_key(|r| r.y0);
+    let xr = rot(bb).x1;
+    let mut tile = rot(bb);
+    // a resistor is symmetric: the lower pad takes `a`, the upper `b`
+    for (k, p) in pins.iter().enumerate() {
+        let vx = xr + 1200 + k as i32 * 1500;
+        let vy = p.cy();
+        let stub = Rect::new(p.x0, p.y0.min(vy - 230), vx + 300, p.y1.max(vy + 230));
+        sh.rect(METAL1, stub);
+        sh.rect(VIA1, Rect::sq(vx, vy, VIA));
+        sh.rect(METAL2, Rect::sq(vx, vy, VW));
+        sh.rect(VIA2, Rect::sq(vx, vy, VIA));
+        sh.rect(METAL3, Rect::sq(vx, vy, VW));
+        sh.rect(VIA3, Rect::sq(vx, vy, VIA));
+        sh.rect(METAL4, Rect::sq(vx, vy, VW));
+        terms.push(Term { net: nets[k].to_string(), x: vx, y: vy, layer: VLayer::M4 });
+        tile = tile.union(&stub.grow(200));
+    }
+    let e = GdsElement::GdsStructRef(GdsStructRef {
+        name: name.to_string(),
+        xy: GdsPoint::new(ox, oy),
+        strans: Some(gds21::GdsStrans { angle: Some(90.0), ..Default::default() }),
+        ..Default::default()
+    });
+    Ok((e, tile))
+}
+
+fn sref(name: &str, x: i32, y: i32) -> GdsElement {
+    GdsElement::GdsStructRef(GdsStructRef {
+        name: name.to_string(),
+        xy: GdsPoint::new(x, y),
+        ..Default::default()
+    })
+}
+
+/// Fixed GDS dates (2001-01-01 00:00:00): same parameters, same bytes.
+fn fixed_date() -> GdsDateTime {
+    GdsDateTime { year: 101, month: 1, day: 1, hour: 0, minute: 0, second: 0 }
+}
+
+/// Lay out circuit `c` from its leaves. Top cell = `c.name`.
+pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
+    let mut sh = Shapes::default();
+    let mut refs: Vec<GdsElement> = Vec::new();
+    let mut terms: Vec<Term> = Vec::new();
+    let mut bbox: Option<Rect> = None;
+    let grow_bb = |r: Rect, bb: &mut Option<Rect>| *bb = Some(bb.map_or(r, |b| b.union(&r)));
+
+    // devices in netlist order
+    let mut mos = Vec::new();
+    let mut caps = Vec::new();
+    let mut ress = Vec::new();
+    for e in &c.elements {
+        if let Some(spec) = leaf_of(e) {
+            let spec = spec?;
+            let li = leaves.info.get(&spec.name).ok_or(format!("leaf {} missing", spec.name))?;
+            match e {
+                Element::Mos { m, .. } => {
+                    for _ in 0..*m {
+                        mos.push((e, spec.name.clone(), li));
+                    }
+                }
+                Element::Cap { m, .. } => {
+                    for _ in 0..*m {
+                        caps.push((e, spec.name.clone(), li));
+                    }
+                }
+                Element::Res { m, .. } => {
+                    for _ in 0..*m {
+                        ress.push((e, spec.name.clone(), li));
+                    }
+                }
+                _ => unreachable!(),
+            }
+        }
+    }
+    // cap row at y = 0
+    let mut x = 0;
+    let mut cap_top = 0;
+    for (e, name, li) in &caps {
+        if let Element::Cap { plus, minus, .. } = e {
+            let m5 = Rect::from_arr(li.metal5.ok_or("cmim leaf without Metal5")?);
+            let ox = x - m5.x0;
+            refs.push(sref(name, ox, 0));
+            let t = cap_tile(&mut sh, li, plus, minus, ox, 0, &mut terms)?;
+            grow_bb(t, &mut bbox);
+            cap_top = cap_top.max(t.y1);
+            x = t.x1 + TILE_GAP;
+        }
+    }
+    // rhigh leaves at the end of the cap row, lying along x
+    for (e, name, li) in &ress {
+        if let Element::Res { a, b, .. } = e {
+            let (r, t) = res_tile(&mut sh, name, li, [a, b], x, 0, &mut terms)?;
+            refs.push(r);
+            grow_bb(t, &mut bbox);
+            cap_top = cap_top.max(t.y1);
+            x = t.x1 + TILE_GAP;
+        }
+    }
+    // nets and tracks (ports first, then first use)
+    let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    let mut order: Vec<String> = c.ports.clone();
+    let note = |n: &str, order: &mut Vec<String>, count: &mut BTreeMap<String, usize>| {
+        *count.entry(n.to_string()).or_insert(0) += 1;
+        if !order.iter().any(|o| o == n) {
+            order.push(n.to_string());
+        }
+    };
+    for (e, _, _) in &mos {
+        if let Element::Mos { d, g, s, b, .. } = e {
+            for n in [d, g, s, b] {
+                note(n, &mut order, &mut count);
+            }
+        }
+    }
+    for t in &terms {
+        note(&t.net, &mut order, &mut count);
+    }
+    let tracks: Vec<String> = order
+        .into_iter()
+        .filter(|n| c.ports.contains(n) || count.get(n).copied().unwrap_or(0) >= 2)
+        .collect();
+    let ch_bot = cap_top + 2000;
+    let track_y = |i: usize| ch_bot + TRACK_P / 2 + i as i32 * TRACK_P;
+    let ch_top = ch_bot + tracks.len() as i32 * TRACK_P;
+    // MOS row above the channel
+    let mut x = 0;
+    for (e, name, li) in &mos {
+        if let Element::Mos { kind, d, g, s, b, .. } = e {
+            let act = Rect::from_arr(li.activ.ok_or("mos leaf without activ")?);
+            // tile extents relative to the leaf origin (see mos_tile)
+            let left = 1720 + RING_W + 700;
+            let below = 2050 + RING_W + 700;
+            let ox = x + left;
+            let oy = ch_top + 2000 + below;
+            refs.push(sref(name, ox, oy));
+            let t = mos_tile(&mut sh, li, *kind, [d, g, s, b], ox, oy, &mut terms)?;
+            grow_bb(t, &mut bbox);
+            x = ox + act.x1 + 1800 + RING_W + 700 + TILE_GAP;
+        }
+    }
+    // routing: verticals to tracks
+    let mut span: BTreeMap<usize, (i32, i32)> = BTreeMap::new();
+    for t in &terms {
+        let Some(i) = tracks.iter().position(|n| *n == t.net) else {
+            continue;
+        };
+        let ty = track_y(i);
+        let r = Rect::new(t.x - VW / 2, ty.min(t.y) - VW / 2, t.x + VW / 2, ty.max(t.y) + VW / 2);
+        match t.layer {
+            VLayer::M2 => {
+                sh.rect(METAL2, r);
+                sh.rect(VIA2, Rect::sq(t.x, ty, VIA));
+            }
+            VLayer::M4 => {
+                sh.rect(METAL4, r);
+                sh.rect(VIA3, Rect::sq(t.x, ty, VIA));
+            }
+        }
+        let e = span.entry(i).or_insert((t.x, t.x));
+        e.0 = e.0.min(t.x);
+        e.1 = e.1.max(t.x);
+    }
+    let core = bbox.ok_or("empty circuit")?;
+    let core = core.union(&Rect::new(core.x0, ch_bot, core.x1, ch_top));
+    // substrate guard ring, tied to vss at its left side
+    let inner = core.grow(2500);
+    ring(&mut sh, inner, true);
+    let ring_x = inner.x0 - RING_W / 2;
+    let pin_x = inner.x0 - RING_W - 3000;
+    for (i, n) in tracks.iter().enumerate() {
+        let ty = track_y(i);
+        let (mut x0, x1) = span.get(&i).copied().unwrap_or((core.x0, core.x0));
+        if c.ports.contains(n) {
+            x0 = pin_x;
+            sh.rect(pin(METAL3), Rect::new(pin_x, ty - TRACK_W / 2, pin_x + 1000, ty + TRACK_W / 2));
+            sh.text(label(METAL3), pin_x + 500, ty, n);
+        }
+        sh.rect(METAL3, Rect::new(x0 - VW / 2, ty - TRACK_W / 2, x1 + VW / 2, ty + TRACK_W / 2));
+        if n == "vss" {
+            via_stack(&mut sh, ring_x, ty, METAL1, METAL3);
+        }
+    }
+    // assemble
+    let mut lib = GdsLibrary::new("stagerect");
+    for (name, st) in &leaves.structs {
+        if refs.iter().any(|r| matches!(r, GdsElement::GdsStructRef(s) if &s.name == name)) {
+            lib.structs.push(st.clone());
+        }
+    }
+    let mut top = GdsStruct::new(c.name.clone());
+    top.elems = refs;
+    top.elems.extend(sh.into_elems());
+    lib.structs.push(top);
+    lib.set_all_dates(fixed_date());
+    Ok(lib)
+}
+
+pub fn to_bytes(lib: &GdsLibrary) -> Result<Vec<u8>, String> {
+    let mut v = Vec::new();
+    lib.write(&mut v).map_err(|e| format!("gds write: {e:?}"))?;
+    Ok(v)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::{Circuit, Element, MosKind};
+
+    /// Synthetic leaves shaped like the kit's (no KLayout needed).
+    fn fake_leaves(specs: &[LeafSpec]) -> Leaves {
+        let mut info = BTreeMap::new();
+        let mut structs = BTreeMap::new();
+        for s in specs {
+            let li = if s.kind == "rhigh" {
+                LeafInfo {
+                    kind: "rhigh".into(),
+                    bbox: [-200, -660, 6820, 185255],
+                    activ: None,
+                    sd: vec![],
+                    poly: vec![],
+                    mim: None,
+                    metal5: None,
+                    topmetal1: None,
+                    pins: vec![[20, -410, 480, -150], [6140, -460, 6600, -200]],
+                }
+            } else if s.kind == "cmim" && s.name.contains("_w5_") {
+                LeafInfo {
+                    kind: "cmim".into(),
+                    bbox: [-600, -600, 5600, 5600],
+                    activ: None,
+                    sd: vec![],
+                    poly: vec![],
+                    mim: Some([0, 0, 5000, 5000]),
+                    metal5: Some([-600, -600, 5600, 5600]),
+                    topmetal1: Some([-20, -20, 5020, 5020]),
+                    pins: vec![],
+                }
+            } else if s.kind == "cmim" {
+                LeafInfo {
+                    kind: "cmim".into(),
+                    bbox: [-600, -600, 25600, 25600],
+                    activ: None,
+                    sd: vec![],
+                    poly: vec![],
+                    mim: Some([0, 0, 25000, 25000]),
+                    metal5: Some([-600, -600, 25600, 25600]),
+                    topmetal1: Some([530, 530, 24470, 24470]),
+                    pins: vec![],
+                }
+            } else {
+                LeafInfo {
+                    kind: s.kind.into(),
+                    bbox: [-620, -620, 1820, 4620],
+                    activ: Some([0, 0, 1080, 4000]),
+                    sd: vec![[70, 0, 230, 4000], [850, 0, 1010, 4000]],
+                    poly: vec![[340, -180, 740, 4180]],
+                    mim: None,
+                    metal5: None,
+                    topmetal1: None,
+                    pins: vec![],
+                }
+            };
+            info.insert(s.name.clone(), li);
+            structs.insert(s.name.clone(), GdsStruct::new(s.name.clone()));
+        }
+        Leaves { info, structs }
+    }
+
+    fn circuit() -> Circuit {
+        let mos = |n: &str, d: &str, s: &str| Element::Mos {
+            name: n.into(),
+            kind: MosKind::Pmos,
+            d: d.into(),
+            g: format!("g{n}"),
+            s: s.into(),
+            b: d.into(),
+            w_um: 4.0,
+            l_um: 0.4,
+            ng: 1,
+            m: 1,
+        };
+        let cap = |n: &str, p: &str, m: &str| Element::Cap {
+            name: n.into(),
+            plus: p.into(),
+            minus: m.into(),
+            w_um: 25.0,
+            l_um: 25.0,
+            m: 1,
+        };
+        Circuit {
+            name: "t_rect".into(),
+            variant: "t".into(),
+            ports: vec!["rf".into(), "vout".into(), "vss".into()],
+            notes: vec![],
+            elements: vec![
+                mos("M1", "a1", "vss"),
+                mos("M2", "vout", "a1"),
+                cap("CC1", "rf", "a1"),
+                cap("CS1", "vout", "vss"),
+            ],
+        }
+    }
+
+    #[test]
+    fn gds_bytes_are_deterministic() {
+        let c = circuit();
+        let specs = leaf_specs(&c).unwrap();
+        assert_eq!(specs.len(), 2);
+        let a = to_bytes(&build(&c, &fake_leaves(&specs)).unwrap()).unwrap();
+        let b = to_bytes(&build(&c, &fake_leaves(&specs)).unwrap()).unwrap();
+        assert!(a.len() > 1000);
+        assert_eq!(a, b);
+        // round trip through gds21 keeps the bytes
+        let lib = GdsLibrary::from_bytes(&a).unwrap();
+        assert_eq!(to_bytes(&lib).unwrap(), a);
+        assert_eq!(lib.structs.last().unwrap().name, "t_rect");
+    }
+
+    /// rhigh (rotated), a small cap and m > 1 copies are placed and routed.
+    #[test]
+    fn rhigh_small_cap_and_multiplier() {
+        let mut c = circuit();
+        c.elements.push(Element::Res {
+            name: "R1".into(),
+            a: "rs".into(),
+            b: "vss".into(),
+            bulk: "vss".into(),
+            w_um: 0.5,
+            l_um: 184.0,
+            bends: 9,
+            m: 1,
+        });
+        c.elements.push(Element::Cap {
+            name: "CG".into(),
+            plus: "a1".into(),
+            minus: "gM2".into(),
+            w_um: 5.0,
+            l_um: 5.0,
+            m: 2,
+        });
+        let specs = leaf_specs(&c).unwrap();
+        assert!(specs.iter().any(|s| s.name == "rhigh_w0p5_l184_b9"));
+        let lib = build(&c, &fake_leaves(&specs)).unwrap();
+        let top = lib.structs.last().unwrap();
+        let refs: Vec<&GdsStructRef> = top
+            .elems
+            .iter()
+            .filter_map(|e| if let GdsElement::GdsStructRef(r) = e { Some(r) } else { None })
+            .collect();
+        assert_eq!(refs.iter().filter(|r| r.name == "cmim_w5_l5").count(), 2);
+        let r = refs.iter().find(|r| r.name.starts_with("rhigh")).unwrap();
+        assert_eq!(r.strans.as_ref().unwrap().angle, Some(90.0));
+        // the gate of M2 now has two terminals (MOS gate + cap): it gets a track
+        let n_tracks_vias = top
+            .elems
+            .iter()
+            .filter(|e| matches!(e, GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == VIA3))
+            .count();
+        assert!(n_tracks_vias >= 6);
+    }
+
+    #[test]
+    fn leaf_names_and_spec_json() {
+        let specs = leaf_specs(&circuit()).unwrap();
+        assert_eq!(specs[0].name, "pmos_w4_l0p4_ng1");
+        assert_eq!(specs[1].name, "cmim_w25_l25");
+        assert_eq!(
+            specs[0].json(),
+            r#"{"name": "pmos_w4_l0p4_ng1", "kind": "pmos", "w": "4u", "l": "0.4u", "ng": "1"}"#
+        );
+    }
+}

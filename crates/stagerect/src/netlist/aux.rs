@@ -1,0 +1,263 @@
+//! Auxiliary compensation network of `compensation.mode = "aux"` (docs/aux_chain_design.md).
+//!
+//! Every compensated main sg13_hv_pmos M_i (drain D, gate g_i) gets
+//! - a stack of `diodes` diode-connected sg13_hv_pmos from D down to g_i (PA{i}_{j}, bulk = drain =
+//!   the low side of each diode), so Vx = D - g_i is the stack drop at the sink current;
+//! - a cap_cmim CG{i} from D to g_i (bypass on DC drains, RF copy / DC block on pumped drains);
+//! - an sg13_hv_nmos sink NS{i} (g_i -> vss, gate vbn), mirrored from the reference diode MRN1.
+//!
+//! Reference (supplied from vout): subthreshold beta multiplier MRN1 (diode, vbn), MRN2 (m = ref_ratio,
+//! source rs), RREF (rhigh rs -> vss), pmos mirror MRP1 (diode, pb) / MRP2 (-> vbn); I = n VT ln(K) / R,
+//! independent of vout. The two mirror pmos have bulk = source (vout): a non-diode pmos whose drain sits
+//! volts below its source cannot carry bulk = drain (forward junction). Start-up: MSU (zero-Vgs leak
+//! pull-up of su from vout), MSD (su -> vss, gate vbn) and MS1 (pb -> vss, gate su).
+//! The first sg13_hv_nmos (M1) has its gate on vbn (Vgs of the reference diode), CBN filters vbn.
+//!
+//! Shunt limiter at vout: `lim_diodes` pmos diodes (PL{j}, bulk = drain) from vout down to lg, sink NSL
+//! (lg -> vss, gate vbn) and the shunt ML (vout -> vss, gate lg): onset near
+//! vout = lim_diodes * Vsg(I_sink) + Vth(ML).
+use super::{Element, MosKind};
+use crate::params::Aux;
+
+#[allow(clippy::too_many_arguments)]
+fn mos(
+    name: String,
+    kind: MosKind,
+    d: &str,
+    g: &str,
+    s: &str,
+    b: &str,
+    w: f64,
+    l: f64,
+    ng: i64,
+    m: i64,
+) -> Element {
+    Element::Mos {
+        name,
+        kind,
+        d: d.into(),
+        g: g.into(),
+        s: s.into(),
+        b: b.into(),
+        w_um: w,
+        l_um: l,
+        ng,
+        m,
+    }
+}
+
+fn cap(name: String, plus: &str, minus: &str, w: f64, l: f64) -> Element {
+    Element::Cap {
+        name,
+        plus: plus.into(),
+        minus: minus.into(),
+        w_um: w,
+        l_um: l,
+        m: 1,
+    }
+}
+
+/// Vx generator of one main pmos with index `idx`: drain node `d`, gate node `g`.
+pub fn gate_bias(a: &Aux, idx: i64, d: &str, g: &str) -> Vec<Element> {
+    let mut el = Vec::new();
+    let mut top = d.to_string();
+    for j in 1..=a.diodes {
+        let bot = if j == a.diodes {
+            g.to_string()
+        } else {
+            format!("x{idx}_{j}")
+        };
+        // diode: drain = gate = bulk = low side, source = high side
+        el.push(mos(
+            format!("PA{idx}_{j}"),
+            MosKind::Pmos,
+            &bot,
+            &bot,
+            &top,
+            &bot,
+            a.diode_w_um,
+            a.diode_l_um,
+            1,
+            1,
+        ));
+        top = bot;
+    }
+    el.push(cap(
+        format!("CG{idx}"),
+        d,
+        g,
+        a.gate_cap_w_um,
+        a.gate_cap_l_um,
+    ));
+    el.push(mos(
+        format!("NS{idx}"),
+        MosKind::Nmos,
+        g,
+        "vbn",
+        "vss",
+        "vss",
+        a.sink_w_um,
+        a.sink_l_um,
+        1,
+        1,
+    ));
+    el
+}
+
+/// Reference, start-up and limiter (once per block).
+pub fn bias_and_limiter(a: &Aux) -> Vec<Element> {
+    let n = MosKind::Nmos;
+    let p = MosKind::Pmos;
+    let mut el = vec![Element::Comment(
+        "--- reference: subthreshold beta multiplier from vout ---".into(),
+    )];
+    el.push(mos(
+        "MRN1".into(),
+        n,
+        "vbn",
+        "vbn",
+        "vss",
+        "vss",
+        a.ref_n_w_um,
+        a.ref_n_l_um,
+        1,
+        1,
+    ));
+    el.push(mos(
+        "MRN2".into(),
+        n,
+        "pb",
+        "vbn",
+        "rs",
+        "vss",
+        a.ref_n_w_um,
+        a.ref_n_l_um,
+        1,
+        a.ref_ratio,
+    ));
+    el.push(Element::Res {
+        name: "RREF".into(),
+        a: "rs".into(),
+        b: "vss".into(),
+        bulk: "vss".into(),
+        w_um: a.ref_res_w_um,
+        l_um: a.res_seg(),
+        bends: a.ref_res_bends,
+        m: 1,
+    });
+    el.push(mos(
+        "MRP1".into(),
+        p,
+        "pb",
+        "pb",
+        "vout",
+        "vout",
+        a.ref_p_w_um,
+        a.ref_p_l_um,
+        1,
+        1,
+    ));
+    el.push(mos(
+        "MRP2".into(),
+        p,
+        "vbn",
+        "pb",
+        "vout",
+        "vout",
+        a.ref_p_w_um,
+        a.ref_p_l_um,
+        1,
+        1,
+    ));
+    el.push(cap(
+        "CBN".into(),
+        "vbn",
+        "vss",
+        a.bias_cap_side_um,
+        a.bias_cap_side_um,
+    ));
+    el.push(Element::Comment("--- start-up ---".into()));
+    el.push(mos(
+        "MSU".into(),
+        n,
+        "vout",
+        "su",
+        "su",
+        "vss",
+        a.startup_w_um,
+        a.startup_l_um,
+        1,
+        1,
+    ));
+    el.push(mos(
+        "MSD".into(),
+        n,
+        "su",
+        "vbn",
+        "vss",
+        "vss",
+        a.ref_n_w_um,
+        a.ref_n_l_um,
+        1,
+        1,
+    ));
+    el.push(mos(
+        "MS1".into(),
+        n,
+        "pb",
+        "su",
+        "vss",
+        "vss",
+        a.startup_w_um,
+        a.startup_l_um,
+        1,
+        1,
+    ));
+    el.push(Element::Comment("--- shunt limiter at vout ---".into()));
+    let mut top = "vout".to_string();
+    for j in 1..=a.lim_diodes {
+        let bot = if j == a.lim_diodes {
+            "lg".to_string()
+        } else {
+            format!("l{j}")
+        };
+        el.push(mos(
+            format!("PL{j}"),
+            p,
+            &bot,
+            &bot,
+            &top,
+            &bot,
+            a.lim_diode_w_um,
+            a.lim_diode_l_um,
+            1,
+            1,
+        ));
+        top = bot;
+    }
+    el.push(mos(
+        "NSL".into(),
+        n,
+        "lg",
+        "vbn",
+        "vss",
+        "vss",
+        a.lim_sink_w_um,
+        a.lim_sink_l_um,
+        1,
+        1,
+    ));
+    el.push(mos(
+        "ML".into(),
+        n,
+        "vout",
+        "lg",
+        "vss",
+        "vss",
+        a.lim_w_um,
+        a.lim_l_um,
+        a.lim_ng,
+        1,
+    ));
+    el
+}

@@ -1,0 +1,180 @@
+//! `compensation.mode = "aux"`: the generated Vx network, reference and limiter.
+
+mod common;
+use common::*;
+use stagerect::netlist::{self, Circuit, Element, MosKind};
+use stagerect::params::variant_from_str;
+
+fn build(stages: i64, first: &str) -> Circuit {
+    let v = variant_from_str(
+        TAG,
+        &[
+            format!("stages={stages}"),
+            format!("first.device=\"{first}\""),
+        ],
+    )
+    .unwrap();
+    netlist::rectifier(&v)
+}
+
+/// The beta multiplier's pmos mirror: the only pmos not tied bulk = drain (bulk = source = vout).
+const MIRROR: [&str; 2] = ["MRP1", "MRP2"];
+
+fn mos(c: &Circuit) -> Vec<(String, MosKind, String, String, String, String)> {
+    c.elements
+        .iter()
+        .filter_map(|e| match e {
+            Element::Mos {
+                name,
+                kind,
+                d,
+                g,
+                s,
+                b,
+                ..
+            } => Some((
+                name.clone(),
+                *kind,
+                d.clone(),
+                g.clone(),
+                s.clone(),
+                b.clone(),
+            )),
+            _ => None,
+        })
+        .collect()
+}
+
+#[test]
+fn aux_pmos_bulk_is_drain() {
+    for n in [1, 3, 5, 8] {
+        for first in ["nmos", "pmos"] {
+            let c = build(n, first);
+            for (name, kind, d, _g, s, b) in mos(&c) {
+                match kind {
+                    MosKind::Pmos if MIRROR.contains(&name.as_str()) => {
+                        assert_eq!((s.as_str(), b.as_str()), ("vout", "vout"), "{name}")
+                    }
+                    MosKind::Pmos => assert_eq!(b, d, "{name}: pmos bulk must equal drain"),
+                    MosKind::Nmos => assert_eq!(b, "vss", "{name}: nmos bulk must be vss"),
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn no_ideal_element_in_aux_mode() {
+    for n in [1, 5] {
+        for first in ["nmos", "pmos"] {
+            let c = build(n, first);
+            assert!(!c.has_ideal());
+            let cd = netlist::cdl(&c, "variants/tag.toml");
+            assert!(!cd.contains("not signable"), "{cd}");
+            assert!(!cd.contains("* ideal "));
+            let (_, _, _, vs) = parse(&netlist::spice(&c, "variants/tag.toml"), false);
+            assert!(vs.is_empty());
+        }
+    }
+}
+
+#[test]
+fn aux_counts_and_stacks() {
+    let v = variant_from_str(TAG, &[]).unwrap();
+    let a = v.aux.clone().unwrap();
+    for n in [1, 3, 5, 8] {
+        for first in ["nmos", "pmos"] {
+            let c = build(n, first);
+            let m = mos(&c);
+            let comp = 2 * n - 1 + (first == "pmos") as i64; // compensated by a diode stack
+            let count = |p: &str| m.iter().filter(|x| x.0.starts_with(p)).count() as i64;
+            assert_eq!(count("PA"), comp * a.diodes, "n={n} {first}");
+            assert_eq!(count("NS"), comp + 1); // + NSL
+            assert_eq!(count("PL"), a.lim_diodes);
+            assert_eq!(count("M"), 2 * n + 4 + 3 + 1); // chain + MRN1/2, MRP1/2 + MSU/MSD/MS1 + ML
+            assert_eq!(count("MS"), 3); // MSU, MSD, MS1
+            let caps = |p: &str| {
+                c.elements
+                    .iter()
+                    .filter(|e| matches!(e, Element::Cap { name, .. } if name.starts_with(p)))
+                    .count() as i64
+            };
+            assert_eq!(
+                (caps("CC"), caps("CS"), caps("CG"), caps("CBN")),
+                (n, n - 1, comp, 1)
+            );
+            let res = c
+                .elements
+                .iter()
+                .filter(|e| matches!(e, Element::Res { .. }))
+                .count();
+            assert_eq!(res, 1);
+            // every compensated gate: stack from the main drain down to the gate, sink on the gate
+            for (name, kind, d, g, ..) in m.iter().filter(|x| {
+                x.0.len() > 1 && x.0[1..].parse::<i64>().is_ok() && x.0.starts_with('M')
+            }) {
+                let i = &name[1..];
+                if *kind == MosKind::Nmos {
+                    assert_eq!(g, "vbn", "{name}: first nmos gate on the reference diode");
+                    continue;
+                }
+                assert_eq!(g, &format!("g{i}"));
+                let mut top = d.clone();
+                for j in 1..=a.diodes {
+                    let dio = m.iter().find(|x| x.0 == format!("PA{i}_{j}")).unwrap();
+                    assert_eq!(dio.4, top, "{name} diode {j} source");
+                    assert_eq!(dio.2, dio.3, "diode-connected");
+                    top = dio.2.clone();
+                }
+                assert_eq!(&top, g, "{name}: stack ends on the gate");
+                let sink = m.iter().find(|x| x.0 == format!("NS{i}")).unwrap();
+                assert_eq!(
+                    (sink.2.as_str(), sink.3.as_str(), sink.4.as_str()),
+                    (g.as_str(), "vbn", "vss")
+                );
+                assert!(c.elements.iter().any(|e| matches!(e,
+                    Element::Cap { name: cn, plus, minus, .. } if *cn == format!("CG{i}") && plus == d && minus == g)));
+            }
+        }
+    }
+}
+
+#[test]
+fn limiter_and_reference_topology() {
+    let c = build(5, "nmos");
+    let m = mos(&c);
+    let f = |n: &str| m.iter().find(|x| x.0 == n).unwrap().clone();
+    let ml = f("ML");
+    assert_eq!(
+        (ml.2.as_str(), ml.3.as_str(), ml.4.as_str()),
+        ("vout", "lg", "vss")
+    );
+    assert_eq!(f("PL1").4, "vout");
+    let rn1 = f("MRN1");
+    assert_eq!((rn1.2.as_str(), rn1.3.as_str()), ("vbn", "vbn"));
+    let rp2 = f("MRP2");
+    assert_eq!((rp2.2.as_str(), rp2.3.as_str()), ("vbn", "pb"));
+    assert!(c.elements.iter().any(|e| matches!(e,
+        Element::Res { name, a, b, bulk, .. } if name == "RREF" && a == "rs" && b == "vss" && bulk == "vss")));
+}
+
+#[test]
+fn aux_spice_and_cdl_agree() {
+    for first in ["nmos", "pmos"] {
+        let c = build(5, first);
+        let sp = netlist::spice(&c, "variants/tag.toml");
+        let cd = netlist::cdl(&c, "variants/tag.toml");
+        let (sn, sp_ports, sdev, svs) = parse(&sp, false);
+        let (cn, cd_ports, cdev, cvs) = parse(&cd, true);
+        assert_eq!(sn, cn);
+        assert_eq!(sp_ports, cd_ports);
+        assert_eq!(sdev, cdev);
+        assert!(svs.is_empty() && cvs.is_empty());
+        let kit = c
+            .elements
+            .iter()
+            .filter(|e| !matches!(e, Element::Comment(_)))
+            .count();
+        assert_eq!(sdev.len(), kit);
+    }
+}

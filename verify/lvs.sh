@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# KLayout LVS with the kit's deck against our CDL. run_lvs.py exits 0 even on a
+# mismatch, so the outcome is read from its log. Exit 0 only on a match.
+#   verify/lvs.sh <layout.gds> <netlist.cdl> <topcell> [run_dir]
+set -u
+gds=${1:?usage: verify/lvs.sh <layout.gds> <netlist.cdl> <topcell> [run_dir]}
+cdl=${2:?netlist}
+top=${3:?topcell}
+run=${4:-build/lvs/$top}
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+py=${PYTHON_EXE:-python3}
+export PDK=ihp-sg13g2
+rm -rf "$run"; mkdir -p "$run"
+"$py" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py" \
+    --layout="$gds" --netlist="$cdl" --topcell="$top" --run_dir="$run" >"$run/run_lvs.log" 2>&1
+rc=$?
+outcome=$(grep -E "\| Outcome " "$run/run_lvs.log" | tail -1 | sed -E 's/.*\| Outcome *\| *//; s/ *\|.*$//')
+if [[ "$outcome" == *"PASS (netlists match)"* ]]; then
+    echo "lvs $top: MATCH ($outcome)"
+    exit 0
+fi
+echo "lvs $top: NO MATCH: ${outcome:-no outcome line} (run_lvs.py exit $rc); log: $run/run_lvs.log" >&2
+grep -iE "match|error|warning" "$run/run_lvs.log" | tail -15 >&2
+exit 1

@@ -1,11 +1,95 @@
 # Auxiliary Vx chain for the tag rectifier: design groundwork (issue 3)
 
-Status: hand-written SPICE prototype, tt 27 C only. The netlister does not implement this yet
-(`mode = "aux"` is still rejected). All numbers come from `analysis/rectbench.py`
+Status: **implemented in the netlister** (`compensation.mode = "aux"`, table `[aux]`, section 0 below,
+measured with the milestone-1 main sizes W=32u ng=8). Sections 1-5 are the earlier hand-written prototype
+(W=40u, rhigh-from-vout reference), kept for the reasoning; section 0 supersedes them where they differ. All numbers come from `analysis/rectbench.py`
 (the secant settle, then 200 recorded cycles with the last 50 measured; every point reported here is `settled`) on a modified copy of
 `build/tag/tag.spice`: main chain W=40u ng=8 L=0.4u, M1 hv nmos 8u/0.45u, 25x25 um coupling/storage
 caps, 1 MOhm / 10 pF bench load, 920 MHz. Dev files (not committed): `build/aux_dev/`
 (`gen_aux.py` writes the netlists, `run.py` is the sweep driver, `res_*.json` holds the results).
+
+## 0. As implemented (crates/stagerect/src/netlist/aux.rs, variants/tag.toml)
+
+Main chain: 5 stages, sg13_hv_pmos 32u/0.4u ng=8 (bulk = drain), first device sg13_hv_nmos 8u/0.45u ng=2,
+cap_cmim 25u x 25u. The hand-analysis twin is `variants/tag_ideal.toml` (mode ideal, Vx = 0.44 V, same sizes).
+
+Per compensated main PMOS M_i (i = 2..10, drain D):
+- `PA{i}_1..PA{i}_{diodes}`: diode-connected sg13_hv_pmos from D down to g_i, bulk = drain (low side) of each;
+  Vx = stack drop at the sink current. Sized 2 x 4u/0.4u.
+- `CG{i}`: cap_cmim D -> g_i, 25u x 25u (bypass on b nodes, RF copy / DC block on a nodes).
+- `NS{i}`: sg13_hv_nmos sink g_i -> vss, 1u/4u, gate vbn (mirror ratio 1/8 of MRN1 -> about 2 nA).
+- M1 (nmos): gate on vbn (Vgs of the reference diode).
+
+Reference (replaces the rhigh-from-vout of the prototype, so the current no longer follows Vout):
+subthreshold beta multiplier supplied from vout: MRN1 4u/2u diode (vbn), MRN2 = 8 x MRN1 with RREF in its
+source (rhigh 0.5u, 1840 um total, 9 bends, ~5 MOhm), pmos mirror MRP1/MRP2 2u/4u; I = n VT ln 8 / R ~ 15 nA.
+CBN 25u x 25u on vbn. Start-up (nmos only): MSU (2u/0.45u, gate = source = su, zero-Vgs leakage pull-up from
+vout), MSD (su -> vss, gate vbn, MRN1 size) and MS1 (pb -> vss, gate su, 2u/0.45u): while the reference is
+dead, su floats up and MS1 pulls the mirror gate pb down; once vbn is up, MSD holds su at vss.
+**Deviation:** MRP1/MRP2 have bulk = source (n-well at vout). A non-diode pmos whose drain sits volts below
+its source cannot have bulk = drain (the junction would be forward biased by Vout - Vbn). Every other
+sg13_hv_pmos (main chain, aux diodes, limiter diodes) has bulk = drain; the cargo test asserts exactly that.
+This needs the lead's decision against the brief's "every sg13_hv_pmos has its bulk tied to its drain".
+
+Shunt limiter at vout: PL1..PL6 pmos diodes 0.5u/10u (bulk = drain) from vout to lg, NSL sink 1u/4u on lg
+(gate vbn), shunt ML sg13_hv_nmos 40u/0.45u ng=8 vout -> vss, gate lg. Onset ~ 6 Vsg(2 nA) + Vth(ML).
+
+No ideal element: the CDL of tag.toml carries no "not signable" warning (cargo test `aux.rs`).
+
+### 0.1 Measured (analysis.rectbench bench(), settled by its own criterion unless marked; 200 cycles, last 50)
+
+Vx = mean(V(D) - V(g_i)) over the measured window, range over the 9 compensated PMOS. Vx_opt = corrected
+form of analysis.handcalc at W=32u: build/hand/subvt.json holds the W=16u extraction, and the corrected
+form shifts by -nVT ln 2 for twice the width at the same finger width (tt 27: 0.463, ss 125: 0.358,
+ff -40: 0.495 V). handcalc was not re-run at 32u (its ngspice pool would have exceeded the 3-job limit).
+
+| cond | drive A (V) | Pin (dBm) | Vout (V) | PCE | Vx range (V) | Vx - opt (mV) | vbn | lg (limiter gate) | fwd S-B max |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 | 0.42 | -20.1 | 2.40 | 59.0 % | 0.448-0.470 | -15 .. +7 | 0.459 | 0.07 | 0.39 V (PL3) |
+| tt 27 | 0.55 | -13.95 | 2.87 | 20.5 % | 0.465-0.471 | +2 .. +8 | 0.459 | 0.53 (clamp on) | 0.39 V (PL1) |
+| ss 125 | 0.42 | -21.3 | 1.84 | 45.8 % | 0.292-0.302 | -66 .. -56 | 0.375 | 0.03 | 0.30 V |
+| ss 125 | 0.55 | -16.2 | 2.44 | 25.0 % | 0.300-0.303 | -58 .. -55 | 0.376 | 0.47 (clamp on) | 0.33 V (M1) |
+| ff -40 | 0.42 | -18.5 | 2.75 | 52.9 % | 0.523-0.539 | +28 .. +44 | 0.487 | 0.27 | 0.41 V (PL1) |
+
+Vx is flat with Pin now (tt 27: 0.448-0.470 at -20.1 dBm, 0.465-0.471 at -14 dBm; the prototype rose 6 mV/dB):
+the beta-multiplier reference holds vbn at 0.459 V at both points. Max |Vds| seen so far is Vout itself
+(ML, 2.87 V at -14 dBm); max |Vgs| 0.75 V (M1).
+
+Not measured in the time box: -10 / -5 / 0 dBm points at every corner (the secant settle needs 8+ benches of
+~45 s each once the limiter engages; see 0.3), and all of ss 125 / ff -40 above -16 dBm.
+
+### 0.2 What fails, with margins
+
+- **Vx row at ss 125: FAIL by 55-66 mV** (generated 0.29-0.30 V against 0.358 V). ff -40 passes narrowly
+  (+28..+44 mV against 50), tt 27 passes (within 15 mV). The generated Vx falls about 1.4 mV/K from ff -40 to
+  ss 125 where the optimum falls 0.8 mV/K: the 2 x 4u/0.4u stack is too temperature-steep. Next: longer diodes
+  (0.5u/10u drop about -1 mV/K each, see section 2) with fewer/wider devices to keep 0.46 V at tt 27, or a more
+  PTAT sink current (larger ref_ratio / smaller R).
+- **Limiter onset is too low for the issue's targets** (brief rows still hold where measured): the clamp engages
+  at about 2.8 V (tt 27, lg 0.53 V at Vout 2.87 V) and 2.4 V (ss 125), so PCE falls to 20.5 % at -14 dBm (tt 27)
+  and 25 % at -16 dBm (ss 125). Vout >= 1 V at -14 dBm holds with margin (2.87 V at tt 27); the upper edge of
+  the PCE >= 20 % span sits at about -14 dBm (tt) and about -15 dBm (ss 125, extrapolated), the lower edge was
+  not measured (the ideal chain reaches 1 V near -23..-26 dBm, so the 8 dB span is probably met, not shown).
+  One more limiter diode (lim_diodes = 7) moves the onset up ~0.4 V; it must then be checked that the full clamp
+  at 0 dBm stays below 3.6 V at ff -40.
+- **Stress up to 0 dBm: not measured** (the 0 dBm point at tt 27 did not finish in the time box). Forward
+  source-bulk bias measured 0.30-0.41 V (limiter and aux diodes, bulk = drain, so it equals their Vsg); below
+  the 0.5 V row, but 0.41 V at ff -40 leaves only 90 mV.
+- MRP1/MRP2 bulk = source (see above): a deviation from the brief's bulk = drain sentence, needs a decision.
+
+### 0.3 Cold start
+
+Bench: `benches/rect_startup.cir` via `analysis/startup.py` (`python -m analysis.startup --amp A`): every node
+at 0 V (`uic`), RF amplitude ramped 0 -> A over 0.2 us, CL = 1 pF (a smaller bench capacitor so the question
+"does it leave the dead state" is answered in 2 us instead of 20+ us).
+
+Measured tt 27, A = 0.40 V (this drive settles at Vout = 2.4 V, about -20 dBm, when started from .ic):
+after 2 us Vout = 0.10 V, vbn = 0.6 mV (reference dead), dVout/dt 0.02 V/us and falling: **does not start**.
+The chain is uncompensated while the reference is dead (every gate sits at its drain through the diode stack,
+Vx = 0), and the reference needs about 0.7 V of Vout. So the cold-start problem of the prototype remains.
+No start-up aid was implemented in the time box. Candidates: leave the first two main devices (M1, M2) with a
+static Vx from a leakage-biased stack that does not need the reference, or a small cap_cmim from rf into the
+start-up node su/pb so the RF itself kicks the reference; re-run this bench over A and corners after.
 
 ## 1. Topology (paper Fig. 5 idea, simplified)
 

@@ -1,0 +1,47 @@
+# Layout notes (generator state)
+
+Flow: `stagerect gds <variant> -o build/<v>` writes `build/<v>/leaves/spec.json` (distinct kit devices of
+the netlister's circuit), runs `pdk/leaves.py` under `klayout -zz -r` (KLAYOUT_PATH from `$PDK_ROOT`;
+override the binary with `$KLAYOUT`), reads the leaf GDS + `leaves.json` (bbox, S/D Metal1 strips, gate
+poly, cmim plates) and writes `build/<v>/<v>.gds`, top cell `<v>_rect`. Same parameters, same bytes
+(fixed GDS dates; cargo test `gds_bytes_are_deterministic`).
+
+Drawn by the generator (crates/stagerect/src/layout/):
+- MOS row in netlist order; per device a tile: gate poly bar + poly contact (PCells draw none), S strips
+  extended down to a Metal2 bar, D strips up to a Metal2 bar, tap ring (Activ + Cont + Metal1, width
+  0.5 um). PMOS: n-tap ring in its own NWell + ThickGateOx (ring + 0.7 um), one well per device.
+  NMOS: p-tap ring (Activ + pSD) inside ThickGateOx. Tiles 3 um apart (NW.b1 1.8 um).
+- cmim row in netlist order; MINUS via a Metal5 tab, PLUS via a TopMetal1 tab to a Metal5 island
+  (TopVia1, >= 2 um from MIM), Via4 to Metal4.
+- Channel between the rows: one Metal3 track per net with >= 2 terminals or a port; Metal2 verticals from
+  the MOS row, Metal4 verticals from the caps. Single-terminal nets (gates in ideal mode) get no track.
+- p+ substrate guard ring around all, tied to vss; port tracks run out to Metal3 pins (30/2 + 30/25 label).
+
+Verification: `verify/drc.sh X.gds TOP` (full deck, `--no_density`: density/fill belong to a finished
+tile), `verify/lvs.sh X.gds X.cdl TOP` (reads the Outcome line), `klayout -b -r verify/area.py -rd gds=X.gds`.
+
+Added (aux network support):
+- rhigh leaves: the PCell rotated 90 degrees at the end of the cap row; each contact pad gets a Metal1 stub
+  and a Via1..Via3 stack to a Metal4 landing, routed like a cap terminal. Bulk = substrate (vss ring).
+- caps narrower than 8 um: MINUS tab out of the bottom plate's left edge, PLUS TopMetal1 tab up to a Metal5
+  island (DRC-clean and LVS-matching with 5x5 and 3x3 um caps: `--set aux.gate_cap_w_um=5 ...`).
+- `m > 1` devices are drawn as m copies (LVS combines them). Gate nets with >= 2 terminals get tracks.
+- Still one cap row: on tag the MOS row (45 tiles, 769 um) is the longer one; cap-row wrapping is not done.
+
+State on variants/tag.toml (aux): 0.0764 mm2 (768.98 x 99.40 um); DRC 0 (full deck, --no_density);
+guard-ring check 35 wells ok; LVS fails only on the rhigh (see below), all MOS and caps match.
+
+**rhigh LVS (netlister, not layout):** the kit's LVS measures a bent rhigh as `l = l_pcell + d(w, b)` and
+`ps = 0.18u` (b > 0), and compares w, l, ps, b exactly. Measured (kit extraction on PCells, l = 20/50/184u):
+d = 0 (b=0), 0.5 / 0.845 / 1.055 um (w=0.5u, b=1/3/9), 1.0 / 1.595 / 1.955 um (w=1u, b=1/3/9), independent
+of l; ps = 0 when b = 0. Our CDL writes `l=184u b=9` without ps, so RREF mismatches. With the CDL line
+`l=185.055u ps=0.18u b=9` the tag layout matches (checked on a patched copy under build/).
+
+Sign-off: `make signoff-tag` (netlist, gds, lef, DRC, LVS, guard ring, area); `make layout-png`
+writes docs/img/layout_tag.png. `verify/guardring.py` (klayout -b -r, or $PYTHON_EXE with the klayout
+module) checks per NWell: closed n-tap ring (Activ, no pSD) around all P+, Metal1 closed on it, no point of
+the ring > 2.5 um from a Cont; `verify/plant_fault.py IN OUT ring_removed|ring_gap [WELL]` plants the
+fault on a copy (both caught, exit 1, message names the well's box in um).
+LEF: `stagerect lef` (lef21 3.0.0-pre.2; its writer emits `MACRO name ;`, dropped by us): pins rf, vout,
+vss on Metal3, one OBS rectangle per metal layer (Metal3 cut back 1 um clear of the pins).
+Not yet: Magic PEX (verify/pex.tcl), cap-row wrapping, planted LVS/DRC faults in CI.
