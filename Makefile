@@ -36,13 +36,17 @@ sweeps: setup
 # milestone 1: netlists + hand analysis summary (sweeps take ~15 min on 8 cores)
 tag: tag-netlist hand sweeps
 
-test: setup test-rust test-py check-tag-short
+test: setup test-rust test-py signoff-tag
 
 test-rust:
 	cargo test --release --quiet
 
 test-py:
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -m 'not gate' tests
+
+# planted circuit faults through the spec gate (slow; not yet in CI, see issue 3)
+faults: setup
+	$(PY) -m pytest -q -m gate tests
 
 # spec gate (issue 3): full = all corners x temperatures + 40-run MC, writes the committed report;
 # short = spec ci_conditions (tt 27, ss 125, ff -40) + 40-run MC (run by make test)

@@ -1,0 +1,637 @@
+"""Spec gate of the 'tag' rectifier: hold every measured figure against spec/tag.toml.
+
+python -m analysis.checktag [--variant variants/tag.toml] [--short|--full] [--netlist PATH]
+                            [--set k=v ...] [--report reports/tag_schematic.md]
+                            [--conds tt:27,ss:125] [--rows id,id] [--mc N] [--step DB]
+
+Prints, per row and condition: row, condition, brief figure, limit, measured, margin, PASS/FAIL
+(analysis.spec.judge); rows that cannot be measured yet are listed as NOT RUN and do not decide
+the exit code.  Exit 1 on any FAIL, 2 on a simulation error.
+
+What is measured (all transient benches of benches/rect_tran.cir: .ic near the settled output,
+secant on the output slope as in analysis.rectbench.bench, then 200 recorded RF cycles; the
+last 50 are measured; delivered Pin = mean v*i at the port):
+
+Pin sweep (rows vout_at_m14, pce_span, pce_peak)
+    Per condition an adaptive amplitude sweep: each next amplitude is chosen from the local
+    dPin/dlnA so that the simulated points are about ``--step`` dB apart in *measured* Pin
+    (short form 2 dB, full form 1 dB), from below -25 dBm to above 0 dBm (two segments per
+    condition run as separate pool jobs).  The 1 dB report grid -25..0 dBm is interpolated
+    between simulated points (ln Vout and PCE linear in Pin [dBm]).  Vout at -14 dBm is
+    interpolated the same way; the PCE >= 20 % span is the widest contiguous run of the
+    piecewise-linear PCE(Pin) above the limit with interpolated edges, clipped to -25..0 dBm;
+    the peak is the maximum simulated PCE within -25..0 dBm.  Speed: from the fourth point of a
+    segment on, the .ic output voltage is extrapolated (quadratic in ln A through the three nearest
+    settled points) and the recorded 200-cycle run is tried first; it is kept only if it meets
+    rectbench's settling criterion, else the secant with 80-cycle probes follows.  A point that did not settle
+    (rectbench's residual-settling criterion) makes every row of that condition FAIL.
+Vx (row vx_error)
+    Compensated transistors = main-chain devices (drain and source both on chain nodes
+    vss/a<k>/b<k>/vout, gate elsewhere).  Vx = mean over the measured window of v(d)-v(g) for
+    PMOS, v(g)-v(d) for the NMOS first device.  Error = max over devices and over Pin in
+    -20..-5 dBm (simulated points inside plus values interpolated at both ends) of
+    |Vx - Vx_opt|, Vx_opt = analysis.handcalc.vx_opt_corrected(RL) of the main PMOS geometry
+    (parsed from the netlist) extracted at the *same* corner and temperature; sf and fs are
+    extracted directly (the kit has mos_sf/mos_fs, the DC bench is a PMOS bench), not
+    approximated by a neighbour.  The NMOS first device is held against the same PMOS optimum.
+Stress (rows stress, fwd_sb)
+    Every MOS of the block (X-lines of sg13_hv_pmos/nmos: d g s b) with all its node voltages
+    saved in the recorded run (last 100 cycles).  stress = max over devices and time of |Vds|
+    and |Vgs| over the sweep up to 0 dBm (the point above 0 dBm only through linear
+    interpolation of the per-point maximum to 0 dBm).  fwd_sb = max over PMOS and time of
+    v(s)-v(b) over -25..0 dBm (same interpolation at 0 dBm).
+Monte Carlo (row mc_pce_m10)
+    analysis.mc: mos_tt_mismatch + cap_typ_mismatch, seeds 1..N (.options seed=N), 27 C, PCE at
+    -10 dBm (amplitude from the tt 27 C sweep, one correction bench when Pin misses -10 dBm
+    by more than 0.25 dB, PCE interpolated in Pin).  Measured figure = minimum over runs.
+Area: NOT RUN until a layout exists.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import re
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import rectbench as rb
+from . import runner
+from . import spec as specmod
+
+OUT = runner.BUILD / "checktag"
+PIN_LO, PIN_HI = -25.0, 0.0
+VX_LO, VX_HI = -20.0, -5.0
+VOUT_PIN = -14.0
+PCE_SPAN_LEVEL = 20.0   # [%], the brief's "PCE of at least 20%" of row pce_span (its limit is the 8 dB width)
+CL_DEFAULT = 10e-12
+
+DEV_RE = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\b(.*)$", re.I)
+CHAIN_RE = re.compile(r"^(vss|vout|a\d+|b\d+)$")
+
+
+# ----------------------------------------------------------------- netlist
+
+@dataclass
+class Dev:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    params: str
+
+    @property
+    def pmos(self) -> bool:
+        return self.model.lower().endswith("pmos")
+
+    def param(self, key):
+        m = re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)(u?)", self.params)
+        if not m:
+            return None
+        v = float(m.group(1))
+        return v if m.group(2) else v * 1e6   # in um when given without unit suffix (SI metres)
+
+
+@dataclass
+class Block:
+    netlist: Path
+    subckt: str
+    stages: int
+    devices: list
+    rl: float
+    cl: float
+    freq: float
+
+    @property
+    def chain_pairs(self):
+        order = ["vss"] + [n for k in range(1, self.stages + 1) for n in (f"a{k}", f"b{k}")][:-1] + ["vout"]
+        return {frozenset(p) for p in zip(order, order[1:])}
+
+    @property
+    def compensated(self):
+        """Main-chain devices (drain and source on adjacent chain nodes) whose gate is not a chain node."""
+        pairs = self.chain_pairs
+        return [d for d in self.devices if frozenset((d.d, d.s)) in pairs
+                and not CHAIN_RE.match(d.g) and d.g != d.d]
+
+    @property
+    def nodes(self):
+        return sorted({n for d in self.devices for n in (d.d, d.g, d.s, d.b)} - {"vss", "0", "rf", "vout"})
+
+    def main_geometry(self):
+        """Most common (w, l, ng) of the main-chain PMOS (a single faulted device does not move it)."""
+        from collections import Counter
+        pm = [d for d in self.compensated if d.pmos]
+        key = Counter((x.param("w"), x.param("l"), x.params) for x in pm).most_common(1)[0][0]
+        d = next(x for x in pm if (x.param("w"), x.param("l"), x.params) == key)
+        w = d.param("w")
+        ng = int(float(re.search(r"\bng\s*=\s*(\d+)", d.params).group(1))) if "ng" in d.params else 1
+        return {"w_um": w, "l_um": d.param("l"), "ng": ng}
+
+
+def parse_netlist(nl: Path):
+    """First subckt with ports (rf vout vss): name, devices."""
+    text = Path(nl).read_text()
+    m = re.search(r"^\.subckt\s+(\S+)\s+rf\s+vout\s+vss\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise RuntimeError(f"{nl}: no '.subckt <name> rf vout vss' found")
+    devs = []
+    for line in m.group(2).splitlines():
+        dm = DEV_RE.match(line)
+        if dm:
+            devs.append(Dev(*dm.groups()[:6], dm.group(7)))
+    return m.group(1), devs
+
+
+def parse_sets(items):
+    out = {}
+    for it in items or []:
+        k, _, v = it.partition("=")
+        v = v.strip()
+        try:
+            val = tomllib.loads(f"x = {v}")["x"]
+        except tomllib.TOMLDecodeError:
+            val = v
+        out[k.strip()] = val
+    return out
+
+
+def make_block(variant: Path, netlist: Path | None, sets: dict, outdir: Path) -> Block:
+    var = tomllib.loads(Path(variant).read_text())
+    meta = specmod.load("tag")["meta"]
+    if netlist is None:
+        netlist = runner.netlist(variant, outdir / "netlist", sets)
+    sub, devs = parse_netlist(netlist)
+    text = Path(netlist).read_text()
+    stages = len(set(re.findall(r"\ba(\d+)\b", text)))
+    cl = float(var.get("load", {}).get("c_out_pf", CL_DEFAULT * 1e12)) * 1e-12
+    return Block(Path(netlist).resolve(), sub, stages, devs, float(meta["load_ohm"]), cl, float(meta["freq_hz"]))
+
+
+# ----------------------------------------------------------------- bench with node capture
+
+def vec_name(node):
+    return f"v({node})" if node in ("rf", "vout") else f"v(x1.{node})"
+
+
+def settle(blk: Block, cond: rb.Cond, amp, rundir: Path, vout_guess=None, nodes=(), ncyc=200, nmeas=50,
+           settle_tol=0.005, probe_cyc=80, max_iter=8, trust_guess=False):
+    """rectbench.bench's secant settling, with the node vectors saved in the recorded runs.
+
+    trust_guess: the guess comes from a smooth extrapolation of settled neighbours, so the recorded
+    200-cycle run is tried first; it is accepted only if it meets the same settling criterion,
+    otherwise it is the first secant point and the usual probes follow.
+    Returns (Result, wave) with wave = {"t": t, node: v(t), ...} of the recorded run (last 2*nmeas cycles)."""
+    extra = " ".join(vec_name(n) for n in nodes)
+    args = (blk.netlist, blk.subckt, blk.stages, cond, amp, blk.freq, blk.rl, blk.cl)
+    if vout_guess is None:
+        vout_guess = max(0.05, 2 * blk.stages * (amp - 0.2))
+    tau = blk.rl * blk.cl
+    ok = lambda r, e: e <= settle_tol * max(r["vout"], 0.05)  # noqa: E731
+    x0 = vout_guess
+    nruns = 0
+    final = None
+    if trust_guess:
+        r0 = rb.run_once(*args, x0, rundir / "b", ncyc, nmeas, extra_vecs=extra)
+        nruns += 1
+        err = abs(r0["slope"]) * tau
+        final = (x0, r0, err)
+    if final is None or not ok(final[1], final[2]):
+        if final is None:
+            r0 = rb.run_once(*args, x0, rundir / "p0", probe_cyc, 40)
+            nruns += 1
+        x1 = max(1e-3, x0 + math.copysign(max(0.1 * x0 if not trust_guess else 0.02 * x0, 0.02), r0["slope"]))
+        r1 = rb.run_once(*args, x1, rundir / "p1", probe_cyc, 40)
+        nruns += 1
+        pts = [(x0, r0["slope"]), (x1, r1["slope"])]
+        for it in range(max_iter):
+            (xa, sa), (xb, sb) = pts[-2], pts[-1]
+            xn = xb if sb == sa else xb - sb * (xb - xa) / (sb - sa)
+            lo, hi = 0.5 * min(xa, xb), 2.0 * max(xa, xb) + 0.05
+            xn = min(max(xn, max(lo, 1e-3)), hi)
+            rf = rb.run_once(*args, xn, rundir / "b", ncyc, nmeas, extra_vecs=extra)
+            nruns += 1
+            err = abs(rf["slope"]) * tau
+            final = (xn, rf, err)
+            if ok(rf, err):
+                break
+            pts.append((xn, rf["slope"]))
+    xn, rf, err = final
+    pin, vout = rf["pin"], rf["vout"]
+    pce = vout ** 2 / blk.rl / pin if pin > 0 else 0.0
+    res = rb.Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=rf["slope"], settle_err_v=err,
+                    settled=ok(rf, err), extra={"ic_vout": xn, "runs": nruns})
+    ys = rf["ys"]
+    wave = {"t": rf["t"], "rf": ys[0], "vout": ys[2]}
+    for n, y in zip(nodes, ys[3:]):
+        wave[n] = y
+    return res, wave
+
+
+def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
+    """Per-point Vx of every compensated device (window mean), max |Vds|,|Vgs| and forward Vsb."""
+    t = wave["t"]
+    zero = np.zeros_like(t)
+    v = lambda n: zero if n in ("vss", "0") else wave[n]  # noqa: E731
+    t1 = t[-1]
+    t0 = t1 - nmeas / blk.freq
+    vx, vx_drift = {}, 0.0
+    tp = t0 - nmeas / blk.freq     # the saved record holds 2*nmeas cycles: previous window for drift
+    for d in blk.compensated:
+        y = v(d.d) - v(d.g) if d.pmos else v(d.g) - v(d.d)
+        vx[d.name] = float(rb._window_mean(t, y, t0, t1))
+        if t[0] <= tp + 1e-15:
+            vx_drift = max(vx_drift, abs(vx[d.name] - float(rb._window_mean(t, y, tp, t0))))
+    vds = vgs = fsb = 0.0
+    worst = {}
+    for d in blk.devices:
+        a = float(np.max(np.abs(v(d.d) - v(d.s))))
+        b = float(np.max(np.abs(v(d.g) - v(d.s))))
+        if max(a, b) > max(vds, vgs):
+            worst["stress"] = d.name
+        vds, vgs = max(vds, a), max(vgs, b)
+        if d.pmos:
+            f = float(np.max(v(d.s) - v(d.b)))
+            if f > fsb:
+                worst["fwd_sb"] = d.name
+            fsb = max(fsb, f)
+    return {"amp": res.amp, "pin_dbm": res.pin_dbm, "vout": res.vout, "pce": res.pce, "settled": res.settled,
+            "settle_err_v": res.settle_err_v, "runs": res.extra["runs"], "ic_vout": res.extra["ic_vout"], "vx": vx, "vx_drift_per_window": vx_drift, "vds_max": vds, "vgs_max": vgs, "fwd_sb": fsb,
+            "worst": worst}
+
+
+def amp_guess(stages, pin_dbm, rl, pce=0.5, drop=0.2):
+    return math.sqrt(pce * 1e-3 * 10 ** (pin_dbm / 10) * rl) / (2 * stages) + drop
+
+
+def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: Path, first_below=None):
+    """Adaptive amplitude sweep: points ~step_db apart in measured Pin from <= p_start to >= p_stop."""
+    nodes = blk.nodes
+    pts = []
+    a = amp_guess(blk.stages, p_start, blk.rl)
+    guess = None
+    k = 0
+
+    def run(a, guess):
+        nonlocal k
+        trust = False
+        if len(pts) >= 3:
+            # quadratic in (ln A, ln ic_vout) through the three nearest settled points: the .ic value that
+            # settled them (not their mean Vout: the proportional chain .ic shifts the output a little)
+            near = sorted([q for q in pts if q["settled"]], key=lambda q: abs(math.log(q["amp"] / a)))[:3]
+            if len(near) == 3 and len({q["amp"] for q in near}) == 3:
+                c = np.polyfit([math.log(q["amp"]) for q in near], [math.log(max(q["ic_vout"], 1e-4)) for q in near], 2)
+                guess = float(math.exp(np.polyval(c, math.log(a))))
+                trust = True
+        r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", guess, nodes, trust_guess=trust)
+        k += 1
+        m = point_metrics(blk, r, w)
+        pts.append(m)
+        return m
+
+    def slope_at(p_from):   # dPin/dlnA, dlnV/dlnA from the two nearest points
+        if len(pts) < 2:
+            return 9.5, 1.0
+        s = sorted(pts, key=lambda q: abs(q["pin_dbm"] - p_from))[:2]
+        dl = math.log(s[0]["amp"] / s[1]["amp"])
+        if dl == 0:
+            return 9.5, 1.0
+        sp = (s[0]["pin_dbm"] - s[1]["pin_dbm"]) / dl
+        sv = math.log(max(s[0]["vout"], 1e-4) / max(s[1]["vout"], 1e-4)) / dl
+        return min(max(sp, 3.0), 25.0), min(max(sv, 0.2), 6.0)
+
+    m = run(a, guess)
+    # make sure the first point lies at or below p_start
+    for _ in range(6):
+        if m["pin_dbm"] <= p_start + 0.05:
+            break
+        sp, sv = slope_at(p_start)
+        dl = max((p_start - 0.3 - m["pin_dbm"]) / sp, -0.5)
+        a2 = a * math.exp(dl)
+        m = run(a2, max(0.03, m["vout"] * math.exp(sv * dl)))
+        a = a2
+    lowest = min(pts, key=lambda q: q["pin_dbm"])
+    a, cur = lowest["amp"], lowest
+    while cur["pin_dbm"] < p_stop - 0.05 and k < 60:
+        sp, sv = slope_at(cur["pin_dbm"])
+        target = min(cur["pin_dbm"] + step_db, max(p_stop + 0.3, cur["pin_dbm"] + 0.3))
+        dl = min(max((target - cur["pin_dbm"]) / sp, 0.01), 0.4)
+        a = cur["amp"] * math.exp(dl)
+        cur = run(a, max(0.03, cur["vout"] * math.exp(sv * dl)))
+    return pts
+
+
+# ----------------------------------------------------------------- evaluation of a sweep
+
+def interp(ps, ys, x):
+    return float(np.interp(x, ps, ys))
+
+
+def span_above(ps, ys, lim, lo=PIN_LO, hi=PIN_HI):
+    """Widest contiguous Pin span (clipped to lo..hi) where the piecewise-linear y(P) >= lim."""
+    ps, ys = np.asarray(ps, float), np.asarray(ys, float)
+    grid = np.unique(np.concatenate([ps[(ps > lo) & (ps < hi)], [lo, hi]]))
+    yg = np.interp(grid, ps, ys)
+    best, start = 0.0, None
+    for i in range(len(grid)):
+        above = yg[i] >= lim
+        if above and start is None:
+            if i == 0:
+                start = grid[0]
+            else:
+                x0, x1, y0, y1 = grid[i - 1], grid[i], yg[i - 1], yg[i]
+                start = x0 + (lim - y0) * (x1 - x0) / (y1 - y0)
+        if start is not None and (not above or i == len(grid) - 1):
+            if above:
+                end = grid[i]
+            else:
+                x0, x1, y0, y1 = grid[i - 1], grid[i], yg[i - 1], yg[i]
+                end = x0 + (lim - y0) * (x1 - x0) / (y1 - y0)
+            best = max(best, end - start)
+            start = None
+    return float(best)
+
+
+def upto(ps, vals, p_hi):
+    """max of vals over points with P <= p_hi, plus the value linearly interpolated at p_hi."""
+    ps, vals = np.asarray(ps, float), np.asarray(vals, float)
+    inside = vals[ps <= p_hi]
+    m = float(np.max(inside)) if len(inside) else -np.inf
+    if ps.max() > p_hi and ps.min() < p_hi:
+        m = max(m, float(np.interp(p_hi, ps, vals)))
+    return m
+
+
+def evaluate(points: list, vx_opt: float | None, rowmap: dict, condname: str, want,
+             pin_range=(PIN_LO, PIN_HI)) -> tuple[list, dict]:
+    """Verdicts of one condition.  pin_range: the Pin range the sweep had to cover (a narrower
+    range, e.g. -21..-4 dBm, is only meaningful for a Vx-only check)."""
+    pts = sorted(points, key=lambda q: q["pin_dbm"])
+    ps = np.array([q["pin_dbm"] for q in pts])
+    ok_cover = ps.min() <= pin_range[0] + 0.05 and ps.max() >= pin_range[1] - 0.05
+    unsettled = [q["pin_dbm"] for q in pts if not q["settled"] and q["pin_dbm"] <= pin_range[1] + 1.0]
+    pce = np.array([100 * q["pce"] for q in pts])
+    lnv = np.log(np.array([max(q["vout"], 1e-6) for q in pts]))
+    meas = {}
+    meas["vout_at_m14"] = float(math.exp(interp(ps, lnv, VOUT_PIN)))
+    meas["pce_span"] = span_above(ps, pce, PCE_SPAN_LEVEL)
+    inr = (ps >= PIN_LO - 0.05) & (ps <= PIN_HI + 0.05)
+    meas["pce_peak"] = float(np.max(pce[inr])) if inr.any() else float("nan")
+    if vx_opt is not None:
+        errs = []
+        names = sorted(pts[0]["vx"])
+        for n in names:
+            vv = np.array([q["vx"][n] for q in pts])
+            sel = list(vv[(ps >= VX_LO) & (ps <= VX_HI)]) + [interp(ps, vv, VX_LO), interp(ps, vv, VX_HI)]
+            errs.append(max(abs(x - vx_opt) for x in sel))
+        meas["vx_error"] = float(max(errs)) if errs else float("nan")
+    meas["stress"] = upto(ps, [max(q["vds_max"], q["vgs_max"]) for q in pts], PIN_HI)
+    meas["fwd_sb"] = upto(ps, [q["fwd_sb"] for q in pts], PIN_HI)
+    note = []
+    if not ok_cover:
+        note.append(f"sweep covers {ps.min():.1f}..{ps.max():.1f} dBm only")
+    if unsettled:
+        note.append("unsettled at " + ", ".join(f"{p:.1f}" for p in unsettled) + " dBm")
+    verdicts = []
+    for rid in ("vout_at_m14", "pce_span", "pce_peak", "vx_error", "stress", "fwd_sb"):
+        if rid not in want or rid not in meas:
+            continue
+        v = specmod.judge(rowmap[rid], meas[rid], condname)
+        if note or not math.isfinite(meas[rid]):
+            v.ok = False
+            v.condition += " [" + "; ".join(note or ["not finite"]) + "]"
+        verdicts.append(v)
+    grid = {}
+    for p in range(int(PIN_LO), int(PIN_HI) + 1):
+        grid[p] = (math.exp(interp(ps, lnv, p)), interp(ps, pce, p))
+    info = {"grid": grid, "step_sim_max": float(np.max(np.diff(ps))) if len(ps) > 1 else float("nan"),
+            "npts": len(pts), "vx_opt": vx_opt,
+            "vx_range": ({n: (min(q["vx"][n] for q in pts if VX_LO <= q["pin_dbm"] <= VX_HI),
+                              max(q["vx"][n] for q in pts if VX_LO <= q["pin_dbm"] <= VX_HI))
+                          for n in pts[0]["vx"]} if any(VX_LO <= p <= VX_HI for p in ps) else {}),
+            "vx_drift_max": max(q.get("vx_drift_per_window", 0.0) for q in pts),
+            "worst": {k: max(pts, key=lambda q: q.get(k2, 0))["worst"].get(k) for k, k2 in
+                      (("stress", "vds_max"), ("fwd_sb", "fwd_sb"))}}
+    return verdicts, info
+
+
+# ----------------------------------------------------------------- conditions and jobs
+
+def parse_conds(s: str):
+    out = []
+    for item in s.split(","):
+        c, _, t = item.strip().partition(":")
+        out.append(("mos_" + c.replace("mos_", ""), float(t)))
+    return out
+
+
+def vx_opt_job(blk: Block, corner: str, temp: float, rundir: Path):
+    def job():
+        from . import handcalc as hc
+        p = hc.extract((corner.replace("mos_", ""), temp), blk.main_geometry(), rundir)
+        return hc.vx_opt_corrected(p, blk.rl)
+    return job
+
+
+def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PIN_LO, PIN_HI)):
+    """Sweeps (two pool jobs per condition), hand-calc Vx optimum, then the MC.  Returns
+    (verdicts, infos, raw points, mc, runtime)."""
+    lo, hi = pin_range
+    split = round(lo + 0.48 * (hi - lo))
+    rowmap = {r["id"]: r for r in specmod.rows("tag")}
+    t0 = time.time()
+    jobs, keys = [], []
+    need_vx = "vx_error" in want
+    for corner, temp in conds:
+        cond = rb.Cond(mos=corner, temp=temp)
+        d = outdir / cond.tag
+        if need_vx:
+            jobs.append((f"vxopt {cond.tag}", vx_opt_job(blk, corner, temp, d / "hand")))
+            keys.append(("vx", (corner, temp)))
+        # two segments per condition (the high one is the slower: larger swings, more iterations)
+        jobs.append((f"sweep {cond.tag} {split:g}..{hi:g}",
+                     (lambda c=cond, d=d: sweep_segment(blk, c, split, hi, step_db, d / "hi"))))
+        keys.append(("hi", (corner, temp)))
+        jobs.append((f"sweep {cond.tag} {lo:g}..{split:g}",
+                     (lambda c=cond, d=d: sweep_segment(blk, c, lo, split, step_db, d / "lo"))))
+        keys.append(("lo", (corner, temp)))
+    res = runner.pool(jobs, "checktag")
+    by = {}
+    for (kind, c), r in zip(keys, res):
+        by.setdefault(c, {})[kind] = r
+    verdicts, infos, raw = [], {}, {}
+    for corner, temp in conds:
+        r = by[(corner, temp)]
+        name = f"{corner.replace('mos_', '')} {temp:g}C"
+        pts = r["lo"] + r["hi"]
+        v, info = evaluate(pts, r.get("vx"), rowmap, name, want, pin_range)
+        verdicts += v
+        infos[name] = info
+        raw[name] = pts
+    mc = None
+    if mc_n and "mc_pce_m10" in want:
+        from . import mc as mcmod
+        tt = raw.get("tt 27C")
+        mc = mcmod.run_mc(blk, mc_n, outdir / "mc", nominal_points=tt)
+        verdicts.append(specmod.judge(rowmap["mc_pce_m10"], mc["min"], f"tt 27C MC {mc_n} runs"))
+        if mc["unsettled"]:
+            verdicts[-1].ok = False
+            verdicts[-1].condition += f" [{mc['unsettled']} runs unsettled]"
+    return verdicts, infos, raw, mc, time.time() - t0
+
+
+# ----------------------------------------------------------------- 1 V sensitivity (spec/node.toml row sens_1v)
+
+def sens_1v(blk: Block, rundir: Path, rl: float | None = None, cond: rb.Cond | None = None) -> dict:
+    """Pin [dBm] for Vout = 1 V (tt 27 C, RL of spec/node.toml unless given), by analysis.sweeps' secant
+    on ln A with interpolation in log Pin; and the row's verdict when a prediction is on file."""
+    from . import sweeps
+    nspec = specmod.load("node")
+    row = {r["id"]: r for r in nspec["row"]}["sens_1v"]
+    rl = rl or float(nspec["meta"]["load_ohm"])
+    ch = sweeps.Chain(blk.netlist, blk.subckt, blk.stages, cond or rb.Cond(), rl, rundir)
+    s = ch.solve(sweeps.m_vout_db, 0.0, 1.0 / (2 * blk.stages) + 0.25, 25.0, 0.15, max_iter=6)
+    pred = row.get("predicted_dbm")
+    out = {"pin_1v_dbm": s["pin_dbm"], "settled": s["settled"], "predicted_dbm": pred, "verdict": None}
+    if isinstance(pred, (int, float)):
+        v = specmod.judge(row, abs(s["pin_dbm"] - pred), f"tt 27C {rl/1e3:g}k")
+        v.ok = v.ok and s["settled"]
+        out["verdict"] = v
+    return out
+
+
+# ----------------------------------------------------------------- output
+
+NOT_RUN = {"area": "not measurable before layout (no GDS yet)"}
+# spec/node.toml sens_1v is a node-variant row (prediction still "TBD"): measured by sens_1v() for fault (b)
+
+
+def table(verdicts, rowmap, want):
+    L = ["| row | condition | brief figure | limit | measured | margin | result |", "|---|---|---|---|---|---|---|"]
+    L += [v.line() for v in verdicts]
+    for rid, why in NOT_RUN.items():
+        if rid in want:
+            r = rowmap[rid]
+            L.append(f"| {rid} | - | {r['brief']} | {specmod.fmt_limit(r)} | - | - | NOT RUN: {why} |")
+    return L
+
+
+def report_md(blk, args, verdicts, infos, mc, dt, rowmap, want, form):
+    fails = [v for v in verdicts if not v.ok]
+    L = ["# Spec gate: tag rectifier (schematic)", "",
+         "Generated by `python -m analysis.checktag` "
+         f"({form} form); do not edit. Netlist: `{_rel(blk.netlist)}`, subckt `{blk.subckt}`, "
+         f"{blk.stages} stages, RL = {blk.rl/1e3:g} kOhm, CL = {blk.cl*1e12:g} pF, {blk.freq/1e6:g} MHz.",
+         "", f"**Result: {'FAIL' if fails else 'PASS'}** ({len(verdicts) - len(fails)} of {len(verdicts)} "
+         f"checks pass; runtime {dt/60:.1f} min on {runner.nproc()} jobs).", ""]
+    nr = [r for r in NOT_RUN if r in want]
+    if nr:
+        L += ["**NOT RUN:** " + "; ".join(f"`{r}` ({NOT_RUN[r]})" for r in nr), ""]
+    L += ["## Rows", ""] + table(verdicts, rowmap, want) + [""]
+    L += ["## Worst case per row", "", "| row | worst condition | measured | margin |", "|---|---|---|---|"]
+    for rid in rowmap:
+        vs = [v for v in verdicts if v.row == rid]
+        if vs:
+            w = min(vs, key=lambda v: v.margin)
+            L.append(f"| {rid} | {w.condition} | {w.measured:.4g} | {w.margin:+.4g} |")
+    L += ["", "## Vout [V] / PCE [%] on the 1 dB grid (interpolated between simulated points)", ""]
+    names = list(infos)
+    L.append("| Pin [dBm] | " + " | ".join(names) + " |")
+    L.append("|---|" + "---|" * len(names))
+    for p in range(int(PIN_LO), int(PIN_HI) + 1):
+        L.append(f"| {p} | " + " | ".join(f"{infos[n]['grid'][p][0]:.3f} / {infos[n]['grid'][p][1]:.1f}"
+                                         for n in names) + " |")
+    L += ["", "| condition | simulated points | largest simulated Pin step [dB] | Vx_opt [V] | "
+          "measured Vx range -20..-5 dBm [V] | max Vx change between the last two 50-cycle windows [mV] | "
+          "worst stress device | worst fwd S-B device |",
+          "|---|---|---|---|---|---|---|---|"]
+    for n in names:
+        i = infos[n]
+        rng = i["vx_range"]
+        vr = (f"{min(a for a, _ in rng.values()):.3f}..{max(b for _, b in rng.values()):.3f}" if rng else "-")
+        vo = f"{i['vx_opt']:.3f}" if i["vx_opt"] is not None else "-"
+        L.append(f"| {n} | {i['npts']} | {i['step_sim_max']:.2f} | {vo} | {vr} | {1e3 * i['vx_drift_max']:.2f} | "
+                 f"{i['worst'].get('stress')} | "
+                 f"{i['worst'].get('fwd_sb')} |")
+    if mc:
+        L += ["", f"## Monte Carlo (mos_tt_mismatch + cap_typ_mismatch, 27 C, seeds 1..{mc['n']})", "",
+              f"PCE at -10 dBm: mean {mc['mean']:.2f} %, sigma {mc['sigma']:.2f} %, min {mc['min']:.2f} %, "
+              f"yield {mc['yield']:.1f} % against >= {mc['limit']:g} %; Pin of the runs "
+              f"{mc['pin_min']:.2f}..{mc['pin_max']:.2f} dBm before interpolation."]
+    L += ["", "Method: see the docstring of `analysis/checktag.py`."]
+    return "\n".join(L) + "\n"
+
+
+def _rel(p):
+    try:
+        return str(Path(p).resolve().relative_to(runner.REPO))
+    except ValueError:
+        return Path(p).name
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m analysis.checktag", description=__doc__.splitlines()[0])
+    ap.add_argument("--variant", default="variants/tag.toml")
+    g = ap.add_mutually_exclusive_group()
+    g.add_argument("--short", action="store_true", help="spec ci_conditions + MC (default)")
+    g.add_argument("--full", action="store_true", help="tt/ff/ss/sf/fs x -40/27/125 + MC")
+    ap.add_argument("--netlist", help="use this .spice instead of netlisting the variant")
+    ap.add_argument("--set", action="append", default=[], metavar="K=V", help="netlister override")
+    ap.add_argument("--report", help="write a markdown report here")
+    ap.add_argument("--conds", help="override conditions, e.g. tt:27,ss:125")
+    ap.add_argument("--rows", help="only these row ids (comma separated)")
+    ap.add_argument("--mc", type=int, default=None, help="MC runs (default 40; 0 = skip)")
+    ap.add_argument("--step", type=float, default=None,
+                    help="simulated Pin step [dB] (default: 2 short, 1 full); report grid is always 1 dB")
+    ap.add_argument("--out", default=None, help="run directory (default build/checktag/<form>)")
+    ap.add_argument("--json", help="write measured verdicts as JSON here")
+    a = ap.parse_args(argv)
+
+    meta = specmod.load("tag")["meta"]
+    rowmap = {r["id"]: r for r in specmod.rows("tag")}
+    form = "full" if a.full else "short"
+    if a.conds:
+        conds = parse_conds(a.conds)
+    elif a.full:
+        conds = [(c, t) for c in meta["corners_full"] for t in meta["temps_full_c"]]
+    else:
+        conds = [(c, float(t)) for c, t in meta["ci_conditions"]]
+    want = set(a.rows.split(",")) if a.rows else set(rowmap)
+    step = a.step or (1.0 if a.full else 2.0)
+    mc_n = 40 if a.mc is None else a.mc
+    outdir = Path(a.out) if a.out else OUT / form
+    variant = Path(a.variant)
+    blk = make_block(variant, Path(a.netlist) if a.netlist else None, parse_sets(a.set), outdir)
+    print(f"checktag: {form} form, {len(conds)} conditions, simulated step {step:g} dB, MC {mc_n}, "
+          f"{runner.nproc()} jobs; {blk.subckt} ({len(blk.devices)} MOS, {len(blk.compensated)} compensated)",
+          file=sys.stderr, flush=True)
+    try:
+        verdicts, infos, raw, mc, dt = run_gate(blk, conds, step, want, mc_n, outdir)
+    except runner.SpiceError as e:
+        print(f"checktag: simulation error: {e}", file=sys.stderr)
+        return 2
+    print("\n".join(table(verdicts, rowmap, want)))
+    nr = [r for r in NOT_RUN if r in want]
+    if nr:
+        print("\nNOT RUN (not counted in the exit code): " + ", ".join(nr))
+    fails = [v for v in verdicts if not v.ok]
+    print(f"\n{'FAIL' if fails else 'PASS'}: {len(fails)} of {len(verdicts)} checks fail; {dt:.0f} s")
+    if a.report:
+        Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.report).write_text(report_md(blk, a, verdicts, infos, mc, dt, rowmap, want, form))
+    if a.json:
+        Path(a.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.json).write_text(json.dumps({"verdicts": [v.__dict__ for v in verdicts], "runtime_s": dt,
+                                            "points": raw, "mc": mc}, indent=1, default=float))
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+"""Fixed-seed Monte Carlo of the tag rectifier: PCE at -10 dBm delivered, tt 27 C,
+mos_tt_mismatch + cap_typ_mismatch (per-instance draws at parse time, `.options seed=N`).
+
+python -m analysis.mc [--n 40] [--variant variants/tag.toml] [--netlist PATH] [--set k=v ...]
+
+Seeds are 1..N (fixed).  Each run: bench at the amplitude that gives -10 dBm on the nominal
+(no mismatch) circuit; if the run's delivered Pin misses -10 dBm by more than 0.25 dB a second
+bench at a corrected amplitude follows and PCE is interpolated linearly in Pin [dBm].  Both
+benches of one seed see the same mismatch draw (same deck, same seed).  Prints mean, sigma,
+min and yield against the spec row mc_pce_m10.  Exit 1 when the minimum is below the limit.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import rectbench as rb
+from . import runner
+from . import spec as specmod
+
+PIN = -10.0
+TOL_DB = 0.25
+MC_COND = dict(mos="mos_tt_mismatch", cap="cap_typ_mismatch", temp=27.0)
+
+
+def nominal_amp(blk, outdir: Path, points=None):
+    """(amp, vout, dPin/dlnA) for -10 dBm at tt 27 C from sweep points, or from a small secant search."""
+    from . import checktag as ct
+    if not points:
+        pts = []
+        a = ct.amp_guess(blk.stages, PIN, blk.rl)
+        guess = None
+        for k in range(6):
+            r, _ = ct.settle(blk, rb.Cond(), a, outdir / f"nom{k}", guess)
+            pts.append({"amp": r.amp, "pin_dbm": r.pin_dbm, "vout": r.vout})
+            if abs(r.pin_dbm - PIN) < 0.2:
+                break
+            s = 9.5
+            if len(pts) > 1:
+                p1, p2 = sorted(pts, key=lambda q: abs(q["pin_dbm"] - PIN))[:2]
+                if p1["amp"] != p2["amp"]:
+                    s = min(max((p1["pin_dbm"] - p2["pin_dbm"]) / math.log(p1["amp"] / p2["amp"]), 3), 25)
+            near = min(pts, key=lambda q: abs(q["pin_dbm"] - PIN))
+            a = near["amp"] * math.exp(min(max((PIN - near["pin_dbm"]) / s, -0.5), 0.5))
+            guess = near["vout"] * (a / near["amp"]) ** 1.5
+        points = pts
+    pts = sorted(points, key=lambda q: q["pin_dbm"])
+    ps = np.array([q["pin_dbm"] for q in pts])
+    la = np.log([q["amp"] for q in pts])
+    lv = np.log([max(q["vout"], 1e-6) for q in pts])
+    amp = float(np.exp(np.interp(PIN, ps, la)))
+    vout = float(np.exp(np.interp(PIN, ps, lv)))
+    i = int(np.clip(np.searchsorted(ps, PIN), 1, len(ps) - 1))
+    slope = (ps[i] - ps[i - 1]) / (la[i] - la[i - 1]) if len(ps) > 1 and la[i] != la[i - 1] else 9.5
+    return amp, vout, float(slope)
+
+
+def mc_job(blk, seed, amp, vout, slope, outdir: Path):
+    def job():
+        from . import checktag as ct
+        cond = rb.Cond(seed=seed, **MC_COND)
+        r1, _ = ct.settle(blk, cond, amp, outdir / f"s{seed:03d}" / "a", vout, trust_guess=True)
+        pts = [r1]
+        if abs(r1.pin_dbm - PIN) > TOL_DB:
+            a2 = amp * math.exp((PIN - r1.pin_dbm) / slope)
+            r2, _ = ct.settle(blk, cond, a2, outdir / f"s{seed:03d}" / "b", r1.vout * (a2 / amp) ** 1.5)
+            pts.append(r2)
+        if len(pts) == 2 and pts[0].pin_dbm != pts[1].pin_dbm:
+            p = sorted(pts, key=lambda r: r.pin_dbm)
+            x0, x1 = p[0].pin_dbm, p[1].pin_dbm
+            pce = p[0].pce + (p[1].pce - p[0].pce) * (PIN - x0) / (x1 - x0)
+        else:
+            pce = pts[-1].pce
+        return {"seed": seed, "pce": 100 * pce, "pin_dbm": [r.pin_dbm for r in pts],
+                "settled": all(r.settled for r in pts)}
+    return job
+
+
+def run_mc(blk, n, outdir: Path, nominal_points=None):
+    outdir = Path(outdir)
+    amp, vout, slope = nominal_amp(blk, outdir / "nominal", nominal_points)
+    jobs = [(f"mc seed {s}", mc_job(blk, s, amp, vout, slope, outdir)) for s in range(1, n + 1)]
+    res = runner.pool(jobs, "mc")
+    lim = {r["id"]: r for r in specmod.rows("tag")}["mc_pce_m10"]["limit"]
+    p = np.array([r["pce"] for r in res])
+    pins = [x for r in res for x in r["pin_dbm"]]
+    return {"n": n, "amp": amp, "runs": res, "mean": float(p.mean()), "sigma": float(p.std(ddof=1)) if n > 1 else 0.0,
+            "min": float(p.min()), "max": float(p.max()), "limit": lim,
+            "yield": float(100 * np.mean(p >= lim)), "unsettled": sum(not r["settled"] for r in res),
+            "pin_min": min(pins), "pin_max": max(pins)}
+
+
+def main(argv=None):
+    from . import checktag as ct
+    ap = argparse.ArgumentParser(prog="python -m analysis.mc", description=__doc__.splitlines()[0])
+    ap.add_argument("--n", type=int, default=40)
+    ap.add_argument("--variant", default="variants/tag.toml")
+    ap.add_argument("--netlist")
+    ap.add_argument("--set", action="append", default=[], metavar="K=V")
+    a = ap.parse_args(argv)
+    outdir = runner.BUILD / "mc"
+    blk = ct.make_block(Path(a.variant), Path(a.netlist) if a.netlist else None, ct.parse_sets(a.set), outdir)
+    m = run_mc(blk, a.n, outdir)
+    print(f"MC {m['n']} runs (seeds 1..{m['n']}), PCE at {PIN:g} dBm, tt 27 C mismatch: "
+          f"mean {m['mean']:.2f} %, sigma {m['sigma']:.2f} %, min {m['min']:.2f} %, max {m['max']:.2f} %, "
+          f"yield {m['yield']:.1f} % (>= {m['limit']:g} %), unsettled runs {m['unsettled']}")
+    return 0 if m["min"] >= m["limit"] and not m["unsettled"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
