@@ -9,7 +9,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must point at the open PDKs holding ihp-sg13g2)
 endif
 
-.PHONY: all setup tag tag-netlist hand sweeps test test-rust test-py clean check-tag check-tag-short mc
+.PHONY: all setup tag tag-netlist hand sweeps report-m1 faults test test-rust test-py clean check-tag check-tag-short mc
 
 all: tag
 
@@ -33,8 +33,12 @@ hand: setup
 sweeps: setup
 	$(PY) -m analysis.sweeps
 
-# milestone 1: netlists + hand analysis summary (sweeps take ~15 min on 8 cores)
-tag: tag-netlist hand sweeps
+# main job: netlists, hand analysis and sweeps (milestone 1; sweeps ~15 min on 8 cores),
+# the generated report docs/milestone1.md, and the layout sign-off of the tag rectifier
+tag: tag-netlist hand sweeps report-m1 signoff-tag
+
+report-m1: setup
+	$(PY) -m analysis.report_m1
 
 test: setup test-rust test-py signoff-tag
 

@@ -8,8 +8,25 @@ On a fresh machine (with `$PDK_ROOT` holding `ihp-sg13g2`, cargo, python3, ngspi
 all set-up (Python venv with numpy, scipy, scikit-rf, pytest, matplotlib; `cargo build --release`):
 
 ```
-make tag     # main job: build, write the tag netlists, run the hand analysis (milestone 1)
-make test    # the tests (CI runs exactly this through .ci/run)
+make tag     # main job: build, netlists, hand analysis + sweeps, docs/milestone1.md, layout sign-off of 'tag'
+make test    # the tests (CI runs exactly this through .ci/run): cargo, pytest, layout sign-off of 'tag'
+```
+
+Other entries: `make signoff-tag` (GDS, LEF, KLayout DRC with the kit's full deck, LVS, guard-ring check,
+area), `make check-tag` / `make check-tag-short` (spec gate over corners), `make mc N=500`, `make faults`
+(planted circuit faults through the spec gate; slow, not yet in CI).
+
+## Status (see docs/ and the issues)
+- Milestone 1 (hand analysis, fixed spec tables): `docs/milestone1.md`, `spec/*.toml`.
+- Tag rectifier with its own Vx network (`compensation.mode = "aux"`): netlisted, DRC 0 / LVS match /
+  guard rings ok / 0.0764 mm2; spec rows not yet met at every corner (`docs/aux_chain_design.md`);
+  `variants/tag_ideal.toml` is the ideal-Vx hand-analysis variant (not for sign-off).
+- Rail monitor: `docs/monitor_design.md` (netlisted from `[monitor]`; not yet laid out).
+
+```
+# layout
+stagerect gds variants/tag.toml -o build/tag     # leaves from SG13_dev PCells via klayout -zz, wells/rings/routing by us
+stagerect lef variants/tag.toml -o build/tag
 ```
 
 ## Layout of the repository
@@ -19,6 +36,8 @@ make test    # the tests (CI runs exactly this through .ci/run)
 | `variants/*.toml` | one typed parameter set per variant (`tag.toml`) |
 | `analysis/` | Python: ngspice runner with job pool (`runner.py`), rectifier bench (`rectbench.py`), hand analysis (`handcalc.py`), sweeps (`sweeps.py`) |
 | `benches/` | ngspice deck templates (rendered into `build/`, runnable by hand there) |
+| `pdk/` | KLayout leaf generator (SG13_dev PCells -> leaf GDS + terminal JSON), run by `stagerect gds` |
+| `verify/` | DRC, LVS (outcome parsed: the kit's run_lvs.py exits 0 on mismatch), guard-ring check, area, PNG |
 | `spec/` | specification tables: brief figure, adopted limit, reason for any revision |
 | `docs/` | milestone reports |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs taken from elsewhere |
@@ -40,4 +59,6 @@ is reported as not settled.
 
 ## Packages
 The brief names gds21 and lef21 (Rust) and numpy, scipy, scikit-rf, pytest (Python); all are served by the
-registries here. The Rust netlister uses serde, toml and serde_path_to_error (for field names in errors).
+registries here. The Rust crate also uses serde, toml, serde_json and serde_path_to_error (field names in errors);
+gds21 and lef21 are pinned to 3.0.0-pre.2. lef21's writer emits `MACRO name ;`, which LEF does not
+allow; `stagerect lef` strips the `;`.
