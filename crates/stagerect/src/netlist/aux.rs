@@ -19,32 +19,7 @@
 use super::{Element, MosKind};
 use crate::params::Aux;
 
-#[allow(clippy::too_many_arguments)]
-fn mos(
-    name: String,
-    kind: MosKind,
-    d: &str,
-    g: &str,
-    s: &str,
-    b: &str,
-    w: f64,
-    l: f64,
-    ng: i64,
-    m: i64,
-) -> Element {
-    Element::Mos {
-        name,
-        kind,
-        d: d.into(),
-        g: g.into(),
-        s: s.into(),
-        b: b.into(),
-        w_um: w,
-        l_um: l,
-        ng,
-        m,
-    }
-}
+use super::mos;
 
 fn cap(name: String, plus: &str, minus: &str, w: f64, l: f64) -> Element {
     Element::Cap {

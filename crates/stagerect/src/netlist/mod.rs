@@ -190,6 +190,34 @@ fn mos_line(prefix: &str, e: &Element) -> Option<String> {
     }
 }
 
+/// A kit MOS element (shared constructor of the block builders).
+#[allow(clippy::too_many_arguments)]
+pub(crate) fn mos(
+    name: String,
+    kind: MosKind,
+    d: &str,
+    g: &str,
+    s: &str,
+    b: &str,
+    w: f64,
+    l: f64,
+    ng: i64,
+    m: i64,
+) -> Element {
+    Element::Mos {
+        name,
+        kind,
+        d: d.into(),
+        g: g.into(),
+        s: s.into(),
+        b: b.into(),
+        w_um: w,
+        l_um: l,
+        ng,
+        m,
+    }
+}
+
 /// Segment-length offsets (um) that the kit's KLayout LVS extractor adds to a
 /// bent rhigh drawn by the SG13_dev PCell, measured with the kit's own LVS on
 /// leaves of each (w, bends) (docs/layout_notes.md). Independent of l.

@@ -38,18 +38,7 @@ impl B {
             MosKind::Pmos => "vdd",
             MosKind::Nmos => "vss",
         };
-        self.el.push(Element::Mos {
-            name: name.into(),
-            kind,
-            d: d.into(),
-            g: g.into(),
-            s: s.into(),
-            b: b.into(),
-            w_um: w,
-            l_um: l,
-            ng: 1,
-            m,
-        });
+        self.el.push(super::mos(name.into(), kind, d, g, s, b, w, l, 1, m));
     }
     fn p(&mut self, name: &str, d: &str, g: &str, s: &str, w: f64, l: f64, m: i64) {
         self.mos(name, MosKind::Pmos, d, g, s, w, l, m)
