@@ -91,6 +91,83 @@ No start-up aid was implemented in the time box. Candidates: leave the first two
 static Vx from a leakage-biased stack that does not need the reference, or a small cap_cmim from rf into the
 start-up node su/pb so the RF itself kicks the reference; re-run this bench over A and corners after.
 
+### 0.4 Parameter-only retune of limiter and Vx stack (2026-12-16, time-boxed; NOT fully verified)
+
+**Not adopted:** variants/tag.toml keeps the section-0 sizes. This candidate (table below) raised the DC
+limiter knee and halved the worst Vx error, but in the transient gate the high-power points fell into the
+dead (cold-start) state, so no row could be judged; it needs the start-up aid first.
+
+Changed in `variants/tag.toml [aux]` only (no netlister change):
+
+| key | was | now | why |
+|---|---|---|---|
+| diodes | 2 | 1 | one diode sits near Vth and has about half the TC of two deep-subthreshold diodes |
+| diode_w_um / diode_l_um | 4.0 / 0.4 | 0.3 / 20.0 | sets the level of one diode near 0.46 V at tt 27 |
+| sink_w_um | 1.0 | 2.0 | (sink current about 2x) fine level trim |
+| lim_diode_l_um | 10.0 | 6.0 | |
+| lim_sink_w_um | 1.0 | 12.0 | stack current about 2 nA -> about 25 nA: diodes nearer ZTC, so less knee spread over corners/T |
+| lim_w_um / lim_ng | 40 / 8 | 160 / 32 | sharper knee (less Vout between onset and full clamp) |
+
+Sign-off after the change: `make signoff-tag` DRC 0, LVS MATCH, area 0.0814 mm2 (was 0.0764). A 0.3u/60u
+diode, which tracks better (DC max error 30 mV), gave 0.118 mm2 and was dropped.
+
+Method (fast DC benches, `build/lim/`, not committed): rf grounded, vout forced by a DC source, `.dc` 0..4.2 V
+(about 2 s for three conditions). Limiter: "knee" = Vout where the current exceeds that of the same block
+with the limiter disabled (lim_diodes = 20) by 0.3 uA (10 % of the 3 uA load); "clamp" = Vout at a total
+of 0.3 mA (the most a 0 dBm source can push at about 3.4 V). Vx: `.op` at vout = 2.5 V, V(D) - V(g). The DC
+Vx of the old stack (0.470 / 0.304 / 0.539 V) matches the transient table 0.1 to within about 5 mV.
+
+| DC figure | tt 27 | ss 125 | ff -40 |
+|---|---|---|---|
+| limiter knee, old (V) | 2.73 | 2.32 | ~2.9 |
+| limiter knee, new (V) | 3.21 | 2.88 | 3.25 |
+| Vout at 0.3 mA, old (V) | 3.12 | 2.81 | 3.19 |
+| Vout at 0.3 mA, new (V) | 3.50 | 3.27 | 3.48 |
+| PL1 Vsg (= forward S-B, bulk = drain) at the clamp, new (V) | 0.476 | 0.433 | 0.481 |
+| Vx old (V), error vs optimum | 0.470 (+7 mV) | 0.304 (-54) | 0.539 (+44) |
+| Vx new (V), error vs optimum (DC) | 0.455 (-8) | 0.397 (+39) | 0.459 (-36) |
+
+(The limiter numbers above are for lim_w = 160u; the knee/clamp with lim_w 320u differ by about 30 mV. The Vx
+optimum is the value of section 0.1: 0.463 / 0.358 / 0.495 V.) One diode is now *flatter* than the optimum
+(about 0.38 mV/K against 0.8 mV/K), so the error flips sign: ss 125 high, ff -40 low, max about 39 mV (DC).
+Any parameter choice with one diode gives about +-35 mV at best; two diodes give too much slope. Fixing that
+needs a different topology (a mix of diode sizes, or a PTAT current with a larger slope). That is not a parameter change.
+
+Transient (analysis.checktag, tt 27, step 3 dB; only the low segment finished, all points settled):
+
+| Pin (dBm) | -25.97 | -23.63 | -22.95 | -20.12 | -17.45 |
+|---|---|---|---|---|---|
+| Vout (V) | 1.26 | 1.63 | 1.75 | 2.38 | 3.21 |
+| PCE | 62.4 % | 61.1 % | 60.2 % | 58.1 % | 57.2 % |
+| Vx10 (V) | 0.452 | 0.453 | 0.453 | 0.455 | 0.457 |
+
+Before the change, PCE was 20.5 % at -14 dBm (Vout 2.87 V). Now PCE is 57 % at -17.5 dBm with Vout 3.2 V, just
+below the knee. Transient PCE above -17 dBm was not measured. With a sharp clamp at Vc, PCE = Vc^2/(RL Pin)
+gives 20 % at about -13 dBm (tt 27, Vc 3.4 V) and about -14 dBm (ss 125, Vc 3.1 V). The span from the Pin
+of about -25 dBm for Vout = 1 V up to that point is about 11-12 dB (estimated, not measured).
+
+**What still fails / is open:**
+- **The checktag "hi" segments collapsed to the dead state.** At tt 27 and ss 125, every point started from
+  the high end (A = 0.70 V first, about -4 dBm) settled at Vout about 0 V (PCE 0). The next points of that segment
+  then inherited the dead state (ss 125: A = 0.42 V gave Vout 0.03 V; before, the same drive gave 1.84 V). This
+  is failure (4), cold start: the dead state is stable, and the secant reaches it from a high first guess. The
+  stronger shunt (160u, 25 nA stack) may make that easier, because an .ic above the knee dumps the output. Not
+  resolved. With the current bench the gate FAILs pce_span/stress at every condition until the sweep starts
+  from a state near the compensated one.
+- Stress at 0 dBm: not measured in transient. The DC clamp at 0.3 mA is 3.48 V at ff -40 (margin 0.12 V on 3.6 V).
+  The RF ripple on vout and a higher shunt current than 0.3 mA would eat into that margin.
+- fwd_sb: the single Vx diode's forward S-B equals Vx: 0.46 V at tt/ff (margin about 40 mV on 0.5 V). The limiter
+  diodes reach 0.48 V at ff -40 (margin about 20 mV). This is the cost of putting more current through fewer diodes.
+- Vx row: DC estimate max 39 mV (within 50) at the three short conditions. The other corners of --full, and the
+  -5 dBm end, were not run.
+- `cargo test`: `params::tests::tag_parses` pins `aux.diodes == 2` from tag.toml, so it now fails. It needs a
+  one-line update to 1; Rust was out of scope, so it was not edited.
+- Bench time (item 5): from the run-directory timestamps, one point (2 secant probes of 80 cycles plus the
+  200-cycle recorded run with every node saved, about 6 MB of wrdata) took about 2-2.5 min with 3 jobs. The
+  recorded run was the largest single part (about 1-2 min). The per-run time was not profiled further. Likely
+  causes are the 43 MOS (against 10 in the kit-notes figure), the slow vbn/gate nodes, and writing every node. The DC benches above (2 s) are a cheap
+  screen for limiter and Vx sizing before any transient.
+
 ## 1. Topology (paper Fig. 5 idea, simplified)
 
 The paper (sec. 4) biases every main PMOS gate below its drain with a PMOS diode (P0..P6) fed by
