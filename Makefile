@@ -83,3 +83,13 @@ signoff-tag: setup
 layout-png: signoff-tag
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r verify/png.py \
 	    -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd png=docs/img/layout_$(SIGNOFF_V).png
+
+# Magic RC extraction of the tag layout (issue 4): C-only and R+C netlists under build/tag/pex/,
+# then the rectifier bench at tt 27 C, A = 0.4 V on the schematic and on the extracted netlist
+.PHONY: pex-tag
+pex-tag: signoff-tag
+	mkdir -p build/$(SIGNOFF_V)/pex
+	verify/pex.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/pex/$(SIGNOFF_V)_rect_pex_c.spice c
+	verify/pex.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/pex/$(SIGNOFF_V)_rect_pex.spice rc
+	$(PY) verify/pex_bench.py --variant variants/$(SIGNOFF_V).toml --schematic build/$(SIGNOFF_V)/$(SIGNOFF_V).spice \
+	    --raw build/$(SIGNOFF_V)/pex/$(SIGNOFF_V)_rect_pex_c.spice --amp 0.4 --out build/$(SIGNOFF_V)/pex

@@ -1,38 +1,105 @@
 # Plant a layout fault in a COPY of a generated GDS (never committed):
-#   $PYTHON_EXE verify/plant_fault.py IN.gds OUT.gds MODE [WELL]
-# MODE ring_removed: delete the n-tap ring (Activ, Cont, Metal1 of the tap) of NWell #WELL (1-based,
-#                    ordering as verify/guardring.py: by left, bottom edge)
-#      ring_gap:     cut a 1 um gap through one side of that well's ring (Activ, Cont, Metal1)
+#   $PYTHON_EXE verify/plant_fault.py IN.gds OUT.gds MODE [ARGS]
+# MODE ring_removed [WELL]: delete the n-tap ring (Activ, Cont, Metal1 of the tap) of NWell #WELL
+#                    (1-based, ordering as verify/guardring.py: by left, bottom edge)
+#      ring_gap [WELL]:     cut a 1 um gap through one side of that well's ring (Activ, Cont, Metal1)
+#      short_tracks I J:    a Metal3 bridge between routing-channel tracks I and J (0-based, bottom up;
+#                    the generator orders tracks ports first, then by first use in the netlist);
+#                    they must be adjacent and overlap in x; the bridge sits mid-overlap, 0.5 um wide
+#      mim_space [K] [GAP]: move MIM (36/0) shape #K (1-based, by left edge, K >= 2) left so that its
+#                    space to MIM #K-1 is GAP um (default 0.40, below MIM.b = 0.60); only the MIM moves
+# Prints one line describing what was planted (positions in um); exits 1 on a bad argument.
 import sys
+
 try:
     import pya
 except ImportError:
     import klayout.db as pya
 
 src, dst, mode = sys.argv[1:4]
-k = int(sys.argv[4]) if len(sys.argv) > 4 else 1
+args = sys.argv[4:]
 ly = pya.Layout()
 ly.read(src)
 top = [c for c in ly.top_cells() if not c.name.startswith("$$$")][0]
-top.flatten(-1, True)
-li = {n: ly.layer(*ld) for n, ld in {"activ": (1, 0), "cont": (6, 0), "metal1": (8, 0),
-                                     "psd": (14, 0), "nwell": (31, 0)}.items()}
-wells = sorted(pya.Region(top.shapes(li["nwell"])).merged().each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
-w = pya.Region(wells[k - 1])
-ring = (pya.Region(top.shapes(li["activ"])) & w) - pya.Region(top.shapes(li["psd"]))
-ring = pya.Region([p for p in ring.merged().each() if p.holes() > 0])
-if mode == "ring_removed":
-    cut = ring
-elif mode == "ring_gap":
-    b = ring.bbox()
-    cx = b.center().x
-    cut = pya.Region(pya.Box(cx - 500, b.bottom - 10, cx + 500, b.bottom + 1000))
+dbu = ly.dbu
+LAY = {"activ": (1, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "metal3": (30, 0),
+       "nwell": (31, 0), "mim": (36, 0)}
+li = {n: ly.layer(*ld) for n, ld in LAY.items()}
+
+
+def um(v):
+    return v * dbu
+
+
+if mode in ("ring_removed", "ring_gap"):
+    k = int(args[0]) if args else 1
+    top.flatten(-1, True)
+    wells = sorted(pya.Region(top.shapes(li["nwell"])).merged().each(),
+                   key=lambda p: (p.bbox().left, p.bbox().bottom))
+    w = pya.Region(wells[k - 1])
+    ring = (pya.Region(top.shapes(li["activ"])) & w) - pya.Region(top.shapes(li["psd"]))
+    ring = pya.Region([p for p in ring.merged().each() if p.holes() > 0])
+    if ring.is_empty():
+        sys.exit("plant_fault: NWell #%d has no ring" % k)
+    if mode == "ring_removed":
+        cut = ring
+    else:
+        b = ring.bbox()
+        cx = b.center().x
+        cut = pya.Region(pya.Box(cx - 500, b.bottom - 10, cx + 500, b.bottom + 1000))
+    for n in ("activ", "cont", "metal1"):
+        r = pya.Region(top.shapes(li[n]))
+        keep = r - cut if n != "cont" else r.outside(cut).not_interacting(cut)
+        top.shapes(li[n]).clear()
+        top.shapes(li[n]).insert(keep)
+    wb = wells[k - 1].bbox()
+    what = "%s in NWell #%d box %.2f,%.2f..%.2f,%.2f um" % (
+        mode, k, um(wb.left), um(wb.bottom), um(wb.right), um(wb.top))
+elif mode == "short_tracks":
+    if len(args) != 2:
+        sys.exit("plant_fault: short_tracks needs two track indices")
+    i, j = sorted(int(a) for a in args)
+    m3 = pya.Region(top.begin_shapes_rec(li["metal3"])).merged()
+    # channel tracks: horizontal rectangles 0.5 um high, longer than 5 um (pins are 1 um long)
+    tracks = sorted((p.bbox() for p in m3.each()
+                     if p.is_box() and p.bbox().height() == 500 and p.bbox().width() > 5000),
+                    key=lambda b: b.bottom)
+    a, b = tracks[i], tracks[j]
+    x0, x1 = max(a.left, b.left), min(a.right, b.right)
+    if x1 - x0 < 2000:
+        sys.exit("plant_fault: tracks %d and %d overlap by less than 2 um in x" % (i, j))
+    between = [t for t in tracks if a.top <= t.bottom and t.top <= b.bottom
+               and t.left < x1 and t.right > x0]
+    if between:
+        sys.exit("plant_fault: tracks %d and %d are not adjacent" % (i, j))
+    cx = (x0 + x1) // 2 // 10 * 10
+    bridge = pya.Box(cx - 250, a.center().y, cx + 250, b.center().y)
+    others = m3 - pya.Region(a) - pya.Region(b)
+    if not others.interacting(pya.Region(bridge)).is_empty():
+        sys.exit("plant_fault: bridge would touch another Metal3 shape")
+    top.shapes(li["metal3"]).insert(bridge)
+    what = "short_tracks: Metal3 bridge %.2f,%.2f..%.2f,%.2f um between track %d (y %.2f) and track %d (y %.2f)" % (
+        um(bridge.left), um(bridge.bottom), um(bridge.right), um(bridge.top),
+        i, um(a.center().y), j, um(b.center().y))
+elif mode == "mim_space":
+    k = int(args[0]) if args else 2
+    gap = float(args[1]) if len(args) > 1 else 0.40
+    if k < 2:
+        sys.exit("plant_fault: mim_space needs K >= 2")
+    top.flatten(-1, True)
+    mims = sorted(pya.Region(top.shapes(li["mim"])).merged().each(), key=lambda p: p.bbox().left)
+    prev, cur = mims[k - 2].bbox(), mims[k - 1].bbox()
+    dx = (prev.right + int(round(gap / dbu))) - cur.left
+    if dx >= 0:
+        sys.exit("plant_fault: MIM #%d is already closer than %.2f um" % (k, gap))
+    r = pya.Region(top.shapes(li["mim"]))
+    moved = pya.Region(mims[k - 1]).moved(dx, 0)
+    keep = r - pya.Region(mims[k - 1])
+    top.shapes(li["mim"]).clear()
+    top.shapes(li["mim"]).insert(keep + moved)
+    what = "mim_space: MIM #%d moved by %.2f um, now %.2f um from MIM #%d (MIM.b 0.60)" % (
+        k, um(dx), gap, k - 1)
 else:
-    sys.exit("unknown mode " + mode)
-for n in ("activ", "cont", "metal1"):
-    r = pya.Region(top.shapes(li[n]))
-    keep = r - cut if n != "cont" else r.outside(cut).not_interacting(cut)
-    top.shapes(li[n]).clear()
-    top.shapes(li[n]).insert(keep)
+    sys.exit("plant_fault: unknown mode " + mode)
 ly.write(dst)
-print("planted %s in NWell #%d of %s -> %s" % (mode, k, src, dst))
+print("planted %s: %s -> %s" % (what, src, dst))

@@ -44,4 +44,24 @@ the ring > 2.5 um from a Cont; `verify/plant_fault.py IN OUT ring_removed|ring_g
 fault on a copy (both caught, exit 1, message names the well's box in um).
 LEF: `stagerect lef` (lef21 3.0.0-pre.2; its writer emits `MACRO name ;`, dropped by us): pins rf, vout,
 vss on Metal3, one OBS rectangle per metal layer (Metal3 cut back 1 um clear of the pins).
-Not yet: Magic PEX (verify/pex.tcl), cap-row wrapping, planted LVS/DRC faults in CI.
+Planted layout faults (`tests/test_layout_faults.py`, in `make test`, ~50 s): on copies under
+build/layout_faults/ made by `verify/plant_fault.py`: `short_tracks I J` (Metal3 bridge a1-b1 ->
+lvs.sh NO MATCH, one extracted net fewer, MM2 with drain == source; unfaulted MATCH), `mim_space K GAP`
+(MIM #2 moved to 0.40 um of MIM #1 -> drc.sh reports MIM.b (+ MIM.c, the moved MIM leaves its Metal5
+plate); unfaulted 0), `ring_removed 3` (guardring.py FAIL naming NWell #3's box; unfaulted all ok).
+
+Magic PEX: `make pex-tag` -> `verify/pex.sh X.gds TOP OUT.spice c|rc` (verify/pex.tcl: gds read, flatten,
+extract all, ext2spice lvs/ngspice, cthresh 0; rc adds extract do resistance + extresist all +
+ext2spice extresist on; ~2 s / ~7 s). Ports rf vout vss from the Metal3 pin labels. Devices: 98
+sg13_hv_pmos + 32 sg13_hv_nmos fingers (one X per finger, w per finger), 19 cap_cmim, 1 rhigh (as
+l = unfolded length 1850.6 um, b = 0; kit leff for l=184u b=9 is 1846.1 um). C mode: 206 C, 40 of them to
+vss (980 fF); rc: 917 C, 4751 R. `verify/pex_bench.py` renames the chain nets to a1..b4/g*/vbn (walk
+from vout over the main bulk-to-drain fingers), ties capacitor-only nodes (the rhigh body node) to vss
+with 1 TOhm (else the OP is singular and the .ic is lost), runs analysis.rectbench on both.
+What Magic's netlist has / lacks (kit 0.3.0 extract tech):
+- cmim bottom plate: yes, as linear C to vss (Metal5 area 7.136 aF/um2 + fringe, substrate = vss).
+- n-well-to-substrate junction: NO (no D elements; the tech file says "TBD ... model as a diode").
+  To add: per NWell polygon (35 wells) an `X<k> <well net> vss ddnwpsub w= l=` (kit diodes.lib, the
+  NWell-bn junction of `isolbox`; area/perimeter from the GDS; it is a deep-n-well model, the nearest
+  the kit ships) or the `dantenna`-style area/perimeter diodes; not done yet.
+Not yet: cap-row wrapping, the n-well junction diodes, post-layout rows at corners through the spec gate.
