@@ -177,62 +177,13 @@ def make_block(variant: Path, netlist: Path | None, sets: dict, outdir: Path) ->
 
 # ----------------------------------------------------------------- bench with node capture
 
-def vec_name(node):
-    return f"v({node})" if node in ("rf", "vout") else f"v(x1.{node})"
+vec_name = rb.vec_name
 
 
-def settle(blk: Block, cond: rb.Cond, amp, rundir: Path, vout_guess=None, nodes=(), ncyc=200, nmeas=50,
-           settle_tol=0.005, probe_cyc=80, max_iter=8, trust_guess=False):
-    """rectbench.bench's secant settling, with the node vectors saved in the recorded runs.
-
-    trust_guess: the guess comes from a smooth extrapolation of settled neighbours, so the recorded
-    200-cycle run is tried first; it is accepted only if it meets the same settling criterion,
-    otherwise it is the first secant point and the usual probes follow.
-    Returns (Result, wave) with wave = {"t": t, node: v(t), ...} of the recorded run (last 2*nmeas cycles)."""
-    extra = " ".join(vec_name(n) for n in nodes)
-    args = (blk.netlist, blk.subckt, blk.stages, cond, amp, blk.freq, blk.rl, blk.cl)
-    if vout_guess is None:
-        vout_guess = max(0.05, 2 * blk.stages * (amp - 0.2))
-    tau = blk.rl * blk.cl
-    ok = lambda r, e: e <= settle_tol * max(r["vout"], 0.05)  # noqa: E731
-    x0 = vout_guess
-    nruns = 0
-    final = None
-    if trust_guess:
-        r0 = rb.run_once(*args, x0, rundir / "b", ncyc, nmeas, extra_vecs=extra)
-        nruns += 1
-        err = abs(r0["slope"]) * tau
-        final = (x0, r0, err)
-    if final is None or not ok(final[1], final[2]):
-        if final is None:
-            r0 = rb.run_once(*args, x0, rundir / "p0", probe_cyc, 40)
-            nruns += 1
-        x1 = max(1e-3, x0 + math.copysign(max(0.1 * x0 if not trust_guess else 0.02 * x0, 0.02), r0["slope"]))
-        r1 = rb.run_once(*args, x1, rundir / "p1", probe_cyc, 40)
-        nruns += 1
-        pts = [(x0, r0["slope"]), (x1, r1["slope"])]
-        for it in range(max_iter):
-            (xa, sa), (xb, sb) = pts[-2], pts[-1]
-            xn = xb if sb == sa else xb - sb * (xb - xa) / (sb - sa)
-            lo, hi = 0.5 * min(xa, xb), 2.0 * max(xa, xb) + 0.05
-            xn = min(max(xn, max(lo, 1e-3)), hi)
-            rf = rb.run_once(*args, xn, rundir / "b", ncyc, nmeas, extra_vecs=extra)
-            nruns += 1
-            err = abs(rf["slope"]) * tau
-            final = (xn, rf, err)
-            if ok(rf, err):
-                break
-            pts.append((xn, rf["slope"]))
-    xn, rf, err = final
-    pin, vout = rf["pin"], rf["vout"]
-    pce = vout ** 2 / blk.rl / pin if pin > 0 else 0.0
-    res = rb.Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=rf["slope"], settle_err_v=err,
-                    settled=ok(rf, err), extra={"ic_vout": xn, "runs": nruns})
-    ys = rf["ys"]
-    wave = {"t": rf["t"], "rf": ys[0], "vout": ys[2]}
-    for n, y in zip(nodes, ys[3:]):
-        wave[n] = y
-    return res, wave
+def settle(blk: Block, cond: rb.Cond, amp, rundir: Path, vout_guess=None, nodes=(), **kw):
+    """rectbench.bench_wave on this block (node waveforms saved for the per-device metrics)."""
+    return rb.bench_wave(blk.netlist, blk.subckt, blk.stages, cond, amp, blk.freq, blk.rl, blk.cl, rundir,
+                         vout_guess, nodes=nodes, **kw)
 
 
 def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
@@ -267,8 +218,7 @@ def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
             "worst": worst}
 
 
-def amp_guess(stages, pin_dbm, rl, pce=0.5, drop=0.2):
-    return math.sqrt(pce * 1e-3 * 10 ** (pin_dbm / 10) * rl) / (2 * stages) + drop
+amp_guess = rb.amp_guess
 
 
 def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: Path, first_below=None):

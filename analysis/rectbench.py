@@ -131,61 +131,74 @@ def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, nc
     return dict(pin=pin, vout=vout, slope=slope, t=t, ys=ys, extras=extras)
 
 
-def bench(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq: float, rl: float, cl: float,
-          rundir: Path, vout_guess: float | None = None, ncyc: int = 200, nmeas: int = 50,
-          settle_tol: float = 0.005, probe_cyc: int = 80, max_iter: int = 8) -> Result:
-    """Settle Vout by secant on its slope, then the recorded 200-cycle bench."""
+def vec_name(node: str) -> str:
+    """ngspice vector of a node of the DUT instance X1 in the bench deck."""
+    return f"v({node})" if node in ("rf", "vout") else f"v(x1.{node})"
+
+
+def amp_guess(stages: int, pin_dbm: float, rl: float, pce: float = 0.5, drop: float = 0.2) -> float:
+    """First amplitude guess for a target delivered Pin: A ~ Vout/(2N) + drop, Vout = sqrt(PCE Pin RL)."""
+    return math.sqrt(pce * 1e-3 * 10 ** (pin_dbm / 10) * rl) / (2 * stages) + drop
+
+
+def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq: float, rl: float,
+               cl: float, rundir: Path, vout_guess: float | None = None, nodes=(), ncyc: int = 200,
+               nmeas: int = 50, settle_tol: float = 0.005, probe_cyc: int = 80, max_iter: int = 8,
+               trust_guess: bool = False):
+    """Settle Vout by a secant on its slope, then the recorded 200-cycle bench.
+
+    ``nodes``: DUT nodes whose waveforms are saved in the recorded runs.
+    ``trust_guess``: the guess comes from a smooth extrapolation of settled neighbours, so the recorded
+    run is tried first; it is kept only if it meets the settling criterion, else it is the first
+    secant point and the usual probes follow.
+    Returns (Result, wave) with wave = {"t", "rf", "vout", node...} of the recorded run."""
     rundir = Path(rundir)
+    extra = " ".join(vec_name(n) for n in nodes)
+    args = (netlist, subckt, stages, cond, amp, freq, rl, cl)
     if vout_guess is None:
         vout_guess = max(0.05, 2 * stages * (amp - 0.2))
     tau = rl * cl
+    ok = lambda r, e: e <= settle_tol * max(r["vout"], 0.05)  # noqa: E731
     x0 = vout_guess
-    r0 = run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, x0, rundir / "p0", probe_cyc, 40)
-    # second probe: move toward where the slope points
-    x1 = max(1e-3, x0 + math.copysign(max(0.1 * x0, 0.02), r0["slope"]))
-    r1 = run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, x1, rundir / "p1", probe_cyc, 40)
-    pts = [(x0, r0["slope"]), (x1, r1["slope"])]
-    hist = [(x0, r0["slope"], r0["vout"]), (x1, r1["slope"], r1["vout"])]
+    hist = []
     final = None
-    for it in range(max_iter):
-        (xa, sa), (xb, sb) = pts[-2], pts[-1]
-        if sb == sa:
-            xn = xb
-        else:
-            xn = xb - sb * (xb - xa) / (sb - sa)
-        # keep the step sane
-        lo, hi = 0.5 * min(xa, xb), 2.0 * max(xa, xb) + 0.05
-        xn = min(max(xn, max(lo, 1e-3)), hi)
-        rf = run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, xn, rundir / f"b{it}", ncyc, nmeas)
-        err = abs(rf["slope"]) * tau
-        final = (xn, rf, err)
-        hist.append((xn, rf["slope"], rf["vout"]))
-        if err <= settle_tol * max(rf["vout"], 0.05):
-            break
-        pts.append((xn, rf["slope"]))
+    if trust_guess:
+        r0 = run_once(*args, x0, rundir / "b", ncyc, nmeas, extra_vecs=extra)
+        final = (x0, r0, abs(r0["slope"]) * tau)
+        hist.append((x0, r0["slope"], r0["vout"]))
+    if final is None or not ok(final[1], final[2]):
+        if final is None:
+            r0 = run_once(*args, x0, rundir / "p0", probe_cyc, 40)
+            hist.append((x0, r0["slope"], r0["vout"]))
+        # second probe: move toward where the slope points
+        x1 = max(1e-3, x0 + math.copysign(max((0.02 if trust_guess else 0.1) * x0, 0.02), r0["slope"]))
+        r1 = run_once(*args, x1, rundir / "p1", probe_cyc, 40)
+        hist.append((x1, r1["slope"], r1["vout"]))
+        pts = [(x0, r0["slope"]), (x1, r1["slope"])]
+        for it in range(max_iter):
+            (xa, sa), (xb, sb) = pts[-2], pts[-1]
+            xn = xb if sb == sa else xb - sb * (xb - xa) / (sb - sa)
+            # keep the step sane
+            lo, hi = 0.5 * min(xa, xb), 2.0 * max(xa, xb) + 0.05
+            xn = min(max(xn, max(lo, 1e-3)), hi)
+            rf = run_once(*args, xn, rundir / f"b{it}", ncyc, nmeas, extra_vecs=extra)
+            final = (xn, rf, abs(rf["slope"]) * tau)
+            hist.append((xn, rf["slope"], rf["vout"]))
+            if ok(rf, final[2]):
+                break
+            pts.append((xn, rf["slope"]))
     xn, rf, err = final
     pin, vout = rf["pin"], rf["vout"]
     pce = vout ** 2 / rl / pin if pin > 0 else 0.0
-    return Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=rf["slope"], settle_err_v=err,
-                  settled=err <= settle_tol * max(vout, 0.05), extra={"ic_vout": xn, "history": hist})
+    res = Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=rf["slope"], settle_err_v=err,
+                 settled=ok(rf, err), extra={"ic_vout": xn, "history": hist, "runs": len(hist)})
+    ys = rf["ys"]
+    wave = {"t": rf["t"], "rf": ys[0], "vout": ys[2]}
+    wave.update(zip(nodes, ys[3:]))
+    return res, wave
 
 
-def sweep_amp(netlist, subckt, stages, cond, amps, freq, rl, cl, rundir, **kw):
-    """Sequential amplitude sweep (ascending), each point seeded from the previous one."""
-    out = []
-    prev = None
-    for j, a in enumerate(sorted(amps)):
-        guess = None
-        if prev is not None:
-            guess = prev.vout + 2 * stages * (a - prev.amp) * 0.8
-        r = bench(netlist, subckt, stages, cond, a, freq, rl, cl, Path(rundir) / f"a{j:02d}", vout_guess=guess, **kw)
-        out.append(r)
-        prev = r
-    return out
-
-
-def pin_to_amp_grid(pmin_dbm, pmax_dbm, step_db, g_guess=2e-4):
-    """Amplitudes for a Pin grid given a guess of the port conductance (Pin = A^2 G / 2)."""
-    import numpy as np
-    p = 1e-3 * 10 ** (np.arange(pmin_dbm, pmax_dbm + 1e-9, step_db) / 10)
-    return list(np.sqrt(2 * p / g_guess))
+def bench(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq: float, rl: float, cl: float,
+          rundir: Path, vout_guess: float | None = None, **kw) -> Result:
+    """Settled 200-cycle bench (see bench_wave), without the node waveforms."""
+    return bench_wave(netlist, subckt, stages, cond, amp, freq, rl, cl, rundir, vout_guess, **kw)[0]

@@ -29,7 +29,6 @@ import argparse
 import functools
 import json
 import math
-import re
 import sys
 import time
 from pathlib import Path
@@ -168,8 +167,7 @@ class Chain:
 
 
 def amp_guess(stages, pin_dbm, rl, pce=0.6, drop=0.2):
-    """A ~ Vout/(2N) + drop with Vout = sqrt(PCE Pin RL)."""
-    return math.sqrt(pce * 1e-3 * 10 ** (pin_dbm / 10) * rl) / (2 * stages) + drop
+    return rb.amp_guess(stages, pin_dbm, rl, pce=pce, drop=drop)
 
 
 RECT_KEYS = ("name", "description", "stages", "freq_hz", "operating", "load", "main", "first", "caps",
@@ -321,7 +319,6 @@ def sweep_sens(outdir, w_um, vx, conds=CORNERS, rls=(RL, RL_LOW)):
 
 # ----------------------------------------------------------------- (d) stress and limiter
 
-DEV_RE = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\b", re.I)
 
 
 def add_limiter(nl: Path, subckt: str, lim: dict | None, out: Path):
@@ -347,28 +344,16 @@ def add_limiter(nl: Path, subckt: str, lim: dict | None, out: Path):
 
 
 def devices_of(nl: Path):
-    """(name, d, g, s, b, model) of every MOS in the (single) subckt."""
-    devs = []
-    for line in Path(nl).read_text().splitlines():
-        m = DEV_RE.match(line)
-        if m:
-            devs.append(m.groups())
-    return devs
-
-
-def _vec(node):
-    if node in ("vss", "0"):
-        return None
-    if node in ("rf", "vout"):
-        return f"v({node})"
-    return f"v(x1.{node})"
+    """(name, d, g, s, b, model) of every MOS in the DUT subckt (the gate's netlist parser)."""
+    from .checktag import parse_netlist
+    return [(d.name, d.d, d.g, d.s, d.b, d.model) for d in parse_netlist(nl)[1]]
 
 
 def stress(ch: Chain, r: rb.Result, rundir: Path):
     """Re-run the settled bench point recording every device node; max |Vds|, |Vgs| per device."""
     devs = devices_of(ch.nl)
     nodes = sorted({n for d in devs for n in d[1:5]} - {"vss", "0", "rf", "vout"})
-    vecs = [_vec(n) for n in nodes]
+    vecs = [rb.vec_name(n) for n in nodes]
     rr = rb.run_once(ch.nl, ch.subckt, ch.stages, ch.cond, r.amp, FREQ, ch.rl, CL, r.extra["ic_vout"],
                      rundir, 200, 50, extra_vecs=" ".join(vecs))
     ys = rr["ys"]
