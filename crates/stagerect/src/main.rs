@@ -16,6 +16,10 @@ usage:
   stagerect lef <variant.toml> -o <outdir> [--set ...] [--name NEW]
       write <outdir>/<name>.lef: abstract of the same layout (pins rf, vout,
       vss on their metal, one OBS per metal layer)
+  --cell rect|mon|top   (gds, lef) which cell: rect (default, <name>_rect in
+                    <name>.gds), mon (<name>_mon in <name>_mon.gds, leaves in
+                    <outdir>/leaves_mon/) or top (<name>: rect + mon side by
+                    side in <name>_top.gds; netlist writes <name>_top.cdl)
   stagerect check <variant.toml> [--set key=value ...] [--name NEW]
       validate only, print `ok: <path>`
   stagerect --version
@@ -30,6 +34,7 @@ struct Args {
     variant: PathBuf,
     out: Option<PathBuf>,
     sets: Vec<String>,
+    cell: String,
 }
 
 fn fail(msg: &str) -> ExitCode {
@@ -45,12 +50,14 @@ fn parse_args(argv: &[String]) -> Result<Args, String> {
     let mut variant = None;
     let mut out = None;
     let mut sets = Vec::new();
+    let mut cell = "rect".to_string();
     let mut it = argv[1..].iter();
     while let Some(a) = it.next() {
         let mut val = |flag: &str| it.next().cloned().ok_or(format!("{flag} needs a value"));
         match a.as_str() {
             "-o" | "--out" => out = Some(PathBuf::from(val(a)?)),
             "--set" => sets.push(val(a)?),
+            "--cell" => cell = val(a)?,
             "--name" => sets.push(format!("name={}", toml::Value::String(val(a)?))),
             s if s.starts_with("--set=") => sets.push(s["--set=".len()..].to_string()),
             s if s.starts_with('-') && s.len() > 1 => return Err(format!("unknown option `{s}`")),
@@ -68,6 +75,7 @@ fn parse_args(argv: &[String]) -> Result<Args, String> {
         variant,
         out,
         sets,
+        cell,
     })
 }
 
@@ -83,17 +91,46 @@ fn write_netlists(v: &params::Variant, src: &Path, out: &Path) -> Result<(), Str
         cdl += &netlist::cdl(&m, &shown);
     }
     std::fs::create_dir_all(out).map_err(|e| format!("{}: cannot create: {e}", out.display()))?;
-    for (ext, text) in [("spice", spice), ("cdl", cdl)] {
-        let p = out.join(format!("{}.{ext}", v.name));
+    let mut files = vec![(format!("{}.spice", v.name), spice), (format!("{}.cdl", v.name), cdl.clone())];
+    if let Some(m) = netlist::monitor(v) {
+        // top cell <name> (rectifier + monitor) for LVS, in its own file
+        files.push((format!("{}_top.cdl", v.name), cdl + "\n" + &netlist::top_cdl(&v.name, &c, &m, &shown)));
+    }
+    for (f, text) in files {
+        let p = out.join(f);
         std::fs::write(&p, text).map_err(|e| format!("{}: cannot write: {e}", p.display()))?;
     }
     Ok(())
 }
 
-fn build_layout(v: &params::Variant, out: &Path) -> Result<(netlist::Circuit, gds21::GdsLibrary), String> {
-    let c = netlist::rectifier(v);
+fn build_layout(v: &params::Variant, out: &Path, cell: &str) -> Result<(netlist::Circuit, gds21::GdsLibrary), String> {
+    match cell {
+        "rect" => build_cell(netlist::rectifier(v), out, "leaves", false),
+        "mon" => build_cell(monitor_of(v)?, out, "leaves_mon", true),
+        "top" => {
+            let (rc, rl) = build_cell(netlist::rectifier(v), out, "leaves", false)?;
+            let (mc, ml) = build_cell(monitor_of(v)?, out, "leaves_mon", true)?;
+            let top = netlist::top_circuit(&v.name, &rc, &mc);
+            let conn: Vec<(usize, &str, &str)> = netlist::top_connections(&rc, &mc);
+            let lib = layout::mon::build_top(&top.name, &top.ports, &rl, &rc.name, &ml, &mc.name, &conn)?;
+            Ok((top, lib))
+        }
+        _ => Err(format!("--cell {cell}: expected rect, mon or top")),
+    }
+}
+
+fn monitor_of(v: &params::Variant) -> Result<netlist::Circuit, String> {
+    netlist::monitor(v).ok_or(format!("variant {} has no [monitor] table", v.name))
+}
+
+fn build_cell(
+    c: netlist::Circuit,
+    out: &Path,
+    leaves_dir: &str,
+    block: bool,
+) -> Result<(netlist::Circuit, gds21::GdsLibrary), String> {
     let specs = layout::leaf_specs(&c)?;
-    let dir = out.join("leaves");
+    let dir = out.join(leaves_dir);
     std::fs::create_dir_all(&dir).map_err(|e| format!("{}: cannot create: {e}", dir.display()))?;
     let spec = dir.join("spec.json");
     std::fs::write(&spec, layout::leaf_specs_json(&specs))
@@ -101,13 +138,20 @@ fn build_layout(v: &params::Variant, out: &Path) -> Result<(netlist::Circuit, gd
     let script = std::env::var("STAGERECT_LEAVES").unwrap_or_else(|_| "pdk/leaves.py".into());
     layout::run_leaves(Path::new(&script), &spec, &dir)?;
     let leaves = layout::read_leaves(&dir, &specs)?;
-    let lib = layout::build(&c, &leaves)?;
+    let lib = if block { layout::mon::build_block(&c, &leaves)? } else { layout::build(&c, &leaves)? };
     Ok((c, lib))
 }
 
-fn write_gds(v: &params::Variant, out: &Path) -> Result<(), String> {
-    let (_, lib) = build_layout(v, out)?;
-    let p = out.join(format!("{}.gds", v.name));
+fn file_stem(v: &params::Variant, cell: &str) -> String {
+    match cell {
+        "rect" => v.name.clone(),
+        _ => format!("{}_{cell}", v.name),
+    }
+}
+
+fn write_gds(v: &params::Variant, out: &Path, cell: &str) -> Result<(), String> {
+    let (_, lib) = build_layout(v, out, cell)?;
+    let p = out.join(format!("{}.gds", file_stem(v, cell)));
     std::fs::write(&p, layout::to_bytes(&lib)?).map_err(|e| format!("{}: cannot write: {e}", p.display()))
 }
 
@@ -149,9 +193,9 @@ fn main() -> ExitCode {
     }
     if args.cmd == "lef" {
         let out = args.out.as_deref().unwrap();
-        let r = build_layout(&v, out).and_then(|(c, lib)| {
+        let r = build_layout(&v, out, &args.cell).and_then(|(c, lib)| {
             let text = lef::to_string(&lef::abstract_of(&lib, &c.name, &c.ports)?)?;
-            let p = out.join(format!("{}.lef", v.name));
+            let p = out.join(format!("{}.lef", file_stem(&v, &args.cell)));
             std::fs::write(&p, text).map_err(|e| format!("{}: cannot write: {e}", p.display()))
         });
         return match r {
@@ -160,7 +204,7 @@ fn main() -> ExitCode {
         };
     }
     if args.cmd == "gds" {
-        return match write_gds(&v, args.out.as_deref().unwrap()) {
+        return match write_gds(&v, args.out.as_deref().unwrap(), &args.cell) {
             Ok(()) => ExitCode::SUCCESS,
             Err(e) => fail(&e),
         };

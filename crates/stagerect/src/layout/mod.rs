@@ -22,6 +22,7 @@
 //! deterministic (fixed dates, netlist order, BTreeMaps).
 
 pub mod geom;
+pub mod mon;
 
 use crate::netlist::{Circuit, Element, MosKind};
 use geom::*;
@@ -232,22 +233,16 @@ fn via_stack(sh: &mut Shapes, cx: i32, cy: i32, from: Layer, to: Layer) {
     sh.rect(VIA2, Rect::sq(cx, cy, VIA));
 }
 
-/// MOS tile drawn at origin (ox, oy) (leaf origin). Returns (shapes, terms, tile box).
-fn mos_tile(
-    sh: &mut Shapes,
-    li: &LeafInfo,
-    kind: MosKind,
-    nets: [&str; 4], // d g s b
-    ox: i32,
-    oy: i32,
-    terms: &mut Vec<Term>,
-) -> Result<Rect, String> {
+/// Gate bar + contact, source/drain Metal1 extensions and Metal2 bars of a
+/// MOS leaf at the origin (no ring). Returns (first source x, Activ x1, w).
+/// Terminals (leaf coordinates): gate (-920, -380), source (s0, -1250),
+/// drain (xr + 1000, wf + 1250), all on Metal2.
+fn mos_core(loc: &mut Shapes, li: &LeafInfo) -> Result<(i32, i32, i32), String> {
     let act = Rect::from_arr(li.activ.ok_or("mos leaf without activ")?);
     let (xr, wf) = (act.x1, act.y1);
     if li.sd.len() < 2 || li.poly.is_empty() {
         return Err("mos leaf without S/D strips or poly".into());
     }
-    let mut loc = Shapes::default();
     let pl = Rect::from_arr(*li.poly.last().unwrap());
     let pf = Rect::from_arr(li.poly[0]);
     // gate: poly bar joining the finger ends below Activ, contact at its left
@@ -270,6 +265,21 @@ fn mos_tile(
         loc.rect(VIA1, Rect::sq(c, wf + 1250, VIA));
     }
     loc.rect(METAL2, Rect::new(d_c[0] - 200, wf + 1050, xr + 1200, wf + 1450));
+    Ok((s_c[0], xr, wf))
+}
+
+/// MOS tile drawn at origin (ox, oy) (leaf origin). Returns (shapes, terms, tile box).
+fn mos_tile(
+    sh: &mut Shapes,
+    li: &LeafInfo,
+    kind: MosKind,
+    nets: [&str; 4], // d g s b
+    ox: i32,
+    oy: i32,
+    terms: &mut Vec<Term>,
+) -> Result<Rect, String> {
+    let mut loc = Shapes::default();
+    let (s0, xr, wf) = mos_core(&mut loc, li)?;
     // tap ring
     let inner = Rect::new(-1720, -2050, xr + 1800, wf + 2050);
     let pt = kind == MosKind::Nmos;
@@ -287,7 +297,7 @@ fn mos_tile(
     let [d, g, s, b] = nets;
     for (net, x, y) in [
         (g, -920, -380),
-        (s, s_c[0], -1250),
+        (s, s0, -1250),
         (d, xr + 1000, wf + 1250),
         (b, xr + 1750, outer.y0 + RING_W / 2),
     ] {

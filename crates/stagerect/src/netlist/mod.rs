@@ -295,6 +295,56 @@ pub fn cdl(c: &Circuit, source: &str) -> String {
     s
 }
 
+/// Top cell `<name>`: the rectifier and the monitor, the rectifier's output
+/// is the monitor's supply. Ports: the rectifier's ports, then the monitor's
+/// ports other than its supply and ground (`rf vout vss pg`). No elements: the
+/// two instances are written by [`top_cdl`].
+pub fn top_circuit(name: &str, rect: &Circuit, mon: &Circuit) -> Circuit {
+    let mut ports = rect.ports.clone();
+    for (_, _, net) in top_connections(rect, mon) {
+        if !ports.iter().any(|q| q == net) {
+            ports.push(net.to_string());
+        }
+    }
+    Circuit {
+        name: name.to_string(),
+        variant: rect.variant.clone(),
+        ports,
+        notes: vec!["top: rectifier + rail monitor (monitor vdd = rectifier vout)".into()],
+        elements: vec![],
+    }
+}
+
+/// Net of each child port in the top cell: (child 0 = rectifier / 1 = monitor,
+/// child port, top net). Rectifier ports keep their names; the monitor's vdd
+/// is the rectifier's vout.
+pub fn top_connections<'a>(rect: &'a Circuit, mon: &'a Circuit) -> Vec<(usize, &'a str, &'a str)> {
+    let mut v: Vec<(usize, &str, &str)> = rect.ports.iter().map(|p| (0, p.as_str(), p.as_str())).collect();
+    for p in &mon.ports {
+        v.push((1, p.as_str(), if p == "vdd" { "vout" } else { p.as_str() }));
+    }
+    v
+}
+
+/// CDL of the top subckt (X-calls of the two child subckts, which must be in
+/// the same file).
+pub fn top_cdl(name: &str, rect: &Circuit, mon: &Circuit, source: &str) -> String {
+    let top = top_circuit(name, rect, mon);
+    let conn = top_connections(rect, mon);
+    let mut s = header(&top, "LVS (CDL) top", source);
+    s += &format!(".subckt {} {}\n", top.name, top.ports.join(" "));
+    for (k, c) in [rect, mon].iter().enumerate() {
+        let nets: Vec<&str> = c
+            .ports
+            .iter()
+            .map(|p| conn.iter().find(|(ck, cp, _)| *ck == k && cp == p).unwrap().2)
+            .collect();
+        s += &format!("X{} {} {}\n", if k == 0 { "RECT" } else { "MON" }, nets.join(" "), c.name);
+    }
+    s += &format!(".ends {}\n", top.name);
+    s
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
