@@ -40,7 +40,7 @@ tag: tag-netlist hand sweeps report-m1 signoff-tag
 report-m1: setup
 	$(PY) -m analysis.report_m1
 
-test: setup test-rust test-py signoff-tag
+test: setup test-rust test-py signoff-tag check-monitor-short
 
 test-rust:
 	cargo test --release --quiet
@@ -59,6 +59,16 @@ check-tag: setup
 
 check-tag-short: setup
 	$(PY) -m analysis.checktag --short --variant variants/tag.toml
+
+# rail monitor spec gate (issue 5): full = 5 corners x -40/27/125 C + 40 mismatch runs + start-up ramps
+# 1 us/100 us/10 ms at every condition, writes the committed report; short = ci_conditions + 10 mismatch
+# runs + start-up at tt 27 (run by make test)
+.PHONY: check-monitor check-monitor-short
+check-monitor: setup
+	$(PY) -m analysis.checkmon --full --report reports/monitor.md
+
+check-monitor-short: setup
+	$(PY) -m analysis.checkmon --short
 
 N ?= 40
 mc: setup

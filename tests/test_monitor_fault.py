@@ -1,0 +1,68 @@
+"""Planted circuit fault of the rail monitor (issue 5): the spec gate analysis/checkmon.py must catch it.
+
+Fault: the divider top resistor RT mis-sized to 1.3x its [monitor] length (a --set override of
+monitor.rt_l_um, the netlister writes the faulted cell; no source is edited).  Both thresholds rise by
+about (1.3 RT + RA) / (RT + RA), ~10 %: the gate must report vth_rise as FAIL, and only that row.
+
+At tt 27 C the gate evaluates vth_rise, hyst, iq and pg_low_0v7 on the unfaulted and on the faulted
+cell (no mismatch runs, no start-up, no ratings: two ramp simulations, a few seconds); the test asserts
+    fails(unfaulted) == {}   and   fails(faulted) == {"vth_rise"}
+and that the gate's exit code follows.  Not marked `gate`: `make test` runs it.  Needs $PDK_ROOT, ngspice
+and the stagerect binary.
+"""
+import json
+import shutil
+
+import pytest
+
+from analysis import checkmon, monitor, runner
+
+OUT = runner.BUILD / "faults" / "monitor"
+ARGS = ["--conds", "tt:27", "--mc", "0", "--startup-conds", "none", "--no-ratings"]
+ROWS = {"vth_rise", "hyst", "iq", "pg_low_0v7"}
+SCALE = 1.3
+
+
+def _gate(tmp_name, sets):
+    if not shutil.which("ngspice"):
+        pytest.skip("ngspice not installed")
+    try:
+        runner.stagerect_bin()
+        runner.pdk_root()
+    except RuntimeError as e:
+        pytest.skip(str(e))
+    js = OUT / f"{tmp_name}.json"
+    argv = ARGS + ["--out", str(OUT / tmp_name), "--json", str(js)]
+    for s in sets:
+        argv += ["--set", s]
+    rc = checkmon.main(argv)
+    assert rc in (0, 1), f"gate simulation error (rc {rc})"
+    verdicts = json.loads(js.read_text())["verdicts"]
+    assert {v["row"] for v in verdicts} == ROWS, "the gate did not evaluate every expected row"
+    return rc, verdicts
+
+
+def test_divider_top_1p3x_fails_vth_rise_only():
+    rt = float(monitor.sizes()["rt_l_um"])
+    rc0, v0 = _gate("unfaulted", [])
+    rc1, v1 = _gate("rt_1p3x", [f"monitor.rt_l_um={SCALE * rt!r}"])
+    fails0 = {v["row"] for v in v0 if not v["ok"]}
+    fails1 = {v["row"] for v in v1 if not v["ok"]}
+    assert fails0 == set(), f"unfaulted cell fails {fails0} at tt 27 C: the fault test cannot tell"
+    assert rc0 == 0
+    assert fails1 == {"vth_rise"}, f"faulted cell: expected only vth_rise to FAIL, got {fails1}"
+    assert rc1 == 1
+    vth0 = next(v["measured"] for v in v0 if v["row"] == "vth_rise")
+    vth1 = next(v["measured"] for v in v1 if v["row"] == "vth_rise")
+    assert vth1 > vth0, "a longer top resistor must raise the threshold"
+
+
+def test_checkmon_helpers(tmp_path):
+    assert checkmon.parse_conds("tt:27,mos_ss:125") == [("mos_tt", 27.0), ("mos_ss", 125.0)]
+    assert checkmon.parse_sets(["rt_l_um=6000.5", "monitor.beta_ratio=16"]) == {
+        "monitor.rt_l_um": 6000.5, "monitor.beta_ratio": 16}
+    p = tmp_path / "t.spice"
+    p.write_text(".subckt t_rect a b\nXM1 a b a a sg13_hv_nmos w=1u l=1u\n.ends t_rect\n"
+                 ".subckt t_mon vdd pg vss\nXMP1 n1 pb vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=1\n"
+                 "XR1 ns vss vss rhigh w=0.5u l=540u b=9 m=1\n.ends t_mon\n")
+    assert checkmon.mon_devices(p, "t_mon") == [("MP1", "sg13_hv_pmos", "n1", "pb", "vdd", "vdd")]
