@@ -2,6 +2,8 @@
 # KLayout LVS with the kit's deck against our CDL. run_lvs.py exits 0 even on a
 # mismatch, so the outcome is read from its log. Exit 0 only on a match.
 #   verify/lvs.sh <layout.gds> <netlist.cdl> <topcell> [run_dir]
+# LVS_RUN_MODE=deep compares hierarchically (top cells with sub-blocks: in the
+# kit's default flat mode a child's pin label joins the parent's net name).
 set -u
 gds=${1:?usage: verify/lvs.sh <layout.gds> <netlist.cdl> <topcell> [run_dir]}
 cdl=${2:?netlist}
@@ -12,7 +14,7 @@ py=${PYTHON_EXE:-python3}
 export PDK=ihp-sg13g2
 rm -rf "$run"; mkdir -p "$run"
 "$py" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py" \
-    --layout="$gds" --netlist="$cdl" --topcell="$top" --run_dir="$run" >"$run/run_lvs.log" 2>&1
+    --layout="$gds" --netlist="$cdl" --topcell="$top" --run_dir="$run" --run_mode="${LVS_RUN_MODE:-flat}" >"$run/run_lvs.log" 2>&1
 rc=$?
 outcome=$(grep -E "\| Outcome " "$run/run_lvs.log" | tail -1 | sed -E 's/.*\| Outcome *\| *//; s/ *\|.*$//')
 if [[ "$outcome" == *"PASS (netlists match)"* ]]; then

@@ -142,6 +142,8 @@ pub fn abstract_of(lib: &GdsLibrary, top: &str, ports: &[String]) -> Result<LefL
             "rf" => (LefPinDirection::Input, LefPinUse::Signal),
             "vss" => (LefPinDirection::Inout, LefPinUse::Ground),
             "vout" => (LefPinDirection::Output { tristate: false }, LefPinUse::Power),
+            "vdd" => (LefPinDirection::Inout, LefPinUse::Power),
+            "pg" => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
             _ => (LefPinDirection::Inout, LefPinUse::Signal),
         };
         mac.pins.push(LefPin {

@@ -456,7 +456,13 @@ pub fn build_top(
                 lib.structs.push(st.clone());
             } else {
                 let prev = lib.structs.iter().find(|s| s.name == st.name).unwrap();
-                if prev != st {
+                // same leaf from two KLayout runs: same shapes, maybe in another order
+                let key = |x: &GdsStruct| {
+                    let mut v: Vec<String> = x.elems.iter().map(|e| format!("{e:?}")).collect();
+                    v.sort();
+                    v
+                };
+                if key(prev) != key(st) {
                     return Err(format!("top: cell {} differs between the two libraries", st.name));
                 }
             }
