@@ -40,7 +40,7 @@ tag: tag-netlist hand sweeps report-m1 signoff-tag
 report-m1: setup
 	$(PY) -m analysis.report_m1
 
-test: setup test-rust test-py signoff-tag check-monitor-short
+test: setup test-rust test-py signoff-tag check-monitor-short signoff-mon signoff-top
 
 test-rust:
 	cargo test --release --quiet
@@ -89,6 +89,28 @@ signoff-tag: setup
 	verify/lvs.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds build/$(SIGNOFF_V)/$(SIGNOFF_V).cdl $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/lvs
 	klayout -b -r verify/guardring.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect
 	klayout -b -r verify/area.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect
+
+# monitor and top-cell layout sign-off (issue 5): <v>_mon alone (flat LVS vs <v>.cdl), then the top
+# cell <v> = <v>_rect + <v>_mon (hierarchical LVS vs <v>_top.cdl); own build dirs
+.PHONY: signoff-mon signoff-top
+MON_D := build/$(SIGNOFF_V)_mon
+TOP_D := build/$(SIGNOFF_V)_top
+signoff-mon: setup
+	$(BIN) netlist variants/$(SIGNOFF_V).toml -o $(MON_D)
+	$(BIN) gds variants/$(SIGNOFF_V).toml -o $(MON_D) --cell mon
+	$(BIN) lef variants/$(SIGNOFF_V).toml -o $(MON_D) --cell mon
+	verify/drc.sh $(MON_D)/$(SIGNOFF_V)_mon.gds $(SIGNOFF_V)_mon $(MON_D)/drc
+	verify/lvs.sh $(MON_D)/$(SIGNOFF_V)_mon.gds $(MON_D)/$(SIGNOFF_V).cdl $(SIGNOFF_V)_mon $(MON_D)/lvs
+	klayout -b -r verify/guardring.py -rd gds=$(MON_D)/$(SIGNOFF_V)_mon.gds -rd top=$(SIGNOFF_V)_mon
+	klayout -b -r verify/area.py -rd gds=$(MON_D)/$(SIGNOFF_V)_mon.gds -rd top=$(SIGNOFF_V)_mon
+signoff-top: setup
+	$(BIN) netlist variants/$(SIGNOFF_V).toml -o $(TOP_D)
+	$(BIN) gds variants/$(SIGNOFF_V).toml -o $(TOP_D) --cell top
+	$(BIN) lef variants/$(SIGNOFF_V).toml -o $(TOP_D) --cell top
+	verify/drc.sh $(TOP_D)/$(SIGNOFF_V)_top.gds $(SIGNOFF_V) $(TOP_D)/drc
+	LVS_RUN_MODE=deep verify/lvs.sh $(TOP_D)/$(SIGNOFF_V)_top.gds $(TOP_D)/$(SIGNOFF_V)_top.cdl $(SIGNOFF_V) $(TOP_D)/lvs
+	klayout -b -r verify/guardring.py -rd gds=$(TOP_D)/$(SIGNOFF_V)_top.gds -rd top=$(SIGNOFF_V)
+	klayout -b -r verify/area.py -rd gds=$(TOP_D)/$(SIGNOFF_V)_top.gds -rd top=$(SIGNOFF_V)
 
 layout-png: signoff-tag
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r verify/png.py \
