@@ -601,7 +601,7 @@ mod tests {
     use crate::netlist::{Circuit, Element, MosKind};
 
     /// Synthetic leaves shaped like the kit's (no KLayout needed).
-    fn fake_leaves(specs: &[LeafSpec]) -> Leaves {
+    pub(super) fn fake_leaves(specs: &[LeafSpec]) -> Leaves {
         let mut info = BTreeMap::new();
         let mut structs = BTreeMap::new();
         for s in specs {
@@ -660,7 +660,7 @@ mod tests {
         Leaves { info, structs }
     }
 
-    fn circuit() -> Circuit {
+    pub(super) fn circuit() -> Circuit {
         let mos = |n: &str, d: &str, s: &str| Element::Mos {
             name: n.into(),
             kind: MosKind::Pmos,

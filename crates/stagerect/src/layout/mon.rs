@@ -225,7 +225,11 @@ pub fn build_block(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
             }
         }
         if placed.is_empty() {
-            return Err("resistor shelves: a tile does not fit beside the verticals".into());
+            // nothing fits beside the verticals of farther shelves: widen the
+            // block, the first (widest) tile goes right of every keep-out
+            let i = rest.remove(0);
+            let px = up10(keep.iter().map(|k| k.1).max().unwrap_or(0));
+            placed.push((i, px));
         }
         let mut top = y;
         for &(i, px) in &placed {
@@ -360,6 +364,10 @@ fn cell_pins(st: &GdsStruct) -> Vec<(String, Rect)> {
 /// Bounding box of a struct in `lib` (references resolved; leaves here use
 /// angle 0/90 and reflection only).
 fn struct_bbox(lib: &GdsLibrary, name: &str) -> Result<Rect, String> {
+    struct_bbox_opt(lib, name)?.ok_or(format!("empty cell {name}"))
+}
+
+fn struct_bbox_opt(lib: &GdsLibrary, name: &str) -> Result<Option<Rect>, String> {
     let st = lib.structs.iter().find(|s| s.name == name).ok_or(format!("no cell {name}"))?;
     let mut bb: Option<Rect> = None;
     let mut add = |r: Rect| bb = Some(bb.map_or(r, |b: Rect| b.union(&r)));
@@ -371,7 +379,7 @@ fn struct_bbox(lib: &GdsLibrary, name: &str) -> Result<Rect, String> {
                 add(Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap()));
             }
             GdsElement::GdsStructRef(r) => {
-                let b = struct_bbox(lib, &r.name)?;
+                let Some(b) = struct_bbox_opt(lib, &r.name)? else { continue };
                 let st = r.strans.clone().unwrap_or_default();
                 let b = if st.reflected { Rect::new(b.x0, -b.y1, b.x1, -b.y0) } else { b };
                 let b = match st.angle.map(|a| a.round() as i32).unwrap_or(0).rem_euclid(360) {
@@ -385,7 +393,7 @@ fn struct_bbox(lib: &GdsLibrary, name: &str) -> Result<Rect, String> {
             _ => {}
         }
     }
-    bb.ok_or(format!("empty cell {name}"))
+    Ok(bb)
 }
 
 /// Top cell `name` with ports `ports`: `left` (cell `left_top` of library
@@ -474,4 +482,106 @@ pub fn build_top(
     lib.structs.push(top);
     lib.set_all_dates(fixed_date());
     Ok(lib)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::tests::fake_leaves;
+
+    fn mos(n: &str, kind: MosKind, d: &str, g: &str, s: &str, m: i64) -> Element {
+        let b = if kind == MosKind::Pmos { "vdd" } else { "vss" };
+        crate::netlist::mos(n.into(), kind, d, g, s, b, 4.0, 0.4, 1, m)
+    }
+
+    fn res(n: &str, a: &str, b: &str) -> Element {
+        Element::Res {
+            name: n.into(),
+            a: a.into(),
+            b: b.into(),
+            bulk: "vss".into(),
+            w_um: 0.5,
+            l_um: 184.0,
+            bends: 9,
+            m: 1,
+        }
+    }
+
+    fn mon() -> Circuit {
+        Circuit {
+            name: "t_mon".into(),
+            variant: "t".into(),
+            ports: vec!["vdd".into(), "pg".into(), "vss".into()],
+            notes: vec![],
+            elements: vec![
+                mos("MP1", MosKind::Pmos, "pg", "x", "vdd", 1),
+                mos("MN1", MosKind::Nmos, "pg", "x", "vss", 2),
+                mos("MP2", MosKind::Pmos, "x", "x", "vdd", 1),
+                res("R1", "vdd", "x"),
+                res("R2", "x", "vss"),
+                Element::Cap {
+                    name: "C1".into(),
+                    plus: "x".into(),
+                    minus: "vss".into(),
+                    w_um: 25.0,
+                    l_um: 25.0,
+                    m: 1,
+                },
+            ],
+        }
+    }
+
+    fn count(st: &GdsStruct, l: Layer) -> usize {
+        st.elems
+            .iter()
+            .filter(|e| matches!(e, GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == l))
+            .count()
+    }
+
+    /// All vdd-bulk PMOS share one NWell; same parameters, same bytes.
+    #[test]
+    fn block_groups_wells_and_is_deterministic() {
+        let c = mon();
+        let specs = leaf_specs(&c).unwrap();
+        let a = to_bytes(&build_block(&c, &fake_leaves(&specs)).unwrap()).unwrap();
+        let b = to_bytes(&build_block(&c, &fake_leaves(&specs)).unwrap()).unwrap();
+        assert_eq!(a, b);
+        let lib = GdsLibrary::from_bytes(&a).unwrap();
+        let top = lib.structs.last().unwrap();
+        assert_eq!(top.name, "t_mon");
+        assert_eq!(count(top, NWELL), 1);
+        assert_eq!(count(top, pin(METAL3)), 3);
+        // the cap is mirrored, the resistors rotated
+        let refs: Vec<&GdsStructRef> = top
+            .elems
+            .iter()
+            .filter_map(|e| if let GdsElement::GdsStructRef(r) = e { Some(r) } else { None })
+            .collect();
+        assert_eq!(refs.len(), 2 + 2 + 2 + 1);
+        assert!(refs.iter().any(|r| r.strans.as_ref().is_some_and(|s| s.reflected)));
+    }
+
+    /// Top cell: both children, four pins, same bytes for the same parameters.
+    #[test]
+    fn top_cell_bytes_are_deterministic() {
+        let rect = crate::layout::tests::circuit();
+        let m = mon();
+        let conn = crate::netlist::top_connections(&rect, &m);
+        let top = crate::netlist::top_circuit("t", &rect, &m);
+        assert_eq!(top.ports, ["rf", "vout", "vss", "pg"]);
+        let mk = || {
+            let rl = crate::layout::build(&rect, &fake_leaves(&leaf_specs(&rect).unwrap())).unwrap();
+            let ml = build_block(&m, &fake_leaves(&leaf_specs(&m).unwrap())).unwrap();
+            to_bytes(&build_top(&top.name, &top.ports, &rl, "t_rect", &ml, "t_mon", &conn).unwrap()).unwrap()
+        };
+        let (a, b) = (mk(), mk());
+        assert_eq!(a, b);
+        let lib = GdsLibrary::from_bytes(&a).unwrap();
+        let t = lib.structs.last().unwrap();
+        assert_eq!(t.name, "t");
+        assert_eq!(count(t, pin(METAL3)), 4);
+        assert_eq!(t.elems.iter().filter(|e| matches!(e, GdsElement::GdsStructRef(_))).count(), 2);
+        let cdl = crate::netlist::top_cdl("t", &rect, &m, "x.toml");
+        assert!(cdl.contains(".subckt t rf vout vss pg\nXRECT rf vout vss t_rect\nXMON vout pg vss t_mon\n"), "{cdl}");
+    }
 }
