@@ -26,6 +26,8 @@ const GROUP_STEP: i32 = 3320;
 /// Keep-out either side of a vertical rising through a nearer shelf.
 const KEEP: i32 = 1500;
 const SHELF_GAP: i32 = 2000;
+/// Metal3 track pitch of the block's channel (0.5 um tracks, 0.3 um apart; Metal3 space 0.21).
+const BLOCK_TRACK_P: i32 = 800;
 
 /// Round up / down to the 10 nm grid (contacts and leaf origins stay on grid).
 fn up10(v: i32) -> i32 {
@@ -193,8 +195,27 @@ pub fn build_block(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
         sizes.push((i, tb, tx));
     }
     let width = up_bb.map_or(0, |b| b.x1).max(sizes.iter().map(|(_, t, _)| t.w()).max().unwrap_or(0));
-    let mut order: Vec<usize> = (0..sizes.len()).collect();
+    let mut order: Vec<usize> = (0..sizes.len()).collect(); // widest first
     order.sort_by_key(|&i| (-sizes[i].1.w(), i));
+    // resistors that fit beside the MOS groups and caps go into the upper row
+    // (widest first); their verticals drop straight to the channel
+    let mut rest = Vec::new();
+    for &i in &order {
+        let tb = sizes[i].1;
+        let px = up10(x);
+        if px + tb.w() > width {
+            rest.push(i);
+            continue;
+        }
+        let (e, name, li) = &ress[i];
+        let Element::Res { a, b, .. } = e else { unreachable!() };
+        let (r, t) = res_tile(&mut up, name, li, [a, b], up10(px - tb.x0), up10(-tb.y0), &mut up_terms)?;
+        up_refs.push(r);
+        grow_bb(t, &mut up_bb);
+        x = t.x1 + TILE_GAP;
+    }
+    let mut order = rest;
+    let shelves = !order.is_empty();
     let mut sh = Shapes::default();
     let mut refs: Vec<GdsElement> = Vec::new();
     let mut terms: Vec<Term> = Vec::new();
@@ -249,7 +270,7 @@ pub fn build_block(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
         y = up10(top + SHELF_GAP);
         order = rest;
     }
-    let shelf_top = if ress.is_empty() { 0 } else { y - SHELF_GAP };
+    let shelf_top = if shelves { y - SHELF_GAP } else { 0 };
     // tracks: ports first, then first use
     let mut count: BTreeMap<String, usize> = BTreeMap::new();
     let mut names: Vec<String> = c.ports.clone();
@@ -261,9 +282,9 @@ pub fn build_block(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
     }
     let tracks: Vec<String> =
         names.into_iter().filter(|n| c.ports.contains(n) || count.get(n).copied().unwrap_or(0) >= 2).collect();
-    let ch_bot = if ress.is_empty() { 0 } else { up10(shelf_top + 2000) };
-    let track_y = |i: usize| ch_bot + TRACK_P / 2 + i as i32 * TRACK_P;
-    let ch_top = ch_bot + tracks.len() as i32 * TRACK_P;
+    let ch_bot = if shelves { up10(shelf_top + 2000) } else { 0 };
+    let track_y = |i: usize| ch_bot + BLOCK_TRACK_P / 2 + i as i32 * BLOCK_TRACK_P;
+    let ch_top = ch_bot + tracks.len() as i32 * BLOCK_TRACK_P;
     let dy = up10(ch_top + 2000);
     shift_all(&up, 0, dy, &mut sh);
     for mut r in up_refs {
