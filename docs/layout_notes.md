@@ -65,3 +65,46 @@ What Magic's netlist has / lacks (kit 0.3.0 extract tech):
   NWell-bn junction of `isolbox`; area/perimeter from the GDS; it is a deep-n-well model, the nearest
   the kit ships) or the `dantenna`-style area/perimeter diodes; not done yet.
 Not yet: cap-row wrapping, the n-well junction diodes, post-layout rows at corners through the spec gate.
+
+## Rail monitor `tag_mon` and top cell `tag` (issue 5)
+
+`stagerect gds|lef <variant> -o D --cell mon|top` (default `--cell rect` is the rectifier, unchanged: same
+bytes as before). `mon` writes `D/<v>_mon.gds` (leaves in `D/leaves_mon/`), `top` writes `D/<v>_top.gds`
+with cells `<v>_rect`, `<v>_mon` and the top `<v>`. `stagerect netlist` also writes `D/<v>_top.cdl`
+(the full CDL + `.subckt <v> rf vout vss pg` with `XRECT rf vout vss <v>_rect`, `XMON vout pg vss <v>_mon`)
+when the variant has a `[monitor]`; `<v>.cdl` and `<v>.spice` are unchanged.
+Code: `crates/stagerect/src/layout/mon.rs` (`build_block`, `build_top`); device tiles are the rectifier's
+(`mos_core` split out of `mos_tile`, `cap_tile`, `res_tile`), so the monitor follows `[monitor]`.
+
+Monitor block (`build_block`), bottom to top:
+- MOS groups: every MOS of one kind and bulk net in netlist order (m copies side by side, 3.32 um leaf gap)
+  inside one tap ring: all monitor pmos (bulk vdd) share one NWell + ThickGateOx with one n-tap ring, all
+  nmos one p-tap ring in ThickGateOx. Bulk tie: Via1 at the ring's bottom-left corner.
+- the cmim (CD) mirrored about x (tabs face the channel), after the MOS groups;
+- rhigh leaves lying along x (as in the rectifier; CDL lengths through RHIGH_LVS_OFFSETS): widest first, every
+  one that fits beside the MOS groups and cap in the upper row goes there, the rest into shelves under the
+  channel (nearer shelves keep 1.5 um clear of Metal4 verticals from farther ones; a tile that cannot fit
+  widens the block instead of failing).
+- channel of Metal3 tracks at 0.8 um pitch, p+ substrate ring tied to vss, pins vdd/pg/vss at the left.
+- block width = max(longest rhigh, MOS + cap row). With res_bends = 9 one rhigh segment is total/10, so
+  R2 (31.9 mm total -> 3190 um segment) alone sets the width; more bends (needs a measured
+  RHIGH_LVS_OFFSETS row for that b) would shrink it almost proportionally.
+
+Top (`build_top`): `<v>_rect` at the origin, `<v>_mon` 12 um to its right, bottoms aligned; from each child
+pin a Metal3 stub to a Metal4 column just left of it, down to one Metal3 lane per top net under both cells
+(lanes 1.5 um apart); top pins rf, vout, vss, pg (Metal3 x/2 + x/25) at the lanes' left ends.
+Same-name leaves of the two children (e.g. nmos_w1_l4_ng1) are checked to have the same shapes.
+
+LVS of the top runs in the kit's deep (hierarchical) mode (`LVS_RUN_MODE=deep verify/lvs.sh ...`): in the
+default flat mode the monitor's `vdd` label joins the top net `vout` and the strict port check reports
+`Port mismatch 'vdd,vout' vs. 'VOUT'` although every device matches. Checked that deep mode still fails on
+a swapped monitor pin (pg/vss) and on one pmos width changed in the CDL.
+
+Sign-off (`make signoff-mon`, `make signoff-top`, own dirs build/<v>_mon, build/<v>_top; both in `make test`,
+together 79 s with `taskset -c 0,1`), on variants/tag.toml with the monitor parameters of 2026-12-16
+(r2_l_um 31900, bias devices 4/20 um):
+- tag_mon: DRC 0 (full deck, --no_density), LVS MATCH vs `tag.cdl` (flat, strict ports), guard ring
+  1 well ok, **3204.52 x 78.74 um = 0.2523 mm2**.
+- tag (top): DRC 0, LVS MATCH vs `tag_top.cdl` (deep), guard ring 36 wells ok,
+  **3992.20 x 107.15 um = 0.4278 mm2**. LEF `build/<v>_top/<v>_top.lef` (pins on Metal3 at the left edge).
+Not done: the monitor is long and thin (3.2 mm, set by R2's segment length); no extraction of the monitor.
