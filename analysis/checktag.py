@@ -215,7 +215,7 @@ def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
             fsb = max(fsb, f)
     return {"amp": res.amp, "pin_dbm": res.pin_dbm, "vout": res.vout, "pce": res.pce, "settled": res.settled,
             "settle_err_v": res.settle_err_v, "runs": res.extra["runs"], "ic_vout": res.extra["ic_vout"], "vx": vx, "vx_drift_per_window": vx_drift, "vds_max": vds, "vgs_max": vgs, "fwd_sb": fsb,
-            "worst": worst}
+            "worst": worst, "shape": res.extra.get("shape")}
 
 
 amp_guess = rb.amp_guess
@@ -240,7 +240,11 @@ def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: P
                 c = np.polyfit([math.log(q["amp"]) for q in near], [math.log(max(q["ic_vout"], 1e-4)) for q in near], 2)
                 guess = float(math.exp(np.polyval(c, math.log(a))))
                 trust = True
-        r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", guess, nodes, trust_guess=trust)
+        # continuation: every DUT node starts where the nearest finished point ended (as a fraction of
+        # Vout), so the slow internal nodes (gates, reference, limiter) start near their steady state
+        done = [q for q in pts if q.get("shape")]
+        shape = min(done, key=lambda q: abs(math.log(q["amp"] / a)))["shape"] if done else None
+        r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", guess, nodes, trust_guess=trust, init_shape=shape)
         k += 1
         m = point_metrics(blk, r, w)
         pts.append(m)

@@ -35,8 +35,9 @@ def nominal_amp(blk, outdir: Path, points=None):
         a = ct.amp_guess(blk.stages, PIN, blk.rl)
         guess = None
         for k in range(6):
-            r, _ = ct.settle(blk, rb.Cond(), a, outdir / f"nom{k}", guess)
-            pts.append({"amp": r.amp, "pin_dbm": r.pin_dbm, "vout": r.vout})
+            near = min(pts, key=lambda q: abs(q["pin_dbm"] - PIN)) if pts else {}
+            r, _ = ct.settle(blk, rb.Cond(), a, outdir / f"nom{k}", guess, blk.nodes, init_shape=near.get("shape"))
+            pts.append({"amp": r.amp, "pin_dbm": r.pin_dbm, "vout": r.vout, "shape": r.extra.get("shape")})
             if abs(r.pin_dbm - PIN) < 0.2:
                 break
             s = 9.5
@@ -56,18 +57,21 @@ def nominal_amp(blk, outdir: Path, points=None):
     vout = float(np.exp(np.interp(PIN, ps, lv)))
     i = int(np.clip(np.searchsorted(ps, PIN), 1, len(ps) - 1))
     slope = (ps[i] - ps[i - 1]) / (la[i] - la[i - 1]) if len(ps) > 1 and la[i] != la[i - 1] else 9.5
-    return amp, vout, float(slope)
+    shape = min(pts, key=lambda q: abs(q["pin_dbm"] - PIN)).get("shape")
+    return amp, vout, float(slope), shape
 
 
-def mc_job(blk, seed, amp, vout, slope, outdir: Path):
+def mc_job(blk, seed, amp, vout, slope, outdir: Path, shape=None):
     def job():
         from . import checktag as ct
         cond = rb.Cond(seed=seed, **MC_COND)
-        r1, _ = ct.settle(blk, cond, amp, outdir / f"s{seed:03d}" / "a", vout, trust_guess=True)
+        r1, _ = ct.settle(blk, cond, amp, outdir / f"s{seed:03d}" / "a", vout, blk.nodes, trust_guess=True,
+                          init_shape=shape)
         pts = [r1]
         if abs(r1.pin_dbm - PIN) > TOL_DB:
             a2 = amp * math.exp((PIN - r1.pin_dbm) / slope)
-            r2, _ = ct.settle(blk, cond, a2, outdir / f"s{seed:03d}" / "b", r1.vout * (a2 / amp) ** 1.5)
+            r2, _ = ct.settle(blk, cond, a2, outdir / f"s{seed:03d}" / "b", r1.vout * (a2 / amp) ** 1.5,
+                              blk.nodes, init_shape=r1.extra.get("shape") or shape)
             pts.append(r2)
         if len(pts) == 2 and pts[0].pin_dbm != pts[1].pin_dbm:
             p = sorted(pts, key=lambda r: r.pin_dbm)
@@ -82,8 +86,8 @@ def mc_job(blk, seed, amp, vout, slope, outdir: Path):
 
 def run_mc(blk, n, outdir: Path, nominal_points=None):
     outdir = Path(outdir)
-    amp, vout, slope = nominal_amp(blk, outdir / "nominal", nominal_points)
-    jobs = [(f"mc seed {s}", mc_job(blk, s, amp, vout, slope, outdir)) for s in range(1, n + 1)]
+    amp, vout, slope, shape = nominal_amp(blk, outdir / "nominal", nominal_points)
+    jobs = [(f"mc seed {s}", mc_job(blk, s, amp, vout, slope, outdir, shape)) for s in range(1, n + 1)]
     res = runner.pool(jobs, "mc")
     lim = {r["id"]: r for r in specmod.rows("tag")}["mc_pce_m10"]["limit"]
     p = np.array([r["pce"] for r in res])

@@ -100,15 +100,23 @@ def _window_mean(t, y, t0, t1):
 
 
 def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, ncyc, nmeas,
-             extra_vecs=""):
+             extra_vecs="", pts_per_cycle=100, shape=None, nodes=()):
+    """One transient from .ic.  ``shape``: {node: V/Vout} of DUT nodes from the end of an earlier run
+    (the .ic then places every such node at shape*vout0 instead of the proportional chain guess);
+    ``nodes``: DUT nodes saved; the returned ``end`` holds their means over the last 10 cycles."""
+    if nodes:
+        extra_vecs = (extra_vecs + " " + " ".join(vec_name(n) for n in nodes)).strip()
     per = 1.0 / freq
     nsave = max(nmeas * 2, 2)
     # a start from .ic occasionally trips ngspice's timestep control at t=0:
     # retry with another integration method, then with a slightly moved .ic
     for attempt in range(len(OPTION_SETS)):
         v0 = vout0 * (1.0 - 0.02 * (attempt // 2))
-        deck = render(netlist, subckt, cond, amp, freq, rl, cl, node_ic(stages, v0), ncyc, min(nsave, ncyc),
-                      "wave.txt", extra_vecs, attempt=attempt)
+        ic = node_ic(stages, v0)
+        if shape:
+            ic = {"vout": v0, **{f"x1.{n}": f * v0 for n, f in shape.items()}}
+        deck = render(netlist, subckt, cond, amp, freq, rl, cl, ic, ncyc, min(nsave, ncyc),
+                      "wave.txt", extra_vecs, pts_per_cycle=pts_per_cycle, attempt=attempt)
         try:
             runner.run_deck(deck, rundir, "bench")
             break
@@ -127,8 +135,19 @@ def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, nc
     va = _window_mean(t, vo, t0, t0 + half)
     vb = _window_mean(t, vo, t1 - half, t1)
     slope = (vb - va) / half
-    extras = {}
-    return dict(pin=pin, vout=vout, slope=slope, t=t, ys=ys, extras=extras)
+    # secant function: the late-window slope, unless the run moved far from its start (a start far
+    # from the root, e.g. above the limiter's clamp, where the output can collapse within the run and
+    # then sit still): there the average slope over the whole run, which keeps the sign and the size
+    fslope = slope
+    if abs(vout - vout0) > 0.1 * max(vout0, 0.05):
+        fslope = (vout - vout0) / (tend - nmeas * per / 2)
+    end = {}
+    if nodes:
+        ve = _window_mean(t, vo, t1 - 10 * per, t1)
+        k0 = len(ys) - len(nodes)
+        for n, y in zip(nodes, ys[k0:]):
+            end[n] = _window_mean(t, y, t1 - 10 * per, t1) / max(ve, 1e-3)
+    return dict(pin=pin, vout=vout, slope=slope, fslope=fslope, t=t, ys=ys, extras={}, shape=end)
 
 
 def vec_name(node: str) -> str:
@@ -144,58 +163,118 @@ def amp_guess(stages: int, pin_dbm: float, rl: float, pce: float = 0.5, drop: fl
 def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq: float, rl: float,
                cl: float, rundir: Path, vout_guess: float | None = None, nodes=(), ncyc: int = 200,
                nmeas: int = 50, settle_tol: float = 0.005, probe_cyc: int = 80, max_iter: int = 8,
-               trust_guess: bool = False):
-    """Settle Vout by a secant on its slope, then the recorded 200-cycle bench.
+               trust_guess: bool = False, probe_ppc: int = 50, max_record: int = 4, record_ppc: int = 100,
+               init_shape: dict | None = None):
+    """Settle Vout by a bracketed secant on its slope, then the recorded 200-cycle bench.
 
+    Probes (``probe_cyc`` cycles at ``probe_ppc`` points per cycle, about a fifth of the cost of a
+    recorded run) search the .ic output voltage whose output slope is zero; the recorded run
+    (``ncyc`` cycles, 100 points per cycle) starts from that root and is accepted only if it meets the
+    settling criterion |dVout/dt| * RL*CL <= settle_tol * Vout itself; otherwise its slope joins the
+    secant and another recorded run follows (at most ``max_record``).  Once the slope has taken both
+    signs the root is bracketed and a secant step outside the bracket is replaced by bisection.
     ``nodes``: DUT nodes whose waveforms are saved in the recorded runs.
     ``trust_guess``: the guess comes from a smooth extrapolation of settled neighbours, so the recorded
-    run is tried first; it is kept only if it meets the settling criterion, else it is the first
-    secant point and the usual probes follow.
+    run is tried first.
     Returns (Result, wave) with wave = {"t", "rf", "vout", node...} of the recorded run."""
     rundir = Path(rundir)
-    extra = " ".join(vec_name(n) for n in nodes)
+    nodes = list(nodes)
     args = (netlist, subckt, stages, cond, amp, freq, rl, cl)
     if vout_guess is None:
         vout_guess = max(0.05, 2 * stages * (amp - 0.2))
     tau = rl * cl
-    ok = lambda r, e: e <= settle_tol * max(r["vout"], 0.05)  # noqa: E731
-    x0 = vout_guess
-    hist = []
+    err = lambda r: abs(r["slope"]) * tau  # noqa: E731
+    ok = lambda r: err(r) <= settle_tol * max(r["vout"], 0.05)  # noqa: E731
+    hist, pts, recs = [], [], []   # pts: (x, secant function) of every run; recs: of the recorded runs
     final = None
+    nrec = 0
+    shape = dict(init_shape) if init_shape else None
+
+    def keep_shape(r):
+        nonlocal shape
+        if nodes and r["fslope"] == r["slope"] and r["vout"] > 0.02:
+            shape = r["shape"]
+
+    def record(x):
+        nonlocal final, nrec
+        r = run_once(*args, x, rundir / ("b" if nrec == 0 and trust_guess else f"b{nrec}"), ncyc, nmeas,
+                     pts_per_cycle=record_ppc, shape=shape, nodes=nodes)
+        nrec += 1
+        final = (x, r)
+        hist.append((x, r["slope"], r["vout"]))
+        pts.append((x, r["fslope"]))
+        recs.append((x, r["fslope"]))
+        keep_shape(r)
+        return r
+
+    def probe(x):
+        r = run_once(*args, x, rundir / f"p{len(hist)}", probe_cyc, 40, pts_per_cycle=probe_ppc,
+                     shape=shape, nodes=nodes)
+        hist.append((x, r["slope"], r["vout"]))
+        pts.append((x, r["fslope"]))
+        keep_shape(r)
+        return r
+
+    def bracketed(xn, seq):
+        pos = [x for x, f in seq if f > 0]
+        neg = [x for x, f in seq if f < 0]
+        if pos and neg:
+            bl, bh = max(pos), min(neg)
+            if bl < bh and not (bl < xn < bh):
+                xn = 0.5 * (bl + bh)
+        return xn
+
+    def secant(seq):
+        (xa, sa), (xb, sb) = seq[-2], seq[-1]
+        xn = xb if sb == sa or xa == xb else xb - sb * (xb - xa) / (sb - sa)
+        lo, hi = 0.5 * min(xa, xb), 2.0 * max(xa, xb) + 0.05
+        return bracketed(min(max(xn, max(lo, 1e-3)), hi), seq)
+
+    def newton_from_probes(x, s):
+        """Record-phase step: the recorded slope with the probes' local derivative d(slope)/dx (the
+        probes' own offset is not used: a short probe sees a little more of the start transient)."""
+        near = sorted({q for q in pts if q not in recs and q[1] != 0}, key=lambda q: abs(q[0] - x))[:2]
+        if len(near) == 2 and near[0][0] != near[1][0]:
+            d = (near[0][1] - near[1][1]) / (near[0][0] - near[1][0])
+            if d < 0:
+                return max(1e-3, x - s / d)
+        return max(1e-3, x - s * tau / 5.0)      # output time constant about RL*CL/5 (measured)
+
+    def finish():
+        xn, rf = final
+        pin, vout = rf["pin"], rf["vout"]
+        pce = vout ** 2 / rl / pin if pin > 0 else 0.0
+        res = Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=rf["slope"], settle_err_v=err(rf),
+                     settled=ok(rf), extra={"ic_vout": xn, "history": hist, "runs": len(hist),
+                                            "records": nrec, "shape": shape})
+        ys = rf["ys"]
+        wave = {"t": rf["t"], "rf": ys[0], "vout": ys[2]}
+        wave.update(zip(nodes, ys[3:]))
+        return res, wave
+
+    x0 = vout_guess
     if trust_guess:
-        r0 = run_once(*args, x0, rundir / "b", ncyc, nmeas, extra_vecs=extra)
-        final = (x0, r0, abs(r0["slope"]) * tau)
-        hist.append((x0, r0["slope"], r0["vout"]))
-    if final is None or not ok(final[1], final[2]):
-        if final is None:
-            r0 = run_once(*args, x0, rundir / "p0", probe_cyc, 40)
-            hist.append((x0, r0["slope"], r0["vout"]))
-        # second probe: move toward where the slope points
-        x1 = max(1e-3, x0 + math.copysign(max((0.02 if trust_guess else 0.1) * x0, 0.02), r0["slope"]))
-        r1 = run_once(*args, x1, rundir / "p1", probe_cyc, 40)
-        hist.append((x1, r1["slope"], r1["vout"]))
-        pts = [(x0, r0["slope"]), (x1, r1["slope"])]
-        for it in range(max_iter):
-            (xa, sa), (xb, sb) = pts[-2], pts[-1]
-            xn = xb if sb == sa else xb - sb * (xb - xa) / (sb - sa)
-            # keep the step sane
-            lo, hi = 0.5 * min(xa, xb), 2.0 * max(xa, xb) + 0.05
-            xn = min(max(xn, max(lo, 1e-3)), hi)
-            rf = run_once(*args, xn, rundir / f"b{it}", ncyc, nmeas, extra_vecs=extra)
-            final = (xn, rf, abs(rf["slope"]) * tau)
-            hist.append((xn, rf["slope"], rf["vout"]))
-            if ok(rf, final[2]):
-                break
-            pts.append((xn, rf["slope"]))
-    xn, rf, err = final
-    pin, vout = rf["pin"], rf["vout"]
-    pce = vout ** 2 / rl / pin if pin > 0 else 0.0
-    res = Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=rf["slope"], settle_err_v=err,
-                 settled=ok(rf, err), extra={"ic_vout": xn, "history": hist, "runs": len(hist)})
-    ys = rf["ys"]
-    wave = {"t": rf["t"], "rf": ys[0], "vout": ys[2]}
-    wave.update(zip(nodes, ys[3:]))
-    return res, wave
+        r = record(x0)
+        if ok(r):
+            return finish()
+    else:
+        probe(x0)
+    if len(pts) < 2:
+        s0 = pts[-1][1]
+        probe(max(1e-3, x0 + math.copysign(max((0.02 if trust_guess else 0.1) * x0, 0.02), s0)))
+    # probe phase: the root to half the tolerance
+    for _ in range(max_iter):
+        r = probe(secant(pts))
+        if abs(r["slope"]) * tau <= 0.5 * settle_tol * max(r["vout"], 0.05) and r["fslope"] == r["slope"]:
+            break
+    # recorded runs from the root estimate
+    xn = secant(pts)
+    while nrec < max_record:
+        r = record(xn)
+        if ok(r):
+            break
+        xn = secant(recs) if len(recs) >= 2 and recs[-1][0] != recs[-2][0] else newton_from_probes(*recs[-1])
+    return finish()
 
 
 def bench(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq: float, rl: float, cl: float,

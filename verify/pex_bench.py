@@ -126,6 +126,8 @@ def rename(src: Path, dst: Path, stages: int):
         text = re.sub(r"^(\.ends)", lambda m: "* DC ties of capacitor-only nodes (verify/pex_bench.py)\n" + ties + m.group(1),
                       text, count=1, flags=re.M | re.I)
         print(f"{dst.name}: tied {len(floating)} capacitor-only node(s) to vss by 1 TOhm: {' '.join(floating)}")
+    # Magic's generated names end in '#': not a character for ngspice vectors (v(x1.w_2176_16220#)); drop it
+    text = re.sub(r"(?<=\w)#(?=\s|$)", "", text, flags=re.M)
     dst.write_text(text)
     return names
 
@@ -135,7 +137,7 @@ def inventory(p: Path):
     el = Counter(l[0].upper() for l in ls if l[:1].isalpha())
     cv = [l for l in ls if l[:1] and l[:1] in "Cc" and "vss" in l.split()[1:3]]
     tot = sum(float(re.sub(r"([0-9.e+-]+)([fpn]?).*", lambda m: str(float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1}[m.group(2)]), l.split()[3])) for l in cv)
-    dev = Counter(next((x for x in l.split()[1:] if x.startswith(("sg13_", "cap_", "rhigh"))), "?")
+    dev = Counter(next((x for x in l.split()[1:] if x.startswith(("sg13_", "cap_", "rhigh", "ddnwpsub"))), "?")
                   for l in ls if l[:1] and l[:1] in "Xx")
     return dict(dev), el.get("C", 0), len(cv), tot, el.get("R", 0), el.get("D", 0)
 

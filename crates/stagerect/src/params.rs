@@ -65,6 +65,18 @@ pub struct Monitor {
     pub pmos_w_um: f64,
     #[serde(deserialize_with = "de_f64")]
     pub pmos_l_um: f64,
+    /// bias core and reference devices (MN1, MN2 per unit, MN3 / MP1, MP2, MP3): width and length;
+    /// default: the nmos/pmos sizes above. Keep W/L equal to nmos_w/nmos_l (pmos_w/pmos_l): the
+    /// mirrors (MN6, MN7 from MN1; MPR, MPD from MP2) are ratioed in weak inversion by W/L, the area
+    /// only sets mismatch (docs/monitor_design.md).
+    #[serde(default, deserialize_with = "de_opt_f64", skip_serializing_if = "Option::is_none")]
+    pub bias_nmos_w_um: Option<f64>,
+    #[serde(default, deserialize_with = "de_opt_f64", skip_serializing_if = "Option::is_none")]
+    pub bias_nmos_l_um: Option<f64>,
+    #[serde(default, deserialize_with = "de_opt_f64", skip_serializing_if = "Option::is_none")]
+    pub bias_pmos_w_um: Option<f64>,
+    #[serde(default, deserialize_with = "de_opt_f64", skip_serializing_if = "Option::is_none")]
+    pub bias_pmos_l_um: Option<f64>,
     /// beta-multiplier area ratio (multiplier of MN2)
     pub beta_ratio: i64,
     /// start-up pull-up pmos (two in series, w 0.3 um): length of each
@@ -104,6 +116,16 @@ pub const RHIGH_W_MIN_UM: f64 = 0.50;
 pub const RHIGH_L_MIN_UM: f64 = 0.50;
 
 impl Monitor {
+    /// Bias core / reference sizes (w, l) of nmos and pmos, defaulting to the general sizes.
+    pub fn bias_sizes(&self) -> (f64, f64, f64, f64) {
+        (
+            self.bias_nmos_w_um.unwrap_or(self.nmos_w_um),
+            self.bias_nmos_l_um.unwrap_or(self.nmos_l_um),
+            self.bias_pmos_w_um.unwrap_or(self.pmos_w_um),
+            self.bias_pmos_l_um.unwrap_or(self.pmos_l_um),
+        )
+    }
+
     /// Segment length of a resistor of total length `total` (um).
     pub fn seg(&self, total: f64) -> f64 {
         total / (self.res_bends + 1) as f64
@@ -141,6 +163,12 @@ impl Monitor {
             "model minimum width per finger",
         )?;
         lmin("pmos_l_um", self.pmos_l_um, L_MIN_HV_PMOS_UM, p, "Gat.a4")?;
+        let (bnw, bnl, bpw, bpl) = self.bias_sizes();
+        let wmin = "model minimum width per finger";
+        lmin("bias_nmos_w_um", bnw, W_PER_FINGER_MIN_UM, n, wmin)?;
+        lmin("bias_nmos_l_um", bnl, L_MIN_HV_NMOS_UM, n, "Gat.a3")?;
+        lmin("bias_pmos_w_um", bpw, W_PER_FINGER_MIN_UM, p, wmin)?;
+        lmin("bias_pmos_l_um", bpl, L_MIN_HV_PMOS_UM, p, "Gat.a4")?;
         lmin(
             "startup_l_um",
             self.startup_l_um,
@@ -286,9 +314,47 @@ pub struct Aux {
     #[serde(deserialize_with = "de_f64")]
     pub lim_l_um: f64,
     pub lim_ng: i64,
+    /// bulk of the per-gate aux diodes PA{i}_{j}: "drain" (default; low side, forward S-B = its Vsg)
+    /// or "source" (high side; with one diode its n-well is the main drain node D, S-B = 0, the diode
+    /// is then a scaled replica of the main device whose bulk also sits at D)
+    #[serde(default)]
+    pub diode_bulk: DiodeBulk,
+    /// bulk of the limiter diodes PL{j}: "drain" (default) or "source" (no forward S-B bias, for diodes
+    /// biased near their zero-temperature-coefficient point, Vsg ~ 0.8-1.2 V)
+    #[serde(default)]
+    pub lim_diode_bulk: DiodeBulk,
+    /// start-up pull-up of su: absent = MSU (zero-Vgs nmos leakage from vout, fA: the reference
+    /// starts in a DC operating point but not within microseconds of a transient); set = two series
+    /// sg13_hv_pmos MSUA/MSUB, w = startup_pullup_w_um, l = this length each, gates at vss, bulk = vout
+    /// (documented exception, as MRP1/MRP2): tens of nA, the reference starts as soon as Vout
+    /// passes about 0.6 V
+    #[serde(default, deserialize_with = "de_opt_f64", skip_serializing_if = "Option::is_none")]
+    pub startup_pullup_l_um: Option<f64>,
+    #[serde(default, deserialize_with = "de_opt_f64", skip_serializing_if = "Option::is_none")]
+    pub startup_pullup_w_um: Option<f64>,
+    /// multiplier m of MSD (su -> vss, gate vbn, MRN1 size); it must out-sink the pull-up once the
+    /// reference runs (default 1)
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub startup_sink_m: Option<i64>,
+}
+
+/// Bulk connection of a diode-connected aux/limiter sg13_hv_pmos (gate = drain = low side).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum DiodeBulk {
+    /// bulk = drain = gate (low side): the brief's default connection
+    #[default]
+    Drain,
+    /// bulk = source (high side): documented exception, source-bulk junction at 0 V
+    Source,
 }
 
 impl Aux {
+    /// width of the pmos start-up pull-up (default the minimum 0.30 um)
+    pub fn startup_pullup_w(&self) -> f64 {
+        self.startup_pullup_w_um.unwrap_or(W_PER_FINGER_MIN_UM)
+    }
+
     pub fn res_seg(&self) -> f64 {
         self.ref_res_l_um / (self.ref_res_bends + 1) as f64
     }
@@ -376,6 +442,21 @@ impl Aux {
         )?;
         wmin("startup_w_um", self.startup_w_um, n)?;
         lmin("startup_l_um", self.startup_l_um, n)?;
+        if let Some(l) = self.startup_pullup_l_um {
+            lmin("startup_pullup_l_um", l, p)?;
+        }
+        if let Some(w) = self.startup_pullup_w_um {
+            if self.startup_pullup_l_um.is_none() {
+                return Err(FieldError::new(
+                    f("startup_pullup_w_um"),
+                    "only with startup_pullup_l_um (the pmos pull-up is enabled by its length)",
+                ));
+            }
+            wmin("startup_pullup_w_um", w, p)?;
+        }
+        if let Some(m) = self.startup_sink_m {
+            int("startup_sink_m", m, 1, 64)?;
+        }
         int("lim_diodes", self.lim_diodes, 1, 20)?;
         wmin("lim_diode_w_um", self.lim_diode_w_um, p)?;
         lmin("lim_diode_l_um", self.lim_diode_l_um, p)?;
@@ -878,7 +959,7 @@ mod tests {
         assert_eq!(v.first.device, FirstKind::Nmos);
         assert_eq!(v.compensation.mode, CompMode::Aux);
         assert_eq!(v.ideal_vx(), None);
-        assert_eq!(v.aux.as_ref().unwrap().diodes, 2);
+        assert_eq!(v.aux.as_ref().unwrap().diodes, 1);
         let v = variant_from_str(TAG_IDEAL, &[]).unwrap();
         assert_eq!(v.main.w_um, 32.0);
         assert_eq!(v.ideal_vx(), Some(0.44));

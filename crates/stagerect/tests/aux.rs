@@ -3,7 +3,7 @@
 mod common;
 use common::*;
 use stagerect::netlist::{self, Circuit, Element, MosKind};
-use stagerect::params::variant_from_str;
+use stagerect::params::{variant_from_str, DiodeBulk};
 
 fn build(stages: i64, first: &str) -> Circuit {
     let v = variant_from_str(
@@ -47,6 +47,7 @@ fn mos(c: &Circuit) -> Vec<(String, MosKind, String, String, String, String)> {
 
 #[test]
 fn aux_pmos_bulk_is_drain() {
+    let a = variant_from_str(TAG, &[]).unwrap().aux.unwrap();
     for n in [1, 3, 5, 8] {
         for first in ["nmos", "pmos"] {
             let c = build(n, first);
@@ -54,6 +55,13 @@ fn aux_pmos_bulk_is_drain() {
                 match kind {
                     MosKind::Pmos if MIRROR.contains(&name.as_str()) => {
                         assert_eq!((s.as_str(), b.as_str()), ("vout", "vout"), "{name}")
+                    }
+                    // documented exceptions, chosen per variant: aux / limiter diodes with bulk = source
+                    MosKind::Pmos if name.starts_with("PA") && a.diode_bulk == DiodeBulk::Source => {
+                        assert_eq!(b, s, "{name}: aux diode bulk = source (aux.diode_bulk)")
+                    }
+                    MosKind::Pmos if name.starts_with("PL") && a.lim_diode_bulk == DiodeBulk::Source => {
+                        assert_eq!(b, s, "{name}: limiter diode bulk = source (aux.lim_diode_bulk)")
                     }
                     MosKind::Pmos => assert_eq!(b, d, "{name}: pmos bulk must equal drain"),
                     MosKind::Nmos => assert_eq!(b, "vss", "{name}: nmos bulk must be vss"),
@@ -177,4 +185,42 @@ fn aux_spice_and_cdl_agree() {
             .count();
         assert_eq!(sdev.len(), kit);
     }
+}
+
+/// aux.diode_bulk / aux.lim_diode_bulk: "drain" ties every aux / limiter diode bulk = drain (low
+/// side), "source" ties it to the high side (the main drain node D for a one-diode stack).
+#[test]
+fn diode_bulk_options() {
+    for (opt, want_src) in [("drain", false), ("source", true)] {
+        let v = variant_from_str(
+            TAG,
+            &[
+                format!("aux.diode_bulk=\"{opt}\""),
+                format!("aux.lim_diode_bulk=\"{opt}\""),
+            ],
+        )
+        .unwrap();
+        let c = netlist::rectifier(&v);
+        let m = mos(&c);
+        let mut seen = (0, 0);
+        for (name, _, d, _, s, b) in &m {
+            if name.starts_with("PA") || name.starts_with("PL") {
+                let want = if want_src { s } else { d };
+                assert_eq!(b, want, "{name} with bulk option {opt}");
+                if name.starts_with("PA") { seen.0 += 1 } else { seen.1 += 1 }
+            }
+        }
+        assert!(seen.0 > 0 && seen.1 > 0);
+        if want_src && v.aux.as_ref().unwrap().diodes == 1 {
+            // one-diode stack: the diode's n-well is the main device's drain = its own bulk net
+            let m2 = m.iter().find(|x| x.0 == "M2").unwrap();
+            let pa = m.iter().find(|x| x.0 == "PA2_1").unwrap();
+            assert_eq!((pa.4.as_str(), pa.5.as_str()), (m2.2.as_str(), m2.5.as_str()));
+        }
+    }
+    let e = variant_from_str(TAG, &["aux.diode_bulk=\"well\"".into()]).unwrap_err();
+    assert_eq!(e.field, "aux.diode_bulk");
+    assert!(e.msg.contains("drain") && e.msg.contains("source"), "{}", e.msg);
+    let e = variant_from_str(TAG, &["aux.lim_diode_bulk=1".into()]).unwrap_err();
+    assert_eq!(e.field, "aux.lim_diode_bulk");
 }

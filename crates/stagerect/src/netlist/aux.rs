@@ -17,7 +17,7 @@
 //! (lg -> vss, gate vbn) and the shunt ML (vout -> vss, gate lg): onset near
 //! vout = lim_diodes * Vsg(I_sink) + Vth(ML).
 use super::{Element, MosKind};
-use crate::params::Aux;
+use crate::params::{Aux, DiodeBulk};
 
 use super::mos;
 
@@ -42,14 +42,18 @@ pub fn gate_bias(a: &Aux, idx: i64, d: &str, g: &str) -> Vec<Element> {
         } else {
             format!("x{idx}_{j}")
         };
-        // diode: drain = gate = bulk = low side, source = high side
+        // diode: drain = gate = low side, source = high side; bulk = drain (low side) or source
+        let bulk = match a.diode_bulk {
+            DiodeBulk::Drain => bot.clone(),
+            DiodeBulk::Source => top.clone(),
+        };
         el.push(mos(
             format!("PA{idx}_{j}"),
             MosKind::Pmos,
             &bot,
             &bot,
             &top,
-            &bot,
+            &bulk,
             a.diode_w_um,
             a.diode_l_um,
             1,
@@ -152,18 +156,26 @@ pub fn bias_and_limiter(a: &Aux) -> Vec<Element> {
         a.bias_cap_side_um,
     ));
     el.push(Element::Comment("--- start-up ---".into()));
-    el.push(mos(
-        "MSU".into(),
-        n,
-        "vout",
-        "su",
-        "su",
-        "vss",
-        a.startup_w_um,
-        a.startup_l_um,
-        1,
-        1,
-    ));
+    match a.startup_pullup_l_um {
+        None => el.push(mos(
+            "MSU".into(),
+            n,
+            "vout",
+            "su",
+            "su",
+            "vss",
+            a.startup_w_um,
+            a.startup_l_um,
+            1,
+            1,
+        )),
+        Some(l) => {
+            // two long pmos in series, gates at vss, n-wells at vout (bulk = source of MSUB)
+            let w = a.startup_pullup_w();
+            el.push(mos("MSUB".into(), p, "sa", "vss", "vout", "vout", w, l, 1, 1));
+            el.push(mos("MSUA".into(), p, "su", "vss", "sa", "vout", w, l, 1, 1));
+        }
+    }
     el.push(mos(
         "MSD".into(),
         n,
@@ -174,7 +186,7 @@ pub fn bias_and_limiter(a: &Aux) -> Vec<Element> {
         a.ref_n_w_um,
         a.ref_n_l_um,
         1,
-        1,
+        a.startup_sink_m.unwrap_or(1),
     ));
     el.push(mos(
         "MS1".into(),
@@ -196,13 +208,17 @@ pub fn bias_and_limiter(a: &Aux) -> Vec<Element> {
         } else {
             format!("l{j}")
         };
+        let bulk = match a.lim_diode_bulk {
+            DiodeBulk::Drain => bot.clone(),
+            DiodeBulk::Source => top.clone(),
+        };
         el.push(mos(
             format!("PL{j}"),
             p,
             &bot,
             &bot,
             &top,
-            &bot,
+            &bulk,
             a.lim_diode_w_um,
             a.lim_diode_l_um,
             1,

@@ -67,12 +67,13 @@ impl B {
 pub fn monitor(v: &Variant) -> Option<Circuit> {
     let m = v.monitor.as_ref()?;
     let (nw, nl, pw, pl) = (m.nmos_w_um, m.nmos_l_um, m.pmos_w_um, m.pmos_l_um);
+    let (bnw, bnl, bpw, bpl) = m.bias_sizes();
     let mut b = B { el: Vec::new() };
     b.c("--- bias: beta multiplier, I = n*UT*ln(beta_ratio)/R1 ---");
-    b.p("MP1", "n1", "pb", "vdd", pw, pl, 1);
-    b.p("MP2", "pb", "pb", "vdd", pw, pl, 1);
-    b.n("MN1", "n1", "n1", "vss", nw, nl, 1);
-    b.n("MN2", "pb", "n1", "ns", nw, nl, m.beta_ratio);
+    b.p("MP1", "n1", "pb", "vdd", bpw, bpl, 1);
+    b.p("MP2", "pb", "pb", "vdd", bpw, bpl, 1);
+    b.n("MN1", "n1", "n1", "vss", bnw, bnl, 1);
+    b.n("MN2", "pb", "n1", "ns", bnw, bnl, m.beta_ratio);
     b.r("R1", "ns", "vss", m, m.r1_l_um);
     b.c("--- start-up ---");
     b.p("MS1A", "su", "vss", "sa", 0.3, m.startup_l_um, 1);
@@ -80,9 +81,9 @@ pub fn monitor(v: &Variant) -> Option<Circuit> {
     b.n("MS2", "su", "n1", "vss", 10.0, 0.5, 2);
     b.n("MS3", "pb", "su", "vss", 0.3, 2.0, 1);
     b.c("--- reference vr = Vgs(MN3) + I*R2 ---");
-    b.p("MP3", "vr", "pb", "vdd", pw, pl, 1);
+    b.p("MP3", "vr", "pb", "vdd", bpw, bpl, 1);
     b.r("R2", "vr", "vr2", m, m.r2_l_um);
-    b.n("MN3", "vr2", "vr2", "vss", nw, nl, 1);
+    b.n("MN3", "vr2", "vr2", "vss", bnw, bnl, 1);
     b.c("--- divider with hysteresis (MH shorts RS while PG is low) ---");
     b.r("RT", "vdd", "tap", m, m.rt_l_um);
     b.r("RA", "tap", "h", m, m.ra_l_um);
