@@ -85,6 +85,7 @@ signoff-tag: setup
 	$(BIN) netlist variants/$(SIGNOFF_V).toml -o build/$(SIGNOFF_V)
 	$(BIN) gds variants/$(SIGNOFF_V).toml -o build/$(SIGNOFF_V)
 	$(BIN) lef variants/$(SIGNOFF_V).toml -o build/$(SIGNOFF_V)
+	klayout -b -r verify/offgrid.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect
 	verify/drc.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/drc
 	verify/lvs.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds build/$(SIGNOFF_V)/$(SIGNOFF_V).cdl $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/lvs
 	klayout -b -r verify/guardring.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect
@@ -99,6 +100,7 @@ signoff-mon: setup
 	$(BIN) netlist variants/$(SIGNOFF_V).toml -o $(MON_D)
 	$(BIN) gds variants/$(SIGNOFF_V).toml -o $(MON_D) --cell mon
 	$(BIN) lef variants/$(SIGNOFF_V).toml -o $(MON_D) --cell mon
+	klayout -b -r verify/offgrid.py -rd gds=$(MON_D)/$(SIGNOFF_V)_mon.gds -rd top=$(SIGNOFF_V)_mon
 	verify/drc.sh $(MON_D)/$(SIGNOFF_V)_mon.gds $(SIGNOFF_V)_mon $(MON_D)/drc
 	verify/lvs.sh $(MON_D)/$(SIGNOFF_V)_mon.gds $(MON_D)/$(SIGNOFF_V).cdl $(SIGNOFF_V)_mon $(MON_D)/lvs
 	klayout -b -r verify/guardring.py -rd gds=$(MON_D)/$(SIGNOFF_V)_mon.gds -rd top=$(SIGNOFF_V)_mon
@@ -107,6 +109,7 @@ signoff-top: setup
 	$(BIN) netlist variants/$(SIGNOFF_V).toml -o $(TOP_D)
 	$(BIN) gds variants/$(SIGNOFF_V).toml -o $(TOP_D) --cell top
 	$(BIN) lef variants/$(SIGNOFF_V).toml -o $(TOP_D) --cell top
+	klayout -b -r verify/offgrid.py -rd gds=$(TOP_D)/$(SIGNOFF_V)_top.gds -rd top=$(SIGNOFF_V)
 	verify/drc.sh $(TOP_D)/$(SIGNOFF_V)_top.gds $(SIGNOFF_V) $(TOP_D)/drc
 	LVS_RUN_MODE=deep verify/lvs.sh $(TOP_D)/$(SIGNOFF_V)_top.gds $(TOP_D)/$(SIGNOFF_V)_top.cdl $(SIGNOFF_V) $(TOP_D)/lvs
 	klayout -b -r verify/guardring.py -rd gds=$(TOP_D)/$(SIGNOFF_V)_top.gds -rd top=$(SIGNOFF_V)

@@ -23,6 +23,24 @@ pub const METAL5: Layer = (67, 0);
 pub const TOPVIA1: Layer = (125, 0);
 pub const TOPMETAL1: Layer = (126, 0);
 
+/// Manufacturing grid of SG13G2 in database units (DRC rule family `*_Offgrid`).
+pub const GRID: i32 = 5;
+
+/// Largest grid point <= v.
+pub fn snap_down(v: i32) -> i32 {
+    v.div_euclid(GRID) * GRID
+}
+
+/// Smallest grid point >= v.
+pub fn snap_up(v: i32) -> i32 {
+    -snap_down(-v)
+}
+
+/// True when v lies on the manufacturing grid.
+pub fn on_grid(v: i32) -> bool {
+    v.rem_euclid(GRID) == 0
+}
+
 /// Pin (x/2) and label (x/25) of a drawing layer.
 pub fn pin(l: Layer) -> Layer {
     (l.0, 2)
@@ -76,11 +94,16 @@ impl Rect {
     pub fn h(&self) -> i32 {
         self.y1 - self.y0
     }
+    /// Centre in x, rounded down to the grid (shapes centred on it stay on grid).
     pub fn cx(&self) -> i32 {
-        (self.x0 + self.x1) / 2
+        snap_down((self.x0 + self.x1).div_euclid(2))
     }
+    /// Centre in y, rounded down to the grid.
     pub fn cy(&self) -> i32 {
-        (self.y0 + self.y1) / 2
+        snap_down((self.y0 + self.y1).div_euclid(2))
+    }
+    pub fn on_grid(&self) -> bool {
+        on_grid(self.x0) && on_grid(self.y0) && on_grid(self.x1) && on_grid(self.y1)
     }
 }
 
@@ -103,24 +126,47 @@ impl Shapes {
     }
     /// A row of contacts (or vias) of size `s`, pitch `p`, along the long axis
     /// of `r`, centred across it, with `end` clearance at both ends.
+    /// Cut positions are snapped to the grid (first cut at or after
+    /// `a0 + end`, last at or before `a1 - end`), so any rectangle and any
+    /// `s`, `p` that are grid multiples give cuts on grid.
     pub fn cut_row(&mut self, l: Layer, r: Rect, s: i32, p: i32, end: i32) {
         let horiz = r.w() >= r.h();
         let (a0, a1) = if horiz { (r.x0, r.x1) } else { (r.y0, r.y1) };
-        let span = a1 - a0 - 2 * end - s;
+        let lo = snap_up(a0 + end);
+        let hi = snap_down(a1 - end - s);
+        let span = hi - lo;
         if span < 0 {
             return;
         }
         let n = span / p + 1;
-        let first = a0 + end + (span - (n - 1) * p) / 2;
+        let first = lo + snap_down((span - (n - 1) * p) / 2);
+        let across = |c0: i32, c1: i32| snap_down((c0 + c1 - s).div_euclid(2));
         for i in 0..n {
             let a = first + i * p;
             let c = if horiz {
-                Rect::new(a, r.cy() - s / 2, a + s, r.cy() - s / 2 + s)
+                let b = across(r.y0, r.y1);
+                Rect::new(a, b, a + s, b + s)
             } else {
-                Rect::new(r.cx() - s / 2, a, r.cx() - s / 2 + s, a + s)
+                let b = across(r.x0, r.x1);
+                Rect::new(b, a, b + s, a + s)
             };
             self.rect(l, c);
         }
+    }
+    /// Shapes and text origins off the manufacturing grid (empty when clean).
+    pub fn off_grid(&self) -> Vec<String> {
+        let mut out = Vec::new();
+        for (l, r) in &self.rects {
+            if !r.on_grid() {
+                out.push(format!("{}/{} {:?}", l.0, l.1, r));
+            }
+        }
+        for (l, x, y, s) in &self.texts {
+            if !on_grid(*x) || !on_grid(*y) {
+                out.push(format!("{}/{} text {s} at ({x}, {y})", l.0, l.1));
+            }
+        }
+        out
     }
     pub fn into_elems(self) -> Vec<GdsElement> {
         let mut out = Vec::with_capacity(self.rects.len() + self.texts.len());

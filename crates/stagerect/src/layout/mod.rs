@@ -74,8 +74,48 @@ fn tag(x: f64) -> String {
     crate::netlist::num(x).replace('.', "p")
 }
 
+/// `x` um as a whole number of grid steps, or an error naming the device: the
+/// PCells snap drawn sizes to the 5 nm grid, so a size between grid points is
+/// drawn differently from the netlist and LVS would fail on the device size.
+fn grid_size(dev: &str, what: &str, x: f64) -> Result<(), String> {
+    let steps = x * 1000.0 / geom::GRID as f64;
+    if (steps - steps.round()).abs() > 1e-6 {
+        let lo = (steps.floor() * geom::GRID as f64) / 1000.0;
+        let hi = (steps.ceil() * geom::GRID as f64) / 1000.0;
+        return Err(format!(
+            "{dev}: {what} = {x} um is not a multiple of the {} nm grid (nearest {lo} or {hi} um); \
+             the kit PCell would draw it snapped and LVS would not match",
+            geom::GRID
+        ));
+    }
+    Ok(())
+}
+
 /// Leaf name and spec of a kit device element (None for comments/ideal sources).
+/// Sizes must be drawable: W per finger, L, cap W/L and rhigh W/L on the 5 nm grid.
 pub fn leaf_of(e: &Element) -> Option<Result<LeafSpec, String>> {
+    let checked = |dev: &str, sizes: &[(&str, f64)]| -> Result<(), String> {
+        sizes.iter().try_for_each(|(w, x)| grid_size(dev, w, *x))
+    };
+    match e {
+        Element::Mos { name, w_um, l_um, ng, .. } => {
+            if let Err(err) = checked(name, &[("W per finger", w_um / *ng as f64), ("L", *l_um)]) {
+                return Some(Err(err));
+            }
+            None
+        }
+        Element::Cap { name, w_um, l_um, .. } | Element::Res { name, w_um, l_um, .. } => {
+            if let Err(err) = checked(name, &[("W", *w_um), ("L", *l_um)]) {
+                return Some(Err(err));
+            }
+            None
+        }
+        _ => None,
+    }
+    .or_else(|| leaf_spec(e))
+}
+
+fn leaf_spec(e: &Element) -> Option<Result<LeafSpec, String>> {
     use crate::netlist::um;
     match e {
         Element::Mos {
@@ -589,7 +629,61 @@ pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
     Ok(lib)
 }
 
+/// Everything in `lib` that would land off the 5 nm grid once flattened:
+/// boundary/path/box vertices and cell placements (origins off grid, angles
+/// other than multiples of 90 degrees, magnification). Our pin labels
+/// (x/25) are checked too; other texts (the kit's PCell annotations) are not
+/// mask data and are skipped. With every vertex of every cell on grid, every
+/// origin on grid and only 90-degree rotations/reflections, the flat layout is
+/// on grid.
+pub fn grid_errors(lib: &GdsLibrary) -> Vec<String> {
+    let mut out = Vec::new();
+    let pt = |p: &GdsPoint| geom::on_grid(p.x) && geom::on_grid(p.y);
+    let strans_ok = |t: &Option<gds21::GdsStrans>| match t {
+        None => true,
+        Some(t) => {
+            t.angle.map_or(true, |a| (a / 90.0).fract() == 0.0)
+                && t.mag.map_or(true, |m| m == 1.0)
+        }
+    };
+    for st in &lib.structs {
+        for e in &st.elems {
+            let bad = match e {
+                GdsElement::GdsBoundary(b) => (!b.xy.iter().all(pt))
+                    .then(|| format!("boundary {}/{} {:?}", b.layer, b.datatype, b.xy.first())),
+                GdsElement::GdsPath(p) => (!p.xy.iter().all(pt)
+                    || p.width.map_or(false, |w| !geom::on_grid(w)))
+                .then(|| format!("path {}/{} {:?}", p.layer, p.datatype, p.xy.first())),
+                GdsElement::GdsBox(b) => (!b.xy.iter().all(pt))
+                    .then(|| format!("box {}/{}", b.layer, b.boxtype)),
+                GdsElement::GdsStructRef(r) => (!pt(&r.xy) || !strans_ok(&r.strans))
+                    .then(|| format!("placement of {} at ({}, {})", r.name, r.xy.x, r.xy.y)),
+                GdsElement::GdsArrayRef(r) => (!r.xy.iter().all(pt) || !strans_ok(&r.strans))
+                    .then(|| format!("array of {}", r.name)),
+                GdsElement::GdsTextElem(t) => (t.texttype == 25 && !pt(&t.xy))
+                    .then(|| format!("label {} at ({}, {})", t.string, t.xy.x, t.xy.y)),
+                GdsElement::GdsNode(_) => None,
+            };
+            if let Some(b) = bad {
+                out.push(format!("{}: {b}", st.name));
+            }
+        }
+    }
+    out
+}
+
+/// GDS bytes of `lib`; refuses a layout with anything off the 5 nm grid.
 pub fn to_bytes(lib: &GdsLibrary) -> Result<Vec<u8>, String> {
+    let errs = grid_errors(lib);
+    if !errs.is_empty() {
+        let n = errs.len();
+        let head: Vec<String> = errs.into_iter().take(5).collect();
+        return Err(format!(
+            "{n} shape(s)/placement(s) off the {} nm grid, e.g.:\n  {}",
+            geom::GRID,
+            head.join("\n  ")
+        ));
+    }
     let mut v = Vec::new();
     lib.write(&mut v).map_err(|e| format!("gds write: {e:?}"))?;
     Ok(v)
@@ -751,6 +845,94 @@ mod tests {
             .filter(|e| matches!(e, GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == VIA3))
             .count();
         assert!(n_tracks_vias >= 6);
+    }
+
+    /// Every shape and placement on the 5 nm grid for many leaf sizes (all
+    /// leaf coordinates on grid, as the kit's PCells draw them): tile widths
+    /// that make odd half-spans (the cause of `cont_drw_Offgrid` on the
+    /// substrate ring) must not push anything off grid.
+    #[test]
+    fn every_shape_on_grid_for_any_leaf_size() {
+        let mut c = circuit();
+        c.elements.push(Element::Res {
+            name: "R1".into(),
+            a: "rs".into(),
+            b: "vss".into(),
+            bulk: "vss".into(),
+            w_um: 0.5,
+            l_um: 184.0,
+            bends: 9,
+            m: 1,
+        });
+        let specs = leaf_specs(&c).unwrap();
+        for k in 0..40 {
+            let mut lv = fake_leaves(&specs);
+            let d = 5 * k; // grid steps
+            for (name, li) in lv.info.iter_mut() {
+                if li.kind == "pmos" {
+                    let xr = 1080 + d * 7;
+                    li.activ = Some([0, 0, xr, 4000 + d * 3]);
+                    li.sd = vec![[70, 0, 230, 4000 + d * 3], [xr - 230, 0, xr - 70, 4000 + d * 3]];
+                    li.poly = vec![[340, -180, xr - 340, 4180 + d * 3]];
+                    li.bbox = [-620, -620, xr + 620 + d, 4620 + d * 3];
+                } else if li.kind == "cmim" {
+                    let w = 25000 + d * 11;
+                    li.mim = Some([0, 0, w, w]);
+                    li.metal5 = Some([-600, -600, w + 600, w + 600]);
+                    li.topmetal1 = Some([530, 530, w - 530, w - 530]);
+                    li.bbox = [-600, -600, w + 600, w + 600];
+                } else {
+                    li.bbox = [-200, -660, 6820 + d, 185255 + d * 13];
+                }
+                let _ = name;
+            }
+            let lib = build(&c, &lv).unwrap();
+            let errs = grid_errors(&lib);
+            assert!(errs.is_empty(), "step {k}: {errs:?}");
+        }
+    }
+
+    #[test]
+    fn cut_rows_and_centres_snap_to_grid() {
+        let mut sh = Shapes::default();
+        for (x0, x1) in [(-6200, 747115), (3, 1004), (0, 2487), (-1, 999)] {
+            let r = Rect::new(snap_down(x0), -3935, snap_up(x1), -3435);
+            sh.cut_row(CONT, r, CNT, 500, 170);
+            sh.cut_row(CONT, Rect::new(0, snap_down(x0), 505, snap_up(x1)), CNT, 500, 200);
+            assert!(geom::on_grid(r.cx()) && geom::on_grid(r.cy()));
+        }
+        assert!(sh.rects.len() > 1000);
+        assert!(sh.off_grid().is_empty(), "{:?}", &sh.off_grid()[..3]);
+    }
+
+    #[test]
+    fn off_grid_layout_is_refused() {
+        let c = circuit();
+        let specs = leaf_specs(&c).unwrap();
+        let mut lib = build(&c, &fake_leaves(&specs)).unwrap();
+        assert!(grid_errors(&lib).is_empty());
+        let top = lib.structs.last_mut().unwrap();
+        if let Some(GdsElement::GdsStructRef(r)) = top.elems.first_mut() {
+            r.xy.x += 2;
+        }
+        let err = to_bytes(&lib).unwrap_err();
+        assert!(err.contains("off the 5 nm grid") && err.contains("placement"), "{err}");
+    }
+
+    #[test]
+    fn device_sizes_between_grid_points_are_refused() {
+        let mut c = circuit();
+        if let Element::Mos { w_um, ng, .. } = &mut c.elements[0] {
+            *w_um = 317.0;
+            *ng = 7;
+        }
+        let err = leaf_specs(&c).unwrap_err();
+        assert!(err.contains("M1") && err.contains("45.285"), "{err}");
+        let mut c = circuit();
+        if let Element::Cap { w_um, .. } = &mut c.elements[2] {
+            *w_um = 24.333;
+        }
+        assert!(leaf_specs(&c).is_err());
     }
 
     #[test]
