@@ -100,7 +100,7 @@ def _window_mean(t, y, t0, t1):
 
 
 def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, ncyc, nmeas,
-             extra_vecs="", pts_per_cycle=100, shape=None, nodes=()):
+             extra_vecs="", pts_per_cycle=100, shape=None, nodes=(), quasi=True):
     """One transient from .ic.  ``shape``: {node: V/Vout} of DUT nodes from the end of an earlier run
     (the .ic then places every such node at shape*vout0 instead of the proportional chain guess);
     ``nodes``: DUT nodes saved; the returned ``end`` holds their means over the last 10 cycles."""
@@ -113,7 +113,9 @@ def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, nc
     for attempt in range(len(OPTION_SETS)):
         v0 = vout0 * (1.0 - 0.02 * (attempt // 2))
         ic = node_ic(stages, v0)
-        if shape:
+        if quasi:
+            ic = dc_ic(netlist, subckt, stages, cond, v0, Path(rundir))
+        elif shape:
             ic = {"vout": v0, **{f"x1.{n}": f * v0 for n, f in shape.items()}}
         deck = render(netlist, subckt, cond, amp, freq, rl, cl, ic, ncyc, min(nsave, ncyc),
                       "wave.txt", extra_vecs, pts_per_cycle=pts_per_cycle, attempt=attempt)
@@ -162,7 +164,7 @@ def amp_guess(stages: int, pin_dbm: float, rl: float, pce: float = 0.5, drop: fl
 
 def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq: float, rl: float,
                cl: float, rundir: Path, vout_guess: float | None = None, nodes=(), ncyc: int = 200,
-               nmeas: int = 50, settle_tol: float = 0.005, probe_cyc: int = 80, max_iter: int = 8,
+               nmeas: int = 50, settle_tol: float = 0.005, probe_cyc: int = 200, max_iter: int = 8,
                trust_guess: bool = False, probe_ppc: int = 50, max_record: int = 4, record_ppc: int = 100,
                init_shape: dict | None = None):
     """Settle Vout by a bracketed secant on its slope, then the recorded 200-cycle bench.
@@ -181,7 +183,10 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
     nodes = list(nodes)
     args = (netlist, subckt, stages, cond, amp, freq, rl, cl)
     if vout_guess is None:
-        vout_guess = max(0.05, 2 * stages * (amp - 0.2))
+        # the ideal-pump guess, capped at 3 V: an .ic far above a shunt limiter's clamp dumps the
+        # output within a few cycles into the dead (uncompensated) state, which then costs the
+        # secant many runs; from below, the output only rises
+        vout_guess = min(max(0.05, 2 * stages * (amp - 0.2)), 3.0)
     tau = rl * cl
     err = lambda r: abs(r["slope"]) * tau  # noqa: E731
     ok = lambda r: err(r) <= settle_tol * max(r["vout"], 0.05)  # noqa: E731
@@ -208,7 +213,7 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
         return r
 
     def probe(x):
-        r = run_once(*args, x, rundir / f"p{len(hist)}", probe_cyc, 40, pts_per_cycle=probe_ppc,
+        r = run_once(*args, x, rundir / f"p{len(hist)}", probe_cyc, min(nmeas, probe_cyc // 2), pts_per_cycle=probe_ppc,
                      shape=shape, nodes=nodes)
         hist.append((x, r["slope"], r["vout"]))
         pts.append((x, r["fslope"]))
@@ -265,7 +270,7 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
     # probe phase: the root to half the tolerance
     for _ in range(max_iter):
         r = probe(secant(pts))
-        if abs(r["slope"]) * tau <= 0.5 * settle_tol * max(r["vout"], 0.05) and r["fslope"] == r["slope"]:
+        if ok(r) and r["fslope"] == r["slope"]:
             break
     # recorded runs from the root estimate
     xn = secant(pts)
@@ -281,3 +286,65 @@ def bench(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq:
           rundir: Path, vout_guess: float | None = None, **kw) -> Result:
     """Settled 200-cycle bench (see bench_wave), without the node waveforms."""
     return bench_wave(netlist, subckt, stages, cond, amp, freq, rl, cl, rundir, vout_guess, **kw)[0]
+
+
+# ----------------------------------------------------------------- quasi-static start of the slow nodes
+
+CHAIN_NODE_RE = None
+
+
+def _dc_deck(netlist: Path, subckt: str, stages: int, cond: Cond, ic_chain: dict) -> str:
+    """A DC operating point of the DUT with the RF port at 0 V and every chain node (vout, a_k, b_k)
+    forced to its .ic value: the bias network (gates, reference, limiter) then sits at its quasi-static
+    value for that output.  The DUT's subckt is repeated with the chain nodes as extra ports."""
+    import re
+    text = Path(netlist).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+rf\s+vout\s+vss\b[^\n]*\n(.*?)^\.ends\b[^\n]*",
+                  text, re.M | re.S | re.I)
+    if not m:
+        raise RuntimeError(f"{netlist}: subckt {subckt} not found")
+    chain = [k.split(".", 1)[1] for k in ic_chain if k.startswith("x1.")]
+    body = m.group(1)
+    sub = f".subckt {subckt}_dcq rf vout vss {' '.join(chain)}\n{body}.ends {subckt}_dcq\n"
+    opts = "reltol=1e-4 gmin=1e-15"
+    if cond.seed is not None:
+        opts += f" seed={cond.seed}"
+    src = "\n".join(f"Vq_{n} q_{n} 0 {ic_chain['x1.' + n]:.6g}" for n in chain)
+    return f"""* stagerect: quasi-static bias of the slow DUT nodes at a given output (rectbench.dc_ic)
+.lib cornerMOShv.lib {cond.mos}
+.lib cornerCAP.lib {cond.cap}
+.lib cornerRES.lib {cond.res}
+.include {netlist}
+{sub}
+.options {opts}
+.temp {cond.temp}
+Vrf rf 0 0
+Vq_vout vout 0 {ic_chain['vout']:.6g}
+{src}
+X1 rf vout 0 {' '.join('q_' + n for n in chain)} {subckt}_dcq
+.control
+op
+set numdgt=10
+print all
+.endc
+.end
+"""
+
+
+def dc_ic(netlist: Path, subckt: str, stages: int, cond: Cond, vout: float, rundir: Path) -> dict:
+    """.ic for every DUT node: chain nodes proportional (node_ic), the other nodes of X1 from the DC
+    operating point with the chain forced there (see _dc_deck)."""
+    import re
+    ic = node_ic(stages, vout)
+    try:
+        log = runner.run_deck(_dc_deck(netlist, subckt, stages, cond, ic), rundir, "dcq")
+    except runner.SpiceError:
+        return ic
+    for mm in re.finditer(r"^x1\.(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M | re.I):
+        n = mm.group(1).lower()
+        if n.startswith(("q_", "vq_")) or "#" in n or "." in n:
+            continue
+        key = f"x1.{n}"
+        if key not in ic:
+            ic[key] = float(mm.group(2))
+    return ic
