@@ -44,7 +44,8 @@ Monte Carlo (row mc_pce_m10)
     analysis.mc: mos_tt_mismatch + cap_typ_mismatch, seeds 1..N (.options seed=N), 27 C, PCE at
     -10 dBm (amplitude from the tt 27 C sweep, one correction bench when Pin misses -10 dBm
     by more than 0.25 dB, PCE interpolated in Pin).  Measured figure = minimum over runs.
-Area: NOT RUN until a layout exists.
+Area (row area)
+    Bounding box of the generated layout of the same parameters: stagerect gds, then verify/area.py.
 """
 from __future__ import annotations
 
@@ -463,7 +464,28 @@ def sens_1v(blk: Block, rundir: Path, rl: float | None = None, cond: rb.Cond | N
 
 # ----------------------------------------------------------------- output
 
-NOT_RUN = {"area": "not measurable before layout (no GDS yet)"}
+NOT_RUN: dict = {}
+
+
+def measure_area(variant: Path, sets: dict, outdir: Path) -> tuple[float, str]:
+    """Bounding box of the generated rectifier layout (stagerect gds, then verify/area.py): (mm2, line)."""
+    import subprocess
+    import tomllib as _t
+    name = sets.get("name") or _t.loads(Path(variant).read_text())["name"]
+    d = Path(outdir) / "layout"
+    cmd = [str(runner.stagerect_bin()), "gds", str(variant), "-o", str(d)]
+    for k, v in sets.items():
+        cmd += ["--set", f"{k}={runner._toml_value(v)}"]
+    p = subprocess.run(cmd, capture_output=True, text=True, env=runner.kit_env())
+    if p.returncode != 0:
+        raise RuntimeError("stagerect gds failed: " + p.stderr.strip()[-500:])
+    q = subprocess.run(["klayout", "-b", "-r", str(runner.REPO / "verify" / "area.py"), "-rd",
+                        f"gds={d / (name + '.gds')}", "-rd", f"top={name}_rect"],
+                       capture_output=True, text=True, env=runner.kit_env())
+    m = re.search(r"area (\S+): ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) mm2", q.stdout)
+    if not m:
+        raise RuntimeError("verify/area.py: no area line: " + (q.stdout + q.stderr)[-500:])
+    return float(m.group(4)), m.group(0)
 # spec/node.toml sens_1v is a node-variant row (prediction still "TBD"): measured by sens_1v() for fault (b)
 
 
@@ -571,6 +593,10 @@ def main(argv=None):
     except runner.SpiceError as e:
         print(f"checktag: simulation error: {e}", file=sys.stderr)
         return 2
+    if "area" in want:
+        mm2, line = measure_area(variant, parse_sets(a.set), outdir)
+        print(f"checktag: {line}", file=sys.stderr)
+        verdicts.append(specmod.judge(rowmap["area"], mm2, "layout bbox (GDS)"))
     print("\n".join(table(verdicts, rowmap, want)))
     nr = [r for r in NOT_RUN if r in want]
     if nr:

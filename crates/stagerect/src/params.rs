@@ -323,6 +323,11 @@ pub struct Aux {
     /// biased near their zero-temperature-coefficient point, Vsg ~ 0.8-1.2 V)
     #[serde(default)]
     pub lim_diode_bulk: DiodeBulk,
+    /// gate bias of a first sg13_hv_nmos M1: "vbn" (default: the reference diode's Vgs) or "diode"
+    /// (gate g1 = Vsg of one aux diode PA1_1 (bulk = drain = vss) fed by the pmos mirror MPG1 from pb at
+    /// the sink current, with CG1 g1 -> vss: M1's Vx comes from the same diode as every other gate)
+    #[serde(default)]
+    pub first_gate: FirstGate,
     /// start-up pull-up of su: absent = MSU (zero-Vgs nmos leakage from vout, fA: the reference
     /// starts in a DC operating point but not within microseconds of a transient); set = two series
     /// sg13_hv_pmos MSUA/MSUB, w = startup_pullup_w_um, l = this length each, gates at vss, bulk = vout
@@ -338,6 +343,15 @@ pub struct Aux {
     pub startup_sink_m: Option<i64>,
 }
 
+/// Gate bias of a first sg13_hv_nmos (see Aux::first_gate).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum FirstGate {
+    #[default]
+    Vbn,
+    Diode,
+}
+
 /// Bulk connection of a diode-connected aux/limiter sg13_hv_pmos (gate = drain = low side).
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Default, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -350,6 +364,19 @@ pub enum DiodeBulk {
 }
 
 impl Aux {
+    /// (w, l) of the pmos mirror MPG1 (from pb, MRP1's gate) that feeds the first-gate diode with the
+    /// sink current: W/L = (ref_p W/L) x (sink W/L) / (ref_n W/L); below the minimum width the length grows.
+    pub fn first_gate_source(&self) -> (f64, f64) {
+        let ratio = (self.sink_w_um / self.sink_l_um) / (self.ref_n_w_um / self.ref_n_l_um);
+        let w = self.ref_p_w_um * ratio;
+        if w >= W_PER_FINGER_MIN_UM {
+            ((w * 1000.0).round() / 1000.0, self.ref_p_l_um)
+        } else {
+            let l = self.ref_p_l_um * W_PER_FINGER_MIN_UM / w;
+            (W_PER_FINGER_MIN_UM, (l * 1000.0).round() / 1000.0)
+        }
+    }
+
     /// width of the pmos start-up pull-up (default the minimum 0.30 um)
     pub fn startup_pullup_w(&self) -> f64 {
         self.startup_pullup_w_um.unwrap_or(W_PER_FINGER_MIN_UM)

@@ -3,7 +3,7 @@
 mod common;
 use common::*;
 use stagerect::netlist::{self, Circuit, Element, MosKind};
-use stagerect::params::{variant_from_str, DiodeBulk};
+use stagerect::params::{variant_from_str, DiodeBulk, FirstGate};
 
 fn build(stages: i64, first: &str) -> Circuit {
     let v = variant_from_str(
@@ -17,8 +17,9 @@ fn build(stages: i64, first: &str) -> Circuit {
     netlist::rectifier(&v)
 }
 
-/// The beta multiplier's pmos mirror: the only pmos not tied bulk = drain (bulk = source = vout).
-const MIRROR: [&str; 2] = ["MRP1", "MRP2"];
+/// The pmos mirrors from pb (beta multiplier MRP1/MRP2, first-gate source MPG1): the only pmos not
+/// tied bulk = drain (bulk = source = vout; a non-diode pmos whose drain sits volts below its source).
+const MIRROR: [&str; 3] = ["MRP1", "MRP2", "MPG1"];
 
 fn mos(c: &Circuit) -> Vec<(String, MosKind, String, String, String, String)> {
     c.elements
@@ -94,12 +95,14 @@ fn aux_counts_and_stacks() {
         for first in ["nmos", "pmos"] {
             let c = build(n, first);
             let m = mos(&c);
+            // first nmos with first_gate = "diode": its gate has one diode (PA1_1) and CG1, no sink
+            let fg = (first == "nmos" && a.first_gate == FirstGate::Diode) as i64;
             let comp = 2 * n - 1 + (first == "pmos") as i64; // compensated by a diode stack
             let count = |p: &str| m.iter().filter(|x| x.0.starts_with(p)).count() as i64;
-            assert_eq!(count("PA"), comp * a.diodes, "n={n} {first}");
+            assert_eq!(count("PA"), comp * a.diodes + fg, "n={n} {first}");
             assert_eq!(count("NS"), comp + 1); // + NSL
             assert_eq!(count("PL"), a.lim_diodes);
-            assert_eq!(count("M"), 2 * n + 4 + 3 + 1); // chain + MRN1/2, MRP1/2 + MSU/MSD/MS1 + ML
+            assert_eq!(count("M"), 2 * n + 4 + 3 + 1 + fg); // chain + MRN1/2, MRP1/2 + MSU/MSD/MS1 + ML (+ MPG1)
             assert_eq!(count("MS"), 3); // MSU, MSD, MS1
             let caps = |p: &str| {
                 c.elements
@@ -109,7 +112,7 @@ fn aux_counts_and_stacks() {
             };
             assert_eq!(
                 (caps("CC"), caps("CS"), caps("CG"), caps("CBN")),
-                (n, n - 1, comp, 1)
+                (n, n - 1, comp + fg, 1)
             );
             let res = c
                 .elements
@@ -123,7 +126,17 @@ fn aux_counts_and_stacks() {
             }) {
                 let i = &name[1..];
                 if *kind == MosKind::Nmos {
-                    assert_eq!(g, "vbn", "{name}: first nmos gate on the reference diode");
+                    if fg == 1 {
+                        // g1 = one aux diode above vss, fed by MPG1 from pb, held by CG1
+                        assert_eq!(g, "g1");
+                        let dio = m.iter().find(|x| x.0 == "PA1_1").unwrap();
+                        assert_eq!((dio.2.as_str(), dio.3.as_str(), dio.4.as_str(), dio.5.as_str()),
+                                   ("vss", "vss", "g1", "vss"));
+                        let src = m.iter().find(|x| x.0 == "MPG1").unwrap();
+                        assert_eq!((src.2.as_str(), src.3.as_str(), src.4.as_str()), ("g1", "pb", "vout"));
+                    } else {
+                        assert_eq!(g, "vbn", "{name}: first nmos gate on the reference diode");
+                    }
                     continue;
                 }
                 assert_eq!(g, &format!("g{i}"));
@@ -204,7 +217,8 @@ fn diode_bulk_options() {
         let m = mos(&c);
         let mut seen = (0, 0);
         for (name, _, d, _, s, b) in &m {
-            if name.starts_with("PA") || name.starts_with("PL") {
+            // PA1_1 (first-gate diode of an nmos M1): drain = bulk = vss whatever the option
+            if (name.starts_with("PA") && name != "PA1_1") || name.starts_with("PL") {
                 let want = if want_src { s } else { d };
                 assert_eq!(b, want, "{name} with bulk option {opt}");
                 if name.starts_with("PA") { seen.0 += 1 } else { seen.1 += 1 }
@@ -223,4 +237,24 @@ fn diode_bulk_options() {
     assert!(e.msg.contains("drain") && e.msg.contains("source"), "{}", e.msg);
     let e = variant_from_str(TAG, &["aux.lim_diode_bulk=1".into()]).unwrap_err();
     assert_eq!(e.field, "aux.lim_diode_bulk");
+}
+
+/// aux.first_gate: "vbn" puts M1's gate on the reference diode (no PA1_1/MPG1/CG1), "diode" on g1.
+#[test]
+fn first_gate_options() {
+    for (opt, want) in [("vbn", "vbn"), ("diode", "g1")] {
+        let v = variant_from_str(TAG, &[format!("aux.first_gate=\"{opt}\"")]).unwrap();
+        let c = netlist::rectifier(&v);
+        let m = mos(&c);
+        assert_eq!(m.iter().find(|x| x.0 == "M1").unwrap().3, want);
+        assert_eq!(m.iter().any(|x| x.0 == "MPG1"), opt == "diode");
+        assert_eq!(m.iter().any(|x| x.0 == "PA1_1"), opt == "diode");
+    }
+    let e = variant_from_str(TAG, &["aux.first_gate=\"x\"".into()]).unwrap_err();
+    assert_eq!(e.field, "aux.first_gate");
+    // MPG1 carries the sink current: W/L scaled from MRP1 by the sink-to-MRN1 ratio
+    let a = variant_from_str(TAG, &[]).unwrap().aux.unwrap();
+    let (w, l) = a.first_gate_source();
+    let want = (a.ref_p_w_um / a.ref_p_l_um) * (a.sink_w_um / a.sink_l_um) / (a.ref_n_w_um / a.ref_n_l_um);
+    assert!((w / l - want).abs() < 1e-3 * want, "{w}/{l} vs {want}");
 }

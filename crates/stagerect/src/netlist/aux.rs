@@ -83,6 +83,29 @@ pub fn gate_bias(a: &Aux, idx: i64, d: &str, g: &str) -> Vec<Element> {
     el
 }
 
+/// Gate bias of a first sg13_hv_nmos M1 (aux.first_gate = "diode"): g1 sits one aux diode drop above
+/// vss. PA1_1 (diode, drain = gate = bulk = vss, source g1), fed by MPG1 (pmos mirror of MRP1 from
+/// vout, bulk = source as MRP1/MRP2) at the sink current; CG1 holds g1 against vss.
+pub fn first_gate_bias(a: &Aux) -> Vec<Element> {
+    let (w, l) = a.first_gate_source();
+    vec![
+        mos(
+            "PA1_1".into(),
+            MosKind::Pmos,
+            "vss",
+            "vss",
+            "g1",
+            "vss",
+            a.diode_w_um,
+            a.diode_l_um,
+            1,
+            1,
+        ),
+        mos("MPG1".into(), MosKind::Pmos, "g1", "pb", "vout", "vout", w, l, 1, 1),
+        cap("CG1".into(), "g1", "vss", a.gate_cap_w_um, a.gate_cap_l_um),
+    ]
+}
+
 /// Reference, start-up and limiter (once per block).
 pub fn bias_and_limiter(a: &Aux) -> Vec<Element> {
     let n = MosKind::Nmos;

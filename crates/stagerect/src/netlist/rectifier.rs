@@ -6,7 +6,7 @@
 //! Every sg13_hv_pmos has bulk = drain; a first nmos has bulk = drain = vss.
 
 use super::{aux, Circuit, Element, MosKind};
-use crate::params::{FirstKind, Variant};
+use crate::params::{FirstGate, FirstKind, Variant};
 
 fn a(k: i64) -> String {
     format!("a{k}")
@@ -65,7 +65,10 @@ pub fn rectifier(v: &Variant) -> Circuit {
                         name: "M1".into(),
                         kind: MosKind::Nmos,
                         d: "vss".into(),
-                        g: if ax.is_some() { "vbn".into() } else { "g1".into() },
+                        g: match ax {
+                            Some(x) if x.first_gate == FirstGate::Vbn => "vbn".into(),
+                            _ => "g1".into(),
+                        },
                         s: a(1),
                         b: "vss".into(),
                         w_um: f.w_um,
@@ -75,6 +78,11 @@ pub fn rectifier(v: &Variant) -> Circuit {
                     });
                     if let Some(x) = vxv {
                         el.push(vx(1, "g1".into(), "vss".into(), x, ""));
+                    }
+                    if let Some(x) = ax {
+                        if x.first_gate == FirstGate::Diode {
+                            el.extend(aux::first_gate_bias(x));
+                        }
                     }
                 }
                 FirstKind::Pmos => {
