@@ -90,6 +90,7 @@ signoff-tag: setup
 	verify/lvs.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds build/$(SIGNOFF_V)/$(SIGNOFF_V).cdl $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/lvs
 	klayout -b -r verify/guardring.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect
 	klayout -b -r verify/area.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect
+	@python3 verify/png_stale.py build/$(SIGNOFF_V)/$(SIGNOFF_V).gds docs/img/layout_$(SIGNOFF_V).png || true
 
 # monitor and top-cell layout sign-off (issue 5): <v>_mon alone (flat LVS vs <v>.cdl), then the top
 # cell <v> = <v>_rect + <v>_mon (hierarchical LVS vs <v>_top.cdl); own build dirs
@@ -119,12 +120,26 @@ layout-png: signoff-tag
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r verify/png.py \
 	    -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd png=docs/img/layout_$(SIGNOFF_V).png
 
-# Magic RC extraction of the tag layout (issue 4): C-only and R+C netlists under build/tag/pex/,
-# then the rectifier bench at tt 27 C, A = 0.4 V on the schematic and on the extracted netlist
-.PHONY: pex-tag
+# Magic RC extraction of the tag layout (issue 4): C-only and R+C netlists under build/tag/pex/, the
+# n-well/p-substrate junctions Magic does not extract added per NWell (verify/wells.py + pex_wells.py:
+# kit ddnwpsub, area/perimeter from the GDS), chain nets renamed for the benches (pex_bench --no-bench)
+PEX_D := build/$(SIGNOFF_V)/pex
+.PHONY: pex-tag pex-bench
 pex-tag: signoff-tag
-	mkdir -p build/$(SIGNOFF_V)/pex
-	verify/pex.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/pex/$(SIGNOFF_V)_rect_pex_c.spice c
-	verify/pex.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/pex/$(SIGNOFF_V)_rect_pex.spice rc
+	mkdir -p $(PEX_D)
+	verify/pex.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds $(SIGNOFF_V)_rect $(PEX_D)/$(SIGNOFF_V)_rect_pex_c.spice c
+	verify/pex.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds $(SIGNOFF_V)_rect $(PEX_D)/$(SIGNOFF_V)_rect_pex.spice rc
+	klayout -b -r verify/wells.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect -rd out=$(PEX_D)/wells.json
+	$(PY) verify/pex_wells.py --wells $(PEX_D)/wells.json --ext $(PEX_D)/magic_c/$(SIGNOFF_V)_rect.ext \
+	    --spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_c.spice --out $(PEX_D)/$(SIGNOFF_V)_rect_pex_c_wells.spice
+	$(PY) verify/pex_wells.py --wells $(PEX_D)/wells.json --ext $(PEX_D)/magic_rc/$(SIGNOFF_V)_rect.ext \
+	    --spice $(PEX_D)/$(SIGNOFF_V)_rect_pex.spice --out $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells.spice
+	$(PY) verify/pex_bench.py --no-bench --variant variants/$(SIGNOFF_V).toml --schematic build/$(SIGNOFF_V)/$(SIGNOFF_V).spice \
+	    --raw $(PEX_D)/$(SIGNOFF_V)_rect_pex_c.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_c_wells.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells.spice \
+	    --out $(PEX_D)
+
+# one settled bench point at tt 27 C, A = 0.4 V: schematic vs extracted C, C + junctions, R + C + junctions
+pex-bench: pex-tag
 	$(PY) verify/pex_bench.py --variant variants/$(SIGNOFF_V).toml --schematic build/$(SIGNOFF_V)/$(SIGNOFF_V).spice \
-	    --raw build/$(SIGNOFF_V)/pex/$(SIGNOFF_V)_rect_pex_c.spice --amp 0.4 --out build/$(SIGNOFF_V)/pex
+	    --raw $(PEX_D)/$(SIGNOFF_V)_rect_pex_c.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_c_wells.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells.spice \
+	    --amp 0.4 --out $(PEX_D) --json $(PEX_D)/pex_bench.json

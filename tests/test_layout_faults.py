@@ -2,7 +2,7 @@
 
 Each fault is planted by verify/plant_fault.py on a COPY of the generated tag layout under
 build/layout_faults/ (never committed); the unfaulted layout is checked by the same script first:
-(a) short_tracks: a Metal3 bridge between the a1 and b1 channel tracks (adjacent stage nodes,
+(a) short_tracks: a Metal3 bridge (or Metal4 jumper) between the a1 and b1 tracks (adjacent stage nodes,
     the source and drain of MM2) -> verify/lvs.sh exits 1 with "netlists do not match", the
     extracted layout netlist has one net fewer and a 32 um main PMOS with drain == source;
     unfaulted: MATCH.
@@ -115,7 +115,9 @@ def extracted(run_dir: Path):
 def test_short_adjacent_stage_nodes_fails_lvs(layout):
     gds, cdl = layout
     ia, ib = track_index(cdl, ["a1", "b1"])
-    assert abs(ia - ib) == 1, "a1/b1 tracks not adjacent: %d %d" % (ia, ib)
+    # adjacent stage nodes (a1, b1: source and drain of MM2); their tracks need not be neighbours
+    # (plant_fault bridges neighbours on Metal3, others with a Metal4 jumper)
+    assert ia != ib
     ok = run(["verify/lvs.sh", gds, cdl, TOP, OUT / "lvs_clean"])
     assert ok.returncode == 0 and "MATCH" in ok.stdout, ok.stdout + ok.stderr
     bad_gds, msg = plant(gds, "short_a1_b1.gds", "short_tracks", ia, ib)

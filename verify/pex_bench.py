@@ -1,16 +1,25 @@
 """Post-layout check of the Magic extraction (verify/pex.sh) with the project's rectifier bench.
 
   .venv/bin/python verify/pex_bench.py [--variant variants/tag.toml] [--amp 0.4] [--raw X.spice ...]
+                                       [--no-bench] [--json OUT.json]
 
 1. Renames the extracted chain nets to the schematic names (a1..aN, b1..bN-1, g2.., vbn) by walking the
    main chain from vout (bulk-to-drain PMOS fingers of the main geometry, then the input NMOS), so the
    bench's .ic on x1.a1 .. x1.b4 lands; other nets keep Magic's names. In an RC netlist each net is split
    into subnodes (net.tN / net.nN): they become name_tN / name_nN and one terminal subnode is named `name`.
-2. Runs analysis.rectbench.bench (settled, 200 cycles, last 50 measured) at tt 27 C on the schematic
-   netlist and on each renamed extracted netlist; prints Vout / Pin / PCE side by side and the
-   parasitic inventory (C to vss, R, diodes).
+   Model subckts after the top subckt (the n-well junction model of verify/pex_wells.py) pass unchanged.
+   Nodes reached only by capacitors (Magic's node of the substrate under the rhigh body, which its
+   extract style separates from vss) get a 1 TOhm DC tie to vss inside the top subckt: without it the
+   operating point is singular and the bench's .ic is lost. The n-well junctions do not touch that node,
+   so the tie stays; at 920 MHz its 0.13 pF to vss holds it anyway.
+2. Prints the parasitic inventory (devices, C and C to vss, R, junctions) of each renamed netlist;
+   with --no-bench stops there.
+3. Runs analysis.rectbench.bench (settled, 200 cycles, last 50 measured) at tt 27 C on the schematic
+   netlist and on each renamed extracted netlist (one ngspice job each, side by side); prints Vout / Pin /
+   PCE side by side; --json writes rows and inventories. Exit 1 if a bench did not settle.
 """
 import argparse
+import os
 import re
 import sys
 from collections import Counter, defaultdict
@@ -30,12 +39,17 @@ def base(n):
 
 
 def lines_of(text):
+    """Logical lines: '+' continuations joined to the last non-comment line (ngspice skips comment
+    lines inside a continued card, e.g. the kit's '*+ikp=...' lines in diodes.lib)."""
     out = []
+    last = None
     for raw in text.splitlines():
-        if raw.startswith("+") and out:
-            out[-1] += " " + raw[1:]
+        if raw.startswith("+") and last is not None:
+            out[last] += " " + raw[1:]
         else:
             out.append(raw)
+            if not raw.startswith("*") and raw.strip():
+                last = len(out) - 1
     return out
 
 
@@ -119,12 +133,14 @@ def rename(src: Path, dst: Path, stages: int):
             dev_nodes.update(t for t in f[1:] if "=" not in t and not t.startswith(("sg13_", "cap_", "rhigh")))
         else:
             dev_nodes.update(f[1:3])
-    ports = re.search(r"^\.subckt\s+\S+\s+(.*)$", text, re.M | re.I).group(1).split()
+    top = re.search(r"^\.subckt\s+\S+\s+(rf\s+vout\s+vss\b.*)$", text, re.M | re.I)
+    ports = top.group(1).split()
     floating = sorted(cap_nodes - dev_nodes - set(ports))
     if floating:
         ties = "".join(f"Rfloat{i} {n} vss 1e12\n" for i, n in enumerate(floating))
-        text = re.sub(r"^(\.ends)", lambda m: "* DC ties of capacitor-only nodes (verify/pex_bench.py)\n" + ties + m.group(1),
-                      text, count=1, flags=re.M | re.I)
+        end = re.compile(r"^\.ends\b", re.M | re.I).search(text, top.end())
+        text = (text[:end.start()] + "* DC ties of capacitor-only nodes (verify/pex_bench.py)\n" + ties
+                + text[end.start():])
         print(f"{dst.name}: tied {len(floating)} capacitor-only node(s) to vss by 1 TOhm: {' '.join(floating)}")
     # Magic's generated names end in '#': not a character for ngspice vectors (v(x1.w_2176_16220#)); drop it
     text = re.sub(r"(?<=\w)#(?=\s|$)", "", text, flags=re.M)
@@ -132,14 +148,43 @@ def rename(src: Path, dst: Path, stages: int):
     return names
 
 
+def top_body(text: str) -> str:
+    """Text of the top subckt (ports rf vout vss), without the model subckts added after it."""
+    m = re.search(r"^\.subckt\s+\S+\s+rf\s+vout\s+vss\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    return m.group(0) if m else text
+
+
 def inventory(p: Path):
-    ls = lines_of(p.read_text())
-    el = Counter(l[0].upper() for l in ls if l[:1].isalpha())
+    ls = lines_of(top_body(p.read_text()))
+    el = Counter(l[0].upper() for l in ls if l[:1].isalpha() and not l.startswith("Rfloat"))
     cv = [l for l in ls if l[:1] and l[:1] in "Cc" and "vss" in l.split()[1:3]]
     tot = sum(float(re.sub(r"([0-9.e+-]+)([fpn]?).*", lambda m: str(float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1}[m.group(2)]), l.split()[3])) for l in cv)
     dev = Counter(next((x for x in l.split()[1:] if x.startswith(("sg13_", "cap_", "rhigh", "ddnwpsub"))), "?")
                   for l in ls if l[:1] and l[:1] in "Xx")
     return dict(dev), el.get("C", 0), len(cv), tot, el.get("R", 0), el.get("D", 0)
+
+
+def cap_bottom_plates(spice: Path):
+    """Per cap_cmim: its MINUS (Metal5 bottom plate) net and the extracted C of that net to vss."""
+    ls = lines_of(top_body(spice.read_text()))
+    cvss = Counter()
+    caps = []
+    for l in ls:
+        f = l.split()
+        if not f:
+            continue
+        if f[0][0] in "Cc" and len(f) > 3 and "vss" in f[1:3]:
+            n = f[2] if f[1] == "vss" else f[1]
+            cvss[base(n)] += value(f[3])
+        elif f[0][0] in "Xx" and "cap_cmim" in f:
+            caps.append((f[0], base(f[1]), base(f[2])))
+    return [(name, minus, cvss.get(minus, 0.0)) for name, plus, minus in caps]
+
+
+def value(tok: str) -> float:
+    m = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)", tok)
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+    return float(m.group(1)) * mult.get(m.group(2)[:1].lower(), 1.0)
 
 
 def main():
@@ -149,27 +194,50 @@ def main():
     ap.add_argument("--raw", nargs="+", default=[str(REPO / "build/tag/pex/tag_rect_pex_c.spice")])
     ap.add_argument("--amp", type=float, default=0.4)
     ap.add_argument("--out", default=str(REPO / "build/tag/pex"))
+    ap.add_argument("--json", help="write the bench rows and inventories as JSON here")
+    ap.add_argument("--no-bench", action="store_true", help="only rename and count (no ngspice)")
     a = ap.parse_args()
-    out = Path(a.out)
+    out = Path(a.out).resolve()
     blk = ct.make_block(Path(a.variant), Path(a.schematic), {}, out)
     cond = rb.Cond()
-    rows = []
-    r = rb.bench(blk.netlist, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, out / "bench_sch")
-    rows.append(("schematic " + Path(a.schematic).name, r))
+    inv, named = {}, []
     for raw in a.raw:
         raw = Path(raw)
         ren = out / (raw.stem.replace("_pex", "_pex_named") + ".spice")
         names = rename(raw, ren, blk.stages)
         dev, nc, ncv, ctot, nr, nd = inventory(ren)
+        inv[raw.name] = {"devices": dev, "c": nc, "c_to_vss": ncv, "c_to_vss_f": ctot, "r": nr, "d": nd}
         print(f"{ren.name}: {dev}; C {nc} ({ncv} to vss, {ctot * 1e15:.1f} fF), R {nr}, D {nd}; "
-              f"renamed {len(names) - 3} nets")
-        r = rb.bench(ren, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, out / f"bench_{raw.stem}")
-        rows.append(("extracted " + raw.name, r))
-    print(f"tt 27 C, A = {a.amp} V at {blk.freq / 1e6:g} MHz, RL {blk.rl:g} ohm, CL {blk.cl:g} F")
-    for name, r in rows:
-        print(f"  {name:40s} Vout {r.vout:.4f} V  Pin {r.pin_dbm:7.2f} dBm  PCE {100 * r.pce:5.2f} %  "
-              f"settled {r.settled} (err {r.settle_err_v * 1e3:.2f} mV)")
+              f"renamed {len(names) - 3} nets", flush=True)
+        named.append((raw, ren))
+    rows = []
+    if not a.no_bench:
+        # one ngspice process per bench (runner: num_threads=1), benches side by side
+        from concurrent.futures import ThreadPoolExecutor
+        jobs = [("schematic " + Path(a.schematic).name, blk.netlist, out / "bench_sch")]
+        jobs += [("extracted " + raw.name, ren, out / f"bench_{raw.stem}") for raw, ren in named]
 
+        def one(job):
+            name, nl, d = job
+            r = rb.bench(nl, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, d)
+            print(f"pex_bench: {name} done (Vout {r.vout:.4f} V)", flush=True)
+            return name, r
+
+        with ThreadPoolExecutor(max(1, min(len(jobs), os.cpu_count() or 1))) as ex:
+            rows = list(ex.map(one, jobs))
+        print(f"tt 27 C, A = {a.amp} V at {blk.freq / 1e6:g} MHz, RL {blk.rl:g} ohm, CL {blk.cl:g} F")
+        for name, r in rows:
+            print(f"  {name:40s} Vout {r.vout:.4f} V  Pin {r.pin_dbm:7.2f} dBm  PCE {100 * r.pce:5.2f} %  "
+                  f"settled {r.settled} (err {r.settle_err_v * 1e3:.2f} mV)")
+    if a.json:
+        import json
+        Path(a.json).write_text(json.dumps({
+            "cond": "tt 27 C", "amp_v": a.amp, "freq_hz": blk.freq, "rl_ohm": blk.rl, "cl_f": blk.cl,
+            "rows": [{"name": n, "vout": r.vout, "pin_dbm": r.pin_dbm, "pce": r.pce, "settled": r.settled,
+                      "settle_err_v": r.settle_err_v} for n, r in rows],
+            "inventory": inv}, indent=1))
+    bad = [n for n, r in rows if not r.settled]
+    return 1 if bad else 0
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

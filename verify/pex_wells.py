@@ -23,6 +23,12 @@ Well -> net: verify/wells.py lists the merged NWell polygons with their P+ gates
 `device msubckt sg13_hv_pmos x y ...` lines give each PMOS finger's position and, as the first
 quoted node, its substrate (= well) node.  Every well must hold at least one PMOS finger and all
 fingers in it must name the same node (checked); the node must be a net of the SPICE netlist.
+In an R+C netlist (extresist) a net is split into subnodes `<net>.tN`: the junction goes on the bulk
+subnode of a PMOS finger of that net (the resistance between the wells of one net is then neglected
+for the junction only). The model subckt is appended after the top subckt, so that readers of "the
+first subckt with ports rf vout vss" (analysis.checktag, verify/pex_bench.py) still find the block.
+Checked on a one-diode deck (kit 0.3.0, ngspice): the kit's ddnwpsub driven 0.2 +- 0.6 V through 1 kOhm
+stops with "Timestep too small" at 0.74 ns; ddnwpsub_pex runs and draws the same current before that.
 The output is a build product (build/), never committed.
 """
 import argparse
@@ -68,6 +74,23 @@ def well_nets(wells: list, devs: list):
     return res
 
 
+def resolve_node(text: str, net: str, spice) -> str:
+    """The SPICE node of Magic's .ext node `net`: the net itself (C netlist) or, in an RC netlist where
+    extresist splits the net into subnodes `<net>.tN` / `.nN` (and drops the trailing '#'), the subnode on
+    the bulk terminal of the first PMOS finger of that net (the well tie of the finger)."""
+    if re.search(rf"(?<!\S){re.escape(net)}(?!\S)", text):
+        return net
+    b = net.rstrip("#")
+    sub = re.compile(rf"^{re.escape(b)}\.[tn]\d+$")
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) > 5 and f[0][:1] in "Xx" and f[5] == "sg13_hv_pmos" and sub.match(f[4]):
+            return f[4]
+    for tok in re.findall(rf"(?<!\S){re.escape(b)}\.[tn]\d+(?!\S)", text):
+        return tok
+    raise RuntimeError(f"node {net} not in {spice}")
+
+
 def pex_model(pdk_root: str) -> str:
     """The kit's ddnwpsub subckt as ddnwpsub_pex (corner term in area form, see the module docstring)."""
     lib = (Path(pdk_root) / DIODES_LIB).read_text()
@@ -98,9 +121,7 @@ def add_wells(wells_json: Path, ext: Path, spice: Path, out: Path, pdk_root: str
     wells = d["wells"]
     nets = well_nets(wells, ext_devices(Path(ext)))
     text = Path(spice).read_text()
-    for k, (net, _) in nets.items():
-        if not re.search(rf"(?<!\S){re.escape(net)}(?!\S)", text):
-            raise RuntimeError(f"NWell #{k}: node {net} not in {spice}")
+    nets = {k: (resolve_node(text, net, spice), n) for k, (net, n) in nets.items()}
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise RuntimeError("PDK_ROOT is not set")
@@ -123,7 +144,7 @@ def add_wells(wells_json: Path, ext: Path, spice: Path, out: Path, pdk_root: str
     if not m:
         raise RuntimeError(f"{spice}: no .ends")
     text = text[:m.start()] + "\n".join(body) + "\n" + text[m.start():]
-    text = pex_model(pdk_root) + text
+    text = text.rstrip("\n") + "\n\n" + pex_model(pdk_root)
     Path(out).write_text(text)
     area = sum(w["area_um2"] for w in wells)
     per = sum(w["perimeter_um"] for w in wells)

@@ -5,7 +5,9 @@
 #      ring_gap [WELL]:     cut a 1 um gap through one side of that well's ring (Activ, Cont, Metal1)
 #      short_tracks I J:    a Metal3 bridge between routing-channel tracks I and J (0-based, bottom up;
 #                    the generator orders tracks ports first, then by first use in the netlist);
-#                    they must be adjacent and overlap in x; the bridge sits mid-overlap, 0.5 um wide
+#                    they must overlap in x. Adjacent tracks: a Metal3 bridge mid-overlap, 0.5 um wide;
+#                    otherwise a Metal4 jumper (0.4 um wide, Via3 on both tracks) at the first x of the
+#                    overlap where it touches no other Metal4 or Via3 (so it joins exactly the two nets)
 #      mim_space [K] [GAP]: move MIM (36/0) shape #K (1-based, by left edge, K >= 2) left so that its
 #                    space to MIM #K-1 is GAP um (default 0.40, below MIM.b = 0.60); only the MIM moves
 # Prints one line describing what was planted (positions in um); exits 1 on a bad argument.
@@ -23,7 +25,7 @@ ly.read(src)
 top = [c for c in ly.top_cells() if not c.name.startswith("$$$")][0]
 dbu = ly.dbu
 LAY = {"activ": (1, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "metal3": (30, 0),
-       "nwell": (31, 0), "mim": (36, 0)}
+       "nwell": (31, 0), "mim": (36, 0), "via3": (49, 0), "metal4": (50, 0)}
 li = {n: ly.layer(*ld) for n, ld in LAY.items()}
 
 
@@ -70,16 +72,32 @@ elif mode == "short_tracks":
         sys.exit("plant_fault: tracks %d and %d overlap by less than 2 um in x" % (i, j))
     between = [t for t in tracks if a.top <= t.bottom and t.top <= b.bottom
                and t.left < x1 and t.right > x0]
-    if between:
-        sys.exit("plant_fault: tracks %d and %d are not adjacent" % (i, j))
-    cx = (x0 + x1) // 2 // 10 * 10
-    bridge = pya.Box(cx - 250, a.center().y, cx + 250, b.center().y)
-    others = m3 - pya.Region(a) - pya.Region(b)
-    if not others.interacting(pya.Region(bridge)).is_empty():
-        sys.exit("plant_fault: bridge would touch another Metal3 shape")
-    top.shapes(li["metal3"]).insert(bridge)
-    what = "short_tracks: Metal3 bridge %.2f,%.2f..%.2f,%.2f um between track %d (y %.2f) and track %d (y %.2f)" % (
-        um(bridge.left), um(bridge.bottom), um(bridge.right), um(bridge.top),
+    if not between:
+        cx = (x0 + x1) // 2 // 10 * 10
+        bridge = pya.Box(cx - 250, a.center().y, cx + 250, b.center().y)
+        others = m3 - pya.Region(a) - pya.Region(b)
+        if not others.interacting(pya.Region(bridge)).is_empty():
+            sys.exit("plant_fault: bridge would touch another Metal3 shape")
+        top.shapes(li["metal3"]).insert(bridge)
+        kind = "Metal3 bridge"
+    else:
+        m4 = pya.Region(top.begin_shapes_rec(li["metal4"])).merged()
+        v3 = pya.Region(top.begin_shapes_rec(li["via3"])).merged()
+        bridge = None
+        for cx in range(x0 + 1000, x1 - 1000, 100):
+            cand = pya.Box(cx - 200, a.center().y - 200, cx + 200, b.center().y + 200)
+            if m4.interacting(pya.Region(cand.enlarged(300, 0))).is_empty() and \
+                    v3.interacting(pya.Region(cand.enlarged(300, 0))).is_empty():
+                bridge = cand
+                break
+        if bridge is None:
+            sys.exit("plant_fault: no free x for a Metal4 jumper between tracks %d and %d" % (i, j))
+        top.shapes(li["metal4"]).insert(bridge)
+        for y in (a.center().y, b.center().y):
+            top.shapes(li["via3"]).insert(pya.Box(cx - 95, y - 95, cx + 95, y + 95))
+        kind = "Metal4 jumper (%d track(s) between)" % len(between)
+    what = "short_tracks: %s %.2f,%.2f..%.2f,%.2f um between track %d (y %.2f) and track %d (y %.2f)" % (
+        kind, um(bridge.left), um(bridge.bottom), um(bridge.right), um(bridge.top),
         i, um(a.center().y), j, um(b.center().y))
 elif mode == "mim_space":
     k = int(args[0]) if args else 2

@@ -1,0 +1,119 @@
+"""Extraction completeness of the tag layout (issue 4): Magic C extraction + the n-well junctions.
+
+On the generated layout (build/tag/tag.gds from `make signoff-tag`, else generated here):
+verify/pex.sh (C), verify/wells.py, verify/pex_wells.py, verify/pex_bench.py --no-bench, then checks
+- one kit ddnwpsub_pex junction per NWell polygon, on the bulk net of the PMOS fingers in that well;
+  the main-chain wells land on chain nodes (a1..a5, b1..b4, vout) after renaming;
+- the junction model subckt follows the top subckt (the gate and the benches read the first subckt
+  with ports rf vout vss; ties go into the top subckt);
+- every cap_cmim whose MINUS (Metal5 bottom plate) is not vss has extracted C to vss;
+- ngspice reads the renamed netlist and finds a non-singular operating point.
+About 15 s. Needs $PDK_ROOT, KLayout, Magic, ngspice.
+"""
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO / "verify"))
+import pex_bench  # noqa: E402
+
+TAG = REPO / "build" / "tag"
+OUT = REPO / "build" / "test_pex"
+ENV = dict(os.environ, PDK="ihp-sg13g2")
+PY = sys.executable
+
+
+def run(cmd, **kw):
+    p = subprocess.run([str(c) for c in cmd], cwd=REPO, env=ENV, capture_output=True, text=True, **kw)
+    assert p.returncode == 0, f"{cmd[0]} failed ({p.returncode}):\n{p.stdout[-2000:]}\n{p.stderr[-2000:]}"
+    return p.stdout
+
+
+@pytest.fixture(scope="module")
+def pex():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    gds, spice = TAG / "tag.gds", TAG / "tag.spice"
+    if not gds.exists() or not spice.exists():
+        b = REPO / "target/release/stagerect"
+        run([b, "netlist", "variants/tag.toml", "-o", TAG])
+        run([b, "gds", "variants/tag.toml", "-o", TAG])
+    OUT.mkdir(parents=True, exist_ok=True)
+    raw = OUT / "tag_rect_pex_c.spice"
+    run(["verify/pex.sh", gds, "tag_rect", raw, "c"])
+    run(["klayout", "-b", "-r", "verify/wells.py", "-rd", f"gds={gds}", "-rd", "top=tag_rect",
+         "-rd", f"out={OUT / 'wells.json'}"])
+    wl = OUT / "tag_rect_pex_c_wells.spice"
+    run([PY, "verify/pex_wells.py", "--wells", OUT / "wells.json", "--ext", OUT / "magic_c/tag_rect.ext",
+         "--spice", raw, "--out", wl])
+    run([PY, "verify/pex_bench.py", "--no-bench", "--schematic", spice, "--raw", wl, "--out", OUT,
+         "--json", OUT / "inv.json"])
+    return {"wells": json.loads((OUT / "wells.json").read_text())["wells"],
+            "named": OUT / "tag_rect_pex_named_c_wells.spice", "inv": json.loads((OUT / "inv.json").read_text())}
+
+
+def test_one_junction_per_well_on_its_net(pex):
+    text = pex["named"].read_text()
+    top = pex_bench.top_body(text)
+    x = [l.split() for l in top.splitlines() if l.startswith("Xnwsub")]
+    assert len(x) == len(pex["wells"]) >= 20
+    assert all(f[2] == "vss" and f[3] == "ddnwpsub_pex" for f in x)
+    nets = {f[1] for f in x}
+    chain = {f"a{k}" for k in range(1, 6)} | {f"b{k}" for k in range(1, 5)} | {"vout"}
+    # every main-chain PMOS drain (bulk) node carries a junction
+    assert chain - {"a1"} <= nets, sorted(nets)
+    # area and perimeter written as given by wells.py
+    ab = sorted(float(re.search(r"ab=([0-9.e+-]+)p", " ".join(f)).group(1)) for f in x)
+    assert ab == pytest.approx(sorted(w["area_um2"] for w in pex["wells"]), rel=1e-5)
+
+
+def test_model_after_top_subckt_and_ties_inside(pex):
+    text = pex["named"].read_text()
+    subs = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
+    assert subs[0] == "tag_rect" and "ddnwpsub_pex" in subs[1:]
+    top = pex_bench.top_body(text)
+    assert "Rfloat" not in text or "Rfloat" in top
+    # the kit's '*+ikp' comment lines inside continued .model cards do not swallow the card
+    lines = pex_bench.lines_of(text)
+    edge = next(l for l in lines if l.startswith(".model dsubedge0_mod"))
+    assert "bv=13.54" in edge and "xti=2.112" in edge
+
+
+def test_cmim_bottom_plate_has_c_to_vss(pex):
+    plates = pex_bench.cap_bottom_plates(pex["named"])
+    assert len(plates) >= 10
+    off = [p for p in plates if p[1] != "vss"]
+    assert off and all(c > 1e-15 for _, _, c in off), off
+
+
+def test_ngspice_operating_point(pex):
+    d = OUT / "op"
+    d.mkdir(exist_ok=True)
+    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (d / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    (d / "op.cir").write_text(f"""* extracted tag_rect + junctions: operating point
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include {pex['named']}
+X1 rf vout 0 tag_rect
+Vrf rf 0 0
+Rl vout 0 1meg
+Iin 0 vout 2u
+.control
+op
+print v(vout) v(x1.a3)
+.endc
+.end
+""")
+    p = subprocess.run(["ngspice", "-b", "op.cir"], cwd=d, env=ENV, capture_output=True, text=True, timeout=120)
+    log = p.stdout + p.stderr
+    assert p.returncode == 0, log[-2000:]
+    assert "singular" not in log.lower(), log[-2000:]
+    v = float(re.search(r"v\(vout\)\s*=\s*([-0-9.e+]+)", log).group(1))
+    assert 1.0 < v < 2.5, log[-1500:]

@@ -52,19 +52,44 @@ plate); unfaulted 0), `ring_removed 3` (guardring.py FAIL naming NWell #3's box;
 
 Magic PEX: `make pex-tag` -> `verify/pex.sh X.gds TOP OUT.spice c|rc` (verify/pex.tcl: gds read, flatten,
 extract all, ext2spice lvs/ngspice, cthresh 0; rc adds extract do resistance + extresist all +
-ext2spice extresist on; ~2 s / ~7 s). Ports rf vout vss from the Metal3 pin labels. Devices: 98
-sg13_hv_pmos + 32 sg13_hv_nmos fingers (one X per finger, w per finger), 19 cap_cmim, 1 rhigh (as
-l = unfolded length 1850.6 um, b = 0; kit leff for l=184u b=9 is 1846.1 um). C mode: 206 C, 40 of them to
-vss (980 fF); rc: 917 C, 4751 R. `verify/pex_bench.py` renames the chain nets to a1..b4/g*/vbn (walk
-from vout over the main bulk-to-drain fingers), ties capacitor-only nodes (the rhigh body node) to vss
-with 1 TOhm (else the OP is singular and the .ic is lost), runs analysis.rectbench on both.
-What Magic's netlist has / lacks (kit 0.3.0 extract tech):
-- cmim bottom plate: yes, as linear C to vss (Metal5 area 7.136 aF/um2 + fringe, substrate = vss).
-- n-well-to-substrate junction: NO (no D elements; the tech file says "TBD ... model as a diode").
-  To add: per NWell polygon (35 wells) an `X<k> <well net> vss ddnwpsub w= l=` (kit diodes.lib, the
-  NWell-bn junction of `isolbox`; area/perimeter from the GDS; it is a deep-n-well model, the nearest
-  the kit ships) or the `dantenna`-style area/perimeter diodes; not done yet.
-Not yet: cap-row wrapping, the n-well junction diodes, post-layout rows at corners through the spec gate.
+ext2spice extresist on; ~2 s / ~7 s), then the n-well junctions (below), then `verify/pex_bench.py
+--no-bench` renames the chain nets (a1..b4/g*/vbn, walk from vout over the main bulk-to-drain fingers) into
+`build/tag/pex/tag_rect_pex_named_{c,c_wells,wells}.spice`. Ports rf vout vss from the Metal3 pin labels.
+`make pex-bench` adds one settled bench point (tt 27 C, A = 0.4 V) on the schematic and the three
+extracted netlists side by side (`--json build/tag/pex/pex_bench.json`, read by the layout report).
+
+What Magic's netlist has / lacks (kit 0.3.0 extract tech), and what we add:
+- cmim bottom plate: **present** in Magic's output, as linear C from the MINUS net to vss (Metal5 area
+  7.136 aF/um2 + fringe; substrate = vss). Checked by `tests/test_pex.py` (every cap whose MINUS is not
+  vss has C to vss; e.g. the gate caps' MINUS nets g7, g9, g10 carry 17 fF each) and listed in the report.
+- n-well-to-substrate junction: **absent** (no D elements; the tech file says "TBD ... model as a diode").
+  **Added** by `verify/wells.py` + `verify/pex_wells.py` (in `make pex-tag`):
+  1. `wells.py` measures every merged NWell polygon of the flattened GDS: area, perimeter, bbox, P+ gates.
+  2. Each well's net is the substrate node of the PMOS fingers inside it in Magic's `.ext`
+     (`device msubckt sg13_hv_pmos x y ... "<bulk>"`); all fingers of a well must agree (checked).
+  3. Per well `Xnwsub<k> <well net> vss ddnwpsub_pex ab=<area>p pb=<perimeter>u`. The kit ships no plain
+     NWell/p-substrate diode (dantenna is n+/p-sub, dpantenna p+/n-well, dpwdnw is inside a deep n-well);
+     `ddnwpsub` of `libs.tech/ngspice/models/diodes.lib` is the NWell/bn (substrate) junction of the
+     isolbox, with area (`dsub_mod`, `doutcaparea_mod`) and perimeter (`dsubedge0_mod`) current and
+     capacitance and a T range of -40..125 C: the nearest model, used with the well's own area and
+     perimeter (xd = 0). `ddnwpsub_pex` is that subckt read from $PDK_ROOT at run time with one numerical
+     change: the fixed corner term (`doutcapcorner`, cjsw * 14.4 um) in the equivalent area form, because
+     the kit's sidewall form stops ngspice's transient ("Timestep too small") as soon as the junction is
+     driven forward (checked on a one-diode deck). The model text is appended after the top subckt.
+  4. In the R+C netlist the junction sits on the bulk subnode of a PMOS finger of the well's net.
+  On tag (variants/tag.toml of this date): 23 wells, 2178.8 um2, 892.3 um perimeter, on 11 nets; all
+  junctions together 0.70 pF at 0 V (27 C), reverse current 0.05 pA at 27 C and 4.6 nA at 125 C
+  (1-2 V, gmin off). 4.6 nA is about 0.2 % of the 2 uA load current at 2 V but comparable to the
+  aux network's ~7 nA bias currents: that is what the 125 C post-layout rows have to show.
+- The 1 TOhm tie stays: the only capacitor-only node is Magic's node of the substrate under the rhigh body
+  (`a_111000_40#`, 0.13 pF to vss), not a well, so the junctions do not remove the need for it.
+  `pex_bench.py` puts it inside the top subckt (it used to land in the first `.ends` of the file).
+Inventory (tag_rect, this date): 86 sg13_hv_pmos + 88 sg13_hv_nmos fingers (one X per finger), 19 cap_cmim,
+1 rhigh; C only: 177 C, 28 to vss (888 fF); R+C: 808 C (989 fF to vss), 4730 R; + 23 junctions.
+Bench point tt 27 C, A = 0.4 V (`make pex-bench`): schematic Vout 2.193 V / PCE 58.4 %; C only 1.949 V /
+57.5 %; C + junctions: see reports/tag_layout.md.
+Not yet: cap-row wrapping; the post-layout rows at corners through the spec gate (`make report-layout
+GATE=1`, slow: see reports/tag_layout.md).
 
 ## Rail monitor `tag_mon` and top cell `tag` (issue 5)
 
