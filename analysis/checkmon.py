@@ -1,22 +1,27 @@
 """Spec gate of the rail monitor (brown-out detector): hold every measured figure against spec/monitor.toml.
 
 python -m analysis.checkmon [--short|--full] [--set monitor.KEY=VALUE ...] [--conds tt:27,ss:125]
-                            [--mc N] [--startup-conds tt:27] [--rows id,id] [--no-ratings]
+                            [--mc N] [--mc-conds tt:27,ss:125] [--startup-conds tt:27] [--rows id,id]
+                            [--no-ratings] [--cell PEX.spice] [--label TEXT]
                             [--report reports/monitor.md] [--json PATH]
 
 Prints, per row and condition: row, condition, brief figure, limit, measured, margin, PASS/FAIL
 (analysis.spec.judge).  Exit 1 on any FAIL, 2 on a simulation error.
 
 Forms
-    full   ramps at mos_tt/ff/ss/sf/fs x -40/27/125 C; 40 fixed-seed mismatch runs (mos_tt_mismatch +
-           res_typ_mismatch + cap_typ_mismatch, .options seed=1..40, 27 C); start-up ramps 1 us / 100 us /
-           10 ms at every corner x temperature; device ratings at ss -40, tt 27, ff 125.
-    short  spec ci_conditions (tt 27, ss 125, ff -40); mismatch seeds 1..10; start-up ramps at tt 27;
-           ratings at tt 27 (make test runs this).
+    full   ramps at mos_tt/ff/ss/sf/fs x -40/27/125 C; at every one of these 15 conditions 40 fixed-seed
+           mismatch runs (the corner's own mismatch section, e.g. mos_ss_mismatch, with res_typ_mismatch +
+           cap_typ_mismatch, .options seed=1..40): 600 mismatch runs; start-up ramps 1 us / 100 us / 10 ms
+           at every corner x temperature; device ratings at ss -40, tt 27, ff 125.
+    short  spec ci_conditions (tt 27, ss 125, ff -40), 10 mismatch runs (seeds 1..10) at each of them;
+           start-up ramps at tt 27; ratings at tt 27 (make test runs this).
+    --cell PEX.spice runs the same benches on an extracted netlist (Magic, verify/pex.sh) instead of the
+           netlister's cell: the post-layout gate (make check-monitor-pex).
 
 What is measured (analysis/monitor.py benches, the cell is our netlister's <name>_mon subckt):
     vth_rise     rail where PG crosses rail/2 on a slow ramp 0 -> 1.6 V (10 ms); judged at every corner
-                 condition and for every mismatch run
+                 condition and for every mismatch run (mismatch runs: vth_rise only, as the spec row says;
+                 their hysteresis, Iq and PG at 0.7 V are summarised, not judged)
     hyst         vth_rise - vth_fall (falling ramp 1.6 -> 0.6 V, 10 ms); corner conditions
     iq           rail current at 1.2 V, the larger of the rising and falling ramp (PG low and PG high)
     pg_low_0v7   PG at a 0.7 V rail, the larger of the rising and falling ramp
@@ -150,23 +155,27 @@ def run_ratings(mos: str, temp: float, over: dict, root: Path, vhi=RATING_V, tr=
             "vdd_max": float(np.max(v("vdd"))), "excess_over_rail": worst[0] - float(np.max(v("vdd")))}
 
 
-def run_gate(conds, mc_n, st_conds, rat_conds, over, outdir: Path, want: set):
-    """Simulate everything in one pool; return (verdicts, data)."""
+def run_gate(conds, mc_n, st_conds, rat_conds, over, outdir: Path, want: set, mc_conds=None, cellsrc=None):
+    """Simulate everything in one pool; return (verdicts, data).
+
+    ``mc_conds`` are the (corner, temperature) pairs that get ``mc_n`` mismatch runs each (default: tt 27)."""
     rowmap = {r["id"]: r for r in specmod.rows("monitor")} | EXTRA
+    mc_conds = [("mos_tt", 27.0)] if mc_conds is None else mc_conds
     ramp_conds = [mon.Cond(c, "res_typ", t) for c, t in conds]
     # start-up needs vth_fall of its condition: add its ramp if the corner list lacks it
     for c, t in st_conds:
         if (c, t) not in conds:
             ramp_conds.append(mon.Cond(c, "res_typ", t))
-    mc_conds = [mon.Cond("mos_tt_mismatch", "res_typ_mismatch", 27.0, s) for s in range(1, mc_n + 1)]
-    jobs = [(c.tag, (lambda c=c: mon.run_ramp(c, over, root=outdir))) for c in ramp_conds + mc_conds]
+    mcs_c = [mon.Cond(f"{c}_mismatch", "res_typ_mismatch", t, s) for c, t in mc_conds for s in range(1, mc_n + 1)]
+    jobs = [(c.tag, (lambda c=c: mon.run_ramp(c, over, root=outdir, cellsrc=cellsrc))) for c in ramp_conds + mcs_c]
     if "ratings" in want:
-        jobs += [(f"ratings_{c}_{t:g}", (lambda c=c, t=t: run_ratings(c, t, over, outdir))) for c, t in rat_conds]
+        jobs += [(f"ratings_{c}_{t:g}", (lambda c=c, t=t: run_ratings(c, t, over, outdir)))
+                 for c, t in rat_conds]
     t0 = time.time()
     res = runner.pool(jobs, "checkmon ramps")
     ramps = res[:len(ramp_conds)]
-    mcs = res[len(ramp_conds):len(ramp_conds) + len(mc_conds)]
-    rats = res[len(ramp_conds) + len(mc_conds):]
+    mcs = res[len(ramp_conds):len(ramp_conds) + len(mcs_c)]
+    rats = res[len(ramp_conds) + len(mcs_c):]
     byc = {(r["mos"], r["temp"]): r for r in ramps}
     st = []
     if "startup" in want or "startup_end" in want:
@@ -177,7 +186,7 @@ def run_gate(conds, mc_n, st_conds, rat_conds, over, outdir: Path, want: set):
             for tr in STARTUP_TR:
                 sj.append((f"{c}_{t:g}_tr{tr:g}", (lambda c=c, t=t, tr=tr, vf=vf:
                                                    mon.run_startup(mon.Cond(c, "res_typ", t), over, tr, vf,
-                                                                   root=outdir))))
+                                                                   root=outdir, cellsrc=cellsrc))))
         st = runner.pool(sj, "checkmon start-up")
     dt = time.time() - t0
 
@@ -199,21 +208,55 @@ def run_gate(conds, mc_n, st_conds, rat_conds, over, outdir: Path, want: set):
         judge("iq", r["iq"], cn)
         judge("pg_low_0v7", r["pg_0v7"], cn)
     for r in mcs:
-        judge("vth_rise", r["vth_rise"], cond_name("tt_mismatch", r["temp"], r["seed"]))
+        judge("vth_rise", r["vth_rise"], cond_name(r["mos"], r["temp"], r["seed"]))
     for s in st:
         cn = f"{cond_name(s['mos'], s['temp'])}, tr {s['tr']:g} s"
         judge("startup", s["max_pg_frac_below_fall"], cn)
         judge("startup_end", s["pg_final"] / s["vdd_final"], cn)
     info = [specmod.judge(rowmap["ratings"], r["max_v"], f"{cond_name(r['mos'], r['temp'])} ({r['device']} "
                           f"{r['what']}, {1e3 * r['excess_over_rail']:+.2f} mV over the rail)") for r in rats]
-    data = {"ramps": ramps, "mc": mcs, "startup": st, "ratings": rats, "runtime_s": dt,
-            "overrides": over, "info": info}
+    data = {"ramps": ramps, "mc": mcs, "mc_conds": [list(x) for x in mc_conds], "startup": st, "ratings": rats,
+            "runtime_s": dt, "overrides": over, "info": info, "cell": str(cellsrc) if cellsrc else None}
     return V, data, rowmap
 
 
-def table(verdicts) -> list[str]:
+def is_mc(v) -> bool:
+    return " seed " in v.condition
+
+
+def mc_groups(data):
+    """Mismatch runs grouped by (corner, temperature), in run order."""
+    g = {}
+    for r in data["mc"]:
+        g.setdefault((r["mos"].removesuffix("_mismatch"), r["temp"]), []).append(r)
+    return g
+
+
+def mc_table(data, verdicts) -> list[str]:
+    """One line per mismatch condition: runs, vth_rise min / max / mean / sigma, worst margin, result."""
+    vmap = {v.condition: v for v in verdicts if is_mc(v) and v.row == "vth_rise"}
+    L = ["| mismatch condition | runs | vth_rise min V | max V | mean V | sigma mV | worst margin V | hyst mV "
+         "| Iq nA | PG@0.7 V max mV | result |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (c, t), rs in mc_groups(data).items():
+        v = np.array([r["vth_rise"] for r in rs])
+        h = np.array([r["hyst"] for r in rs])
+        q = np.array([r["iq"] for r in rs])
+        p = np.array([r["pg_0v7"] for r in rs])
+        vs = [vmap[cond_name(r["mos"], r["temp"], r["seed"])] for r in rs
+              if cond_name(r["mos"], r["temp"], r["seed"]) in vmap]
+        worst = min((x.margin for x in vs), default=float("nan"))
+        nfail = sum(not x.ok for x in vs)
+        res = ("PASS" if nfail == 0 else f"FAIL ({nfail} of {len(vs)})") if vs else "not judged"
+        sd = 1e3 * v.std(ddof=1) if len(v) > 1 else float("nan")
+        L.append(f"| {cond_name(c + '_mismatch', t)} | {len(rs)} | {np.nanmin(v):.4f} | {np.nanmax(v):.4f} | "
+                 f"{np.nanmean(v):.4f} | {sd:.1f} | {worst:+.4f} | {1e3 * np.nanmin(h):.1f}..{1e3 * np.nanmax(h):.1f} | "
+                 f"{1e9 * np.nanmax(q):.1f} | {1e3 * np.nanmax(p):.2f} | {res} |")
+    return L
+
+
+def table(verdicts, with_mc=True) -> list[str]:
     L = ["| row | condition | brief figure | limit | measured | margin | result |", "|---|---|---|---|---|---|---|"]
-    return L + [v.line() for v in verdicts]
+    return L + [v.line() for v in verdicts if with_mc or not is_mc(v)]
 
 
 def info_lines(data) -> list[str]:
@@ -226,40 +269,68 @@ def summary(data) -> list[str]:
     cr = [r["vth_rise"] for r in data["ramps"]]
     if cr:
         mid = (max(cr) + min(cr)) / 2
-        L.append(f"vth_rise over corner conditions: {min(cr):.4f}..{max(cr):.4f} V (mid {mid:.4f} V, "
+        L.append(f"vth_rise over {len(cr)} corner conditions: {min(cr):.4f}..{max(cr):.4f} V (mid {mid:.4f} V, "
                  f"{100 * (min(cr) / 1.2 - 1):+.2f} .. {100 * (max(cr) / 1.2 - 1):+.2f} % of 1.2 V)")
     mc = np.array([r["vth_rise"] for r in data["mc"]])
     if len(mc):
-        L.append(f"vth_rise over {len(mc)} mismatch runs (tt 27 C): {mc.min():.4f}..{mc.max():.4f} V, mean "
-                 f"{mc.mean():.4f} V, sigma {1e3 * mc.std(ddof=1):.1f} mV "
-                 f"({100 * (mc.min() / 1.2 - 1):+.2f} .. {100 * (mc.max() / 1.2 - 1):+.2f} % of 1.2 V)")
+        g = mc_groups(data)
+        sig = [np.std([r["vth_rise"] for r in rs], ddof=1) for rs in g.values() if len(rs) > 1]
+        L.append(f"vth_rise over {len(mc)} mismatch runs ({len(g)} conditions x {len(mc) // max(1, len(g))} seeds): "
+                 f"{np.nanmin(mc):.4f}..{np.nanmax(mc):.4f} V ({100 * (np.nanmin(mc) / 1.2 - 1):+.2f} .. "
+                 f"{100 * (np.nanmax(mc) / 1.2 - 1):+.2f} % of 1.2 V)"
+                 + (f"; sigma per condition {1e3 * min(sig):.1f}..{1e3 * max(sig):.1f} mV" if sig else ""))
+        hm = np.array([r["hyst"] for r in data["mc"]])
+        L.append(f"mismatch runs (not judged): hyst {1e3 * np.nanmin(hm):.1f}..{1e3 * np.nanmax(hm):.1f} mV, "
+                 f"Iq at 1.2 V <= {1e9 * max(r['iq'] for r in data['mc']):.1f} nA, "
+                 f"PG at 0.7 V <= {1e3 * max(r['pg_0v7'] for r in data['mc']):.2f} mV")
     h = [r["hyst"] for r in data["ramps"]]
     q = [r["iq"] for r in data["ramps"]]
     if h:
         L.append(f"hyst {1e3 * min(h):.1f}..{1e3 * max(h):.1f} mV; Iq at 1.2 V {1e9 * min(q):.1f}.."
-                 f"{1e9 * max(q):.1f} nA")
+                 f"{1e9 * max(q):.1f} nA; PG at 0.7 V <= {1e3 * max(r['pg_0v7'] for r in data['ramps']):.2f} mV")
+    if data["startup"]:
+        w = max(data["startup"], key=lambda s: s["max_pg_frac_below_fall"])
+        e = min(data["startup"], key=lambda s: s["pg_final"] / s["vdd_final"])
+        L.append(f"start-up ({len(data['startup'])} runs): max PG/rail below vth_fall {w['max_pg_frac_below_fall']:.3f} "
+                 f"({cond_name(w['mos'], w['temp'])}, tr {w['tr']:g} s); lowest final PG/rail "
+                 f"{e['pg_final'] / e['vdd_final']:.3f}")
     return L
 
 
-def report_md(args, verdicts, data, form) -> str:
-    fails = [v for v in verdicts if not v.ok]
-    sizes = mon.sizes(mon.VARIANT, data["overrides"])
-    L = ["# Spec gate: rail monitor (schematic)", "",
-         f"Generated by `python -m analysis.checkmon --{form}` (`make check-monitor`); do not edit. "
-         f"Cell: `tag_mon` from `{mon.VARIANT.relative_to(runner.REPO)}` [monitor] through our netlister.", "",
-         f"**Result: {'FAIL' if fails else 'PASS'}** ({len(verdicts) - len(fails)} of {len(verdicts)} checks pass; "
-         f"simulation time {data['runtime_s'] / 60:.1f} min on {runner.nproc()} jobs).", ""]
-    L += ["## Summary", ""] + [f"- {s}" for s in summary(data)] + [""]
-    L += ["## Worst case per row", "", "| row | worst condition | measured | margin | result |", "|---|---|---|---|---|"]
+def worst_lines(verdicts) -> list[str]:
+    L = ["| row | worst condition | measured | margin | result |", "|---|---|---|---|---|"]
     for rid in dict.fromkeys(v.row for v in verdicts):
         vs = [v for v in verdicts if v.row == rid]
         w = min(vs, key=lambda v: v.margin)
-        L.append(f"| {rid} | {w.condition} | {w.measured:.4g} | {w.margin:+.4g} | {'PASS' if w.ok else 'FAIL'} |")
-    L += ["", "## Rows", ""] + table(verdicts) + info_lines(data) + [""]
+        nfail = sum(not v.ok for v in vs)
+        L.append(f"| {rid} | {w.condition} | {w.measured:.4g} | {w.margin:+.4g} | "
+                 f"{'PASS' if nfail == 0 else f'FAIL ({nfail} of {len(vs)})'} ({len(vs)} checks) |")
+    return L
+
+
+def report_md(args, verdicts, data, form, title="Spec gate: rail monitor (schematic)", cmd=None) -> str:
+    fails = [v for v in verdicts if not v.ok]
+    sizes = mon.sizes(mon.VARIANT, data["overrides"])
+    cmd = cmd or f"python -m analysis.checkmon --{form}"
+    cellnote = (f"Cell: the extracted netlist `{data['cell']}`." if data.get("cell") else
+                f"Cell: `tag_mon` from `{mon.VARIANT.relative_to(runner.REPO)}` [monitor] through our netlister.")
+    L = [f"# {title}", "",
+         f"Generated by `{cmd}`; do not edit. {cellnote}", "",
+         f"**Result: {'FAIL' if fails else 'PASS'}** ({len(verdicts) - len(fails)} of {len(verdicts)} checks pass; "
+         f"simulation time {data['runtime_s'] / 60:.1f} min on {runner.nproc()} jobs).", ""]
+    L += ["## Summary", ""] + [f"- {s}" for s in summary(data)] + [""]
+    L += ["## Worst case per row", ""] + worst_lines(verdicts)
+    if data["mc"]:
+        L += ["", "## Mismatch runs (vth_rise judged per run)", ""] + mc_table(data, verdicts)
+        fails_mc = [v for v in verdicts if is_mc(v) and not v.ok]
+        if fails_mc:
+            L += ["", "Failing mismatch runs:", ""] + table(fails_mc)
+    L += ["", "## Rows (corner conditions; the mismatch runs are summarised above)", ""]
+    L += table(verdicts, with_mc=False) + info_lines(data) + [""]
     L += ["## Ramp figures", "", "| condition | vth_rise V | vth_fall V | hyst mV | Iq@1.2 V up / down nA | "
           "PG@0.7 V mV |", "|---|---|---|---|---|---|"]
-    for r in data["ramps"] + data["mc"]:
-        cn = cond_name(r["mos"], r["temp"], r["seed"] if "mismatch" in r["mos"] else None)
+    for r in data["ramps"]:
+        cn = cond_name(r["mos"], r["temp"])
         L.append(f"| {cn} | {r['vth_rise']:.4f} | {r['vth_fall']:.4f} | {1e3 * r['hyst']:.1f} | "
                  f"{1e9 * r['iq_up_1v2']:.1f} / {1e9 * r['iq_dn_1v2']:.1f} | {1e3 * r['pg_0v7']:.2f} |")
     if data["startup"]:
@@ -274,22 +345,27 @@ def report_md(args, verdicts, data, form) -> str:
         for r in data["ratings"]:
             L.append(f"| {cond_name(r['mos'], r['temp'])} | {r['max_v']:.3f} | {r['device']} {r['what']} | "
                      f"{1e3 * r['excess_over_rail']:+.2f} |")
-    L += ["", "## [monitor] sizes used", "", "```"] + [f"{k} = {v}" for k, v in sizes.items()] + ["```", "",
-          "Method: see the docstring of `analysis/checkmon.py`."]
+    if not data.get("cell"):
+        L += ["", "## [monitor] sizes used", "", "```"] + [f"{k} = {v}" for k, v in sizes.items()] + ["```"]
+    L += ["", "Method: see the docstring of `analysis/checkmon.py`."]
     return "\n".join(L) + "\n"
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m analysis.checkmon", description=__doc__.splitlines()[0])
     g = ap.add_mutually_exclusive_group()
-    g.add_argument("--short", action="store_true", help="ci_conditions + 10 mismatch runs (default)")
-    g.add_argument("--full", action="store_true", help="5 corners x -40/27/125 + 40 mismatch runs")
+    g.add_argument("--short", action="store_true", help="ci_conditions + 10 mismatch runs each (default)")
+    g.add_argument("--full", action="store_true", help="5 corners x -40/27/125, 40 mismatch runs at each")
     ap.add_argument("--set", action="append", default=[], metavar="monitor.KEY=VALUE", help="netlister override")
     ap.add_argument("--conds", help="ramp conditions, e.g. tt:27,ss:125")
-    ap.add_argument("--mc", type=int, default=None, help="mismatch runs (seeds 1..N; 0 = none)")
+    ap.add_argument("--mc", type=int, default=None, help="mismatch runs per mismatch condition (seeds 1..N; 0 = none)")
+    ap.add_argument("--mc-conds", help="conditions that get the mismatch runs, e.g. tt:27,ss:125 "
+                                       "(default: every ramp condition)")
     ap.add_argument("--startup-conds", help="start-up conditions, e.g. tt:27 ('none' = skip)")
     ap.add_argument("--rows", help="only these row ids (comma separated)")
     ap.add_argument("--no-ratings", action="store_true")
+    ap.add_argument("--cell", help="extracted netlist holding the monitor subckt (ports vdd pg vss): post-layout gate")
+    ap.add_argument("--title", help="report title")
     ap.add_argument("--out", default=None, help="run directory (default build/checkmon/<form>)")
     ap.add_argument("--report", help="write a markdown report here")
     ap.add_argument("--json", help="write verdicts and figures as JSON here")
@@ -301,12 +377,15 @@ def main(argv=None):
     ci = [(c, float(t)) for c, t in meta["ci_conditions"]]
     conds = parse_conds(a.conds) if a.conds else (full_conds if a.full else ci)
     mc_n = a.mc if a.mc is not None else (meta["mc_runs"] if a.full else SHORT_MC)
+    mc_conds = parse_conds(a.mc_conds) if a.mc_conds else list(conds)
+    if mc_n == 0:
+        mc_conds = []
     if a.startup_conds:
         st = [] if a.startup_conds == "none" else parse_conds(a.startup_conds)
     else:
         st = full_conds if a.full else [("mos_tt", 27.0)]
-    rat = [] if a.no_ratings else ([("mos_ss", -40.0), ("mos_tt", 27.0), ("mos_ff", 125.0)] if a.full
-                                   else [("mos_tt", 27.0)])
+    rat = [] if (a.no_ratings or a.cell) else ([("mos_ss", -40.0), ("mos_tt", 27.0), ("mos_ff", 125.0)] if a.full
+                                              else [("mos_tt", 27.0)])
     rowids = [r["id"] for r in specmod.rows("monitor")] + list(EXTRA)
     want = set(a.rows.split(",")) if a.rows else set(rowids)
     if not want & {"startup", "startup_end"}:
@@ -314,24 +393,34 @@ def main(argv=None):
     if "ratings" not in want:
         rat = []
     over = parse_sets(a.set)
-    outdir = Path(a.out) if a.out else OUT / form
-    print(f"checkmon: {form} form, {len(conds)} ramp conditions, {mc_n} mismatch runs, {len(st)} start-up "
-          f"conditions x {len(STARTUP_TR)} ramps, {len(rat)} ratings runs, {runner.nproc()} jobs"
-          + (f"; overrides {over}" if over else ""), file=sys.stderr, flush=True)
+    cellsrc = Path(a.cell).resolve() if a.cell else None
+    outdir = Path(a.out) if a.out else OUT / (form + ("_pex" if cellsrc else ""))
+    print(f"checkmon: {form} form, {len(conds)} ramp conditions, {mc_n} mismatch runs at each of {len(mc_conds)} "
+          f"conditions, {len(st)} start-up conditions x {len(STARTUP_TR)} ramps, {len(rat)} ratings runs, "
+          f"{runner.nproc()} jobs" + (f"; overrides {over}" if over else "") + (f"; cell {a.cell}" if a.cell else ""),
+          file=sys.stderr, flush=True)
     try:
-        verdicts, data, _ = run_gate(conds, mc_n, st, rat, over, outdir, want)
+        verdicts, data, _ = run_gate(conds, mc_n, st, rat, over, outdir, want, mc_conds, cellsrc)
     except (runner.SpiceError, RuntimeError) as e:
         print(f"checkmon: simulation error: {e}", file=sys.stderr)
         return 2
-    print("\n".join(table(verdicts) + info_lines(data)))
+    print("\n".join(table(verdicts, with_mc=False) + info_lines(data)))
+    if data["mc"]:
+        print()
+        print("\n".join(mc_table(data, verdicts)))
     print()
     print("\n".join(summary(data)))
     fails = [v for v in verdicts if not v.ok]
+    for v in fails:
+        if is_mc(v):
+            print(f"FAIL {v.row} {v.condition}: {v.measured:.4g} (margin {v.margin:+.4g})")
     print(f"\n{'FAIL' if fails else 'PASS'}: {len(fails)} of {len(verdicts)} checks fail; "
           f"{data['runtime_s']:.0f} s simulation")
     if a.report:
+        cmd = "python -m analysis.checkmon " + " ".join(argv if argv is not None else sys.argv[1:])
         Path(a.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(a.report).write_text(report_md(a, verdicts, data, form))
+        Path(a.report).write_text(report_md(a, verdicts, data, form, a.title or
+                                            "Spec gate: rail monitor (schematic)", cmd))
     if a.json:
         Path(a.json).parent.mkdir(parents=True, exist_ok=True)
         Path(a.json).write_text(json.dumps({"verdicts": [v.__dict__ for v in verdicts], **data},

@@ -8,7 +8,7 @@ analysis.runner (one ngspice thread per process, a job pool).
 Definitions (spec/monitor.toml):
   vth_rise  rail at which PG crosses half the rail on a slow rising ramp
   vth_fall  same on the slow falling ramp;  hyst = vth_rise - vth_fall
-  iq        rail current at 1.2 V (both ramp directions reported; the ramp is slow,
+  iq        rail current at 1.2 V (both ramp directions reported, the PG switching transient left out; the ramp is slow,
             so the capacitive part is far below 1 nA)
   pg_0v7    PG at a 0.7 V rail, on the rising and the falling ramp (the larger is reported)
   startup   max PG/rail while the rail is below vth_fall, ramps 1 us / 100 us / 10 ms to 3.3 V
@@ -34,6 +34,8 @@ OUT = runner.BUILD / "monitor"
 
 # rhigh: 1360 ohm/sq on weff = w - 0.04 um (w = 0.5 um): ~2.96 kOhm per um of length
 RHIGH_OHM_PER_UM = 1360.0 / 0.46
+# Iq: samples closer than this to a PG transition are not quiescent (analyse_ramp)
+SWITCH_GUARD = 20e-6
 
 
 def sizes(variant: Path = VARIANT, overrides: dict | None = None) -> dict:
@@ -47,16 +49,43 @@ def sizes(variant: Path = VARIANT, overrides: dict | None = None) -> dict:
     return t
 
 
-def cell(rundir: Path, variant: Path = VARIANT, overrides: dict | None = None) -> tuple[str, str]:
+def cell(rundir: Path, variant: Path = VARIANT, overrides: dict | None = None,
+         cellsrc: Path | None = None) -> tuple[str, str]:
     """Netlist the variant with our netlister into ``rundir``; return (file name, subckt name).
 
     The monitor subckt ``<name>_mon vdd pg vss`` comes from crates/stagerect/src/netlist/monitor.rs,
-    the single source of the circuit; ``overrides`` are dotted keys (``monitor.r2_l_um``) passed as --set."""
+    the single source of the circuit; ``overrides`` are dotted keys (``monitor.r2_l_um``) passed as --set.
+    ``cellsrc`` instead names a netlist that already holds the subckt (the Magic extraction of the
+    layout, verify/pex.sh): it is copied into ``rundir`` and its ports must be ``vdd pg vss`` in that order."""
+    if cellsrc is not None:
+        return extracted_cell(rundir, Path(cellsrc))
     path = runner.netlist(Path(variant), Path(rundir), overrides)
     name = path.stem
     if f".subckt {name}_mon vdd pg vss" not in path.read_text():
         raise RuntimeError(f"{path}: no {name}_mon subckt (does the variant have a [monitor] table?)")
     return path.name, f"{name}_mon"
+
+
+def extracted_cell(rundir: Path, src: Path) -> tuple[str, str]:
+    """Copy an extracted monitor netlist into ``rundir``; return (file name, subckt name).
+
+    Magic writes ``.subckt <top> <ports...>`` with the ports in label order; the benches call the cell as
+    ``X1 vdd pg 0 <sub>``, so a wrapper subckt ``<top>_bench vdd pg vss`` maps the ports by name."""
+    text = src.read_text()
+    import re
+    m = re.search(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise RuntimeError(f"{src}: no .subckt")
+    sub, ports = m.group(1), m.group(2).split()
+    low = [p.lower() for p in ports]
+    for need in ("vdd", "pg", "vss"):
+        if need not in low:
+            raise RuntimeError(f"{src}: subckt {sub} has no port {need} (ports: {' '.join(ports)})")
+    conn = " ".join({"vdd": "vdd", "pg": "pg", "vss": "vss"}.get(p, f"nc_{p}") for p in low)
+    wrap = f"\n.subckt {sub}_bench vdd pg vss\nXc {conn} {sub}\n.ends {sub}_bench\n"
+    name = src.name
+    (Path(rundir) / name).write_text(text + wrap)
+    return name, f"{sub}_bench"
 
 
 def divider_for(vr: float, vrise: float = 1.2, vfall: float = 1.09, r_total_ohm: float = 50e6):
@@ -81,6 +110,15 @@ class Cond:
     @property
     def cap(self) -> str:
         return "cap_typ_mismatch" if "mismatch" in self.mos else "cap_typ"
+
+    @property
+    def corner(self) -> str:
+        """The process corner without the mismatch suffix (mos_ss_mismatch -> mos_ss)."""
+        return self.mos.removesuffix("_mismatch")
+
+    @property
+    def mismatch(self) -> bool:
+        return self.mos.endswith("_mismatch")
 
     @property
     def tag(self) -> str:
@@ -114,12 +152,18 @@ def analyse_ramp(t, vdd, pg, idd, vmid=1.2, v07=0.7):
     res["vth_fall"] = float(np.interp(xs[0][0], td, vd)) if xs else float("nan")
     res["hyst"] = res["vth_rise"] - res["vth_fall"]
 
-    def at(part, v):
+    def at(part, v, keep=None):
         tv, vv = t[part], vdd[part]
-        order = np.argsort(vv)
-        return lambda y: float(np.interp(v, vv[order], y[part][order]))
-    res["iq_up_1v2"] = -at(up, vmid)(idd)
-    res["iq_dn_1v2"] = -at(dn, vmid)(idd) if vdd[dn].min() <= vmid else float("nan")
+        k = np.ones_like(tv, bool) if keep is None else keep[part]
+        order = np.argsort(vv[k])
+        return lambda y: float(np.interp(v, vv[k][order], y[part][k][order]))
+    # quiescent current: leave out the PG switching transient (crowbar current of the inverters and the
+    # load charge, ~2 us): no sample within SWITCH_GUARD of a PG crossing of rail/2
+    quiet = np.ones_like(t, bool)
+    for tc, _ in _crossings(t, frac, 0.5):
+        quiet &= np.abs(t - tc) > SWITCH_GUARD
+    res["iq_up_1v2"] = -at(up, vmid, quiet)(idd)
+    res["iq_dn_1v2"] = -at(dn, vmid, quiet)(idd) if vdd[dn].min() <= vmid else float("nan")
     res["iq"] = max(res["iq_up_1v2"], res["iq_dn_1v2"] if np.isfinite(res["iq_dn_1v2"]) else 0)
     res["pg_0v7_up"] = at(up, v07)(pg)
     res["pg_0v7_dn"] = at(dn, v07)(pg) if vdd[dn].min() <= v07 else float("nan")
@@ -129,10 +173,10 @@ def analyse_ramp(t, vdd, pg, idd, vmid=1.2, v07=0.7):
 
 
 def run_ramp(cond: Cond, overrides: dict | None = None, tr=10e-3, th=1e-3, vhi=1.6, vlo=0.6,
-             root: Path = OUT) -> dict:
+             root: Path = OUT, cellsrc: Path | None = None) -> dict:
     rd = Path(root) / "ramp" / cond.tag
     rd.mkdir(parents=True, exist_ok=True)
-    cellfile, sub = cell(rd, VARIANT, overrides)
+    cellfile, sub = cell(rd, VARIANT, overrides, cellsrc)
     deck = RAMP.read_text().format(
         mos=cond.mos, res=cond.res, cap=cond.cap, temp=cond.temp, seed=cond.seed, cell=cellfile, sub=sub,
         vhi=vhi, vlo=vlo, tr=tr, th=th, t2=tr + th, t3=2 * tr + th, tstep=tr / 2000, out="ramp.txt")
@@ -144,10 +188,10 @@ def run_ramp(cond: Cond, overrides: dict | None = None, tr=10e-3, th=1e-3, vhi=1
 
 
 def run_startup(cond: Cond, overrides: dict | None, tr: float, vfall: float, vhi=3.3,
-                root: Path = OUT) -> dict:
+                root: Path = OUT, cellsrc: Path | None = None) -> dict:
     rd = Path(root) / "startup" / f"{cond.tag}_tr{tr:g}"
     rd.mkdir(parents=True, exist_ok=True)
-    cellfile, sub = cell(rd, VARIANT, overrides)
+    cellfile, sub = cell(rd, VARIANT, overrides, cellsrc)
     th = max(tr, 2e-3)  # vr settles over ~1 ms (R2 body RC); hold 2 ms after the ramp
     deck = STARTUP.read_text().format(
         mos=cond.mos, res=cond.res, cap=cond.cap, temp=cond.temp, seed=cond.seed, cell=cellfile, sub=sub,

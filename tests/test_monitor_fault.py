@@ -2,11 +2,13 @@
 
 Fault: the divider top resistor RT mis-sized to 1.3x its [monitor] length (a --set override of
 monitor.rt_l_um, the netlister writes the faulted cell; no source is edited).  Both thresholds rise by
-about (1.3 RT + RA) / (RT + RA), ~10 %: the gate must report vth_rise as FAIL, and only that row.
+about (1.3 RT + RA) / (RT + RA), ~10 %: the gate must report vth_rise as FAIL.  The hysteresis is the
+difference of the two divider ratios and grows with RT too (~120 -> ~150 mV at tt 27 C), so hyst may
+fail as well; Iq and PG at 0.7 V must not (the fault is the divider, not the bias or the output).
 
 At tt 27 C the gate evaluates vth_rise, hyst, iq and pg_low_0v7 on the unfaulted and on the faulted
 cell (no mismatch runs, no start-up, no ratings: two ramp simulations, a few seconds); the test asserts
-    fails(unfaulted) == {}   and   fails(faulted) == {"vth_rise"}
+    fails(unfaulted) == {}   and   "vth_rise" in fails(faulted) <= {"vth_rise", "hyst"}
 and that the gate's exit code follows.  Not marked `gate`: `make test` runs it.  Needs $PDK_ROOT, ngspice
 and the stagerect binary.
 """
@@ -42,7 +44,7 @@ def _gate(tmp_name, sets):
     return rc, verdicts
 
 
-def test_divider_top_1p3x_fails_vth_rise_only():
+def test_divider_top_1p3x_fails_vth_rise():
     rt = float(monitor.sizes()["rt_l_um"])
     rc0, v0 = _gate("unfaulted", [])
     rc1, v1 = _gate("rt_1p3x", [f"monitor.rt_l_um={SCALE * rt!r}"])
@@ -50,7 +52,8 @@ def test_divider_top_1p3x_fails_vth_rise_only():
     fails1 = {v["row"] for v in v1 if not v["ok"]}
     assert fails0 == set(), f"unfaulted cell fails {fails0} at tt 27 C: the fault test cannot tell"
     assert rc0 == 0
-    assert fails1 == {"vth_rise"}, f"faulted cell: expected only vth_rise to FAIL, got {fails1}"
+    assert "vth_rise" in fails1, f"faulted cell: vth_rise must FAIL, got {fails1}"
+    assert fails1 <= {"vth_rise", "hyst"}, f"faulted cell: unexpected failing rows {fails1}"
     assert rc1 == 1
     vth0 = next(v["measured"] for v in v0 if v["row"] == "vth_rise")
     vth1 = next(v["measured"] for v in v1 if v["row"] == "vth_rise")

@@ -1,8 +1,10 @@
 //! Rail monitor (brown-out detector) builder, subckt `<name>_mon vdd pg vss`.
 //!
 //! Topology (docs/monitor_design.md):
-//! - bias: subthreshold beta multiplier MP1/MP2, MN1 (diode), MN2 (x beta_ratio) with R1;
-//!   start-up MS1A/MS1B (weak pull-up of su), MS2 (su low once n1 is up), MS3 (pulls pb down);
+//! - bias: subthreshold beta multiplier MP1/MP2, MN1 (diode), MN2 (x beta_ratio) with R1; the bias
+//!   pmos are long (bias_pmos_l_um, W/L 1/50: moderate inversion) so that the MP3/MP2 mirror matches;
+//!   start-up MS1A/MS1B (weak pull-up of su), MS2 (gate vr: su low once the reference is up),
+//!   MS3 (pulls pb down while su is high);
 //! - reference vr = Vgs(MN3) + I*R2 (MP3 mirror);
 //! - divider RT/RA/RS from the rail, MH shorts RS while PG is low (hysteresis);
 //! - comparator MN4/MN5 pair, MP4/MP5 load, MN6 tail, MP6/MN7 second stage (o2 high = good);
@@ -15,6 +17,15 @@
 
 use super::{Circuit, Element, MosKind};
 use crate::params::{Monitor, Variant};
+
+/// Width of the lock and delay current sources MPR, MPD (gate pb, mirrored from MP2). The bias core
+/// pmos run at W/L 1/50 (moderate inversion, for mirror matching), so these small side currents
+/// come from narrow, long devices: their current is set by the length (ready_pmos_l_um, delay_pmos_l_um).
+const AUX_PMOS_W_UM: f64 = 0.3;
+
+/// Start-up sense device MS2 (gate vr): width and length.
+const MS2_W_UM: f64 = 1.0;
+const MS2_L_UM: f64 = 2.0;
 
 struct B {
     el: Vec<Element>,
@@ -78,7 +89,10 @@ pub fn monitor(v: &Variant) -> Option<Circuit> {
     b.c("--- start-up ---");
     b.p("MS1A", "su", "vss", "sa", 0.3, m.startup_l_um, 1);
     b.p("MS1B", "sa", "vss", "vdd", 0.3, m.startup_l_um, 1);
-    b.n("MS2", "su", "n1", "vss", 10.0, 0.5, 2);
+    // MS2 (gate vr) must sink MS1's ~0.1 uA at a 3.3 V rail. Gate vr, not n1: vr swings to ~0.75 V
+    // once the bias is up (n1 only to 0.3 V at 125 C), so a small device wins at -40 C and 3.3 V
+    // and leaks little at 125 C while the bias is dead (su must then rise to kick the bias).
+    b.n("MS2", "su", "vr", "vss", MS2_W_UM, MS2_L_UM, 1);
     b.n("MS3", "pb", "su", "vss", 0.3, 2.0, 1);
     b.c("--- reference vr = Vgs(MN3) + I*R2 ---");
     b.p("MP3", "vr", "pb", "vdd", bpw, bpl, 1);
@@ -98,10 +112,10 @@ pub fn monitor(v: &Variant) -> Option<Circuit> {
     b.p("MP6", "o2", "o1", "vdd", pw, pl, 1);
     b.n("MN7", "o2", "n1", "vss", nw, nl, 1);
     b.c("--- reference-ready lock with start-up delay ---");
-    b.p("MPR", "nr", "pb", "vdd", pw, m.ready_pmos_l_um, 1);
+    b.p("MPR", "nr", "pb", "vdd", AUX_PMOS_W_UM, m.ready_pmos_l_um, 1);
     b.n("MNR", "nr", "vr", "nx", 0.5, m.ready_nmos_l_um, 1);
     b.n("MND", "nx", "nd", "vss", 0.5, 2.0, 1);
-    b.p("MPD", "nd", "pb", "vdd", pw, m.delay_pmos_l_um, 1);
+    b.p("MPD", "nd", "pb", "vdd", AUX_PMOS_W_UM, m.delay_pmos_l_um, 1);
     b.el.push(Element::Cap {
         name: "CD".into(),
         plus: "nd".into(),

@@ -1,105 +1,85 @@
-# Rail monitor (brown-out detector): design notes, status after the second design pass
+# Rail monitor (brown-out detector): design notes, status after the third design pass
 
 Spec: `spec/monitor.toml` (issue 5). Cell: the `<name>_mon vdd pg vss` subckt written by our netlister
 (`crates/stagerect/src/netlist/monitor.rs`) from the optional `[monitor]` table of the variant (`variants/tag.toml`);
-`stagerect netlist` puts it into both `<name>.spice` and `<name>.cdl` after `<name>_rect`. The hand template
-`benches/monitor_cell.cir` is gone: one source of truth. Benches: `benches/monitor_ramp.cir` and `benches/monitor_startup.cir`,
-run with `python -m analysis.monitor [--mc N] [--startup] [--set monitor.KEY=VALUE]` (STAGERECT_JOBS=4 used here).
+`stagerect netlist` puts it into both `<name>.spice` and `<name>.cdl` after `<name>_rect`. One source of truth.
+Benches: `benches/monitor_ramp.cir` and `benches/monitor_startup.cir`, driven by `analysis/monitor.py`; the spec
+gate is `analysis/checkmon.py` (`make check-monitor` writes `reports/monitor.md`, the figures quoted below).
 Kit devices only: sg13_hv_nmos, sg13_hv_pmos, rhigh and one cap_cmim. Everything runs from the rail.
 Every pmos bulk is vdd, every nmos bulk vss, every rhigh body vss.
 
 ## Topology
-1. **Bias**: a subthreshold beta multiplier. MN1 is a diode, MN2 is 8x and has R1 in its source, and MP1/MP2 form a
-   PMOS mirror. I = n*UT*ln(8)/R1, about 4 nA at 27 C, and it is PTAT. R1 is rhigh, 5.4 mm x 0.5 um (~16 MOhm).
-   Start-up: the inverter MS1A/B+MS2 senses n1 (MS1 is two 0.3/200 um PMOS in series, and MS2 is 2 x 10/0.5 um,
-   so MS2 wins once n1 is up, even at a 3.3 V rail). MS3 pulls pb down while n1 is low.
-2. **Reference**: vr = Vgs(MN3 at I) + I*R2, a CTAT term plus a PTAT term. R2/R1 = 5.4 (29 mm of rhigh,
-   ~86 MOhm) sets the slope near zero: at tt, vr = 0.779 / 0.778 / 0.764 V at -40 / 27 / 125 C.
-3. **Divider**: RT / RA / RS, rhigh, ~50 MOhm in all (~24 nA at 1.2 V). NMOS MH (gate pgb) shorts RS while
-   PG is low. Rising threshold = vr*(RT+RA)/RA. Falling threshold = vr*(RT+RA+RS)/(RA+RS).
-   `divider_for()` computes the lengths. They were then corrected once for the comparator's systematic offset,
-   measured at tt 27 C.
-4. **Comparator**: NMOS pair (2 x 2/10 um, vr vs tap) with a PMOS mirror load and a tail mirrored from MN1 (~4 nA).
-   Second stage: PMOS CS MP6 with NMOS sink MN7, also ~4 nA. o2 high means the rail is good. Then two
-   inverters (0.5/1 um) give pgb and pg.
-   Polarity: when the bias is dead, no current path can make o2 high, so PG stays low.
-5. **Reference-ready lock**: MPR (bias mirror, about I/2) works against MNR (0.5/20 um, gate at vr). Node nr
-   stays high until vr has charged, and while it is high MNQ holds o2 low. This lock is needed because vr
-   charges slowly: R2 has pF of body capacitance and is charged by 4 nA, about 0.4 ms at 27 C. Without the
-   lock, PG went high at 0.69 V on a slow ramp.
-6. **Start-up delay (new, pass 2)**: MNR alone releases the lock at about Vgs(MNR), i.e. ~0.3 V below the final
-   vr, so a lagging vr still sat below the tap (false PG on the 10 ms ramp at -40 C). Now MND (gate nd) is in
-   series with MNR: the lock releases only when vr is up *and* nd is up. nd is a current-starved delay: MPD
-   (bias mirror, L 40 um, about I/4) charges CD (cap_cmim 31.6 x 31.6 um, ~1.5 pF), so the release comes
-   ~1.2..2 ms after the bias starts (longer at -40 C, where vr is also slowest). MNDR (gate su, 0.5/20 um)
-   holds nd at 0 while the bias is dead, so every power-up re-arms the delay. nd has no DC current once charged.
-7. **Dead-bias PG low (new)**: MNQ2 (gate su, 1/4 um) holds o2 low while the bias is dead, and the two output
-   inverters are skewed (MP8 2/0.5 vs MN8 0.5/4; MP9 0.5/4 vs MN9 2/0.5) so pgb defaults high and PG low when the
-   rail is too low for anything to be biased (the 0.7 V row at -40 C was 153/186 mV before; now <= 3.5 mV).
-8. **Centring (new)**: RT 4896 -> 5023 um and RS 2637 -> 2581 um scale both thresholds by 1.2/1.1894, so the
-   corner midpoint of vth_rise is 1.2000 V (was 1.1894 V).
+1. **Bias**: a subthreshold beta multiplier. MN1 is a diode, MN2 is 8 units and has R1 in its source, and
+   MP1/MP2 form a PMOS mirror. I = n*UT*ln(8)/R1, about 3-4 nA at 27 C, PTAT. R1 is rhigh, 5.4 mm x 0.5 um
+   (~16 MOhm). Bias nmos (MN1, MN2 units, MN3) are 8/40 um; bias pmos (MP1, MP2, MP3) are 3/150 um (W/L 1/50,
+   moderate inversion; see "Accuracy" for why).
+   Start-up: su is a ratioed inverter: MS1A/B (two 0.3/200 um PMOS in series, gates at vss) pull su up, MS2
+   (1/2 um, **gate vr**) pulls it down once the reference is up; MS3 (0.3/2 um, gate su) pulls pb down while su is
+   high. MS2's gate used to be n1 (2 x 10/0.5 um): at -40 C and a 3.3 V rail that device (short-channel threshold)
+   could not sink MS1's ~0.1 uA, su sat at ~0.6 V and kicked the bias through MS3 (vr 1.0..1.37 V instead of
+   0.80 V, and a relaxation oscillation of PG at 3.3 V once the bias pmos were long). A big MS2 on n1 instead
+   leaked at 125 C (ff) so that su never rose and the bias started only at a 1.1 V rail (hyst 217 mV). vr swings
+   to ~0.75 V whatever the temperature, while n1 is only 0.3 V at 125 C, so a small device on vr does both:
+   the rows pass for MS2 widths 0.5..2 um and MS1 lengths 100..400 um (checked; 8 um fails at fs 125 C).
+2. **Reference**: vr = Vgs(MN3 at I) + I*R2, a CTAT term plus a PTAT term. R2 = 33 mm of rhigh (R2/R1 = 6.1)
+   puts the temperature curvature's maximum at 27 C: at tt, vth_rise = 1.199 / 1.205 / 1.197 V at -40/27/125 C.
+3. **Divider**: RT / RA / RS = 4366 / 9378 / 2913 um of rhigh, ~49 MOhm in all (~24 nA at 1.2 V). NMOS MH (gate pgb)
+   shorts RS while PG is low. Rising threshold = vr*(RT+RA)/RA, falling = vr*(RT+RA+RS)/(RA+RS).
+   `analysis.monitor.divider_for()` gives the first lengths; the last centring scaled both thresholds by
+   1.2/1.2151 (RT' = (s(1+RT/RA) - 1) RA, RS from the falling ratio), which put the corner midpoint at 1.1995 V.
+4. **Comparator**: NMOS pair (2 x 2/10 um, vr vs tap) with a PMOS mirror load and a tail mirrored from MN1.
+   Second stage: PMOS CS MP6 with NMOS sink MN7. o2 high means the rail is good. Then two skewed inverters give
+   pgb and pg. The comparator stays at 2/10 um: 4/20 um cut the mismatch sigma only from 5.0 to 4.2 mV but the
+   slower second stage (4 nA into a bigger gate) moved both thresholds by +15 mV on the 0.16 V/ms ramp and
+   pushed the hysteresis to 156 mV (over the 150 mV limit).
+5. **Reference-ready lock**: MPR (0.3/50 um on pb, about I/2) works against MNR (0.5/20 um, gate vr) in series
+   with MND (gate nd). While nr is high, MNQ holds o2 low.
+6. **Start-up delay**: nd is current-starved: MPD (0.3/90 um on pb) charges CD (cap_cmim 31.6 x 31.6 um,
+   ~1.5 pF); MNDR (gate su) holds nd at 0 while the bias is dead, so every power-up re-arms the delay. MPR and
+   MPD are narrow and long because the bias pmos are now in moderate inversion: a 2 um wide MPR on pb would
+   carry 4x the bias current.
+7. **Dead-bias PG low**: MNQ2 (gate su) holds o2 low while the bias is dead; the output inverters are skewed
+   (MP8 2/0.5 vs MN8 0.5/4; MP9 0.5/4 vs MN9 2/0.5) so PG defaults low at a low rail.
+   Tried and dropped in this pass: a pmos MPG (gate pb) feeding MP6, so that o2 can rise only with the bias
+   alive. It cured a false PG at fs 125 C (0.46..0.70 V rail, before MS2 moved to vr), but the node between MPG
+   and MP6 floats and was kicked to -5.3 V by the 3.6 V ratings ramp (MPG |Vds| 6.4 V). With MS2 on vr, su is
+   reliably high while the bias is dead, MNQ2 alone holds o2, and every node stays within the rail.
 
+## Accuracy (the vth_rise row)
+Measured with op points at a 1.15 V rail (`build/explore`, not committed) and confirmed by the gate:
+- **Process**: vr follows Vgs(MN3): 0.516 (ss) / 0.472 (tt) / 0.425 V (ff) at 27 C, so vth_rise spans
+  +-6.0 % over the 15 corner conditions. The kit's sf/fs corners move the nmos by half as much. This is the floor
+  of a Vgs + PTAT reference: the relative spread is dVth over the CTAT term extrapolated to 0 K, whatever the
+  PTAT share (a larger PTAT share trades process spread for temperature drift one for one; subtracting a pmos
+  Vgs cancels ss/ff but doubles sf/fs). Mixing resistor types to get a CTAT term from rhigh's -2300 ppm/K would
+  bring rhigh vs rppd sheet corners (+-25 % vs +-10 %) into the ratio. Trimming is not allowed. So the design
+  centres the corner spread and spends the remaining ~2 % on mismatch.
+- **Mismatch** (the kit's mismatch sections; `delvto` sigma 7 mV*um nmos, 4.5 mV*um pmos): at 4/20 um bias
+  devices the threshold sigma was 13.3 mV at tt 27 C, all MOS (resistor mismatch alone: 0.7 mV). vr's sigma
+  (8.7 mV) split into the PTAT current (1.5 %, i.e. the MN1/MN2 dVgs of 56 mV times R2/R1), and the MP3/MP2
+  mirror (1.8 %: a subthreshold mirror's error is dVth/(n UT)). Pass 3: MN1/MN2/MN3 8/40 um (4x area), bias pmos
+  3/150 um (W/L 1/50: the pmos run with more overdrive; 1/200 was better matched, 0.6 %, but left too little
+  headroom: vr collapsed below the tap at a 0.7-0.8 V rail at 125 C and PG went high there). Result: vr sigma
+  2.9 mV, vth_rise sigma 5.0 mV at every corner condition.
 
-## Measured (ngspice, kit 0.3.0; `build/monitor/results.json`, generated by `python -m analysis.monitor --mc 10 --startup`)
-Slow ramp 0 -> 1.6 V -> 0.6 V at 0.16 V/ms (thresholds, hysteresis, Iq, PG at 0.7 V). Start-up: 0 -> 3.3 V in 1 us,
-100 us and 10 ms, then a hold of max(tr, 2 ms) (was max(tr, 100 us)); the 1 us ramp needs a max step of tr/20 to
-converge. Mismatch rows: mos_tt_mismatch + res_typ_mismatch + cap_typ_mismatch at 27 C, seeds 1-10 (ramp only).
-
-| condition | vth_rise V | vth_fall V | hyst mV | Iq@1.2 V, PG high (falling ramp) nA | PG@0.7 V (worst of up/down) mV | start-up max PG/rail below vth_fall, 1 us / 100 us / 10 ms | final PG V |
-|---|---|---|---|---|---|---|---|
-| tt -40 C | 1.2161 | 1.0951 | 121.0 | 34.3 | 0.91 | 0.053 / 0.053 / 0.052 | 3.30 |
-| tt 27 C | 1.2110 | 1.0941 | 116.9 | 42.8 | 0.46 | 0.053 / 0.052 / 0.054 | 3.30 |
-| tt 125 C | 1.1854 | 1.0754 | 109.9 | 60.4 | 0.00 | 0.053 / 0.059 / 0.005 | 3.30 |
-| ss -40 C | 1.2859 | 1.1586 | 127.3 | 33.3 | 3.52 | 0.054 / 0.055 / 0.054 | 3.30 |
-| ss 27 C | 1.2799 | 1.1568 | 123.1 | 42.1 | 0.90 | 0.055 / 0.054 / 0.055 | 3.30 |
-| ss 125 C | 1.2531 | 1.1371 | 116.0 | 59.7 | 0.98 | 0.054 / 0.059 / 0.012 | 3.30 |
-| ff -40 C | 1.1428 | 1.0285 | 114.3 | 35.3 | 0.00 | 0.053 / 0.052 / 0.051 | 3.30 |
-| ff 27 C | 1.1385 | 1.0282 | 110.3 | 43.7 | 0.00 | 0.052 / 0.051 / 0.052 | 3.30 |
-| ff 125 C | 1.1141 | 1.0107 | 103.4 | 61.2 | 0.01 | 0.052 / 0.050 / 0.002 | 3.30 |
-| sf -40 C | 1.2506 | 1.1253 | 125.3 | 34.8 | 1.05 | 0.057 / 0.056 / 0.058 | 3.30 |
-| sf 27 C | 1.2451 | 1.1241 | 120.9 | 43.2 | 0.06 | 0.057 / 0.056 / 0.064 | 3.30 |
-| sf 125 C | 1.2189 | 1.1052 | 113.7 | 60.7 | 0.00 | 0.058 / 0.069 / 0.012 | 3.30 |
-| fs -40 C | 1.1797 | 1.0634 | 116.3 | 33.8 | 0.00 | 0.052 / 0.052 / 0.053 | 3.30 |
-| fs 27 C | 1.1750 | 1.0625 | 112.5 | 42.4 | 0.04 | 0.052 / 0.053 / 0.051 | 3.30 |
-| fs 125 C | 1.1498 | 1.0441 | 105.8 | 60.0 | 0.00 | 0.053 / 0.051 / 0.002 | 3.30 |
-| tt_mismatch 27 C seed 1 | 1.2037 | 1.0878 | 115.9 | 42.8 | 2.24 | not run | - |
-| tt_mismatch 27 C seed 2 | 1.1951 | 1.0800 | 115.2 | 42.7 | 0.00 | not run | - |
-| tt_mismatch 27 C seed 3 | 1.1791 | 1.0644 | 114.7 | 41.9 | 0.05 | not run | - |
-| tt_mismatch 27 C seed 4 | 1.2025 | 1.0845 | 118.0 | 41.9 | 0.17 | not run | - |
-| tt_mismatch 27 C seed 5 | 1.2485 | 1.1286 | 119.9 | 43.9 | 0.72 | not run | - |
-| tt_mismatch 27 C seed 6 | 1.2678 | 1.1482 | 119.6 | 45.3 | 0.00 | not run | - |
-| tt_mismatch 27 C seed 7 | 1.2168 | 1.1002 | 116.6 | 43.7 | 0.00 | not run | - |
-| tt_mismatch 27 C seed 8 | 1.2167 | 1.0999 | 116.8 | 43.9 | 0.00 | not run | - |
-| tt_mismatch 27 C seed 9 | 1.2144 | 1.0986 | 115.8 | 43.7 | 0.34 | not run | - |
-| tt_mismatch 27 C seed 10 | 1.2347 | 1.1151 | 119.6 | 43.3 | 0.01 | not run | - |
-
-Summary against the spec rows:
-- **vth_rise** (1.104..1.296 V): corners 1.1141..1.2859 V, mid 1.2000 V, ±7.2 %. Margin to the limits is only
-  **10.1 mV at ff 125 C (low) and 10.1 mV at ss -40 C (high)**. Mismatch at tt 27 C over 10 seeds: 1.1791..1.2678 V
-  (-1.7 % .. +5.6 %). Corner + mismatch together would exceed 8 % (ss -40 + seed-6-like draw ≈ 1.35 V): **the 40-seed
-  × corner row is not met by design and has not been run**. The spread is mostly Vth of MN3 in vr (see below).
-- **hyst** (80..150 mV): 103.4..127.3 mV. Pass, margin 23 mV.
-- **iq** (<= 100 nA): 33.3..61.2 nA with PG high. Pass, margin 39 nA.
-- **pg_low_0v7** (<= 70 mV): <= 3.5 mV at all 15 corner/temperature points and the 10 seeds. Pass (was failing).
-- **startup** (PG/rail <= 0.5 below vth_fall): worst 0.069 (sf 125 C, 100 us) over 5 corners x 3 temperatures x 3
-  ramps; every run ends with PG = 3.30 V after the 2 ms hold. The ~0.05 floor is PG/rail in the first
-  100..200 mV of the ramp (leakage ratio with everything off), not a PG pulse. Pass (was failing). Start-up was
-  not run with mismatch.
-- The 1 us and 100 us ramps now see PG only after the delay (~1.2..2 ms): PG is late by design, never early.
-- Transient rail current while the lock holds (bias up, lock on) reaches ~1 uA for < 1 ms at -40 C (seen in a
-  debug run); not a spec row, but the rectifier must supply it during start-up.
-- At a 3.3 V rail the start-up node su leaks up to ~0.6 V at ss/sf -40 C (MS1 is strong at 3.3 V), which lifts
-  vr to ~1.1 V there; PG stays high (tap 2.34 V) and nd stays high, but it is an unclean operating point.
+## Measured (reports/monitor.md, `make check-monitor`: 15 corner conditions x 40 mismatch runs each)
+- vth_rise (1.104..1.296 V): corners 1.1279..1.2711 V (+-6.0 %, mid 1.1995 V); 600 mismatch runs
+  1.1194..1.2839 V (-6.7 / +7.0 %). Worst margin **+12.1 mV** (ss_mismatch 27 C, seed 6); low side +15.4 mV
+  (ff_mismatch -40 C). PASS, but thin: a 5 mV sigma and 12 mV of margin.
+- hyst (80..150 mV): 106.9..131.0 mV (mismatch runs 106.3..133.1 mV). Margin 19 mV (ss -40 C).
+- iq (<= 100 nA at 1.2 V): 34.1..63.6 nA (mismatch runs <= 74.5 nA). The PG switching transient (~2 us) is left
+  out of the figure (it landed on 1.2 V in one mismatch run and read 301 nA).
+- pg_low_0v7 (<= 70 mV): <= 0.85 mV at the corners, <= 11.4 mV in the mismatch runs.
+- startup (<= 0.5 of the rail below vth_fall): worst 0.069 (sf 125 C, 100 us ramp) over 45 runs; every run ends
+  with PG = rail (gate extra startup_end). The ~0.05 floor is PG/rail in the first 100-200 mV of the ramp.
+- ratings (INFO): rail 0 -> 3.6 V: max |Vds|, |Vgs| = the rail at ss -40, tt 27, ff 125 C, no node outside it.
+- Iq at a 3.3 V rail is ~0.1-0.17 uA (divider 66 nA plus MS1's ~0.1 uA at -40 C); not a spec row.
 
 ## What is left
-1. Accuracy (the one failing row). vth_rise has 10 mV of margin at the corners and mismatch alone is -1.7..+5.6 %.
-   Reduce the Vth share of vr: larger PTAT share (larger beta_ratio or stacked ΔVgs) with a smaller CTAT share, or a
-   trim. Then run 40 seeds at every corner (spec mc_runs = 40).
-2. Start-up leakage of su at high rails (item above): a longer/3-stack MS1 or a larger MS2, re-checking start-up at
-   0.8 V and -40 C (a longer MS1 delayed the bias start from 0.8 to 0.9 V and broke PG@0.7 V at ss -40 C).
-3. Start-up with mismatch and with the resistor/capacitor corners (res_bcs/wcs, cap_bcs/wcs) not run. A
-   brown-out that dips only to ~0.8 V does not re-arm the delay (nd stays charged); vr is then still charged too,
-   but it has not been simulated.
-4. Area: 29 mm of R2 plus ~17 mm of divider and 5 mm of R1, all 0.5 um rhigh (~0.05 mm² before spacing), plus
-   the 1000 um² delay cap.
-5. Ratings: no node can exceed the rail, so |Vgs|, |Vds| <= 3.3 V at the 3.3 V clamp; not swept explicitly.
+1. Accuracy margin: 12 mV. Further steps, in order of cost: larger MN1 (the PTAT dVgs error is now the largest
+   mismatch term), beta_ratio 16 with R2 scaled by ln 8 / ln 16, comparator pair area without slowing the second
+   stage (more tail current).
+2. Area: R2's 3.3 mm segment sets the block width (3.3 mm x 79 um = 0.26 mm2); more rhigh bends need a measured
+   RHIGH_LVS_OFFSETS row (layout).
+3. Start-up with the resistor/capacitor corners (res_bcs/wcs, cap_bcs/wcs) and with mismatch is not run; a
+   brown-out dip to ~0.8 V that does not re-arm the delay is not simulated.
