@@ -40,7 +40,7 @@ tag: tag-netlist hand sweeps report-m1 signoff-tag
 report-m1: setup
 	$(PY) -m analysis.report_m1
 
-test: setup test-rust test-py signoff-tag check-monitor-short signoff-mon signoff-top
+test: setup test-rust test-py signoff-tag check-monitor-short signoff-mon check-monitor-pex-short signoff-top test-gate
 
 test-rust:
 	cargo test --release --quiet
@@ -48,9 +48,12 @@ test-rust:
 test-py:
 	$(PY) -m pytest -q -m 'not gate' tests
 
-# planted circuit faults through the spec gate (slow; not yet in CI, see issue 3)
-faults: setup
-	$(PY) -m pytest -q -m gate tests
+# tag spec gate, short form, in CI (tests/test_tag_gate.py: every row at tt 27 / ss 125 / ff -40 C + 40-run MC
+# + area; failing rows must be exactly spec/tag_known_fail.toml) and the planted circuit faults (tests/test_faults.py)
+.PHONY: test-gate
+test-gate: setup
+	$(PY) -m pytest -q -s -m gate tests
+faults: test-gate
 
 # spec gate (issue 3): full = all corners x temperatures + 40-run MC, writes the committed report;
 # short = spec ci_conditions (tt 27, ss 125, ff -40) + 40-run MC (run by make test)
@@ -60,15 +63,39 @@ check-tag: setup
 check-tag-short: setup
 	$(PY) -m analysis.checktag --short --variant variants/tag.toml
 
-# rail monitor spec gate (issue 5): full = 5 corners x -40/27/125 C + 40 mismatch runs + start-up ramps
-# 1 us/100 us/10 ms at every condition, writes the committed report; short = ci_conditions + 10 mismatch
-# runs + start-up at tt 27 (run by make test)
-.PHONY: check-monitor check-monitor-short
+# rail monitor spec gate (issue 5): full = 5 corners x -40/27/125 C, 40 mismatch runs at each of them,
+# start-up ramps 1 us/100 us/10 ms at every condition, plus the post-layout gate (check-monitor-pex), all in
+# the committed report reports/monitor.md; short = ci_conditions + 10 mismatch runs at each + start-up at
+# tt 27 (run by make test)
+.PHONY: check-monitor check-monitor-short pex-mon check-monitor-pex check-monitor-pex-short
+MON_PEX_D = build/$(SIGNOFF_V)_mon/pex
+MON_PEX = $(MON_PEX_D)/$(SIGNOFF_V)_mon_pex_c_wells.spice
 check-monitor: setup
-	$(PY) -m analysis.checkmon --full --report reports/monitor.md
+	rc=0; $(MAKE) --no-print-directory check-monitor-pex || rc=$$?; \
+	$(PY) -m analysis.checkmon --full --pex-json $(MON_PEX_D)/checkmon_pex.json --report reports/monitor.md || rc=$$?; \
+	exit $$rc
 
 check-monitor-short: setup
 	$(PY) -m analysis.checkmon --short
+
+# post-layout monitor: GDS of <v>_mon, Magic C extraction (verify/pex.sh; wire R is irrelevant against
+# the MOhm rhigh bodies and Magic's extresist did not finish on this block), the NWell/substrate junction
+# (verify/wells.py + pex_wells.py), then the same benches at the spec ci_conditions with 10 mismatch runs
+# each and start-up at each (check-monitor-pex, JSON for the report); the short form (make test) runs the
+# three ramps and the tt 27 start-up on the extracted netlist
+pex-mon: setup
+	mkdir -p $(MON_PEX_D)
+	$(BIN) netlist variants/$(SIGNOFF_V).toml -o $(MON_D)
+	$(BIN) gds variants/$(SIGNOFF_V).toml -o $(MON_D) --cell mon
+	verify/pex.sh $(MON_D)/$(SIGNOFF_V)_mon.gds $(SIGNOFF_V)_mon $(MON_PEX_D)/$(SIGNOFF_V)_mon_pex_c.spice c
+	klayout -b -r verify/wells.py -rd gds=$(MON_D)/$(SIGNOFF_V)_mon.gds -rd top=$(SIGNOFF_V)_mon -rd out=$(MON_PEX_D)/wells.json
+	$(PY) verify/pex_wells.py --wells $(MON_PEX_D)/wells.json --ext $(MON_PEX_D)/magic_c/$(SIGNOFF_V)_mon.ext \
+	    --spice $(MON_PEX_D)/$(SIGNOFF_V)_mon_pex_c.spice --out $(MON_PEX)
+check-monitor-pex: pex-mon
+	$(PY) -m analysis.checkmon --cell $(MON_PEX) --conds tt:27,ss:125,ff:-40 --mc 10 \
+	    --startup-conds tt:27,ss:125,ff:-40 --json $(MON_PEX_D)/checkmon_pex.json
+check-monitor-pex-short: pex-mon
+	$(PY) -m analysis.checkmon --cell $(MON_PEX) --conds tt:27,ss:125,ff:-40 --mc 0 --startup-conds tt:27 --rate-ms ""
 
 N ?= 40
 mc: setup
@@ -124,7 +151,7 @@ layout-png: signoff-tag
 # n-well/p-substrate junctions Magic does not extract added per NWell (verify/wells.py + pex_wells.py:
 # kit ddnwpsub, area/perimeter from the GDS), chain nets renamed for the benches (pex_bench --no-bench)
 PEX_D := build/$(SIGNOFF_V)/pex
-.PHONY: pex-tag pex-bench
+.PHONY: pex-tag pex-bench report-layout
 pex-tag: signoff-tag
 	mkdir -p $(PEX_D)
 	verify/pex.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds $(SIGNOFF_V)_rect $(PEX_D)/$(SIGNOFF_V)_rect_pex_c.spice c
@@ -143,3 +170,13 @@ pex-bench: pex-tag
 	$(PY) verify/pex_bench.py --variant variants/$(SIGNOFF_V).toml --schematic build/$(SIGNOFF_V)/$(SIGNOFF_V).spice \
 	    --raw $(PEX_D)/$(SIGNOFF_V)_rect_pex_c.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_c_wells.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells.spice \
 	    --amp 0.4 --out $(PEX_D) --json $(PEX_D)/pex_bench.json
+
+# generated layout report reports/<v>_layout.md (DRC per rule, LVS, guard ring, areas, LEF pins, extraction
+# inventory, junction C/leakage); GATE=1 adds the spec gate on schematic and extracted netlists side by side
+# (--reuse: a gate result of the same netlist text and conditions is not run again). GATE_PEX=c runs the
+# extracted gate on C + junctions (default; R + C + junctions, GATE_PEX=rc, is ~3x slower per bench)
+GATE ?=
+GATE_PEX ?= c
+report-layout: pex-tag signoff-mon signoff-top layout-png
+	$(PY) verify/report_layout.py --variant variants/$(SIGNOFF_V).toml --out reports/$(SIGNOFF_V)_layout.md \
+	    $(if $(GATE),--gate --reuse --pex $(GATE_PEX))

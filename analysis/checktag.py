@@ -15,8 +15,8 @@ last 50 are measured; delivered Pin = mean v*i at the port):
 Pin sweep (rows vout_at_m14, pce_span, pce_peak)
     Per condition an adaptive amplitude sweep: each next amplitude is chosen from the local
     dPin/dlnA so that the simulated points are about ``--step`` dB apart in *measured* Pin
-    (short form 2 dB, full form 1 dB), from below -25 dBm to above 0 dBm (two segments per
-    condition run as separate pool jobs).  The 1 dB report grid -25..0 dBm is interpolated
+    (short form 2 dB, full form 1 dB), from below -25 dBm to above 0 dBm (one sweep per
+    condition, one pool job).  The 1 dB report grid -25..0 dBm is interpolated
     between simulated points (ln Vout and PCE linear in Pin [dBm]).  Vout at -14 dBm is
     interpolated the same way; the PCE >= 20 % span is the widest contiguous run of the
     piecewise-linear PCE(Pin) above the limit with interpolated edges, clipped to -25..0 dBm;
@@ -216,7 +216,7 @@ def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
             fsb = max(fsb, f)
     return {"amp": res.amp, "pin_dbm": res.pin_dbm, "vout": res.vout, "pce": res.pce, "settled": res.settled,
             "settle_err_v": res.settle_err_v, "runs": res.extra["runs"], "ic_vout": res.extra["ic_vout"], "vx": vx, "vx_drift_per_window": vx_drift, "vds_max": vds, "vgs_max": vgs, "fwd_sb": fsb,
-            "worst": worst, "shape": res.extra.get("shape")}
+            "worst": worst, "end_ic": res.extra.get("end_ic")}
 
 
 amp_guess = rb.amp_guess
@@ -241,11 +241,12 @@ def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: P
                 c = np.polyfit([math.log(q["amp"]) for q in near], [math.log(max(q["ic_vout"], 1e-4)) for q in near], 2)
                 guess = float(math.exp(np.polyval(c, math.log(a))))
                 trust = True
-        # continuation: every DUT node starts where the nearest finished point ended (as a fraction of
-        # Vout), so the slow internal nodes (gates, reference, limiter) start near their steady state
-        done = [q for q in pts if q.get("shape")]
-        shape = min(done, key=lambda q: abs(math.log(q["amp"] / a)))["shape"] if done else None
-        r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", guess, nodes, trust_guess=trust, init_shape=shape)
+        # continuation: every DUT node starts where the nearest settled point ended (chain nodes and the
+        # output scaled to the guessed output), so the slow internal nodes (gates, reference, limiter)
+        # start near their steady state; rectbench.bench_wave then relaxes all nodes together
+        done = [q for q in pts if q.get("end_ic") and q["settled"]]
+        init = min(done, key=lambda q: abs(math.log(q["amp"] / a)))["end_ic"] if done else None
+        r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", guess, nodes, trust_guess=trust, init_ic=init)
         k += 1
         m = point_metrics(blk, r, w)
         pts.append(m)
@@ -324,6 +325,35 @@ def upto(ps, vals, p_hi):
     return m
 
 
+def _bracket(ps, x):
+    """Indices of the simulated points that an interpolation at x uses."""
+    i = int(np.searchsorted(ps, x))
+    return {j for j in (i - 1, i) if 0 <= j < len(ps)}
+
+
+def decisive_points(ps, pce, vxerr, stress, fsb):
+    """Per row, the indices of the simulated points that decide its figure: the brackets of -14 dBm
+    (vout_at_m14), the brackets of every 20 % crossing and of the range ends (pce_span), the maximum
+    (pce_peak), the worst Vx point and the brackets of -20 / -5 dBm (vx_error), the maximum up to
+    0 dBm and the brackets of 0 dBm (stress, fwd_sb).  A row whose deciding point did not settle is
+    not judged PASS."""
+    ps = np.asarray(ps, float)
+    inr = [j for j in range(len(ps)) if PIN_LO - 0.05 <= ps[j] <= PIN_HI + 0.05]
+    d = {"vout_at_m14": _bracket(ps, VOUT_PIN)}
+    sp = _bracket(ps, PIN_LO) | _bracket(ps, PIN_HI)
+    for j in range(len(ps) - 1):
+        if (pce[j] - PCE_SPAN_LEVEL) * (pce[j + 1] - PCE_SPAN_LEVEL) <= 0 and ps[j + 1] >= PIN_LO and ps[j] <= PIN_HI:
+            sp |= {j, j + 1}
+    d["pce_span"] = sp
+    d["pce_peak"] = {max(inr, key=lambda j: pce[j])} if inr else set()
+    vin = [j for j in range(len(ps)) if VX_LO <= ps[j] <= VX_HI]
+    d["vx_error"] = ({max(vin, key=lambda j: vxerr[j])} if vin else set()) | _bracket(ps, VX_LO) | _bracket(ps, VX_HI)
+    upto0 = [j for j in range(len(ps)) if ps[j] <= PIN_HI]
+    for rid, v in (("stress", stress), ("fwd_sb", fsb)):
+        d[rid] = ({max(upto0, key=lambda j: v[j])} if upto0 else set()) | _bracket(ps, PIN_HI)
+    return d
+
+
 def evaluate(points: list, vx_opt: float | None, rowmap: dict, condname: str, want,
              pin_range=(PIN_LO, PIN_HI)) -> tuple[list, dict]:
     """Verdicts of one condition.  pin_range: the Pin range the sweep had to cover (a narrower
@@ -352,22 +382,25 @@ def evaluate(points: list, vx_opt: float | None, rowmap: dict, condname: str, wa
     note = []
     if not ok_cover:
         note.append(f"sweep covers {ps.min():.1f}..{ps.max():.1f} dBm only")
-    if unsettled:
-        note.append("unsettled at " + ", ".join(f"{p:.1f}" for p in unsettled) + " dBm")
+    vxe = [max((abs(x - vx_opt) for x in q["vx"].values()), default=0.0) if vx_opt is not None else 0.0 for q in pts]
+    dec = decisive_points(ps, pce, vxe, [max(q["vds_max"], q["vgs_max"]) for q in pts], [q["fwd_sb"] for q in pts])
     verdicts = []
     for rid in ("vout_at_m14", "pce_span", "pce_peak", "vx_error", "stress", "fwd_sb"):
         if rid not in want or rid not in meas:
             continue
         v = specmod.judge(rowmap[rid], meas[rid], condname)
-        if note or not math.isfinite(meas[rid]):
+        un = sorted(ps[j] for j in dec.get(rid, ()) if not pts[j]["settled"])
+        nn = note + ([f"decided by unsettled point(s) at {', '.join(f'{p:.1f}' for p in un)} dBm"] if un else [])
+        if nn or not math.isfinite(meas[rid]):
             v.ok = False
-            v.condition += " [" + "; ".join(note or ["not finite"]) + "]"
+            v.condition += " [" + "; ".join(nn or ["not finite"]) + "]"
         verdicts.append(v)
     grid = {}
     for p in range(int(PIN_LO), int(PIN_HI) + 1):
         grid[p] = (math.exp(interp(ps, lnv, p)), interp(ps, pce, p))
     info = {"grid": grid, "step_sim_max": float(np.max(np.diff(ps))) if len(ps) > 1 else float("nan"),
-            "npts": len(pts), "vx_opt": vx_opt,
+            "npts": len(pts), "vx_opt": vx_opt, "unsettled": unsettled,
+            "settle_err_rel_max": max(q.get("settle_err_v", 0.0) / max(q["vout"], 0.05) for q in pts),
             "vx_range": ({n: (min(q["vx"][n] for q in pts if VX_LO <= q["pin_dbm"] <= VX_HI),
                               max(q["vx"][n] for q in pts if VX_LO <= q["pin_dbm"] <= VX_HI))
                           for n in pts[0]["vx"]} if any(VX_LO <= p <= VX_HI for p in ps) else {}),
@@ -396,10 +429,9 @@ def vx_opt_job(blk: Block, corner: str, temp: float, rundir: Path):
 
 
 def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PIN_LO, PIN_HI)):
-    """Sweeps (two pool jobs per condition), hand-calc Vx optimum, then the MC.  Returns
+    """Sweeps (one pool job per condition), hand-calc Vx optimum, then the MC.  Returns
     (verdicts, infos, raw points, mc, runtime)."""
     lo, hi = pin_range
-    split = round(lo + 0.48 * (hi - lo))
     rowmap = {r["id"]: r for r in specmod.rows("tag")}
     t0 = time.time()
     jobs, keys = [], []
@@ -410,13 +442,12 @@ def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PI
         if need_vx:
             jobs.append((f"vxopt {cond.tag}", vx_opt_job(blk, corner, temp, d / "hand")))
             keys.append(("vx", (corner, temp)))
-        # two segments per condition (the high one is the slower: larger swings, more iterations)
-        jobs.append((f"sweep {cond.tag} {split:g}..{hi:g}",
-                     (lambda c=cond, d=d: sweep_segment(blk, c, split, hi, step_db, d / "hi"))))
-        keys.append(("hi", (corner, temp)))
-        jobs.append((f"sweep {cond.tag} {lo:g}..{split:g}",
-                     (lambda c=cond, d=d: sweep_segment(blk, c, lo, split, step_db, d / "lo"))))
-        keys.append(("lo", (corner, temp)))
+        # one sweep per condition, low to high: every point after the third starts from a guess
+        # extrapolated from its settled neighbours (a high segment started on its own would first
+        # have to find its Pin from an amplitude guess, which the shunt limiter makes poor)
+        jobs.append((f"sweep {cond.tag} {lo:g}..{hi:g}",
+                     (lambda c=cond, d=d: sweep_segment(blk, c, lo, hi, step_db, d / "sweep"))))
+        keys.append(("sweep", (corner, temp)))
     res = runner.pool(jobs, "checktag")
     by = {}
     for (kind, c), r in zip(keys, res):
@@ -425,7 +456,7 @@ def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PI
     for corner, temp in conds:
         r = by[(corner, temp)]
         name = f"{corner.replace('mos_', '')} {temp:g}C"
-        pts = r["lo"] + r["hi"]
+        pts = r["sweep"]
         v, info = evaluate(pts, r.get("vx"), rowmap, name, want, pin_range)
         verdicts += v
         infos[name] = info

@@ -16,6 +16,7 @@ constant is at most RL*CL); a bench with error above ``settle_tol`` fails.
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
@@ -100,7 +101,7 @@ def _window_mean(t, y, t0, t1):
 
 
 def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, ncyc, nmeas,
-             extra_vecs="", pts_per_cycle=100, shape=None, nodes=(), quasi=True):
+             extra_vecs="", pts_per_cycle=100, shape=None, nodes=(), quasi=True, ic_full=None):
     """One transient from .ic.  ``shape``: {node: V/Vout} of DUT nodes from the end of an earlier run
     (the .ic then places every such node at shape*vout0 instead of the proportional chain guess);
     ``nodes``: DUT nodes saved; the returned ``end`` holds their means over the last 10 cycles."""
@@ -113,7 +114,9 @@ def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, nc
     for attempt in range(len(OPTION_SETS)):
         v0 = vout0 * (1.0 - 0.02 * (attempt // 2))
         ic = node_ic(stages, v0)
-        if quasi:
+        if ic_full is not None:
+            ic = dict(ic_full)
+        elif quasi:
             ic = dc_ic(netlist, subckt, stages, cond, v0, Path(rundir))
         elif shape:
             ic = {"vout": v0, **{f"x1.{n}": f * v0 for n, f in shape.items()}}
@@ -143,13 +146,17 @@ def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, nc
     fslope = slope
     if abs(vout - vout0) > 0.1 * max(vout0, 0.05):
         fslope = (vout - vout0) / (tend - nmeas * per / 2)
-    end = {}
+    end, absend = {}, {}
+    ve = _window_mean(t, vo, t1 - 10 * per, t1)
+    absend["vout"] = ve
     if nodes:
-        ve = _window_mean(t, vo, t1 - 10 * per, t1)
         k0 = len(ys) - len(nodes)
         for n, y in zip(nodes, ys[k0:]):
-            end[n] = _window_mean(t, y, t1 - 10 * per, t1) / max(ve, 1e-3)
-    return dict(pin=pin, vout=vout, slope=slope, fslope=fslope, t=t, ys=ys, extras={}, shape=end)
+            m = _window_mean(t, y, t1 - 10 * per, t1)
+            end[n] = m / max(ve, 1e-3)
+            absend[f"x1.{n}"] = m
+    return dict(pin=pin, vout=vout, slope=slope, fslope=fslope, t=t, ys=ys, extras={}, shape=end,
+                end=absend, ic=ic)
 
 
 def vec_name(node: str) -> str:
@@ -166,7 +173,8 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
                cl: float, rundir: Path, vout_guess: float | None = None, nodes=(), ncyc: int = 200,
                nmeas: int = 50, settle_tol: float = 0.005, probe_cyc: int = 200, max_iter: int = 8,
                trust_guess: bool = False, probe_ppc: int = 50, max_record: int = 4, record_ppc: int = 100,
-               init_shape: dict | None = None):
+               init_shape: dict | None = None, jump_tol: float = 0.02, aitken_iter: int = 8,
+               init_ic: dict | None = None):
     """Settle Vout by a bracketed secant on its slope, then the recorded 200-cycle bench.
 
     Probes (``probe_cyc`` cycles at ``probe_ppc`` points per cycle, about a fifth of the cost of a
@@ -183,10 +191,10 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
     nodes = list(nodes)
     args = (netlist, subckt, stages, cond, amp, freq, rl, cl)
     if vout_guess is None:
-        # the ideal-pump guess, capped at 3 V: an .ic far above a shunt limiter's clamp dumps the
+        # the ideal-pump guess, capped at 2.5 V: an .ic far above a shunt limiter's clamp dumps the
         # output within a few cycles into the dead (uncompensated) state, which then costs the
         # secant many runs; from below, the output only rises
-        vout_guess = min(max(0.05, 2 * stages * (amp - 0.2)), 3.0)
+        vout_guess = min(max(0.05, 2 * stages * (amp - 0.2)), 2.5)
     tau = rl * cl
     err = lambda r: abs(r["slope"]) * tau  # noqa: E731
     ok = lambda r: err(r) <= settle_tol * max(r["vout"], 0.05)  # noqa: E731
@@ -200,10 +208,10 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
         if nodes and r["fslope"] == r["slope"] and r["vout"] > 0.02:
             shape = r["shape"]
 
-    def record(x):
+    def record(x, ic_full=None):
         nonlocal final, nrec
         r = run_once(*args, x, rundir / ("b" if nrec == 0 and trust_guess else f"b{nrec}"), ncyc, nmeas,
-                     pts_per_cycle=record_ppc, shape=shape, nodes=nodes)
+                     pts_per_cycle=record_ppc, shape=shape, nodes=nodes, ic_full=ic_full)
         nrec += 1
         final = (x, r)
         hist.append((x, r["slope"], r["vout"]))
@@ -235,50 +243,117 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
         lo, hi = 0.5 * min(xa, xb), 2.0 * max(xa, xb) + 0.05
         return bracketed(min(max(xn, max(lo, 1e-3)), hi), seq)
 
-    def newton_from_probes(x, s):
-        """Record-phase step: the recorded slope with the probes' local derivative d(slope)/dx (the
-        probes' own offset is not used: a short probe sees a little more of the start transient)."""
-        near = sorted({q for q in pts if q not in recs and q[1] != 0}, key=lambda q: abs(q[0] - x))[:2]
-        if len(near) == 2 and near[0][0] != near[1][0]:
-            d = (near[0][1] - near[1][1]) / (near[0][0] - near[1][0])
-            if d < 0:
-                return max(1e-3, x - s / d)
-        return max(1e-3, x - s * tau / 5.0)      # output time constant about RL*CL/5 (measured)
-
     def finish():
         xn, rf = final
         pin, vout = rf["pin"], rf["vout"]
         pce = vout ** 2 / rl / pin if pin > 0 else 0.0
         res = Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=rf["slope"], settle_err_v=err(rf),
-                     settled=ok(rf), extra={"ic_vout": xn, "history": hist, "runs": len(hist),
-                                            "records": nrec, "shape": shape})
+                     settled=ok(rf) and not jumped(xn, rf), extra={"ic_vout": xn, "history": hist, "runs": len(hist),
+                                            "records": nrec, "shape": shape,
+                                            "end_ic": {**rf["ic"], **rf["end"]}})
         ys = rf["ys"]
         wave = {"t": rf["t"], "rf": ys[0], "vout": ys[2]}
         wave.update(zip(nodes, ys[3:]))
         return res, wave
 
-    x0 = vout_guess
-    if trust_guess:
-        r = record(x0)
-        if ok(r):
+    def jumped(x, r):
+        """The output left its .ic within the run (fast dynamics: a shunt limiter's clamp, or a collapse
+        from above the clamp into the dead state): the .ic was not a point of the slow manifold."""
+        return abs(r["vout"] - x) > jump_tol * max(x, 0.05)
+
+    def fval(x, r):
+        """Secant function of a run: the late-window output slope, or, when the output jumped within
+        the run, the jump over the run's time (same sign convention: positive = the .ic is too low)."""
+        if jumped(x, r):
+            return (r["vout"] - x) / (r["t"][-1] - nmeas / freq / 2)
+        return r["slope"]
+
+    def step(x, r, seq):
+        """Next .ic output voltage after run r from x.  A collapse (the output fell to less than half)
+        means the start sat above a shunt limiter's clamp: 15 % lower (unless a bracket exists).  Else
+        the bracketed secant (bisection inside a bracket) on fval of all runs, or a first step."""
+        fs = [(a, b) for a, b in seq]
+        if len(fs) >= 2 and fs[-1][0] != fs[-2][0]:
+            return secant(fs)
+        if r["vout"] < 0.5 * x:
+            return 0.85 * x
+        if jumped(x, r):
+            return r["vout"]
+        return max(1e-3, x + math.copysign(max((0.02 if trust_guess else 0.1) * x, 0.02), r["slope"]))
+
+    def aitken(ic_a, s_a=None, e_a=None, tag="a", first_record=False):
+        """Relaxation of every DUT node from the previous run's end, accelerated per node by its
+        measured contraction over one run (Aitken: s <- s + (e - s)/(1 - lambda), lambda = de/ds from
+        the last two runs, 0.5 before there are two; steps clipped to 0.1 V); the slow bias nodes
+        (gates, limiter stack, reference) and the output are solved together.  Probes, then the
+        recorded run from the last state; a record that misses the tolerance continues the iteration."""
+        prev = None
+        it = 0
+        while True:
+            if s_a is not None:
+                new = {}
+                for k, ev in e_a.items():
+                    sv = s_a.get(k)
+                    if sv is None:
+                        new[k] = ev
+                        continue
+                    lam = 0.5
+                    if prev is not None and prev[0].get(k) is not None and k in prev[1]:
+                        ds, de = sv - prev[0][k], ev - prev[1][k]
+                        if abs(ds) > 2e-4 and 0.0 < de / ds < 0.995:
+                            lam = de / ds
+                    new[k] = sv + max(-0.1, min(0.1, (ev - sv) / (1.0 - lam)))
+                prev = (s_a, e_a)
+                ic_a = {**ic_a, **new}
+            x = ic_a["vout"]
+            done_probe = False
+            if it < aitken_iter and not (first_record and it == 0):
+                ra = run_once(*args, x, rundir / f"{tag}{it}", probe_cyc, min(nmeas, probe_cyc // 2),
+                              pts_per_cycle=probe_ppc, nodes=nodes, ic_full=ic_a)
+                hist.append((x, ra["slope"], ra["vout"]))
+                done_probe = ok(ra) and not jumped(x, ra)
+            if done_probe or it >= aitken_iter or (first_record and it == 0):
+                rr = record(x, ic_full=ic_a)
+                if (ok(rr) and not jumped(x, rr)) or nrec >= max_record:
+                    return
+                ra = rr
+            s_a, e_a = dict(ra["ic"]), dict(ra["end"])
+            it += 1
+
+    if init_ic and nodes:
+        # continuation: every node from the settled end state of a neighbouring drive level
+        ic0 = dict(init_ic)
+        if vout_guess is not None and init_ic.get("vout"):
+            f = vout_guess / init_ic["vout"]
+            ic0 = {k: (v * f if re.match(r"(vout|x1\.[ab]\d+)$", k) else v) for k, v in ic0.items()}
+        aitken(ic0, tag="c", first_record=trust_guess)
+        return finish()
+
+    seq = []      # (x, fval) of every run
+    x = vout_guess
+    r = record(x) if trust_guess else probe(x)
+    seq.append((x, fval(x, r)))
+    if not (trust_guess and ok(r) and not jumped(x, r)):
+        # probe phase: the root to the tolerance
+        for _ in range(max_iter):
+            x = step(x, r, seq)
+            r = probe(x)
+            seq.append((x, fval(x, r)))
+            if ok(r) and not jumped(x, r):
+                break
+        if nodes and not (ok(r) and not jumped(x, r)) and aitken_iter:
+            # the output secant alone did not settle (at high drive a shunt limiter pins the output
+            # and the slow bias nodes drift on their own, microseconds): all nodes together
+            aitken(dict(r["ic"]), dict(r["ic"]), dict(r["end"]))
             return finish()
-    else:
-        probe(x0)
-    if len(pts) < 2:
-        s0 = pts[-1][1]
-        probe(max(1e-3, x0 + math.copysign(max((0.02 if trust_guess else 0.1) * x0, 0.02), s0)))
-    # probe phase: the root to half the tolerance
-    for _ in range(max_iter):
-        r = probe(secant(pts))
-        if ok(r) and r["fslope"] == r["slope"]:
-            break
-    # recorded runs from the root estimate
-    xn = secant(pts)
-    while nrec < max_record:
-        r = record(xn)
-        if ok(r):
-            break
-        xn = secant(recs) if len(recs) >= 2 and recs[-1][0] != recs[-2][0] else newton_from_probes(*recs[-1])
+        # recorded runs from the root estimate
+        x = step(x, r, seq)
+        while nrec < max_record:
+            r = record(x)
+            seq.append((x, fval(x, r)))
+            if ok(r) and not jumped(x, r):
+                break
+            x = step(x, r, seq)
     return finish()
 
 

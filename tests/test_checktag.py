@@ -55,8 +55,17 @@ def test_evaluate_flags_unsettled_and_coverage():
     v, _ = ct.evaluate(pts, 0.46, rowmap, "c", set(rowmap))
     assert all(x.ok for x in v) and {x.row for x in v} == {"vout_at_m14", "pce_span", "pce_peak",
                                                             "vx_error", "stress", "fwd_sb"}
+    # an unsettled point taints exactly the rows it decides: -20.5 dBm brackets the Vx range's lower end
     pts[5]["settled"] = False
-    v, _ = ct.evaluate(pts, 0.46, rowmap, "c", set(rowmap))
-    assert not any(x.ok for x in v) and "unsettled" in v[0].condition
+    v = {x.row: x for x in ct.evaluate(pts, 0.46, rowmap, "c", set(rowmap))[0]}
+    assert not v["vx_error"].ok and "unsettled point(s) at -20.5 dBm" in v["vx_error"].condition
+    assert all(x.ok for r, x in v.items() if r != "vx_error")
+    # ... and -14.5 dBm brackets -14 dBm (vout_at_m14); the stress maximum decides stress
+    pts[5]["settled"] = True
+    pts[11]["settled"] = False
+    pts[23]["vds_max"] = 2.0
+    pts[23]["settled"] = False
+    v = {x.row: x for x in ct.evaluate(pts, 0.46, rowmap, "c", set(rowmap))[0]}
+    assert {r for r, x in v.items() if not x.ok} == {"vout_at_m14", "stress"}
     v, _ = ct.evaluate(pts[:-3], 0.46, rowmap, "c", {"pce_peak"})
     assert not v[0].ok and "covers" in v[0].condition

@@ -98,8 +98,14 @@ def base_blk():
 
 
 @pytest.fixture(scope="module")
-def base(base_blk):
-    return gate(base_blk, "base")
+def base(base_blk, tag_short):
+    """Unfaulted verdicts at tt 27 C: from the session's short spec gate (same benches, step and
+    rows), unless STAGERECT_FAULT_VARIANT names another variant (then simulated here)."""
+    if "STAGERECT_FAULT_VARIANT" in os.environ:
+        return gate(base_blk, "base")
+    from types import SimpleNamespace
+    return {v["row"]: SimpleNamespace(**v) for v in tag_short["verdicts"]
+            if v["condition"].split(" [")[0] == "tt 27C" and v["row"] in ROWS}
 
 
 def fails(vs):
