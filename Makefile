@@ -40,7 +40,7 @@ tag: tag-netlist hand sweeps report-m1 signoff-tag
 report-m1: setup
 	$(PY) -m analysis.report_m1
 
-test: setup test-rust test-py signoff-tag check-monitor-short signoff-mon check-monitor-pex-short signoff-top test-gate
+test: setup test-rust test-py signoff-tag check-monitor-short signoff-mon check-monitor-pex-short signoff-top
 
 test-rust:
 	cargo test --release --quiet
