@@ -219,7 +219,11 @@ def main():
 
         def one(job):
             name, nl, d = job
-            r = rb.bench(nl, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, d)
+            try:
+                r = rb.bench(nl, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, d)
+            except Exception as e:  # a timed-out or failed ngspice run: report it, keep the other rows
+                print(f"pex_bench: {name} FAILED: {str(e).splitlines()[0][:200]}", flush=True)
+                return name, None
             print(f"pex_bench: {name} done (Vout {r.vout:.4f} V)", flush=True)
             return name, r
 
@@ -227,6 +231,9 @@ def main():
             rows = list(ex.map(one, jobs))
         print(f"tt 27 C, A = {a.amp} V at {blk.freq / 1e6:g} MHz, RL {blk.rl:g} ohm, CL {blk.cl:g} F")
         for name, r in rows:
+            if r is None:
+                print(f"  {name:40s} FAILED (see above)")
+                continue
             print(f"  {name:40s} Vout {r.vout:.4f} V  Pin {r.pin_dbm:7.2f} dBm  PCE {100 * r.pce:5.2f} %  "
                   f"settled {r.settled} (err {r.settle_err_v * 1e3:.2f} mV)")
     if a.json:
@@ -234,9 +241,9 @@ def main():
         Path(a.json).write_text(json.dumps({
             "cond": "tt 27 C", "amp_v": a.amp, "freq_hz": blk.freq, "rl_ohm": blk.rl, "cl_f": blk.cl,
             "rows": [{"name": n, "vout": r.vout, "pin_dbm": r.pin_dbm, "pce": r.pce, "settled": r.settled,
-                      "settle_err_v": r.settle_err_v} for n, r in rows],
+                      "settle_err_v": r.settle_err_v} if r else {"name": n, "failed": True} for n, r in rows],
             "inventory": inv}, indent=1))
-    bad = [n for n, r in rows if not r.settled]
+    bad = [n for n, r in rows if r is None or not r.settled]
     return 1 if bad else 0
 
 if __name__ == "__main__":

@@ -15,6 +15,11 @@ make test    # the tests (CI runs exactly this through .ci/run): cargo, pytest, 
 Other entries: `make signoff-tag` (GDS, LEF, KLayout DRC with the kit's full deck, LVS, guard-ring check,
 area), `make check-tag` / `make check-tag-short` (spec gate over corners), `make mc N=500`, `make faults`
 (planted circuit faults through the spec gate; slow, not yet in CI).
+Layout: `make signoff-mon` / `make signoff-top` (monitor and top cell), `make pex-tag` (Magic C and R+C
+extraction + the n-well junctions Magic lacks), `make pex-bench` (one tt 27 C bench point, schematic vs
+extracted), `make report-layout [GATE=1]` (generated `reports/tag_layout.md`: DRC per rule, LVS, guard
+rings, areas, LEF pins, extraction inventory; GATE=1 adds the spec gate on schematic and extracted
+netlists side by side, slow), `make layout-png` (`docs/img/layout_tag.png`).
 
 ## Status (see docs/ and the issues)
 - Milestone 1 (hand analysis, fixed spec tables): `docs/milestone1.md`, `spec/*.toml`.
