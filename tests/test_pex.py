@@ -117,3 +117,22 @@ print v(vout) v(x1.a3)
     assert "singular" not in log.lower(), log[-2000:]
     v = float(re.search(r"v\(vout\)\s*=\s*([-0-9.e+]+)", log).group(1))
     assert 1.0 < v < 2.5, log[-1500:]
+
+
+def test_post_layout_bench_point(pex):
+    """Short post-layout bench: one settled point (tt 27 C, A = 0.4 V, 200 recorded cycles) on the schematic
+    and on the extracted C + junction netlist side by side (verify/pex_bench.py, 2 ngspice jobs, ~3 min on
+    2 cores). Both must settle; the layout may cost some output voltage (measured 2026-12-16: Vout 2.116 ->
+    1.753 V, PCE 58.7 -> 56.7 %) but PCE must stay within 10 % of the schematic's: a guard against a layout
+    change that adds gross parasitics. The spec rows after extraction: make report-layout GATE=1."""
+    js = OUT / "bench.json"
+    p = subprocess.run([PY, "verify/pex_bench.py", "--schematic", TAG / "tag.spice", "--raw",
+                        OUT / "tag_rect_pex_c_wells.spice", "--amp", "0.4", "--out", OUT, "--json", js],
+                       cwd=REPO, env=ENV, capture_output=True, text=True)
+    print(p.stdout[-1500:])
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    rows = json.loads(js.read_text())["rows"]
+    sch, ext = rows[0], rows[1]
+    assert sch["settled"] and ext["settled"]
+    assert ext["pce"] >= 0.9 * sch["pce"], (sch, ext)
+    assert 0.5 * sch["vout"] < ext["vout"] <= sch["vout"] * 1.02, (sch, ext)
