@@ -6,6 +6,21 @@ override the binary with `$KLAYOUT`), reads the leaf GDS + `leaves.json` (bbox, 
 poly, cmim plates) and writes `build/<v>/<v>.gds`, top cell `<v>_rect`. Same parameters, same bytes
 (fixed GDS dates; cargo test `gds_bytes_are_deterministic`).
 
+Manufacturing grid (5 nm, the deck's `*_Offgrid` rules): every coordinate the generator computes is a
+grid multiple. Centres (`Rect::cx/cy`) round down to the grid and contact/via rows (`Shapes::cut_row`)
+place their first cut on grid, so odd spans no longer put cuts 2.5 nm off (the substrate ring of the
+2026-12-16 [aux] sizes had 2998 Cont 2 nm off: `cont_drw_Offgrid` 11992). `layout::to_bytes` refuses a
+library with any vertex, placement origin or label off grid (or a rotation that is not a multiple of
+90 degrees), and `leaf_of` refuses device sizes the PCells would snap (W per finger, L, cap and rhigh W/L
+not on the grid, e.g. lim_w_um = 317 with ng = 7: 45.2857 um per finger), naming the nearest sizes; such
+a size would fail LVS on the device size. `verify/offgrid.py` checks the flattened GDS in every sign-off
+target (texts only on x/25 label layers: the PCells' annotation texts are not mask data). Checked DRC 0 /
+LVS match with `--set` alternatives: aux.diode_w_um=0.3 diode_l_um=20; lim_ng=32 sink_w_um=1.0;
+diode_w_um=0.33 lim_w_um=317.1 lim_ng=7; sink 1.37/3.33 main 31.5/ng 7; caps 24.33/21.17, gate caps
+7.77 x 5.13; lim_sink_l 1.13, startup_w 2.21, lim_diode_l 7.77. Cargo tests:
+`every_shape_on_grid_for_any_leaf_size`, `cut_rows_and_centres_snap_to_grid`, `off_grid_layout_is_refused`,
+`device_sizes_between_grid_points_are_refused`.
+
 Drawn by the generator (crates/stagerect/src/layout/):
 - MOS row in netlist order; per device a tile: gate poly bar + poly contact (PCells draw none), S strips
   extended down to a Metal2 bar, D strips up to a Metal2 bar, tap ring (Activ + Cont + Metal1, width
@@ -77,17 +92,28 @@ What Magic's netlist has / lacks (kit 0.3.0 extract tech), and what we add:
      the kit's sidewall form stops ngspice's transient ("Timestep too small") as soon as the junction is
      driven forward (checked on a one-diode deck). The model text is appended after the top subckt.
   4. In the R+C netlist the junction sits on the bulk subnode of a PMOS finger of the well's net.
-  On tag (variants/tag.toml of this date): 23 wells, 2178.8 um2, 892.3 um perimeter, on 11 nets; all
-  junctions together 0.70 pF at 0 V (27 C), reverse current 0.05 pA at 27 C and 4.6 nA at 125 C
-  (1-2 V, gmin off). 4.6 nA is about 0.2 % of the 2 uA load current at 2 V but comparable to the
-  aux network's ~7 nA bias currents: that is what the 125 C post-layout rows have to show.
+  On tag (variants/tag.toml of 2026-12-16, first_gate diode, 0.6u/14u aux diodes): 28 wells, 3539.7 um2,
+  1332.6 um perimeter, on 25 nets; all junctions together 1.03 pF at 0 V (27 C), reverse current 0.07 pA
+  at 27 C and 7.0 nA at 125 C (1-2 V, gmin off). 7 nA is about 0.3 % of the 2 uA load current at 2 V but
+  of the order of the aux network's nA bias currents: that is what the 125 C post-layout rows must show.
 - The 1 TOhm tie stays: the only capacitor-only node is Magic's node of the substrate under the rhigh body
   (`a_111000_40#`, 0.13 pF to vss), not a well, so the junctions do not remove the need for it.
   `pex_bench.py` puts it inside the top subckt (it used to land in the first `.ends` of the file).
-Inventory (tag_rect, this date): 86 sg13_hv_pmos + 88 sg13_hv_nmos fingers (one X per finger), 19 cap_cmim,
-1 rhigh; C only: 177 C, 28 to vss (888 fF); R+C: 808 C (989 fF to vss), 4730 R; + 23 junctions.
-Bench point tt 27 C, A = 0.4 V (`make pex-bench`): schematic Vout 2.193 V / PCE 58.4 %; C only 1.949 V /
-57.5 %; C + junctions: see reports/tag_layout.md.
+Inventory (tag_rect, 2026-12-16): 91 sg13_hv_pmos + 56 sg13_hv_nmos fingers (one X per finger), 20 cap_cmim,
+1 rhigh; C only: 180 C, 32 to vss (954 fF); R+C: 1081 C (888 fF to vss), 5108 R; + 28 junctions.
+Bench point tt 27 C, A = 0.4 V (`make pex-bench`, 200 recorded cycles, all settled):
+
+| netlist | Vout (V) | Pin (dBm) | PCE (%) |
+|---|---|---|---|
+| schematic | 2.116 | -21.18 | 58.7 |
+| extracted C | 1.902 | -22.18 | 59.8 |
+| extracted C + junctions | 1.753 | -22.66 | 56.7 |
+
+The well junctions cost more output voltage at this drive than all of Magic's wiring C (-7 % against
+-10 %). The R + C + junction netlist (5108 R) is ~3x slower per bench than C only (an 80-cycle probe took
+~2.5 min against ~50 s at a load of 12 on 8 cores) and ran into the runner's 600 s ngspice time-out at a
+load of 20: its row is missing above. `tests/test_pex.py` runs the
+schematic and C + junction point in CI (both must settle, extracted PCE >= 0.9 x schematic).
 Not yet: cap-row wrapping; the post-layout rows at corners through the spec gate (`make report-layout
 GATE=1`, slow: see reports/tag_layout.md).
 
