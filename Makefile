@@ -72,7 +72,8 @@ MON_PEX_D = build/$(SIGNOFF_V)_mon/pex
 MON_PEX = $(MON_PEX_D)/$(SIGNOFF_V)_mon_pex_c_wells.spice
 check-monitor: setup
 	rc=0; $(MAKE) --no-print-directory check-monitor-pex || rc=$$?; \
-	$(PY) -m analysis.checkmon --full --pex-json $(MON_PEX_D)/checkmon_pex.json --report reports/monitor.md || rc=$$?; \
+	$(PY) -m analysis.checkmon --full --pex-json $(MON_PEX_D)/checkmon_pex.json --report reports/monitor.md \
+	    --json build/checkmon/full.json || rc=$$?; \
 	exit $$rc
 
 check-monitor-short: setup

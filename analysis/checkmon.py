@@ -52,6 +52,7 @@ from . import spec as specmod
 
 OUT = runner.BUILD / "checkmon"
 STARTUP_TR = (1e-6, 1e-4, 1e-2)
+RAMP_TR = 3.0     # threshold ramp 0 -> 1.6 V (and back to 0.6 V) in this time: slow enough to be static (docs)
 SHORT_MC = 10
 FULL_MC = 40
 RATING_V = 3.6
@@ -155,7 +156,8 @@ def run_ratings(mos: str, temp: float, over: dict, root: Path, vhi=RATING_V, tr=
             "vdd_max": float(np.max(v("vdd"))), "excess_over_rail": worst[0] - float(np.max(v("vdd")))}
 
 
-def run_gate(conds, mc_n, st_conds, rat_conds, over, outdir: Path, want: set, mc_conds=None, cellsrc=None):
+def run_gate(conds, mc_n, st_conds, rat_conds, over, outdir: Path, want: set, mc_conds=None, cellsrc=None,
+             ramp_tr=RAMP_TR, rate_trs=()):
     """Simulate everything in one pool; return (verdicts, data).
 
     ``mc_conds`` are the (corner, temperature) pairs that get ``mc_n`` mismatch runs each (default: tt 27)."""
@@ -167,15 +169,22 @@ def run_gate(conds, mc_n, st_conds, rat_conds, over, outdir: Path, want: set, mc
         if (c, t) not in conds:
             ramp_conds.append(mon.Cond(c, "res_typ", t))
     mcs_c = [mon.Cond(f"{c}_mismatch", "res_typ_mismatch", t, s) for c, t in mc_conds for s in range(1, mc_n + 1)]
-    jobs = [(c.tag, (lambda c=c: mon.run_ramp(c, over, root=outdir, cellsrc=cellsrc))) for c in ramp_conds + mcs_c]
+    jobs = [(c.tag, (lambda c=c: mon.run_ramp(c, over, tr=ramp_tr, root=outdir, cellsrc=cellsrc))) for c in ramp_conds + mcs_c]
     if "ratings" in want:
         jobs += [(f"ratings_{c}_{t:g}", (lambda c=c, t=t: run_ratings(c, t, over, outdir)))
                  for c, t in rat_conds]
+    # ramp-rate dependence (INFO): the first condition again with faster threshold ramps
+    rate_ct = ("mos_tt", 27.0) if ("mos_tt", 27.0) in conds else (conds[0] if conds else None)
+    rate_c = mon.Cond(rate_ct[0], "res_typ", rate_ct[1]) if rate_ct else None
+    jobs += [(f"rate_{tr:g}", (lambda tr=tr: dict(mon.run_ramp(rate_c, over, tr=tr, root=Path(outdir) / f"rate_{tr:g}",
+                                                              cellsrc=cellsrc), tr=tr)))
+             for tr in (rate_trs if rate_c else ())]
     t0 = time.time()
     res = runner.pool(jobs, "checkmon ramps")
     ramps = res[:len(ramp_conds)]
     mcs = res[len(ramp_conds):len(ramp_conds) + len(mcs_c)]
-    rats = res[len(ramp_conds) + len(mcs_c):]
+    rates = [r for r in res if "tr" in r and "max_v" not in r]
+    rats = [r for r in res[len(ramp_conds) + len(mcs_c):] if "max_v" in r]
     byc = {(r["mos"], r["temp"]): r for r in ramps}
     st = []
     if "startup" in want or "startup_end" in want:
@@ -215,8 +224,12 @@ def run_gate(conds, mc_n, st_conds, rat_conds, over, outdir: Path, want: set, mc
         judge("startup_end", s["pg_final"] / s["vdd_final"], cn)
     info = [specmod.judge(rowmap["ratings"], r["max_v"], f"{cond_name(r['mos'], r['temp'])} ({r['device']} "
                           f"{r['what']}, {1e3 * r['excess_over_rail']:+.2f} mV over the rail)") for r in rats]
-    data = {"ramps": ramps, "mc": mcs, "mc_conds": [list(x) for x in mc_conds], "startup": st, "ratings": rats,
-            "runtime_s": dt, "overrides": over, "info": info, "cell": str(cellsrc) if cellsrc else None}
+    if rate_ct and rates:
+        rates.append(dict(byc[rate_ct], tr=ramp_tr))
+    data = {"rates": sorted(rates, key=lambda r: r["tr"]), "ramp_tr": ramp_tr, "ramps": ramps, "mc": mcs, "mc_conds": [list(x) for x in mc_conds], "startup": st, "ratings": rats,
+            "runtime_s": dt, "overrides": over, "info": info, "cell": str(cellsrc) if cellsrc else None,
+            "cell_rel": (str(Path(cellsrc).resolve().relative_to(runner.REPO)) if cellsrc and
+                         Path(cellsrc).resolve().is_relative_to(runner.REPO) else None)}
     return V, data, rowmap
 
 
@@ -308,11 +321,69 @@ def worst_lines(verdicts) -> list[str]:
     return L
 
 
-def report_md(args, verdicts, data, form, title="Spec gate: rail monitor (schematic)", cmd=None) -> str:
+def pex_section(pex: dict, data: dict) -> list[str]:
+    """Post-layout figures (a checkmon --cell --json run) beside the schematic ones of the same conditions."""
+    pv = pex["verdicts"]
+    nfail = sum(not v["ok"] for v in pv)
+    L = ["## Post-layout (extracted netlist) beside the schematic", "",
+         f"Extracted cell: `{pex.get('cell_rel') or pex.get('cell')}` (`make check-monitor-pex`: Magic extraction by "
+         "verify/pex.sh of the generated tag_mon GDS, plus the n-well/substrate junction of verify/pex_wells.py), "
+         "run through the same benches and rows. "
+         f"**Post-layout result: {'FAIL' if nfail else 'PASS'}** ({len(pv) - nfail} of {len(pv)} checks pass).", ""]
+    sch = {(r["mos"], r["temp"]): r for r in data["ramps"]}
+    L += ["| condition | vth_rise V sch / pex | vth_fall V sch / pex | hyst mV sch / pex | Iq@1.2 V nA sch / pex | "
+          "PG@0.7 V mV sch / pex |", "|---|---|---|---|---|---|"]
+    for r in pex["ramps"]:
+        s_ = sch.get((r["mos"], r["temp"]))
+        def f(k, scale=1.0, fmt=".4f"):
+            a = format(scale * s_[k], fmt) if s_ else "-"
+            return f"{a} / {format(scale * r[k], fmt)}"
+        L.append(f"| {cond_name(r['mos'], r['temp'])} | {f('vth_rise')} | {f('vth_fall')} | {f('hyst', 1e3, '.1f')} | "
+                 f"{f('iq', 1e9, '.1f')} | {f('pg_0v7', 1e3, '.2f')} |")
+    if pex["mc"]:
+        gs, gp = mc_groups(data), mc_groups(pex)
+        L += ["", "| mismatch condition | runs sch / pex | vth_rise min..max V sch | pex | sigma mV sch / pex |",
+              "|---|---|---|---|---|"]
+        for key, rs in gp.items():
+            vp = np.array([r["vth_rise"] for r in rs])
+            ss_ = gs.get(key, [])
+            vs = np.array([r["vth_rise"] for r in ss_[:len(rs)]]) if ss_ else np.array([])
+            sch_rng = f"{vs.min():.4f}..{vs.max():.4f}" if len(vs) else "-"
+            sch_sd = f"{1e3 * vs.std(ddof=1):.1f}" if len(vs) > 1 else "-"
+            L.append(f"| {cond_name(key[0] + '_mismatch', key[1])} | {len(vs)} / {len(vp)} | {sch_rng} | "
+                     f"{vp.min():.4f}..{vp.max():.4f} | {sch_sd} / {1e3 * vp.std(ddof=1):.1f} |")
+        L += ["", "(sch: the first seeds of that condition above. The extracted netlist lists its devices in another "
+              "order and MN2's units as separate instances, so one seed draws differently there: compare the ranges "
+              "and sigmas, not run by run.)"]
+    if pex["startup"]:
+        L += ["", "| start-up condition | tr s | max PG/rail below vth_fall sch / pex | final PG V pex |", "|---|---|---|---|"]
+        ss_ = {(x["mos"], x["temp"], x["tr"]): x for x in data["startup"]}
+        for x in pex["startup"]:
+            y = ss_.get((x["mos"], x["temp"], x["tr"]))
+            L.append(f"| {cond_name(x['mos'], x['temp'])} | {x['tr']:g} | "
+                     f"{(format(y['max_pg_frac_below_fall'], '.3f') if y else '-')} / {x['max_pg_frac_below_fall']:.3f} | "
+                     f"{x['pg_final']:.3f} |")
+    if len(pex.get("rates", [])) > 1:
+        rs_ = {(r["mos"], r["temp"], r["tr"]): r for r in data.get("rates", [])}
+        L += ["", "| ramp-rate (INFO) condition | ramp s | vth_rise V sch / pex | hyst mV sch / pex |", "|---|---|---|---|"]
+        for r in pex["rates"]:
+            y = rs_.get((r["mos"], r["temp"], r["tr"]))
+            L.append(f"| {cond_name(r['mos'], r['temp'])} | {r['tr']:g} | "
+                     f"{(format(y['vth_rise'], '.4f') if y else '-')} / {r['vth_rise']:.4f} | "
+                     f"{(format(1e3 * y['hyst'], '.1f') if y else '-')} / {1e3 * r['hyst']:.1f} |")
+    L += ["", "Post-layout worst case per row:", ""]
+    L += worst_lines([specmod.Verdict(**v) for v in pv])
+    fails = [specmod.Verdict(**v) for v in pv if not v["ok"]]
+    if fails:
+        L += ["", "Failing post-layout checks:", ""] + table(fails)
+    return L + [""]
+
+
+def report_md(args, verdicts, data, form, title="Spec gate: rail monitor (schematic)", cmd=None, pex=None) -> str:
     fails = [v for v in verdicts if not v.ok]
     sizes = mon.sizes(mon.VARIANT, data["overrides"])
     cmd = cmd or f"python -m analysis.checkmon --{form}"
-    cellnote = (f"Cell: the extracted netlist `{data['cell']}`." if data.get("cell") else
+    cellnote = (f"Cell: the extracted netlist `{data.get('cell_rel') or data['cell']}`." if data.get("cell") else
                 f"Cell: `tag_mon` from `{mon.VARIANT.relative_to(runner.REPO)}` [monitor] through our netlister.")
     L = [f"# {title}", "",
          f"Generated by `{cmd}`; do not edit. {cellnote}", "",
@@ -333,12 +404,23 @@ def report_md(args, verdicts, data, form, title="Spec gate: rail monitor (schema
         cn = cond_name(r["mos"], r["temp"])
         L.append(f"| {cn} | {r['vth_rise']:.4f} | {r['vth_fall']:.4f} | {1e3 * r['hyst']:.1f} | "
                  f"{1e9 * r['iq_up_1v2']:.1f} / {1e9 * r['iq_dn_1v2']:.1f} | {1e3 * r['pg_0v7']:.2f} |")
+    if len(data.get("rates", [])) > 1:
+        L += ["", "## Ramp-rate dependence (INFO, not gated)", "",
+              f"The rows use a threshold ramp of 0 -> 1.6 V in {data['ramp_tr']:g} s (static within ~2 mV). The "
+              "comparator runs on nA: on faster ramps it trips late in both directions (thresholds move with the "
+              "ramp, the hysteresis grows).", "",
+              "| condition | ramp 0 -> 1.6 V s | rail slope V/ms | vth_rise V | vth_fall V | hyst mV |", "|---|---|---|---|---|---|"]
+        for r in data["rates"]:
+            L.append(f"| {cond_name(r['mos'], r['temp'])} | {r['tr']:g} | {1.6 / r['tr'] / 1e3:.3g} | {r['vth_rise']:.4f} | "
+                     f"{r['vth_fall']:.4f} | {1e3 * r['hyst']:.1f} |")
     if data["startup"]:
         L += ["", "## Start-up (0 -> 3.3 V)", "", "| condition | tr s | vth_fall used V | max PG/rail below vth_fall | "
               "max PG below vth_fall V | final PG V |", "|---|---|---|---|---|---|"]
         for s in data["startup"]:
             L.append(f"| {cond_name(s['mos'], s['temp'])} | {s['tr']:g} | {s['vfall']:.4f} | "
                      f"{s['max_pg_frac_below_fall']:.3f} | {s['max_pg_below_fall']:.3f} | {s['pg_final']:.3f} |")
+    if pex:
+        L += [""] + pex_section(pex, data)
     if data["ratings"]:
         L += ["", f"## Device ratings (rail 0 -> {RATING_V} V in 1 ms, hold 3 ms; INFO, not gated)", "",
               "| condition | max abs Vds, Vgs V | device | excess over the rail mV |", "|---|---|---|---|"]
@@ -363,11 +445,18 @@ def main(argv=None):
                                        "(default: every ramp condition)")
     ap.add_argument("--startup-conds", help="start-up conditions, e.g. tt:27 ('none' = skip)")
     ap.add_argument("--rows", help="only these row ids (comma separated)")
+    ap.add_argument("--rate-ms", default=None,
+                    help="extra threshold ramps (ms, comma separated) at tt 27 C (else the first condition), INFO "
+                         "(default 10,300 for --full and --cell, none otherwise)")
+    ap.add_argument("--ramp-ms", type=float, default=RAMP_TR * 1e3,
+                    help=f"threshold ramp time 0 -> 1.6 V in ms (default {RAMP_TR * 1e3:g})")
     ap.add_argument("--no-ratings", action="store_true")
     ap.add_argument("--cell", help="extracted netlist holding the monitor subckt (ports vdd pg vss): post-layout gate")
     ap.add_argument("--title", help="report title")
     ap.add_argument("--out", default=None, help="run directory (default build/checkmon/<form>)")
     ap.add_argument("--report", help="write a markdown report here")
+    ap.add_argument("--render", metavar="JSON", help="no simulation: write --report from a saved --json of a run")
+    ap.add_argument("--pex-json", help="JSON of a post-layout run (--cell ... --json): its figures go into the report")
     ap.add_argument("--json", help="write verdicts and figures as JSON here")
     a = ap.parse_args(argv)
 
@@ -393,6 +482,15 @@ def main(argv=None):
     if "ratings" not in want:
         rat = []
     over = parse_sets(a.set)
+    if a.render:
+        saved = json.loads(Path(a.render).read_text())
+        verdicts = [specmod.Verdict(**v) for v in saved.pop("verdicts")]
+        saved["info"] = [specmod.Verdict(**v) for v in saved.get("info", [])]
+        pex = json.loads(Path(a.pex_json).read_text()) if a.pex_json and Path(a.pex_json).is_file() else None
+        cmd = saved.get("cmd") or "python -m analysis.checkmon"
+        Path(a.report).write_text(report_md(a, verdicts, saved, form, a.title or "Spec gate: rail monitor (schematic)",
+                                            cmd, pex))
+        return 1 if any(not v.ok for v in verdicts) else 0
     cellsrc = Path(a.cell).resolve() if a.cell else None
     outdir = Path(a.out) if a.out else OUT / (form + ("_pex" if cellsrc else ""))
     print(f"checkmon: {form} form, {len(conds)} ramp conditions, {mc_n} mismatch runs at each of {len(mc_conds)} "
@@ -400,7 +498,10 @@ def main(argv=None):
           f"{runner.nproc()} jobs" + (f"; overrides {over}" if over else "") + (f"; cell {a.cell}" if a.cell else ""),
           file=sys.stderr, flush=True)
     try:
-        verdicts, data, _ = run_gate(conds, mc_n, st, rat, over, outdir, want, mc_conds, cellsrc)
+        rate_ms = a.rate_ms if a.rate_ms is not None else ("10,300" if (a.full or a.cell) else "")
+        rate_trs = [float(x) * 1e-3 for x in rate_ms.split(",") if x.strip()]
+        verdicts, data, _ = run_gate(conds, mc_n, st, rat, over, outdir, want, mc_conds, cellsrc, a.ramp_ms * 1e-3,
+                                     rate_trs)
     except (runner.SpiceError, RuntimeError) as e:
         print(f"checkmon: simulation error: {e}", file=sys.stderr)
         return 2
@@ -416,14 +517,22 @@ def main(argv=None):
             print(f"FAIL {v.row} {v.condition}: {v.measured:.4g} (margin {v.margin:+.4g})")
     print(f"\n{'FAIL' if fails else 'PASS'}: {len(fails)} of {len(verdicts)} checks fail; "
           f"{data['runtime_s']:.0f} s simulation")
+    cmd = "python -m analysis.checkmon " + " ".join(argv if argv is not None else sys.argv[1:])
+    data["cmd"] = cmd
     if a.report:
-        cmd = "python -m analysis.checkmon " + " ".join(argv if argv is not None else sys.argv[1:])
         Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+        pex = None
+        if a.pex_json:
+            if Path(a.pex_json).is_file():
+                pex = json.loads(Path(a.pex_json).read_text())
+            else:
+                print(f"checkmon: no post-layout JSON {a.pex_json}; report without it", file=sys.stderr)
         Path(a.report).write_text(report_md(a, verdicts, data, form, a.title or
-                                            "Spec gate: rail monitor (schematic)", cmd))
+                                            "Spec gate: rail monitor (schematic)", cmd, pex))
     if a.json:
         Path(a.json).parent.mkdir(parents=True, exist_ok=True)
-        Path(a.json).write_text(json.dumps({"verdicts": [v.__dict__ for v in verdicts], **data},
+        out = dict(data, info=[v.__dict__ for v in data["info"]])
+        Path(a.json).write_text(json.dumps({"verdicts": [v.__dict__ for v in verdicts], **out},
                                            indent=1, default=float))
     return 1 if fails else 0
 

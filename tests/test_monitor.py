@@ -62,3 +62,34 @@ def test_bench_templates_fill():
             mos="mos_tt", res="res_typ", cap="cap_typ", temp=27, seed=1, cell="tag.spice", sub="tag_mon",
             vhi=1.6, vlo=0.6, tr=1e-3, th=2e-3, t2=3e-3, t3=4e-3, tstep=1e-6, tmax=1e-5, out="x.txt")
         assert "X1 vdd pg 0 tag_mon" in text and ".include tag.spice" in text
+
+
+def test_iq_leaves_out_the_switching_transient():
+    # the rising threshold lands on 1.2 V; a 2 us crowbar spike there must not be read as Iq
+    t, vdd, pg, idd = _record(vr=1.2)
+    t = t * 1e-3   # 2 ms record, 0.5 us steps: the 20 us guard spans many samples
+    k = int(np.argmin(np.abs(vdd[: len(vdd) // 2] - 1.2)))
+    spike = idd.copy()
+    spike[k - 1:k + 2] -= 400e-9
+    r = monitor.analyse_ramp(t, vdd, pg, spike)
+    assert r["iq_up_1v2"] == pytest.approx(30e-9, rel=0.02)
+
+
+def test_extracted_cell_maps_ports_by_name(tmp_path):
+    src = tmp_path / "x_pex.spice"
+    src.write_text("* magic\n.subckt tag_mon pg vss vdd\nX1 pg vss vdd vdd sg13_hv_pmos w=1u l=1u\n.ends\n")
+    (tmp_path / "run").mkdir()
+    f, sub = monitor.cell(tmp_path / "run", cellsrc=src)
+    text = (tmp_path / "run" / f).read_text()
+    assert sub == "tag_mon_bench"
+    assert ".subckt tag_mon_bench vdd pg vss\nXc pg vss vdd tag_mon\n" in text
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt tag_mon a b c\n.ends\n")
+    with pytest.raises(RuntimeError, match="no port vdd"):
+        monitor.extracted_cell(tmp_path, bad)
+
+
+def test_cond_corner_and_mismatch():
+    c = monitor.Cond("mos_ss_mismatch", "res_typ_mismatch", 125.0, 3)
+    assert c.corner == "mos_ss" and c.mismatch and c.cap == "cap_typ_mismatch"
+    assert not monitor.Cond().mismatch

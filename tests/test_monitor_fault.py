@@ -69,3 +69,27 @@ def test_checkmon_helpers(tmp_path):
                  ".subckt t_mon vdd pg vss\nXMP1 n1 pb vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=1\n"
                  "XR1 ns vss vss rhigh w=0.5u l=540u b=9 m=1\n.ends t_mon\n")
     assert checkmon.mon_devices(p, "t_mon") == [("MP1", "sg13_hv_pmos", "n1", "pb", "vdd", "vdd")]
+
+
+def _ramp(mos, temp, vr, seed=1):
+    return {"mos": mos, "res": "res_typ", "temp": temp, "seed": seed, "vth_rise": vr, "vth_fall": vr - 0.11,
+            "hyst": 0.11, "iq": 40e-9, "iq_up_1v2": 40e-9, "iq_dn_1v2": 41e-9, "pg_0v7": 1e-3}
+
+
+def test_report_has_mismatch_and_post_layout_sections():
+    from analysis import spec as specmod
+    row = next(r for r in specmod.rows("monitor") if r["id"] == "vth_rise")
+    ramps = [_ramp("mos_tt", 27.0, 1.20), _ramp("mos_ss", 125.0, 1.27)]
+    mc = [_ramp("mos_ss_mismatch", 125.0, 1.27 + 0.01 * s, s) for s in (1, 2, 3)]
+    verdicts = [specmod.judge(row, r["vth_rise"], checkmon.cond_name(r["mos"], r["temp"])) for r in ramps]
+    verdicts += [specmod.judge(row, r["vth_rise"], checkmon.cond_name(r["mos"], r["temp"], r["seed"])) for r in mc]
+    data = {"ramps": ramps, "mc": mc, "startup": [], "ratings": [], "runtime_s": 1.0, "overrides": {}, "info": [],
+            "rates": [], "ramp_tr": 3.0, "cell": None}
+    # seed 3 (1.30 V) fails the 1.296 V limit and is listed with its margin
+    assert [v.ok for v in verdicts] == [True, True, True, True, False]
+    pex = dict(data, verdicts=[v.__dict__ for v in verdicts[:2]], cell="build/x.spice", cell_rel="build/x.spice")
+    md = checkmon.report_md(None, verdicts, data, "full", pex=pex)
+    assert "| ss_mismatch 125 C | 3 | 1.2800 | 1.3000 |" in md
+    assert "FAIL (1 of 3)" in md and "Failing mismatch runs" in md
+    assert "## Post-layout (extracted netlist) beside the schematic" in md
+    assert "| ss 125 C | 1.2700 / 1.2700 |" in md

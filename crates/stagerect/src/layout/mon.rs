@@ -271,9 +271,14 @@ pub fn build_block(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
         order = rest;
     }
     let shelf_top = if shelves { y - SHELF_GAP } else { 0 };
-    // tracks: ports first, then first use
+    // tracks: ports first (the supplies vdd, vss first, then the other ports, so that an output
+    // such as pg runs beside vss, not beside the rail: over a 3 mm channel the pg/vdd coupling
+    // (157 fF against 285 fF to vss) held an undriven pg at 0.47 of a slowly rising rail in the
+    // extracted start-up bench), then first use
     let mut count: BTreeMap<String, usize> = BTreeMap::new();
-    let mut names: Vec<String> = c.ports.clone();
+    let is_supply = |n: &String| n == "vdd" || n == "vss";
+    let mut names: Vec<String> = c.ports.iter().filter(|n| is_supply(n)).cloned().collect();
+    names.extend(c.ports.iter().filter(|n| !is_supply(n)).cloned());
     for t in terms.iter().chain(up_terms.iter()) {
         *count.entry(t.net.clone()).or_insert(0) += 1;
         if !names.contains(&t.net) {

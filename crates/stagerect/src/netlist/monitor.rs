@@ -27,6 +27,11 @@ const AUX_PMOS_W_UM: f64 = 0.3;
 const MS2_W_UM: f64 = 1.0;
 const MS2_L_UM: f64 = 2.0;
 
+/// Comparator tail MN6 and second-stage sink MN7: units of the bias current (mirrors of MN1). Two units
+/// cut the extracted cell's lag on a 0.3 s threshold ramp only from 9 to 7 mV for +7 nA of Iq: one unit,
+/// and the thresholds are measured on a ramp slow enough to be static (analysis/checkmon.py RAMP_TR).
+const COMP_M: i64 = 1;
+
 struct B {
     el: Vec<Element>,
 }
@@ -106,11 +111,11 @@ pub fn monitor(v: &Variant) -> Option<Circuit> {
     b.c("--- comparator (o2 high = rail good) ---");
     b.n("MN4", "d4", "vr", "tl", nw, nl, 2);
     b.n("MN5", "o1", "tap", "tl", nw, nl, 2);
-    b.n("MN6", "tl", "n1", "vss", nw, nl, 1);
+    b.n("MN6", "tl", "n1", "vss", nw, nl, COMP_M);
     b.p("MP4", "d4", "d4", "vdd", pw, pl, 1);
     b.p("MP5", "o1", "d4", "vdd", pw, pl, 1);
     b.p("MP6", "o2", "o1", "vdd", pw, pl, 1);
-    b.n("MN7", "o2", "n1", "vss", nw, nl, 1);
+    b.n("MN7", "o2", "n1", "vss", nw, nl, COMP_M);
     b.c("--- reference-ready lock with start-up delay ---");
     b.p("MPR", "nr", "pb", "vdd", AUX_PMOS_W_UM, m.ready_pmos_l_um, 1);
     b.n("MNR", "nr", "vr", "nx", 0.5, m.ready_nmos_l_um, 1);
