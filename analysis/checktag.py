@@ -428,6 +428,30 @@ def vx_opt_job(blk: Block, corner: str, temp: float, rundir: Path):
     return job
 
 
+CACHE = runner.BUILD / "checktag" / "cache"
+
+
+def cached(blk: Block, key: str, fn):
+    """Result of fn() stored under build/checktag/cache/<hash of the netlist text and the bench code>/key.json:
+    a gate run on the same netlist (e.g. the full form after the short one, or the CI fault tests after the
+    short gate) reuses a condition's sweep instead of simulating it again.  STAGERECT_NO_CACHE=1 disables."""
+    import hashlib
+    import os
+    if os.environ.get("STAGERECT_NO_CACHE"):
+        return fn()
+    h = hashlib.sha256(Path(blk.netlist).read_bytes())
+    for f in ("rectbench.py", "checktag.py", "mc.py"):
+        h.update((runner.REPO / "analysis" / f).read_bytes())
+    h.update((runner.REPO / "benches" / "rect_tran.cir").read_bytes())
+    p = CACHE / h.hexdigest()[:16] / f"{key}.json"
+    if p.exists():
+        return json.loads(p.read_text())
+    r = fn()
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(r, default=float))
+    return r
+
+
 def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PIN_LO, PIN_HI)):
     """Sweeps (one pool job per condition), hand-calc Vx optimum, then the MC.  Returns
     (verdicts, infos, raw points, mc, runtime)."""
@@ -446,7 +470,8 @@ def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PI
         # extrapolated from its settled neighbours (a high segment started on its own would first
         # have to find its Pin from an amplitude guess, which the shunt limiter makes poor)
         jobs.append((f"sweep {cond.tag} {lo:g}..{hi:g}",
-                     (lambda c=cond, d=d: sweep_segment(blk, c, lo, hi, step_db, d / "sweep"))))
+                     (lambda c=cond, d=d: cached(blk, f"sweep_{c.tag}_{step_db:g}_{lo:g}_{hi:g}",
+                                                 lambda: sweep_segment(blk, c, lo, hi, step_db, d / "sweep")))))
         keys.append(("sweep", (corner, temp)))
     res = runner.pool(jobs, "checktag")
     by = {}
@@ -465,7 +490,7 @@ def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PI
     if mc_n and "mc_pce_m10" in want:
         from . import mc as mcmod
         tt = raw.get("tt 27C")
-        mc = mcmod.run_mc(blk, mc_n, outdir / "mc", nominal_points=tt)
+        mc = cached(blk, f"mc_{mc_n}", lambda: mcmod.run_mc(blk, mc_n, outdir / "mc", nominal_points=tt))
         verdicts.append(specmod.judge(rowmap["mc_pce_m10"], mc["min"], f"tt 27C MC {mc_n} runs"))
         if mc["unsettled"]:
             verdicts[-1].ok = False
