@@ -241,12 +241,9 @@ def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: P
                 c = np.polyfit([math.log(q["amp"]) for q in near], [math.log(max(q["ic_vout"], 1e-4)) for q in near], 2)
                 guess = float(math.exp(np.polyval(c, math.log(a))))
                 trust = True
-        # continuation: every DUT node starts where the nearest settled point ended (chain nodes and the
-        # output scaled to the guessed output), so the slow internal nodes (gates, reference, limiter)
-        # start near their steady state; rectbench.bench_wave then relaxes all nodes together
-        done = [q for q in pts if q.get("end_ic") and q["settled"]]
-        init = min(done, key=lambda q: abs(math.log(q["amp"] / a)))["end_ic"] if done else None
-        r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", guess, nodes, trust_guess=trust, init_ic=init)
+        # (a full-state continuation with all-node Aitken relaxation was tried and is off: from a
+        # neighbour's state it fell into the dead state at high drive; rectbench.bench_wave init_ic)
+        r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", guess, nodes, trust_guess=trust)
         k += 1
         m = point_metrics(blk, r, w)
         pts.append(m)

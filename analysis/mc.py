@@ -36,7 +36,7 @@ def nominal_amp(blk, outdir: Path, points=None):
         guess = None
         for k in range(6):
             near = min(pts, key=lambda q: abs(q["pin_dbm"] - PIN)) if pts else {}
-            r, _ = ct.settle(blk, rb.Cond(), a, outdir / f"nom{k}", guess, blk.nodes, init_ic=near.get("end_ic"))
+            r, _ = ct.settle(blk, rb.Cond(), a, outdir / f"nom{k}", guess, blk.nodes)
             pts.append({"amp": r.amp, "pin_dbm": r.pin_dbm, "vout": r.vout, "end_ic": r.extra.get("end_ic")})
             if abs(r.pin_dbm - PIN) < 0.2:
                 break
@@ -65,13 +65,12 @@ def mc_job(blk, seed, amp, vout, slope, outdir: Path, shape=None):  # shape: nom
     def job():
         from . import checktag as ct
         cond = rb.Cond(seed=seed, **MC_COND)
-        r1, _ = ct.settle(blk, cond, amp, outdir / f"s{seed:03d}" / "a", vout, blk.nodes, trust_guess=True,
-                          init_ic=shape)
+        r1, _ = ct.settle(blk, cond, amp, outdir / f"s{seed:03d}" / "a", vout, blk.nodes, trust_guess=True)
         pts = [r1]
         if abs(r1.pin_dbm - PIN) > TOL_DB:
             a2 = amp * math.exp((PIN - r1.pin_dbm) / slope)
             r2, _ = ct.settle(blk, cond, a2, outdir / f"s{seed:03d}" / "b", r1.vout * (a2 / amp) ** 1.5,
-                              blk.nodes, init_ic=r1.extra.get("end_ic") or shape)
+                              blk.nodes)
             pts.append(r2)
         if len(pts) == 2 and pts[0].pin_dbm != pts[1].pin_dbm:
             p = sorted(pts, key=lambda r: r.pin_dbm)

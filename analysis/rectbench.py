@@ -172,8 +172,8 @@ def amp_guess(stages: int, pin_dbm: float, rl: float, pce: float = 0.5, drop: fl
 def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq: float, rl: float,
                cl: float, rundir: Path, vout_guess: float | None = None, nodes=(), ncyc: int = 200,
                nmeas: int = 50, settle_tol: float = 0.005, probe_cyc: int = 200, max_iter: int = 8,
-               trust_guess: bool = False, probe_ppc: int = 50, max_record: int = 2, record_ppc: int = 100,
-               init_shape: dict | None = None, jump_tol: float = 0.02, aitken_iter: int = 6,
+               trust_guess: bool = False, probe_ppc: int = 50, max_record: int = 4, record_ppc: int = 100,
+               init_shape: dict | None = None, jump_tol: float = 0.02, aitken_iter: int = 0,
                init_ic: dict | None = None):
     """Settle Vout by a bracketed secant on its slope, then the recorded 200-cycle bench.
 
