@@ -13,8 +13,8 @@ make test    # the tests (CI runs exactly this through .ci/run): cargo, pytest, 
 ```
 
 Other entries: `make signoff-tag` (GDS, LEF, KLayout DRC with the kit's full deck, LVS, guard-ring check,
-area), `make check-tag` / `make check-tag-short` (spec gate over corners), `make mc N=500`, `make faults`
-(planted circuit faults through the spec gate; slow, not yet in CI).
+area), `make check-tag` / `make check-tag-short` (spec gate over corners), `make mc N=500`, `make test-gate`
+(the short tag gate against `spec/tag_known_fail.toml` and the planted circuit faults; slow).
 Layout: `make signoff-mon` / `make signoff-top` (monitor and top cell), `make pex-tag` (Magic C and R+C
 extraction + the n-well junctions Magic lacks), `make pex-bench` (one tt 27 C bench point, schematic vs
 extracted), `make report-layout [GATE=1]` (generated `reports/tag_layout.md`: DRC per rule, LVS, guard
@@ -23,10 +23,14 @@ netlists side by side, slow), `make layout-png` (`docs/img/layout_tag.png`).
 
 ## Status (see docs/ and the issues)
 - Milestone 1 (hand analysis, fixed spec tables): `docs/milestone1.md`, `spec/*.toml`.
-- Tag rectifier with its own Vx network (`compensation.mode = "aux"`): netlisted, DRC 0 / LVS match /
-  guard rings ok / 0.0764 mm2; spec rows not yet met at every corner (`docs/aux_chain_design.md`);
+- Tag rectifier with its own Vx network (`compensation.mode = "aux"`, every aux and limiter diode bulk =
+  drain): layout DRC 0 / LVS match / guard rings ok (`reports/tag_layout.md`); spec gate
+  `python -m analysis.checktag` (report `build/checktag/*/report.md`, `reports/tag_schematic.md` when the
+  full form has run); rows not met over PVT are listed with their reason in `spec/tag_known_fail.toml` and
+  `docs/aux_chain_design.md` 0.5 (Vx tracking of bulk-to-drain diodes, MC at -10 dBm against the 3.6 V
+  clamp). DC screen of the network: `python -m analysis.auxscreen` (`reports/tag_aux_dc.md`).
   `variants/tag_ideal.toml` is the ideal-Vx hand-analysis variant (not for sign-off).
-- Rail monitor: `docs/monitor_design.md` (netlisted from `[monitor]`; not yet laid out).
+- Rail monitor: `docs/monitor_design.md`, `reports/monitor.md` (schematic and post-layout gate).
 
 ```
 # layout
