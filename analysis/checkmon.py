@@ -296,6 +296,10 @@ def summary(data) -> list[str]:
         L.append(f"mismatch runs (not judged): hyst {1e3 * np.nanmin(hm):.1f}..{1e3 * np.nanmax(hm):.1f} mV, "
                  f"Iq at 1.2 V <= {1e9 * max(r['iq'] for r in data['mc']):.1f} nA, "
                  f"PG at 0.7 V <= {1e3 * max(r['pg_0v7'] for r in data['mc']):.2f} mV")
+    nre = sum(bool(r.get("retried")) for r in data["ramps"] + data["mc"])
+    if nre:
+        L.append(f"{nre} ramp run(s) stopped with 'Timestep too small' at the PG edge and were run again with a "
+                 f"10x shorter maximum time step (analysis/monitor.py run_ramp)")
     h = [r["hyst"] for r in data["ramps"]]
     q = [r["iq"] for r in data["ramps"]]
     if h:

@@ -177,13 +177,25 @@ def run_ramp(cond: Cond, overrides: dict | None = None, tr=10e-3, th=1e-3, vhi=1
     rd = Path(root) / "ramp" / cond.tag
     rd.mkdir(parents=True, exist_ok=True)
     cellfile, sub = cell(rd, VARIANT, overrides, cellsrc)
-    deck = RAMP.read_text().format(
-        mos=cond.mos, res=cond.res, cap=cond.cap, temp=cond.temp, seed=cond.seed, cell=cellfile, sub=sub,
-        vhi=vhi, vlo=vlo, tr=tr, th=th, t2=tr + th, t3=2 * tr + th, tstep=tr / 2000, out="ramp.txt")
-    runner.run_deck(deck, rd, "ramp")
+
+    def deck(tmax):
+        return RAMP.read_text().format(
+            mos=cond.mos, res=cond.res, cap=cond.cap, temp=cond.temp, seed=cond.seed, cell=cellfile, sub=sub,
+            vhi=vhi, vlo=vlo, tr=tr, th=th, t2=tr + th, t3=2 * tr + th, tstep=tr / 2000, tmax=tmax, out="ramp.txt")
+    # tmax: the slow ramp otherwise takes steps too long to turn at the PG edge; a few mismatch draws still stop
+    # there with "Timestep too small" (node n1): those are run again with a 10x shorter maximum step
+    retried = False
+    try:
+        runner.run_deck(deck(tr / 4000), rd, "ramp")
+    except runner.SpiceError as e:
+        if "Timestep too small" not in str(e):
+            raise
+        retried = True
+        runner.run_deck(deck(tr / 40000), rd, "ramp")
     t, (vdd, pg, idd), _ = runner.read_wrdata(rd / "ramp.txt")
     r = analyse_ramp(t, vdd, pg, idd)
     r.update(asdict(cond))
+    r["retried"] = retried
     return r
 
 

@@ -4,13 +4,13 @@
 .lib cornerMOShv.lib {mos}
 .lib cornerRES.lib {res}
 .lib cornerCAP.lib {cap}
-.options seed={seed} gmin=1e-15 abstol=1e-15 reltol=1e-4
+.options seed={seed} gmin=1e-15 abstol=1e-15 reltol=1e-4 method=gear
 .temp {temp}
 .include {cell}
 Vdd vdd 0 PWL(0 0 {tr} {vhi} {t2} {vhi} {t3} {vlo})
 X1 vdd pg 0 {sub}
 Cl pg 0 10f
-.tran {tstep} {t3}
+.tran {tstep} {t3} 0 {tmax}
 .control
 run
 set wr_singlescale

@@ -105,6 +105,19 @@ See the report for the current numbers; the summary at the time of writing:
 - Extraction: C only (verify/pex.sh c). R + C (`rc`, Magic extresist) did not finish on this block in 50 min;
   the wiring resistance (ohms to kOhms) is negligible against the MOhm rhigh bodies and nA currents.
 
+## Tried last and reverted (not in the design)
+MN1 at 2 units (MN2 16), comparator pair/load 4/20 um, COMP_M = 2, R2 32.8 mm, RT/RS 4734/3571 um cut the
+mismatch sigma from 5.1..5.4 to 3.7..3.9 mV (full gate: vth_rise worst margin +13.0 mV instead of +11.4 mV) but
+the 10 ms start-up ramp then gave a false PG (PG = rail below vth_fall) at tt/ff/sf/fs 125 C (start-up row margin
+-0.50, 4 of 45 runs), and the extracted start-up at ff -40 C / 100 us reached 0.24 of the rail. Not adopted; the
+circuit stays as committed with this report. The start-up lock at 125 C would need rework before that step.
+
+## Numerics of the threshold ramp
+The 3 s ramp runs with method=gear and a maximum step of tr/4000; a few mismatch draws still stopped with
+"Timestep too small" (node n1) at the PG edge, so `run_ramp` runs such a case again with tr/40000 and the
+summary of the report counts them. reports/monitor.md predates these two settings (same circuit; not re-run
+in this session).
+
 ## What is left
 1. Accuracy margin: 11 mV of 96 mV. Further steps, in order of cost: larger MN1 (the PTAT dVgs error is now the
    largest mismatch term), beta_ratio 16 with R2 scaled by ln 8 / ln 16, comparator pair area without slowing the
