@@ -190,9 +190,18 @@ def run_gate(netlist: Path, conds: str, out: Path, tag: str, variant: Path, reus
            "--conds", conds, "--mc", "0", "--out", str(out / f"gate_{tag}"), "--json", str(js)]
     t0 = time.time()
     print(f"report_layout: gate on {tag} netlist ({rel(netlist)}) at {conds} ...", flush=True)
-    r = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    # the gate's progress lines (one per finished job) are passed through, prefixed; all output to the log
+    p = subprocess.Popen(cmd, cwd=REPO, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                         env=dict(os.environ, PDK="ihp-sg13g2"))
+    log = []
+    for line in p.stdout:
+        log.append(line)
+        if line.startswith("[checktag]"):
+            print(f"[{tag}] {line.rstrip()}", flush=True)
+    p.wait()
+    r = subprocess.CompletedProcess(cmd, p.returncode)
     dt = time.time() - t0
-    (out / f"gate_{tag}.log").write_text(r.stdout + r.stderr)
+    (out / f"gate_{tag}.log").write_text("".join(log))
     if js.exists() and r.returncode in (0, 1):
         key.write_text(want + "\n")
     print(f"report_layout: gate on {tag} done in {dt:.0f} s (exit {r.returncode})", flush=True)
@@ -394,19 +403,29 @@ def main(argv=None):
                  f"({ts:.0f} s, exit {rcs}) and on the extracted {gate_net} netlist ({te:.0f} s, exit {rce}); "
                  f"the Monte Carlo row is schematic-only.")
         L.append("")
+        L.append("A row whose verdict is decided by unsettled bench points (rectbench's settling criterion) is a "
+                 "FAIL by construction and says so in the note; the figures then are not a design result.")
+        L.append("")
         if vs is None or ve is None:
             L.append("The gate ended with a simulation error: see build/<v>/pex/gate/gate_*.log.")
         else:
-            key = lambda x: (x["row"], x["condition"])  # noqa: E731
+            # the gate appends "[decided by unsettled point(s) ...]" to a condition: join on the base condition
+            key = lambda x: (x["row"], re.sub(r"\s*\[.*\]$", "", x["condition"]))  # noqa: E731
+            esc = lambda t: str(t).replace("|", "\\|")  # noqa: E731
             es = {key(x): x for x in ve}
-            L.append("| row | condition | brief | limit | schematic | post-layout | verdict (sch / post) |")
-            L.append("|---|---|---|---|---|---|---|")
+            L.append("| row | condition | brief | limit | schematic | post-layout | verdict (sch / post) | note |")
+            L.append("|---|---|---|---|---|---|---|---|")
             for x in vs:
                 y = es.get(key(x))
                 post = f"{y['measured']:.4g}" if y else "-"
                 vp = ("PASS" if y["ok"] else "FAIL") if y else "-"
-                L.append(f"| {x['row']} | {x['condition']} | {x['brief']} | {x['limit']} | {x['measured']:.4g} | "
-                         f"{post} | {'PASS' if x['ok'] else 'FAIL'} / {vp} |")
+                note = ""
+                for tag_, v_ in (("sch", x), ("post", y)):
+                    m_ = re.search(r"\[(.*)\]$", v_["condition"]) if v_ else None
+                    if m_:
+                        note += f" {tag_}: {m_.group(1)}."
+                L.append(f"| {x['row']} | {key(x)[1]} | {esc(x['brief'])} | {esc(x['limit'])} | {x['measured']:.4g} | "
+                         f"{post} | {'PASS' if x['ok'] else 'FAIL'} / {vp} |{esc(note)} |")
     L.append("")
     L.append(f"_Report generated {datetime.date.today().isoformat()} in {time.time() - t_start:.0f} s._")
     out = REPO / a.out
