@@ -337,7 +337,10 @@ def decisive_points(ps, pce, vxerr, stress, fsb):
     ps = np.asarray(ps, float)
     inr = [j for j in range(len(ps)) if PIN_LO - 0.05 <= ps[j] <= PIN_HI + 0.05]
     d = {"vout_at_m14": _bracket(ps, VOUT_PIN)}
-    sp = _bracket(ps, PIN_LO) | _bracket(ps, PIN_HI)
+    sp = set()
+    for end in (PIN_LO, PIN_HI):     # a range end decides the span only where PCE is above the level there
+        if np.interp(end, ps, pce) >= PCE_SPAN_LEVEL:
+            sp |= _bracket(ps, end)
     for j in range(len(ps) - 1):
         if (pce[j] - PCE_SPAN_LEVEL) * (pce[j + 1] - PCE_SPAN_LEVEL) <= 0 and ps[j + 1] >= PIN_LO and ps[j] <= PIN_HI:
             sp |= {j, j + 1}
@@ -436,10 +439,15 @@ def cached(blk: Block, key: str, fn):
     import os
     if os.environ.get("STAGERECT_NO_CACHE"):
         return fn()
+    import inspect
     h = hashlib.sha256(Path(blk.netlist).read_bytes())
-    for f in ("rectbench.py", "checktag.py", "mc.py"):
+    # what produces a sweep or an MC: the bench module and deck, the sweep and point code, the MC module
+    # (not the evaluation, so a change of how rows are judged re-judges cached points)
+    for f in ("rectbench.py", "mc.py"):
         h.update((runner.REPO / "analysis" / f).read_bytes())
     h.update((runner.REPO / "benches" / "rect_tran.cir").read_bytes())
+    for code in (sweep_segment, point_metrics, settle, make_block, parse_netlist):
+        h.update(inspect.getsource(code).encode())
     p = CACHE / h.hexdigest()[:16] / f"{key}.json"
     if p.exists():
         return json.loads(p.read_text())
