@@ -66,9 +66,9 @@ pub struct Monitor {
     #[serde(deserialize_with = "de_f64")]
     pub pmos_l_um: f64,
     /// bias core and reference devices (MN1, MN2 per unit, MN3 / MP1, MP2, MP3): width and length;
-    /// default: the nmos/pmos sizes above. Keep W/L equal to nmos_w/nmos_l (pmos_w/pmos_l): the
-    /// mirrors (MN6, MN7 from MN1; MPR, MPD from MP2) are ratioed in weak inversion by W/L, the area
-    /// only sets mismatch (docs/monitor_design.md).
+    /// default: the nmos/pmos sizes above. The mirrors (MN6, MN7 from MN1; MPR, MPD from MP2) are
+    /// ratioed by W/L against these devices; tag.toml runs the pmos core in moderate inversion (3/150)
+    /// for matching, so its W/L differs from pmos_w/pmos_l (docs/monitor_design.md).
     #[serde(default, deserialize_with = "de_opt_f64", skip_serializing_if = "Option::is_none")]
     pub bias_nmos_w_um: Option<f64>,
     #[serde(default, deserialize_with = "de_opt_f64", skip_serializing_if = "Option::is_none")]

@@ -804,10 +804,8 @@ mod tests {
         assert_eq!(lib.structs.last().unwrap().name, "t_rect");
     }
 
-    /// rhigh (rotated), a small cap and m > 1 copies are placed and routed.
-    #[test]
-    fn rhigh_small_cap_and_multiplier() {
-        let mut c = circuit();
+    /// The test resistor: rhigh 0.5u x 184u, 9 bends, rs -> vss.
+    fn push_rhigh(c: &mut Circuit) {
         c.elements.push(Element::Res {
             name: "R1".into(),
             a: "rs".into(),
@@ -818,6 +816,13 @@ mod tests {
             bends: 9,
             m: 1,
         });
+    }
+
+    /// rhigh (rotated), a small cap and m > 1 copies are placed and routed.
+    #[test]
+    fn rhigh_small_cap_and_multiplier() {
+        let mut c = circuit();
+        push_rhigh(&mut c);
         c.elements.push(Element::Cap {
             name: "CG".into(),
             plus: "a1".into(),
@@ -854,16 +859,7 @@ mod tests {
     #[test]
     fn every_shape_on_grid_for_any_leaf_size() {
         let mut c = circuit();
-        c.elements.push(Element::Res {
-            name: "R1".into(),
-            a: "rs".into(),
-            b: "vss".into(),
-            bulk: "vss".into(),
-            w_um: 0.5,
-            l_um: 184.0,
-            bends: 9,
-            m: 1,
-        });
+        push_rhigh(&mut c);
         let specs = leaf_specs(&c).unwrap();
         for k in 0..40 {
             let mut lv = fake_leaves(&specs);
