@@ -216,7 +216,7 @@ def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
             fsb = max(fsb, f)
     return {"amp": res.amp, "pin_dbm": res.pin_dbm, "vout": res.vout, "pce": res.pce, "settled": res.settled,
             "settle_err_v": res.settle_err_v, "runs": res.extra["runs"], "ic_vout": res.extra["ic_vout"], "vx": vx, "vx_drift_per_window": vx_drift, "vds_max": vds, "vgs_max": vgs, "fwd_sb": fsb,
-            "worst": worst, "end_ic": res.extra.get("end_ic")}
+            "worst": worst}
 
 
 amp_guess = rb.amp_guess
@@ -241,8 +241,6 @@ def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: P
                 c = np.polyfit([math.log(q["amp"]) for q in near], [math.log(max(q["ic_vout"], 1e-4)) for q in near], 2)
                 guess = float(math.exp(np.polyval(c, math.log(a))))
                 trust = True
-        # (a full-state continuation with all-node Aitken relaxation was tried and is off: from a
-        # neighbour's state it fell into the dead state at high drive; rectbench.bench_wave init_ic)
         r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", guess, nodes, trust_guess=trust)
         k += 1
         m = point_metrics(blk, r, w)

@@ -37,7 +37,7 @@ def nominal_amp(blk, outdir: Path, points=None):
         for k in range(6):
             near = min(pts, key=lambda q: abs(q["pin_dbm"] - PIN)) if pts else {}
             r, _ = ct.settle(blk, rb.Cond(), a, outdir / f"nom{k}", guess, blk.nodes)
-            pts.append({"amp": r.amp, "pin_dbm": r.pin_dbm, "vout": r.vout, "end_ic": r.extra.get("end_ic")})
+            pts.append({"amp": r.amp, "pin_dbm": r.pin_dbm, "vout": r.vout})
             if abs(r.pin_dbm - PIN) < 0.2:
                 break
             s = 9.5
@@ -57,11 +57,10 @@ def nominal_amp(blk, outdir: Path, points=None):
     vout = float(np.exp(np.interp(PIN, ps, lv)))
     i = int(np.clip(np.searchsorted(ps, PIN), 1, len(ps) - 1))
     slope = (ps[i] - ps[i - 1]) / (la[i] - la[i - 1]) if len(ps) > 1 and la[i] != la[i - 1] else 9.5
-    state = min(pts, key=lambda q: abs(q["pin_dbm"] - PIN)).get("end_ic")
-    return amp, vout, float(slope), state
+    return amp, vout, float(slope)
 
 
-def mc_job(blk, seed, amp, vout, slope, outdir: Path, shape=None):  # shape: nominal end state (all nodes)
+def mc_job(blk, seed, amp, vout, slope, outdir: Path):
     def job():
         from . import checktag as ct
         cond = rb.Cond(seed=seed, **MC_COND)
@@ -85,8 +84,8 @@ def mc_job(blk, seed, amp, vout, slope, outdir: Path, shape=None):  # shape: nom
 
 def run_mc(blk, n, outdir: Path, nominal_points=None):
     outdir = Path(outdir)
-    amp, vout, slope, shape = nominal_amp(blk, outdir / "nominal", nominal_points)
-    jobs = [(f"mc seed {s}", mc_job(blk, s, amp, vout, slope, outdir, shape)) for s in range(1, n + 1)]
+    amp, vout, slope = nominal_amp(blk, outdir / "nominal", nominal_points)
+    jobs = [(f"mc seed {s}", mc_job(blk, s, amp, vout, slope, outdir)) for s in range(1, n + 1)]
     res = runner.pool(jobs, "mc")
     lim = {r["id"]: r for r in specmod.rows("tag")}["mc_pce_m10"]["limit"]
     p = np.array([r["pce"] for r in res])

@@ -101,10 +101,9 @@ def _window_mean(t, y, t0, t1):
 
 
 def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, ncyc, nmeas,
-             extra_vecs="", pts_per_cycle=100, shape=None, nodes=(), quasi=True, ic_full=None):
-    """One transient from .ic.  ``shape``: {node: V/Vout} of DUT nodes from the end of an earlier run
-    (the .ic then places every such node at shape*vout0 instead of the proportional chain guess);
-    ``nodes``: DUT nodes saved; the returned ``end`` holds their means over the last 10 cycles."""
+             extra_vecs="", pts_per_cycle=100, nodes=()):
+    """One transient from .ic: the chain proportional to vout0, every other DUT node at its quasi-static
+    value (dc_ic); ``nodes``: DUT nodes saved."""
     if nodes:
         extra_vecs = (extra_vecs + " " + " ".join(vec_name(n) for n in nodes)).strip()
     per = 1.0 / freq
@@ -113,13 +112,7 @@ def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, nc
     # retry with another integration method, then with a slightly moved .ic
     for attempt in range(len(OPTION_SETS)):
         v0 = vout0 * (1.0 - 0.02 * (attempt // 2))
-        ic = node_ic(stages, v0)
-        if ic_full is not None:
-            ic = dict(ic_full)
-        elif quasi:
-            ic = dc_ic(netlist, subckt, stages, cond, v0, Path(rundir))
-        elif shape:
-            ic = {"vout": v0, **{f"x1.{n}": f * v0 for n, f in shape.items()}}
+        ic = dc_ic(netlist, subckt, stages, cond, v0, Path(rundir))
         deck = render(netlist, subckt, cond, amp, freq, rl, cl, ic, ncyc, min(nsave, ncyc),
                       "wave.txt", extra_vecs, pts_per_cycle=pts_per_cycle, attempt=attempt)
         try:
@@ -140,23 +133,7 @@ def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, nc
     va = _window_mean(t, vo, t0, t0 + half)
     vb = _window_mean(t, vo, t1 - half, t1)
     slope = (vb - va) / half
-    # secant function: the late-window slope, unless the run moved far from its start (a start far
-    # from the root, e.g. above the limiter's clamp, where the output can collapse within the run and
-    # then sit still): there the average slope over the whole run, which keeps the sign and the size
-    fslope = slope
-    if abs(vout - vout0) > 0.1 * max(vout0, 0.05):
-        fslope = (vout - vout0) / (tend - nmeas * per / 2)
-    end, absend = {}, {}
-    ve = _window_mean(t, vo, t1 - 10 * per, t1)
-    absend["vout"] = ve
-    if nodes:
-        k0 = len(ys) - len(nodes)
-        for n, y in zip(nodes, ys[k0:]):
-            m = _window_mean(t, y, t1 - 10 * per, t1)
-            end[n] = m / max(ve, 1e-3)
-            absend[f"x1.{n}"] = m
-    return dict(pin=pin, vout=vout, slope=slope, fslope=fslope, t=t, ys=ys, extras={}, shape=end,
-                end=absend, ic=ic)
+    return dict(pin=pin, vout=vout, slope=slope, t=t, ys=ys, ic=ic)
 
 
 def vec_name(node: str) -> str:
@@ -173,8 +150,7 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
                cl: float, rundir: Path, vout_guess: float | None = None, nodes=(), ncyc: int = 200,
                nmeas: int = 50, settle_tol: float = 0.005, probe_cyc: int = 200, max_iter: int = 8,
                trust_guess: bool = False, probe_ppc: int = 50, max_record: int = 4, record_ppc: int = 100,
-               init_shape: dict | None = None, jump_tol: float = 0.02, aitken_iter: int = 0,
-               init_ic: dict | None = None):
+               jump_tol: float = 0.02):
     """Settle Vout by a bracketed secant on its slope, then the recorded 200-cycle bench.
 
     Probes (``probe_cyc`` cycles at ``probe_ppc`` points per cycle, about a fifth of the cost of a
@@ -198,34 +174,22 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
     tau = rl * cl
     err = lambda r: abs(r["slope"]) * tau  # noqa: E731
     ok = lambda r: err(r) <= settle_tol * max(r["vout"], 0.05)  # noqa: E731
-    hist, pts, recs = [], [], []   # pts: (x, secant function) of every run; recs: of the recorded runs
+    hist = []
     final = None
     nrec = 0
-    shape = dict(init_shape) if init_shape else None
-
-    def keep_shape(r):
-        nonlocal shape
-        if nodes and r["fslope"] == r["slope"] and r["vout"] > 0.02:
-            shape = r["shape"]
-
-    def record(x, ic_full=None):
+    def record(x):
         nonlocal final, nrec
         r = run_once(*args, x, rundir / ("b" if nrec == 0 and trust_guess else f"b{nrec}"), ncyc, nmeas,
-                     pts_per_cycle=record_ppc, shape=shape, nodes=nodes, ic_full=ic_full)
+                     pts_per_cycle=record_ppc, nodes=nodes)
         nrec += 1
         final = (x, r)
         hist.append((x, r["slope"], r["vout"]))
-        pts.append((x, r["fslope"]))
-        recs.append((x, r["fslope"]))
-        keep_shape(r)
         return r
 
     def probe(x):
         r = run_once(*args, x, rundir / f"p{len(hist)}", probe_cyc, min(nmeas, probe_cyc // 2), pts_per_cycle=probe_ppc,
-                     shape=shape, nodes=nodes)
+                     nodes=nodes)
         hist.append((x, r["slope"], r["vout"]))
-        pts.append((x, r["fslope"]))
-        keep_shape(r)
         return r
 
     def bracketed(xn, seq):
@@ -249,8 +213,7 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
         pce = vout ** 2 / rl / pin if pin > 0 else 0.0
         res = Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=rf["slope"], settle_err_v=err(rf),
                      settled=ok(rf) and not jumped(xn, rf), extra={"ic_vout": xn, "history": hist, "runs": len(hist),
-                                            "records": nrec, "shape": shape,
-                                            "end_ic": {**rf["ic"], **rf["end"]}})
+                                            "records": nrec})
         ys = rf["ys"]
         wave = {"t": rf["t"], "rf": ys[0], "vout": ys[2]}
         wave.update(zip(nodes, ys[3:]))
@@ -281,54 +244,6 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
             return r["vout"]
         return max(1e-3, x + math.copysign(max((0.02 if trust_guess else 0.1) * x, 0.02), r["slope"]))
 
-    def aitken(ic_a, s_a=None, e_a=None, tag="a", first_record=False):
-        """Relaxation of every DUT node from the previous run's end, accelerated per node by its
-        measured contraction over one run (Aitken: s <- s + (e - s)/(1 - lambda), lambda = de/ds from
-        the last two runs, 0.5 before there are two; steps clipped to 0.1 V); the slow bias nodes
-        (gates, limiter stack, reference) and the output are solved together.  Probes, then the
-        recorded run from the last state; a record that misses the tolerance continues the iteration."""
-        prev = None
-        it = 0
-        while True:
-            if s_a is not None:
-                new = {}
-                for k, ev in e_a.items():
-                    sv = s_a.get(k)
-                    if sv is None:
-                        new[k] = ev
-                        continue
-                    lam = 0.5
-                    if prev is not None and prev[0].get(k) is not None and k in prev[1]:
-                        ds, de = sv - prev[0][k], ev - prev[1][k]
-                        if abs(ds) > 2e-4 and 0.0 < de / ds < 0.995:
-                            lam = de / ds
-                    new[k] = sv + max(-0.1, min(0.1, (ev - sv) / (1.0 - lam)))
-                prev = (s_a, e_a)
-                ic_a = {**ic_a, **new}
-            x = ic_a["vout"]
-            done_probe = False
-            if it < aitken_iter and not (first_record and it == 0):
-                ra = run_once(*args, x, rundir / f"{tag}{it}", probe_cyc, min(nmeas, probe_cyc // 2),
-                              pts_per_cycle=probe_ppc, nodes=nodes, ic_full=ic_a)
-                hist.append((x, ra["slope"], ra["vout"]))
-                done_probe = ok(ra) and not jumped(x, ra)
-            if done_probe or it >= aitken_iter or (first_record and it == 0):
-                rr = record(x, ic_full=ic_a)
-                if (ok(rr) and not jumped(x, rr)) or nrec >= max_record:
-                    return
-                ra = rr
-            s_a, e_a = dict(ra["ic"]), dict(ra["end"])
-            it += 1
-
-    if init_ic and nodes:
-        # continuation: every node from the settled end state of a neighbouring drive level
-        ic0 = dict(init_ic)
-        if vout_guess is not None and init_ic.get("vout"):
-            f = vout_guess / init_ic["vout"]
-            ic0 = {k: (v * f if re.match(r"(vout|x1\.[ab]\d+)$", k) else v) for k, v in ic0.items()}
-        aitken(ic0, tag="c", first_record=trust_guess)
-        return finish()
-
     seq = []      # (x, fval) of every run
     x = vout_guess
     r = record(x) if trust_guess else probe(x)
@@ -341,11 +256,6 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
             seq.append((x, fval(x, r)))
             if ok(r) and not jumped(x, r):
                 break
-        if nodes and not (ok(r) and not jumped(x, r)) and aitken_iter:
-            # the output secant alone did not settle (at high drive a shunt limiter pins the output
-            # and the slow bias nodes drift on their own, microseconds): all nodes together
-            aitken(dict(r["ic"]), dict(r["ic"]), dict(r["end"]))
-            return finish()
         # recorded runs from the root estimate
         x = step(x, r, seq)
         while nrec < max_record:
@@ -365,14 +275,10 @@ def bench(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq:
 
 # ----------------------------------------------------------------- quasi-static start of the slow nodes
 
-CHAIN_NODE_RE = None
-
-
 def _dc_deck(netlist: Path, subckt: str, stages: int, cond: Cond, ic_chain: dict) -> str:
     """A DC operating point of the DUT with the RF port at 0 V and every chain node (vout, a_k, b_k)
     forced to its .ic value: the bias network (gates, reference, limiter) then sits at its quasi-static
     value for that output.  The DUT's subckt is repeated with the chain nodes as extra ports."""
-    import re
     text = Path(netlist).read_text()
     m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+rf\s+vout\s+vss\b[^\n]*\n(.*?)^\.ends\b[^\n]*",
                   text, re.M | re.S | re.I)
@@ -409,7 +315,6 @@ print all
 def dc_ic(netlist: Path, subckt: str, stages: int, cond: Cond, vout: float, rundir: Path) -> dict:
     """.ic for every DUT node: chain nodes proportional (node_ic), the other nodes of X1 from the DC
     operating point with the chain forced there (see _dc_deck)."""
-    import re
     ic = node_ic(stages, vout)
     try:
         log = runner.run_deck(_dc_deck(netlist, subckt, stages, cond, ic), rundir, "dcq")
