@@ -40,7 +40,7 @@ tag: tag-netlist hand sweeps report-m1 signoff-tag
 report-m1: setup
 	$(PY) -m analysis.report_m1
 
-test: setup test-rust test-py signoff-tag check-monitor-short signoff-mon check-monitor-pex-short signoff-top
+test: setup test-rust test-py test-gate signoff-tag check-monitor-short signoff-mon check-monitor-pex-short signoff-top
 
 test-rust:
 	cargo test --release --quiet
@@ -48,20 +48,21 @@ test-rust:
 test-py:
 	$(PY) -m pytest -q -m 'not gate' tests
 
-# tag spec gate, short form, in CI (tests/test_tag_gate.py: every row at tt 27 / ss 125 / ff -40 C + 40-run MC
+# tag spec gate, CI form, in make test (tests/test_tag_gate.py: every row at tt 27 / ss 125 / ff -40 C + 40-run MC
 # + area; failing rows must be exactly spec/tag_known_fail.toml) and the planted circuit faults (tests/test_faults.py)
 .PHONY: test-gate
 test-gate: setup
 	$(PY) -m pytest -q -s -m gate tests
 faults: test-gate
 
-# spec gate (issue 3): full = all corners x temperatures + 40-run MC, writes the committed report;
-# short = spec ci_conditions (tt 27, ss 125, ff -40) + 40-run MC (run by make test)
+# spec gate (issue 3): full = all corners x temperatures + 40-run MC, 1 dB step, writes the committed report;
+# check-tag-short = the CI form: spec ci_conditions (tt 27, ss 125, ff -40) + 40-run MC, 3 dB step, CI bench
+# budget (the form make test runs through tests/test_tag_gate.py)
 check-tag: setup
 	$(PY) -m analysis.checktag --full --variant variants/tag.toml --report reports/tag_schematic.md
 
 check-tag-short: setup
-	$(PY) -m analysis.checktag --short --variant variants/tag.toml
+	$(PY) -m analysis.checktag --ci --variant variants/tag.toml
 
 # rail monitor spec gate (issue 5): full = 5 corners x -40/27/125 C, 40 mismatch runs at each of them,
 # start-up ramps 1 us/100 us/10 ms at every condition, plus the post-layout gate (check-monitor-pex), all in

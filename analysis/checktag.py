@@ -1,12 +1,18 @@
 """Spec gate of the 'tag' rectifier: hold every measured figure against spec/tag.toml.
 
-python -m analysis.checktag [--variant variants/tag.toml] [--short|--full] [--netlist PATH]
+python -m analysis.checktag [--variant variants/tag.toml] [--short|--full|--ci] [--netlist PATH]
                             [--set k=v ...] [--report reports/tag_schematic.md]
                             [--conds tt:27,ss:125] [--rows id,id] [--mc N] [--step DB]
 
 Prints, per row and condition: row, condition, brief figure, limit, measured, margin, PASS/FAIL
 (analysis.spec.judge); rows that cannot be measured yet are listed as NOT RUN and do not decide
 the exit code.  Exit 1 on any FAIL, 2 on a simulation error.
+
+Forms: --full (make check-tag, writes reports/tag_schematic.md): 5 corners x -40/27/125 C, 1 dB simulated
+step, default bench budget, 40-run MC.  --short: the spec's ci_conditions (tt 27, ss 125, ff -40 C), 2 dB,
+default budget, 40-run MC.  --ci (make check-tag-short, run by make test): the same conditions, 3 dB step
+and the bench budget CI_BENCH (records at 50 points per cycle, at most 3 probes + 2 records per point),
+40-run MC with one recorded run per seed (CI_MC_BENCH): sized for 2 CI cores.
 
 What is measured (all transient benches of benches/rect_tran.cir: .ic near the settled output,
 secant on the output slope as in analysis.rectbench.bench, then 200 recorded RF cycles; the
@@ -23,8 +29,13 @@ Pin sweep (rows vout_at_m14, pce_span, pce_peak)
     the peak is the maximum simulated PCE within -25..0 dBm.  Speed: from the fourth point of a
     segment on, the .ic output voltage is extrapolated (quadratic in ln A through the three nearest
     settled points) and the recorded 200-cycle run is tried first; it is kept only if it meets
-    rectbench's settling criterion, else the secant with 80-cycle probes follows.  A point that did not settle
-    (rectbench's residual-settling criterion) makes every row of that condition FAIL.
+    rectbench's settling criterion, else the secant with 200-cycle probes follows.  A point that did not
+    settle (rectbench's residual-settling criterion) taints every row it decides (decisive_points): the
+    row is not judged PASS.  For the output rows (vout_at_m14, pce_span, pce_peak) the residual drift
+    of an unsettled point is bounded by |dVout/dt| * RL*CL (its settle_err_v): the row is re-evaluated
+    with every unsettled Vout moved by that much down and up (PCE as Vout^2), and a verdict that holds
+    at both ends is kept (the condition says so).  Vx, stress and fwd_sb depend on the slow bias
+    nodes, whose residual drift is not bounded by the output's: unsettled deciding points taint them.
 Vx (row vx_error)
     Compensated transistors = main-chain devices (drain and source both on chain nodes
     vss/a<k>/b<k>/vout, gate elsewhere).  Vx = mean over the measured window of v(d)-v(g) for
@@ -69,6 +80,14 @@ OUT = runner.BUILD / "checktag"
 PIN_LO, PIN_HI = -25.0, 0.0
 VX_LO, VX_HI = -20.0, -5.0
 VOUT_PIN = -14.0
+# bench budgets of the forms (keyword arguments of rectbench.bench_wave): full and short settle every point
+# with the default secant budget; the CI form (make test, on 2 cores) records at 50 points per cycle
+# (PCE within 0.2 %-points and Pin within 0.02 dB of 100 points per cycle, measured at tt 27 C, -19.9 dBm)
+# and gives a point at most 3 probes and 2 recorded runs (all of 200 cycles; 100-cycle probes were tried:
+# their slope is still the start-up transient's and no point settled): a point that does not settle in
+# that budget is reported unsettled and taints the rows it decides (it is not retried).
+CI_BENCH = {"record_ppc": 50, "max_iter": 2, "max_record": 2}
+CI_STEP_DB = 3.0
 PCE_SPAN_LEVEL = 20.0   # [%], the brief's "PCE of at least 20%" of row pce_span (its limit is the 8 dB width)
 CL_DEFAULT = 10e-12
 
@@ -222,8 +241,10 @@ def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
 amp_guess = rb.amp_guess
 
 
-def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: Path, first_below=None):
-    """Adaptive amplitude sweep: points ~step_db apart in measured Pin from <= p_start to >= p_stop."""
+def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: Path, bench_kw=None):
+    """Adaptive amplitude sweep: points ~step_db apart in measured Pin from <= p_start to >= p_stop.
+    bench_kw: bench budget (CI_BENCH) passed to rectbench.bench_wave."""
+    bench_kw = bench_kw or {}
     nodes = blk.nodes
     pts = []
     a = amp_guess(blk.stages, p_start, blk.rl)
@@ -241,7 +262,7 @@ def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: P
                 c = np.polyfit([math.log(q["amp"]) for q in near], [math.log(max(q["ic_vout"], 1e-4)) for q in near], 2)
                 guess = float(math.exp(np.polyval(c, math.log(a))))
                 trust = True
-        r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", guess, nodes, trust_guess=trust)
+        r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", guess, nodes, trust_guess=trust, **bench_kw)
         k += 1
         m = point_metrics(blk, r, w)
         pts.append(m)
@@ -362,11 +383,23 @@ def evaluate(points: list, vx_opt: float | None, rowmap: dict, condname: str, wa
     unsettled = [q["pin_dbm"] for q in pts if not q["settled"] and q["pin_dbm"] <= pin_range[1] + 1.0]
     pce = np.array([100 * q["pce"] for q in pts])
     lnv = np.log(np.array([max(q["vout"], 1e-6) for q in pts]))
-    meas = {}
-    meas["vout_at_m14"] = float(math.exp(interp(ps, lnv, VOUT_PIN)))
-    meas["pce_span"] = span_above(ps, pce, PCE_SPAN_LEVEL)
     inr = (ps >= PIN_LO - 0.05) & (ps <= PIN_HI + 0.05)
-    meas["pce_peak"] = float(np.max(pce[inr])) if inr.any() else float("nan")
+
+    def output_rows(pce, lnv):
+        return {"vout_at_m14": float(math.exp(interp(ps, lnv, VOUT_PIN))),
+                "pce_span": span_above(ps, pce, PCE_SPAN_LEVEL),
+                "pce_peak": float(np.max(pce[inr])) if inr.any() else float("nan")}
+    meas = output_rows(pce, lnv)
+    # residual drift of an unsettled point: its output would still move by about |dVout/dt| * RL*CL
+    # (settle_err_v); the output rows are re-evaluated with every unsettled point's Vout moved by that
+    # much down and up (PCE with it, as Vout^2): a row whose verdict cannot change is not tainted by them
+    resid = np.array([0.0 if q["settled"] else q.get("settle_err_v", float("inf")) for q in pts])
+    vv = np.exp(lnv)
+    bounds = {}
+    for sgn in (-1.0, 1.0):
+        v2 = np.maximum(vv + sgn * np.where(np.isfinite(resid), resid, vv), 1e-6)
+        for rid, x in output_rows(pce * (v2 / vv) ** 2, np.log(v2)).items():
+            bounds.setdefault(rid, []).append(x)
     if vx_opt is not None:
         errs = []
         names = sorted(pts[0]["vx"])
@@ -388,6 +421,12 @@ def evaluate(points: list, vx_opt: float | None, rowmap: dict, condname: str, wa
             continue
         v = specmod.judge(rowmap[rid], meas[rid], condname)
         un = sorted(ps[j] for j in dec.get(rid, ()) if not pts[j]["settled"])
+        if un and rid in bounds and all(specmod.judge(rowmap[rid], x).ok == v.ok for x in bounds[rid]):
+            # the residual drift of the unsettled points cannot change this verdict
+            lo_, hi_ = min(bounds[rid]), max(bounds[rid])
+            v.condition += (f" [unsettled point(s) at {', '.join(f'{p:.1f}' for p in un)} dBm: residual drift "
+                            f"bounds the figure to {lo_:.4g}..{hi_:.4g}]")
+            un = []
         nn = note + ([f"decided by unsettled point(s) at {', '.join(f'{p:.1f}' for p in un)} dBm"] if un else [])
         if nn or not math.isfinite(meas[rid]):
             v.ok = False
@@ -455,9 +494,25 @@ def cached(blk: Block, key: str, fn):
     return r
 
 
-def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PIN_LO, PIN_HI)):
+# MC budget of the CI form: one recorded run per seed at the nominal -10 dBm amplitude, from the nominal's
+# output, no correction bench (PCE at the Pin the run measured, range reported): -10 dBm sits in the
+# limiter's clamp, where the slow bias nodes do not settle within a CI budget anyway; such seeds are
+# counted as unsettled and the row is not judged PASS.  40 seeds x 1 record: ~5 min on 2 CI cores.
+CI_MC_BENCH = {"record_ppc": 50, "max_iter": 0, "max_record": 1, "correct": False}
+
+
+def bench_tag(bench_kw) -> str:
+    """Cache-key suffix of a bench budget ('' for the default one)."""
+    return "".join(f"_{k}{v}" for k, v in sorted((bench_kw or {}).items()))
+
+
+def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PIN_LO, PIN_HI), bench_kw=None,
+             mc_bench_kw=None):
     """Sweeps (one pool job per condition), hand-calc Vx optimum, then the MC.  Returns
-    (verdicts, infos, raw points, mc, runtime)."""
+    (verdicts, infos, raw points, mc, runtime).  bench_kw: bench budget of every point (CI_BENCH in the
+    CI form, None = default); mc_bench_kw: the MC's (default: bench_kw)."""
+    bt = bench_tag(bench_kw)
+    mc_bench_kw = bench_kw if mc_bench_kw is None else mc_bench_kw
     lo, hi = pin_range
     rowmap = {r["id"]: r for r in specmod.rows("tag")}
     t0 = time.time()
@@ -473,8 +528,9 @@ def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PI
         # extrapolated from its settled neighbours (a high segment started on its own would first
         # have to find its Pin from an amplitude guess, which the shunt limiter makes poor)
         jobs.append((f"sweep {cond.tag} {lo:g}..{hi:g}",
-                     (lambda c=cond, d=d: cached(blk, f"sweep_{c.tag}_{step_db:g}_{lo:g}_{hi:g}",
-                                                 lambda: sweep_segment(blk, c, lo, hi, step_db, d / "sweep")))))
+                     (lambda c=cond, d=d: cached(blk, f"sweep_{c.tag}_{step_db:g}_{lo:g}_{hi:g}{bt}",
+                                                 lambda: sweep_segment(blk, c, lo, hi, step_db, d / "sweep",
+                                                                       bench_kw)))))
         keys.append(("sweep", (corner, temp)))
     res = runner.pool(jobs, "checktag")
     by = {}
@@ -493,7 +549,8 @@ def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PI
     if mc_n and "mc_pce_m10" in want:
         from . import mc as mcmod
         tt = raw.get("tt 27C")
-        mc = cached(blk, f"mc_{mc_n}", lambda: mcmod.run_mc(blk, mc_n, outdir / "mc", nominal_points=tt))
+        mc = cached(blk, f"mc_{mc_n}{bench_tag(mc_bench_kw)}",
+                    lambda: mcmod.run_mc(blk, mc_n, outdir / "mc", nominal_points=tt, bench_kw=mc_bench_kw))
         verdicts.append(specmod.judge(rowmap["mc_pce_m10"], mc["min"], f"tt 27C MC {mc_n} runs"))
         if mc["unsettled"]:
             verdicts[-1].ok = False
@@ -503,14 +560,14 @@ def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PI
 
 # ----------------------------------------------------------------- 1 V sensitivity (spec/node.toml row sens_1v)
 
-def sens_1v(blk: Block, rundir: Path, rl: float | None = None, cond: rb.Cond | None = None) -> dict:
+def sens_1v(blk: Block, rundir: Path, rl: float | None = None, cond: rb.Cond | None = None, bench_kw=None) -> dict:
     """Pin [dBm] for Vout = 1 V (tt 27 C, RL of spec/node.toml unless given), by analysis.sweeps' secant
     on ln A with interpolation in log Pin; and the row's verdict when a prediction is on file."""
     from . import sweeps
     nspec = specmod.load("node")
     row = {r["id"]: r for r in nspec["row"]}["sens_1v"]
     rl = rl or float(nspec["meta"]["load_ohm"])
-    ch = sweeps.Chain(blk.netlist, blk.subckt, blk.stages, cond or rb.Cond(), rl, rundir)
+    ch = sweeps.Chain(blk.netlist, blk.subckt, blk.stages, cond or rb.Cond(), rl, rundir, bench_kw)
     s = ch.solve(sweeps.m_vout_db, 0.0, 1.0 / (2 * blk.stages) + 0.25, 25.0, 0.15, max_iter=6)
     pred = row.get("predicted_dbm")
     out = {"pin_1v_dbm": s["pin_dbm"], "settled": s["settled"], "predicted_dbm": pred, "verdict": None}
@@ -617,6 +674,8 @@ def main(argv=None):
     g = ap.add_mutually_exclusive_group()
     g.add_argument("--short", action="store_true", help="spec ci_conditions + MC (default)")
     g.add_argument("--full", action="store_true", help="tt/ff/ss/sf/fs x -40/27/125 + MC")
+    g.add_argument("--ci", action="store_true",
+                   help=f"CI form (make test): ci_conditions + MC, {CI_STEP_DB:g} dB step, bench budget CI_BENCH")
     ap.add_argument("--netlist", help="use this .spice instead of netlisting the variant")
     ap.add_argument("--set", action="append", default=[], metavar="K=V", help="netlister override")
     ap.add_argument("--report", help="write a markdown report here")
@@ -631,7 +690,7 @@ def main(argv=None):
 
     meta = specmod.load("tag")["meta"]
     rowmap = {r["id"]: r for r in specmod.rows("tag")}
-    form = "full" if a.full else "short"
+    form = "full" if a.full else "ci" if a.ci else "short"
     if a.conds:
         conds = parse_conds(a.conds)
     elif a.full:
@@ -639,16 +698,19 @@ def main(argv=None):
     else:
         conds = [(c, float(t)) for c, t in meta["ci_conditions"]]
     want = set(a.rows.split(",")) if a.rows else set(rowmap)
-    step = a.step or (1.0 if a.full else 2.0)
+    step = a.step or (1.0 if a.full else CI_STEP_DB if a.ci else 2.0)
+    bench_kw = CI_BENCH if a.ci else None
     mc_n = 40 if a.mc is None else a.mc
     outdir = Path(a.out) if a.out else OUT / form
     variant = Path(a.variant)
     blk = make_block(variant, Path(a.netlist) if a.netlist else None, parse_sets(a.set), outdir)
     print(f"checktag: {form} form, {len(conds)} conditions, simulated step {step:g} dB, MC {mc_n}, "
+          f"bench budget {bench_kw or 'default'}, "
           f"{runner.nproc()} jobs; {blk.subckt} ({len(blk.devices)} MOS, {len(blk.compensated)} compensated)",
           file=sys.stderr, flush=True)
     try:
-        verdicts, infos, raw, mc, dt = run_gate(blk, conds, step, want, mc_n, outdir)
+        verdicts, infos, raw, mc, dt = run_gate(blk, conds, step, want, mc_n, outdir, bench_kw=bench_kw,
+                                                mc_bench_kw=CI_MC_BENCH if a.ci else None)
     except runner.SpiceError as e:
         print(f"checktag: simulation error: {e}", file=sys.stderr)
         return 2

@@ -60,16 +60,21 @@ def nominal_amp(blk, outdir: Path, points=None):
     return amp, vout, float(slope)
 
 
-def mc_job(blk, seed, amp, vout, slope, outdir: Path):
+def mc_job(blk, seed, amp, vout, slope, outdir: Path, bench_kw=None):
+    """One seed.  bench_kw: bench budget; its key "correct" (default True) = run the correction bench when
+    Pin misses -10 dBm by more than TOL_DB (False: the PCE of the first bench at the Pin it measured)."""
+    bench_kw = dict(bench_kw or {})
+    correct = bench_kw.pop("correct", True)
     def job():
         from . import checktag as ct
         cond = rb.Cond(seed=seed, **MC_COND)
-        r1, _ = ct.settle(blk, cond, amp, outdir / f"s{seed:03d}" / "a", vout, blk.nodes, trust_guess=True)
+        r1, _ = ct.settle(blk, cond, amp, outdir / f"s{seed:03d}" / "a", vout, blk.nodes, trust_guess=True,
+                          **bench_kw)
         pts = [r1]
-        if abs(r1.pin_dbm - PIN) > TOL_DB:
+        if correct and abs(r1.pin_dbm - PIN) > TOL_DB:
             a2 = amp * math.exp((PIN - r1.pin_dbm) / slope)
             r2, _ = ct.settle(blk, cond, a2, outdir / f"s{seed:03d}" / "b", r1.vout * (a2 / amp) ** 1.5,
-                              blk.nodes)
+                              blk.nodes, **bench_kw)
             pts.append(r2)
         if len(pts) == 2 and pts[0].pin_dbm != pts[1].pin_dbm:
             p = sorted(pts, key=lambda r: r.pin_dbm)
@@ -82,10 +87,10 @@ def mc_job(blk, seed, amp, vout, slope, outdir: Path):
     return job
 
 
-def run_mc(blk, n, outdir: Path, nominal_points=None):
+def run_mc(blk, n, outdir: Path, nominal_points=None, bench_kw=None):
     outdir = Path(outdir)
     amp, vout, slope = nominal_amp(blk, outdir / "nominal", nominal_points)
-    jobs = [(f"mc seed {s}", mc_job(blk, s, amp, vout, slope, outdir)) for s in range(1, n + 1)]
+    jobs = [(f"mc seed {s}", mc_job(blk, s, amp, vout, slope, outdir, bench_kw)) for s in range(1, n + 1)]
     res = runner.pool(jobs, "mc")
     lim = {r["id"]: r for r in specmod.rows("tag")}["mc_pce_m10"]["limit"]
     p = np.array([r["pce"] for r in res])

@@ -123,8 +123,9 @@ def m_vout_db(r):
 class Chain:
     """One configuration (netlist + condition + load) with a memory of simulated points."""
 
-    def __init__(self, nl, subckt, stages, cond, rl, rundir):
+    def __init__(self, nl, subckt, stages, cond, rl, rundir, bench_kw=None):
         self.nl, self.subckt, self.stages, self.cond, self.rl = nl, subckt, stages, cond, rl
+        self.bench_kw = bench_kw or {}   # bench budget (rectbench.bench_wave keywords), e.g. checktag.CI_BENCH
         self.rundir = Path(rundir)
         self.results: list[rb.Result] = []
 
@@ -134,7 +135,7 @@ class Chain:
             p = min(self.results, key=lambda r: abs(math.log(r.amp / amp)))
             guess = max(0.05, p.vout + 2 * self.stages * (amp - p.amp) * 0.8)
         r = rb.bench(self.nl, self.subckt, self.stages, self.cond, amp, FREQ, self.rl, CL,
-                     self.rundir / f"a{len(self.results):02d}", vout_guess=guess)
+                     self.rundir / f"a{len(self.results):02d}", vout_guess=guess, **self.bench_kw)
         self.results.append(r)
         return r
 

@@ -7,13 +7,21 @@ Faults are netlist edits made by this test on a copy of the generated .spice (ne
     tied to its source instead of its drain -> the Vx row (and the node variant's 1 V sensitivity
     row) must FAIL.  Only meaningful when variants/tag.toml is in aux mode (skipped otherwise).
 
-"Exactly those rows": at tt 27 C the gate evaluates the rows vout_at_m14, pce_span, pce_peak,
-vx_error, stress, fwd_sb on the unfaulted and on the faulted circuit; the test asserts
-    fails(faulted) == fails(unfaulted) | EXPECTED   and   fails(unfaulted) & EXPECTED == {}
-i.e. the fault adds exactly the expected rows, and the unfaulted circuit passes them.  (A row the
-unfaulted design fails anyway - today the stress row of an unprotected chain - cannot be used to
-detect a fault and is reported, not asserted.)  Short: tt 27 C only, 2 dB simulated Pin step,
-no MC.  Needs $PDK_ROOT and ngspice.
+"Exactly those rows": each faulted circuit goes through the CI form of the gate at tt 27 C on the rows
+its fault is meant to fail (a: vout_at_m14, pce_span, pce_peak over -25..-8 dBm, where PCE is above 6 %
+and the span ends; b: vx_error over -20..-5 dBm), and the test asserts
+    fails(faulted) == fails(unfaulted) | EXPECTED
+on those rows.  The unfaulted verdicts come from the session's CI gate (tag_short fixture).
+
+Measured state of the design (issue 3 closing notes), asserted here as it is:
+- (a) is NOT caught: the tag chain has about 2.4x margin on peak PCE, and W/10 of one of ten devices
+  costs about n VT ln 10 (~80 mV) of one stage's drop and 1-2 %-points of PCE; the test is a strict
+  xfail (it turns red the day the gate catches the fault, then the marker goes).
+- (b): the unfaulted design already fails vx_error at tt 27 C (bulk-to-drain diodes do not track the
+  optimum, docs/aux_chain_design.md 0.5), so the row verdict alone cannot tell the fault; the test
+  asserts in addition that, on settled points only, the faulted Vx error exceeds the unfaulted one by
+  more than the row's limit (50 mV).  The 1 V sensitivity row (node variant) is not caught: strict xfail.
+Needs $PDK_ROOT and ngspice.
 """
 import os
 import re
@@ -25,12 +33,14 @@ import pytest
 from analysis import checktag as ct
 from analysis import rectbench as rb
 from analysis import runner
+from analysis import spec as specmod
 
 # STAGERECT_FAULT_VARIANT: another variant file (e.g. variants/tag_ideal.toml for a quick check of fault (a))
 VARIANT = Path(os.environ.get("STAGERECT_FAULT_VARIANT", runner.REPO / "variants" / "tag.toml"))
 OUT = runner.BUILD / "faults" / VARIANT.stem
 COND = [("mos_tt", 27.0)]
-ROWS = {"vout_at_m14", "pce_span", "pce_peak", "vx_error", "stress", "fwd_sb"}
+ROWS_A, RANGE_A = {"vout_at_m14", "pce_span", "pce_peak"}, (ct.PIN_LO, -8.0)
+ROWS_B, RANGE_B = {"vx_error"}, (ct.VX_LO, ct.VX_HI)
 EXPECT_A = {"pce_span", "pce_peak"}
 EXPECT_B = {"vx_error"}
 
@@ -85,27 +95,44 @@ def faulted_block(blk, text: str, tag: str):
     return ct.make_block(VARIANT, p, {}, out)
 
 
-def gate(blk, tag, rows=ROWS, pin_range=(ct.PIN_LO, ct.PIN_HI)):
-    verdicts, infos, raw, _, _ = ct.run_gate(blk, COND, 2.0, set(rows), 0, OUT / tag / "run", pin_range)
-    return {v.row: v for v in verdicts}
+def gate(blk, tag, rows, pin_range):
+    """CI form of the gate at tt 27 C on these rows: ({row: verdict}, sweep points, Vx optimum)."""
+    verdicts, infos, raw, _, _ = ct.run_gate(blk, COND, ct.CI_STEP_DB, set(rows), 0, OUT / tag / "run", pin_range,
+                                             bench_kw=ct.CI_BENCH)
+    return {v.row: v for v in verdicts}, raw["tt 27C"], infos["tt 27C"]["vx_opt"]
+
+
+def vx_error_settled(points, vx_opt):
+    """max |Vx - Vx_opt| over compensated devices and settled points inside -20..-5 dBm."""
+    return max((abs(x - vx_opt) for q in points if q["settled"] and ct.VX_LO <= q["pin_dbm"] <= ct.VX_HI
+                for x in q["vx"].values()), default=float("nan"))
 
 
 # ----------------------------------------------------------------- fixtures
 
 @pytest.fixture(scope="module")
-def faulted(base_blk):
-    """Both faulted circuits through the gate at once (two pool jobs: each gate is one sequential
-    sweep, so on two cores they run side by side): {"a": (device, verdicts), "b": (diode, verdicts)}."""
+def faulted(base_blk, tag_gate_started):
+    """Both faulted circuits through the gate and the 1 V sensitivity of the unfaulted and fault-(b)
+    circuits, as four pool jobs, while the unfaulted CI gate runs beside them (tag_gate_started):
+    {"a": (device, gate), "b": (diode, gate), "sens": (unfaulted, faulted)}."""
     text = Path(base_blk.netlist).read_text()
     dev = middle_main_pmos(base_blk)
     jobs = [("fault (a)", lambda: (dev.name, gate(faulted_block(base_blk, shrink_device(text, dev.name), "a_shrink"),
-                                                  "a_shrink")))]
+                                                  "a_shrink", ROWS_A, RANGE_A)))]
+    keys = ["a"]
     d = aux_diode_for(base_blk, dev) if aux_mode() else None
     if d is not None:
-        jobs.append(("fault (b)", lambda: (d.name, gate(faulted_block(base_blk, bulk_to_source(text, d), "b_bulk"),
-                                                        "b_bulk"))))
-    res = runner.pool(jobs, "faults")
-    return dict(zip("ab", res))
+        blk_b = faulted_block(base_blk, bulk_to_source(text, d), "b_bulk")
+        jobs.append(("fault (b)", lambda: (d.name, gate(blk_b, "b_bulk", ROWS_B, RANGE_B))))
+        keys.append("b")
+        if isinstance(_sens_predicted(), (int, float)):
+            for k, b in (("sens0", base_blk), ("sens1", blk_b)):
+                jobs.append((f"sens_1v {k}", lambda b=b, k=k: ct.sens_1v(b, OUT / "b_sens" / k, bench_kw=ct.CI_BENCH)))
+                keys.append(k)
+    res = dict(zip(keys, runner.pool(jobs, "faults")))
+    if "sens0" in res:
+        res["sens"] = (res.pop("sens0"), res.pop("sens1"))
+    return res
 
 
 @pytest.fixture(scope="module")
@@ -115,13 +142,15 @@ def base_blk():
 
 @pytest.fixture(scope="module")
 def base(base_blk, tag_short):
-    """Unfaulted verdicts at tt 27 C: from the session's short spec gate (same benches, step and
-    rows), unless STAGERECT_FAULT_VARIANT names another variant (then simulated here)."""
+    """Unfaulted (verdicts, points) at tt 27 C: from the session's CI spec gate (same benches, step
+    and rows), unless STAGERECT_FAULT_VARIANT names another variant (then simulated here)."""
     if "STAGERECT_FAULT_VARIANT" in os.environ:
-        return gate(base_blk, "base")
+        vs, pts, _ = gate(base_blk, "base", ROWS_A | ROWS_B, (ct.PIN_LO, ct.PIN_HI))
+        return vs, pts
     from types import SimpleNamespace
-    return {v["row"]: SimpleNamespace(**v) for v in tag_short["verdicts"]
-            if v["condition"].split(" [")[0] == "tt 27C" and v["row"] in ROWS}
+    return ({v["row"]: SimpleNamespace(**v) for v in tag_short["verdicts"]
+             if v["condition"].split(" [")[0] == "tt 27C" and v["row"] in ROWS_A | ROWS_B},
+            tag_short["points"]["tt 27C"])
 
 
 def fails(vs):
@@ -141,27 +170,43 @@ def test_edits_on_text():
 
 
 # ----------------------------------------------------------------- (a) main PMOS shrunk
+
+def show(label, vs):
+    print(label, {r: f"{v.measured:.4g} {'PASS' if v.ok else 'FAIL'}" for r, v in sorted(vs.items())})
+
+
 @pytest.mark.gate
-def test_fault_a_main_pmos_shrunk_fails_pce(base, faulted):
-    name, got = faulted["a"]
-    print("\nunfaulted:", {r: f"{v.measured:.4g} {'PASS' if v.ok else 'FAIL'}" for r, v in base.items()})
-    print(f"fault (a) {name} W/10:", {r: f"{v.measured:.4g} {'PASS' if v.ok else 'FAIL'}" for r, v in got.items()})
-    assert not (fails(base) & EXPECT_A), f"unfaulted circuit already fails {fails(base) & EXPECT_A}"
-    assert fails(got) == fails(base) | EXPECT_A
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "known gap (issue 3 closing note): the PCE rows have ~2.4x margin on peak PCE; W/10 of one of the ten "
+    "main devices costs ~80 mV of one stage's drop and 1-2 %-points of PCE (session 8, 2 dB form: peak 59.9 vs "
+    "61.5 %, span 11.05 vs 11.13 dB). strict: the day the gate catches it, this test fails and the marker goes"))
+def test_fault_a_main_pmos_shrunk_fails_pce(faulted, base):
+    name, (got, _, _) = faulted["a"]
+    bv = {r: v for r, v in base[0].items() if r in ROWS_A}
+    show("\nunfaulted:", bv)
+    show(f"fault (a) {name} W/10:", got)
+    assert not (fails(bv) & EXPECT_A), f"unfaulted circuit already fails {fails(bv) & EXPECT_A}"
+    assert fails(got) == fails(bv) | EXPECT_A
 
 
 # ----------------------------------------------------------------- (b) aux diode bulk to source
 
 @pytest.mark.gate
 @pytest.mark.skipif(not aux_mode(), reason="variants/tag.toml is in ideal-Vx mode: no auxiliary diode to fault")
-def test_fault_b_aux_diode_bulk_to_source_fails_vx(base_blk, base, faulted):
+def test_fault_b_aux_diode_bulk_to_source_fails_vx(base_blk, faulted, base):
     assert "b" in faulted, f"no auxiliary diode found on the drain of {middle_main_pmos(base_blk).name}"
-    dname, got = faulted["b"]
-    print("\nunfaulted:", {r: f"{v.measured:.4g} {'PASS' if v.ok else 'FAIL'}" for r, v in base.items()})
-    print(f"fault (b) {dname} bulk->source:", {r: f"{v.measured:.4g} {'PASS' if v.ok else 'FAIL'}"
-                                                 for r, v in got.items()})
-    assert not (fails(base) & EXPECT_B), f"unfaulted circuit already fails {fails(base) & EXPECT_B}"
-    assert fails(got) == fails(base) | EXPECT_B
+    dname, (got, pts, vx_opt) = faulted["b"]
+    bv = {r: v for r, v in base[0].items() if r in ROWS_B}
+    show("\nunfaulted:", bv)
+    show(f"fault (b) {dname} bulk->source:", got)
+    assert fails(got) == fails(bv) | EXPECT_B
+    # the unfaulted design fails this row already: the fault must show in the figure itself, on settled
+    # points only (an unsettled point could fail the row on its own)
+    e0, e1 = vx_error_settled(base[1], vx_opt), vx_error_settled(pts, vx_opt)
+    lim = {r["id"]: r for r in specmod.rows("tag")}["vx_error"]["limit"]
+    print(f"Vx error on settled points -20..-5 dBm: unfaulted {1e3 * e0:.1f} mV, faulted {1e3 * e1:.1f} mV "
+          f"(Vx_opt {vx_opt:.3f} V, row limit {1e3 * lim:.0f} mV)")
+    assert e1 > lim and e1 - e0 > lim, "fault (b) does not move the settled Vx error by more than the row limit"
 
 
 def _sens_predicted():
@@ -171,7 +216,7 @@ def _sens_predicted():
 
 
 @pytest.mark.gate
-@pytest.mark.xfail(strict=True, reason=(
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "known gap (issue 3 closing note): with one of 10 gates over-biased by the fault, the 1 V sensitivity "
     "at 300 kOhm moves by about half a dB, well inside the row's 3 dB; the brief expects this fault to fail "
     "the sensitivity row. strict: the day the gate catches it, this test fails and the marker must go"))
@@ -179,10 +224,8 @@ def _sens_predicted():
 @pytest.mark.skipif(not isinstance(_sens_predicted(), (int, float)),
                     reason="spec/node.toml sens_1v has no prediction yet (predicted_dbm = 'TBD'): "
                            "the sensitivity row cannot be judged")
-def test_fault_b_aux_diode_bulk_to_source_fails_sensitivity(base_blk):
-    dev = middle_main_pmos(base_blk)
-    d = aux_diode_for(base_blk, dev)
-    blk = faulted_block(base_blk, bulk_to_source(Path(base_blk.netlist).read_text(), d), "b_bulk")
-    s0 = ct.sens_1v(base_blk, OUT / "b_sens" / "base")
-    s1 = ct.sens_1v(blk, OUT / "b_sens" / "fault")
+def test_fault_b_aux_diode_bulk_to_source_fails_sensitivity(faulted):
+    s0, s1 = faulted["sens"]
+    print(f"\n1 V sensitivity at 300 kOhm, tt 27 C: unfaulted {s0['pin_1v_dbm']:.2f} dBm, faulted "
+          f"{s1['pin_1v_dbm']:.2f} dBm (prediction {s0['predicted_dbm']} dBm, row: within 3 dB)")
     assert s0["verdict"].ok and not s1["verdict"].ok

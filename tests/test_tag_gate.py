@@ -44,7 +44,8 @@ def test_failing_rows_are_exactly_the_listed_ones(tag_short):
     for v in vs:
         print(f"{v['row']:>12} | {v['condition']:<28} | {v['measured']:.4g} | margin {v['margin']:+.4g} | "
               f"{'PASS' if v['ok'] else 'FAIL'}")
-    fails = {(v["row"], v["condition"]) for v in vs if not v["ok"]}
+    # joined on the base condition: the gate appends notes ("[decided by unsettled point(s) at ...]")
+    fails = {(v["row"], v["condition"].split(" [")[0]) for v in vs if not v["ok"]}
     new = fails - known()
     gone = known() - fails
     assert not new, f"rows failing that are not in spec/tag_known_fail.toml (regression or unsettled bench): {sorted(new)}"

@@ -9,12 +9,15 @@ all set-up (Python venv with numpy, scipy, scikit-rf, pytest, matplotlib; `cargo
 
 ```
 make tag     # main job: build, netlists, hand analysis + sweeps, docs/milestone1.md, layout sign-off of 'tag'
-make test    # the tests (CI runs exactly this through .ci/run): cargo, pytest, layout sign-off of 'tag'
+make test    # the tests (CI runs exactly this through .ci/run): cargo, pytest, the tag spec gate (CI form)
+             # with the planted circuit faults, layout sign-offs and layout faults, monitor gates
 ```
 
 Other entries: `make signoff-tag` (GDS, LEF, KLayout DRC with the kit's full deck, LVS, guard-ring check,
-area), `make check-tag` / `make check-tag-short` (spec gate over corners), `make mc N=500`, `make test-gate`
-(the short tag gate against `spec/tag_known_fail.toml` and the planted circuit faults; slow).
+area), `make check-tag` (full spec gate: 5 corners x 3 temperatures, 1 dB step, 40-run MC; writes
+`reports/tag_schematic.md`), `make check-tag-short` (the CI form: tt 27 / ss 125 / ff -40 C, 3 dB step, a
+smaller bench budget, 40-run MC), `make mc N=500`, `make test-gate` (part of `make test`: the CI form against
+`spec/tag_known_fail.toml` and the planted circuit faults).
 Layout: `make signoff-mon` / `make signoff-top` (monitor and top cell), `make pex-tag` (Magic C and R+C
 extraction + the n-well junctions Magic lacks), `make pex-bench` (one tt 27 C bench point, schematic vs
 extracted), `make report-layout [GATE=1]` (generated `reports/tag_layout.md`: DRC per rule, LVS, guard
