@@ -136,24 +136,37 @@ class Block:
 
     @property
     def compensated(self):
-        """Main-chain devices (drain and source on adjacent chain nodes) whose gate is not a chain node."""
+        """Main-chain devices (drain and source on adjacent chain nodes) whose gate is not a chain node.
+        Every main-chain device has its bulk tied to its drain, so the bulk-tied terminal is the drain: an
+        extracted netlist names drain and source per finger as it finds them (Magic: about half the
+        fingers the other way round), and such a finger is returned with d and s swapped (Vx is measured
+        from the drain)."""
         pairs = self.chain_pairs
-        return [d for d in self.devices if frozenset((d.d, d.s)) in pairs
-                and not CHAIN_RE.match(d.g) and d.g != d.d]
+        out = []
+        for d in self.devices:
+            if frozenset((d.d, d.s)) in pairs and not CHAIN_RE.match(d.g) and d.g != d.d:
+                if d.b == d.s and d.b != d.d:
+                    d = Dev(d.name, d.s, d.g, d.d, d.b, d.model, d.params)
+                out.append(d)
+        return out
 
     @property
     def nodes(self):
         return sorted({n for d in self.devices for n in (d.d, d.g, d.s, d.b)} - {"vss", "0", "rf", "vout"})
 
     def main_geometry(self):
-        """Most common (w, l, ng) of the main-chain PMOS (a single faulted device does not move it)."""
+        """Most common (w, l, ng) of the main-chain PMOS (a single faulted device does not move it).  The
+        instances on the same (d, g, s) nodes are one device (an extracted netlist has one instance per
+        finger): their widths and finger counts add."""
         from collections import Counter
-        pm = [d for d in self.compensated if d.pmos]
-        key = Counter((x.param("w"), x.param("l"), x.params) for x in pm).most_common(1)[0][0]
-        d = next(x for x in pm if (x.param("w"), x.param("l"), x.params) == key)
-        w = d.param("w")
-        ng = int(float(re.search(r"\bng\s*=\s*(\d+)", d.params).group(1))) if "ng" in d.params else 1
-        return {"w_um": w, "l_um": d.param("l"), "ng": ng}
+        groups = {}
+        for x in self.compensated:
+            if x.pmos:
+                ng = int(float(re.search(r"\bng\s*=\s*(\d+)", x.params).group(1))) if "ng" in x.params else 1
+                w, n, _ = groups.get((x.d, x.g, x.s), (0.0, 0, 0))
+                groups[(x.d, x.g, x.s)] = (w + x.param("w"), n + ng, x.param("l"))
+        w, ng, l = Counter(groups.values()).most_common(1)[0][0]
+        return {"w_um": w, "l_um": l, "ng": ng}
 
 
 def parse_netlist(nl: Path):

@@ -69,3 +69,17 @@ def test_evaluate_flags_unsettled_and_coverage():
     assert {r for r, x in v.items() if not x.ok} == {"vout_at_m14", "stress"}
     v, _ = ct.evaluate(pts[:-3], 0.46, rowmap, "c", {"pce_peak"})
     assert not v[0].ok and "covers" in v[0].condition
+
+
+def test_extracted_fingers_oriented_and_grouped(tmp_path):
+    """An extracted netlist: one instance per finger, drain/source named either way round.  The
+    bulk-tied terminal is taken as the drain, and the fingers of one device add up in main_geometry."""
+    body = "".join(f"X{k} {'b1 g2 a1' if k % 2 else 'a1 g2 b1'} b1 sg13_hv_pmos w=4u l=0.4u ng=1 m=1\n"
+                   for k in range(8))
+    p = tmp_path / "x.spice"
+    p.write_text(f".subckt x_rect rf vout vss\n{body}.ends x_rect\n")
+    sub, devs = ct.parse_netlist(p)
+    blk = ct.Block(p, sub, 2, devs, 1e6, 1e-11, 9.2e8)
+    assert len(blk.compensated) == 8
+    assert all(d.d == "b1" and d.s == "a1" for d in blk.compensated)
+    assert blk.main_geometry() == {"w_um": 32.0, "l_um": 0.4, "ng": 8}
