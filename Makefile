@@ -151,7 +151,8 @@ layout-png: signoff-tag
 
 # Magic RC extraction of the tag layout (issue 4): C-only and R+C netlists under build/tag/pex/, the
 # n-well/p-substrate junctions Magic does not extract added per NWell (verify/wells.py + pex_wells.py:
-# kit ddnwpsub, area/perimeter from the GDS), chain nets renamed for the benches (pex_bench --no-bench)
+# kit ddnwpsub, area/perimeter from the GDS), the R+C netlist reduced (pex_rmerge: sub-ohm resistors merged,
+# wire-only subnodes eliminated), chain nets renamed for the benches (pex_bench --no-bench)
 PEX_D := build/$(SIGNOFF_V)/pex
 .PHONY: pex-tag pex-bench report-layout
 pex-tag: signoff-tag
@@ -162,7 +163,9 @@ pex-tag: signoff-tag
 	$(PY) verify/pex_wells.py --wells $(PEX_D)/wells.json --ext $(PEX_D)/magic_c/$(SIGNOFF_V)_rect.ext \
 	    --spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_c.spice --out $(PEX_D)/$(SIGNOFF_V)_rect_pex_c_wells.spice
 	$(PY) verify/pex_wells.py --wells $(PEX_D)/wells.json --ext $(PEX_D)/magic_rc/$(SIGNOFF_V)_rect.ext \
-	    --spice $(PEX_D)/$(SIGNOFF_V)_rect_pex.spice --out $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells.spice
+	    --spice $(PEX_D)/$(SIGNOFF_V)_rect_pex.spice --out $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells_full.spice
+	$(PY) verify/pex_rmerge.py --series --in $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells_full.spice \
+	    --out $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells.spice
 	$(PY) verify/pex_bench.py --no-bench --variant variants/$(SIGNOFF_V).toml --schematic build/$(SIGNOFF_V)/$(SIGNOFF_V).spice \
 	    --raw $(PEX_D)/$(SIGNOFF_V)_rect_pex_c.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_c_wells.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells.spice \
 	    --out $(PEX_D)

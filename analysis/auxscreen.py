@@ -1,7 +1,11 @@
 """DC screen of the auxiliary Vx network over corners and temperatures (design aid, issue 3).
 
 python -m analysis.auxscreen [--variant variants/tag.toml] [--set k=v ...] [--vout 1.0,2.5]
-                             [--conds tt:27,ss:125,...] [--cand NAME:k=v;k=v ...]
+                             [--conds tt:27,ss:125,...] [--cand NAME:k=v;k=v;@REGEX=W,L ...]
+
+A candidate item `@REGEX=W,L` re-sizes every MOS instance whose name matches REGEX (w=W u, l=L u) in a
+copy of the generated netlist: a what-if that the variant's parameters cannot express (e.g. the second
+diode of every Vx stack, `@XPA\d+_2=32,0.4`), for the DC screen only.
 
 For every condition the DUT is solved at DC with the RF port at 0 V and every chain node forced to its
 proportional share of Vout (rectbench.dc_ic, the same quasi-static start the transient benches use):
@@ -40,6 +44,25 @@ def vx_opts(blk, conds, outdir: Path) -> dict:
     return {(c, t): have[f"{key}|{c}|{t:g}"] for c, t in conds}
 
 
+def make_block(variant: Path, sets: dict, outdir: Path):
+    """Block of the variant with netlister sets; '@REGEX' keys re-size matching MOS instances (W,L in um)."""
+    resize = {k[1:]: v for k, v in sets.items() if k.startswith("@")}
+    blk = ct.make_block(variant, None, {k: v for k, v in sets.items() if not k.startswith("@")}, outdir)
+    if not resize:
+        return blk
+    text = blk.netlist.read_text()
+    for rx, wl in resize.items():
+        w, l = (float(x) for x in str(wl).split(","))
+        pat = re.compile(rf"^((?:{rx})\s.*)$", re.M)
+        hits = pat.findall(text)
+        if not hits:
+            raise SystemExit(f"auxscreen: no instance matches {rx!r}")
+        text = pat.sub(lambda m: re.sub(r"\bl=\S+", f"l={l:g}u", re.sub(r"\bw=\S+", f"w={w:g}u", m.group(1))), text)
+    p = outdir / "resized.spice"
+    p.write_text(text)
+    return ct.make_block(variant, p, {}, outdir)
+
+
 def screen_point(blk, cond: rb.Cond, vout: float, rundir: Path) -> dict:
     ic = rb.dc_ic(blk.netlist, blk.subckt, blk.stages, cond, vout, rundir)
     v = lambda n: 0.0 if n in ("vss", "0") else ic.get("vout" if n == "vout" else f"x1.{n}", float("nan"))  # noqa: E731
@@ -71,7 +94,7 @@ def main(argv=None):
         for c in a.cand:
             name, _, rest = c.partition(":")
             cands.append((name, ct.parse_sets([x for x in rest.split(";") if x])))
-    blks = {name: ct.make_block(Path(a.variant), None, {**base, **s}, out / name) for name, s in cands}
+    blks = {name: make_block(Path(a.variant), {**base, **s}, out / name) for name, s in cands}
     opt = vx_opts(next(iter(blks.values())), conds, out)
     jobs, keys = [], []
     for name, blk in blks.items():

@@ -49,8 +49,10 @@ Stress (rows stress, fwd_sb)
     Every MOS of the block (X-lines of sg13_hv_pmos/nmos: d g s b) with all its node voltages
     saved in the recorded run (last 100 cycles).  stress = max over devices and time of |Vds|
     and |Vgs| over the sweep up to 0 dBm (the point above 0 dBm only through linear
-    interpolation of the per-point maximum to 0 dBm).  fwd_sb = max over PMOS and time of
-    v(s)-v(b) over -25..0 dBm (same interpolation at 0 dBm).
+    interpolation of the per-point maximum to 0 dBm); |Vgs| against either diffusion, since source
+    and drain swap within a cycle.  fwd_sb = max over PMOS and time of the forward bias of either
+    p+/n-well junction, max(v(s)-v(b), v(d)-v(b)), over -25..0 dBm (same interpolation at 0 dBm):
+    independent of which diffusion a netlist names the source (an extracted finger either way).
 Monte Carlo (row mc_pce_m10)
     analysis.mc: mos_tt_mismatch + cap_typ_mismatch, seeds 1..N (.options seed=N), 27 C, PCE at
     -10 dBm (amplitude from the tt 27 C sweep, one correction bench when Pin misses -10 dBm
@@ -233,16 +235,20 @@ def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
         vx[d.name] = float(rb._window_mean(t, y, t0, t1))
         if t[0] <= tp + 1e-15:
             vx_drift = max(vx_drift, abs(vx[d.name] - float(rb._window_mean(t, y, tp, t0))))
+    # orientation-free: which diffusion is the source changes within an RF cycle (and an extracted netlist
+    # names drain and source per finger either way round), so |Vgs| is taken against both diffusions and
+    # the forward bias of a PMOS is that of either p+/n-well junction (the one at the named drain is 0 V
+    # for a bulk-to-drain device)
     vds = vgs = fsb = 0.0
     worst = {}
     for d in blk.devices:
         a = float(np.max(np.abs(v(d.d) - v(d.s))))
-        b = float(np.max(np.abs(v(d.g) - v(d.s))))
+        b = max(float(np.max(np.abs(v(d.g) - v(d.s)))), float(np.max(np.abs(v(d.g) - v(d.d)))))
         if max(a, b) > max(vds, vgs):
             worst["stress"] = d.name
         vds, vgs = max(vds, a), max(vgs, b)
         if d.pmos:
-            f = float(np.max(v(d.s) - v(d.b)))
+            f = max(float(np.max(v(d.s) - v(d.b))), float(np.max(v(d.d) - v(d.b))))
             if f > fsb:
                 worst["fwd_sb"] = d.name
             fsb = max(fsb, f)
@@ -496,7 +502,7 @@ def cached(blk: Block, key: str, fn):
     for f in ("rectbench.py", "mc.py"):
         h.update((runner.REPO / "analysis" / f).read_bytes())
     h.update((runner.REPO / "benches" / "rect_tran.cir").read_bytes())
-    for code in (sweep_segment, point_metrics, settle, make_block, parse_netlist):
+    for code in (sweep_segment, point_metrics, settle, make_block, parse_netlist, Block, Dev):
         h.update(inspect.getsource(code).encode())
     p = CACHE / h.hexdigest()[:16] / f"{key}.json"
     if p.exists():
@@ -512,6 +518,19 @@ def cached(blk: Block, key: str, fn):
 # limiter's clamp, where the slow bias nodes do not settle within a CI budget anyway; such seeds are
 # counted as unsettled and the row is not judged PASS.  40 seeds x 1 record: ~5 min on 2 CI cores.
 CI_MC_BENCH = {"record_ppc": 50, "max_iter": 0, "max_record": 1, "correct": False}
+
+
+@dataclass(frozen=True)
+class Form:
+    """One form of the gate: simulated Pin step [dB], bench budget of the sweep points and of the MC runs
+    (rectbench.bench_wave keywords; None = the default budget).  The one place that maps a form to its
+    budget: checktag.main, the CI gate test and the fault tests read it from FORMS."""
+    step_db: float
+    bench_kw: dict | None = None
+    mc_bench_kw: dict | None = None
+
+
+FORMS = {"full": Form(1.0), "short": Form(2.0), "ci": Form(CI_STEP_DB, CI_BENCH, CI_MC_BENCH)}
 
 
 def bench_tag(bench_kw) -> str:
@@ -711,8 +730,9 @@ def main(argv=None):
     else:
         conds = [(c, float(t)) for c, t in meta["ci_conditions"]]
     want = set(a.rows.split(",")) if a.rows else set(rowmap)
-    step = a.step or (1.0 if a.full else CI_STEP_DB if a.ci else 2.0)
-    bench_kw = CI_BENCH if a.ci else None
+    fm = FORMS[form]
+    step = a.step or fm.step_db
+    bench_kw = fm.bench_kw
     mc_n = 40 if a.mc is None else a.mc
     outdir = Path(a.out) if a.out else OUT / form
     variant = Path(a.variant)
@@ -723,7 +743,7 @@ def main(argv=None):
           file=sys.stderr, flush=True)
     try:
         verdicts, infos, raw, mc, dt = run_gate(blk, conds, step, want, mc_n, outdir, bench_kw=bench_kw,
-                                                mc_bench_kw=CI_MC_BENCH if a.ci else None)
+                                                mc_bench_kw=fm.mc_bench_kw)
     except runner.SpiceError as e:
         print(f"checktag: simulation error: {e}", file=sys.stderr)
         return 2

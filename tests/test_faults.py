@@ -43,6 +43,7 @@ ROWS_A, RANGE_A = {"vout_at_m14", "pce_span", "pce_peak"}, (ct.PIN_LO, -8.0)
 ROWS_B, RANGE_B = {"vx_error"}, (ct.VX_LO, ct.VX_HI)
 EXPECT_A = {"pce_span", "pce_peak"}
 EXPECT_B = {"vx_error"}
+CI = ct.FORMS["ci"]       # the CI form of the gate: step and bench budget
 
 
 def aux_mode() -> bool:
@@ -97,8 +98,8 @@ def faulted_block(blk, text: str, tag: str):
 
 def gate(blk, tag, rows, pin_range):
     """CI form of the gate at tt 27 C on these rows: ({row: verdict}, sweep points, Vx optimum)."""
-    verdicts, infos, raw, _, _ = ct.run_gate(blk, COND, ct.CI_STEP_DB, set(rows), 0, OUT / tag / "run", pin_range,
-                                             bench_kw=ct.CI_BENCH)
+    verdicts, infos, raw, _, _ = ct.run_gate(blk, COND, CI.step_db, set(rows), 0, OUT / tag / "run", pin_range,
+                                             bench_kw=CI.bench_kw)
     return {v.row: v for v in verdicts}, raw["tt 27C"], infos["tt 27C"]["vx_opt"]
 
 
@@ -127,7 +128,7 @@ def faulted(base_blk, tag_gate_started):
         keys.append("b")
         if isinstance(_sens_predicted(), (int, float)):
             for k, b in (("sens0", base_blk), ("sens1", blk_b)):
-                jobs.append((f"sens_1v {k}", lambda b=b, k=k: ct.sens_1v(b, OUT / "b_sens" / k, bench_kw=ct.CI_BENCH)))
+                jobs.append((f"sens_1v {k}", lambda b=b, k=k: ct.sens_1v(b, OUT / "b_sens" / k, bench_kw=CI.bench_kw)))
                 keys.append(k)
     res = dict(zip(keys, runner.pool(jobs, "faults")))
     if "sens0" in res:

@@ -177,11 +177,23 @@ def junction_figures(wells_json: Path, spice_with_wells: Path, outdir: Path):
 
 # ------------------------------------------------------------------ spec gate
 
+def netlist_key(netlist: Path) -> bytes:
+    """The netlist's content independent of element order and of capacitor names: Magic writes the same
+    extracted capacitors in another order (and numbering) on each run, which must not force a new gate."""
+    lines = []
+    for ln in Path(netlist).read_text().splitlines():
+        t = ln.split()
+        if t and t[0][:1].upper() == "C" and not t[0].startswith("*"):
+            ln = " ".join(t[1:])
+        lines.append(ln)
+    return "\n".join(sorted(lines)).encode()
+
+
 def run_gate(netlist: Path, conds: str, out: Path, tag: str, variant: Path, reuse=False):
     js = out / f"gate_{tag}.json"
     key = out / f"gate_{tag}.key"
     import hashlib
-    want = hashlib.sha256(Path(netlist).read_bytes() + conds.encode()).hexdigest()
+    want = hashlib.sha256(netlist_key(netlist) + conds.encode()).hexdigest()
     if reuse and js.exists() and key.exists() and key.read_text().strip() == want:
         meta = json.loads(js.read_text())
         print(f"report_layout: reusing {rel(js)}", flush=True)
@@ -375,7 +387,11 @@ def main(argv=None):
     L.append("Magic (`verify/pex.sh`, C: `extract all` + `ext2spice cthresh 0`; R+C: also `extract do resistance`, "
              "`extresist all`). Magic's kit extract style has no n-well junction; `verify/pex_wells.py` adds one "
              "kit `ddnwpsub` junction per NWell polygon (area and perimeter from the GDS, `verify/wells.py`) "
-             "on the well's net (see docs/layout_notes.md). Counts are of the top subckt.")
+             "on the well's net (see docs/layout_notes.md). The R + C + junctions netlist is then reduced by "
+             "`verify/pex_rmerge.py --series`: resistors below 1 Ohm merged, wire subnodes touched only by "
+             "resistors and capacitors eliminated (series, stub, star-delta; the resistance between every pair "
+             "of device terminals is kept exactly, each node's capacitance goes to its neighbours), which halves "
+             "and more the cost of a bench. Counts are of the top subckt.")
     L.append("")
     L.append("| netlist | sg13_hv_pmos | sg13_hv_nmos | cap_cmim | rhigh | C (all) | C to vss | total C to vss | R | "
              "well junctions |")

@@ -220,6 +220,63 @@ microsecond time constants) all nodes are relaxed together with a per-node Aitke
 the settled end state of the neighbouring drive level. A point that still drifts is reported unsettled and
 every row it decides fails with that note.
 
+## 0.6 Session 10: what else was tried for the Vx, fwd_sb and stress rows (studies, not adopted)
+
+Nothing below changed `variants/tag.toml`; the figures come from the runs named with them.
+
+**Bias-current temperature coefficient (DC screen, scratch what-if).** Section 0.5 suggested a steeper (CTAT)
+sink current. Replacing RREF (rhigh, tc1 = -2300 ppm/K, 5.0 MOhm) by an ideal 5.0 MOhm resistor with tc1 =
+-2300e-6, 0, +3000e-6 and +6000e-6 (what-if only, `build/`, not committed) moves the generated Vx at the
+temperature ends by no more than 25 mV (tt -40 C error -73 / -68 / -61 / -50 mV; tt 125 C +88 / +75 / +63 /
++53 mV): the current enters only as n VT ln(I), so even a 3x change of the current's temperature swing
+tilts Vx by about 30 mV over 165 K, against the 165 mV the single bulk-to-drain diode is too flat by. The
+current's TC is not the lever.
+
+**Two diodes of different size per gate (DC screen, reproducible):**
+`python -m analysis.auxscreen --vout 2.5 --cand 'as-is:' --cand 'A2x0.6_B64x0.4:aux.diodes=2;@XPA\d+_1=2,0.6;@XPA\d+_2=64,0.4'`
+(the `@REGEX=W,L` candidate item, added for this, re-sizes instances in a copy of the netlist). A narrow
+diode near threshold (A, flat) in series with a wide short one deep in weak inversion (B, steep, adds little
+level) gives the slope and the corner tracking that one diode lacks: over the 15 corner/temperature points
+at Vout = 2.5 V the PMOS gates M3..M10 sit within -38..+100 mV of the optimum (A2x0.6 + B64x0.4), against
+-118..+127 mV for the single 0.6u/14u diode as built; the difference between the ff and ss errors at 27 C
+shrinks from 80 mV to 14 mV. Best candidates of about 40 screened (A 0.6u/14u .. 8u/0.4u, B 2u/0.4u .. 128u/0.4u, sink 3u and 12u):
+a spread of 120..140 mV, i.e. about +-65 mV once centred with the sink current: better, still outside the
+row's 50 mV. Two limits stay whatever the stack: M2's Vx cannot exceed its own drain voltage (b1 = Vout/5 =
+0.5 V at Vout = 2.5 V, while the optimum asks 0.56..0.63 V at -40 C), and M1 (nmos) needs its own diode
+(with the same re-size its Vx falls to 0.13..0.40 V). Not adopted: it does not meet the row, and it needs a
+second n-well with its own guard ring per gate (ten more wells; the layout has 0.0025 mm2 of area headroom).
+
+**High drive: where fwd_sb and stress come from (CI-form sweep, tt 27 C, `build/checktag/cache`).**
+| A (V) | Pin (dBm) | Vout (V) | max fwd S-B (V), device | max \|Vds\|,\|Vgs\| (V), device | settled |
+|---|---|---|---|---|---|
+| 0.713 | -7.5 | 2.96 | 0.450 XPA9_1 | 2.96 XML | no |
+| 0.804 | -4.9 | 3.12 | 0.478 XM3 | 3.12 XML | no |
+| 0.924 | -2.2 | 3.33 | 0.591 XM3 | 3.41 XNS9 | no |
+| 1.048 | +0.4 | 3.40 | 0.724 XM3 | 3.63 XNS9 | no |
+fwd_sb is the main chain's own conduction: with bulk = drain the forward S-B bias of a conducting main PMOS
+is its Vsd, and with an ideal source every dBm up to 0 dBm must pass through the chain into the shunt at
+vout. The stress maximum at 0 dBm is the gate sink NS9 on the top pumped node (g9 follows a5 with its RF
+swing). Both rows need the RF amplitude seen by the chain held below about 0.8 V (tt 27 C), i.e. the power
+absorbed before the chain, not behind it. Sizing that from the kit's hv nmos (DC I-V, tt/ss/ff and
+temperature ends, mean power of an anti-parallel diode pair under A sin): 9.7 uW per 10 um of width at
+A = 0.8 V (tt 27 C), 2.2 uW at ss -40 C, so 1 mW at A <= 0.8 V needs about 1 mm of diode-connected nmos
+(4.5 mm at ss -40 C), which at ff 125 C would already absorb 67 uW per 100 um at A = 0.5 V, inside the
+PCE span: a diode clamp at rf is not viable. A gate-driven shunt at rf (an nmos rf -> vss whose gate the
+limiter raises once vout reaches its clamp, a variable resistor of about 250..600 Ohm) needs only about
+W/L = 100 (45 um) but is a new control loop, changes the low-power input leakage at hot corners (pce_span
+at ff 125 C already fails by 0.27 dB) and does not fit the area headroom without shrinking the vout
+shunt. This is the next design step for these two rows; it needs the lead's go (it adds a block the
+brief lists for the next release: "an output clamp for strong fields").
+
+**High drive: why the points do not settle (bench study).** From .ic Vout = 3.1 V at A = 0.9 V (tt 27 C,
+-2.5 dBm) a 1000-cycle run (20 points per cycle) shows the output and every gate node relaxing together,
+window means of 200 cycles 3.50 / 3.25 / 3.16 / 3.11 V (differences 248, 96, 51 mV: a time constant of
+about 0.3 us); starting 0.2 V too high (3.3 V) instead, the shunt dumps the output to 1.13 V within 200
+cycles, the gates follow their drains down through CG (g2 to -0.09 V) and the chain recovers over
+microseconds (still 1.35 V after 4000 cycles, 422 s of simulation under load). The secant on Vout cannot
+see the gate nodes' slow mode; settling these points needs about 1500 cycles per point (about 2 min each
+at 20 points per cycle), which the CI budget does not hold. Not changed.
+
 ## 1. Topology (paper Fig. 5 idea, simplified)
 
 The paper (sec. 4) biases every main PMOS gate below its drain with a PMOS diode (P0..P6) fed by
