@@ -62,9 +62,10 @@ elif mode == "short_tracks":
         sys.exit("plant_fault: short_tracks needs two track indices")
     i, j = sorted(int(a) for a in args)
     m3 = pya.Region(top.begin_shapes_rec(li["metal3"])).merged()
-    # channel tracks: horizontal rectangles 0.5 um high, longer than 5 um (pins are 1 um long)
-    tracks = sorted((p.bbox() for p in m3.each()
-                     if p.is_box() and p.bbox().height() == 500 and p.bbox().width() > 5000),
+    # channel tracks: horizontal rectangles 0.5 um high, longer than 5 um (pins are 1 um long), taken from
+    # the shapes as drawn (merged, a track carries the 0.91 um via patches of its crossings)
+    tracks = sorted({it.shape().box.transformed(it.trans()) for it in top.begin_shapes_rec(li["metal3"]).each()
+                     if it.shape().is_box() and it.shape().box.height() == 500 and it.shape().box.width() > 5000},
                     key=lambda b: b.bottom)
     a, b = tracks[i], tracks[j]
     x0, x1 = max(a.left, b.left), min(a.right, b.right)
@@ -75,7 +76,7 @@ elif mode == "short_tracks":
     if not between:
         cx = (x0 + x1) // 2 // 10 * 10
         bridge = pya.Box(cx - 250, a.center().y, cx + 250, b.center().y)
-        others = m3 - pya.Region(a) - pya.Region(b)
+        others = m3 - m3.interacting(pya.Region(a)) - m3.interacting(pya.Region(b))
         if not others.interacting(pya.Region(bridge)).is_empty():
             sys.exit("plant_fault: bridge would touch another Metal3 shape")
         top.shapes(li["metal3"]).insert(bridge)

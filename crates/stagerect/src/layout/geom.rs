@@ -22,6 +22,8 @@ pub const VIA4: Layer = (66, 0);
 pub const METAL5: Layer = (67, 0);
 pub const TOPVIA1: Layer = (125, 0);
 pub const TOPMETAL1: Layer = (126, 0);
+pub const TOPVIA2: Layer = (133, 0);
+pub const TOPMETAL2: Layer = (134, 0);
 
 /// Manufacturing grid of SG13G2 in database units (DRC rule family `*_Offgrid`).
 pub const GRID: i32 = 5;

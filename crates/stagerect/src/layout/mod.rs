@@ -17,6 +17,12 @@
 //!   MOS row, Metal4 verticals rise from the cap row, Via2/Via3 on the track.
 //! - a p+ substrate guard ring around everything, tied to `vss` at its left
 //!   side; port tracks run out through it to pins (Metal3 x/2 + x/25 label).
+//! - every via between a vertical and its track, and at a cap's terminal tabs, is
+//!   a pair of cuts (a single Via1..Via4 cut is about 9 Ohm in the kit's extraction,
+//!   and the caps carry milliamperes of RF current).
+//! - the RF feed (`rf_bus`): a TopMetal2 bus over the cap row joins the TopMetal1
+//!   tabs of every cap on `rf` (two TopVia2 each) and drops through a via-stack
+//!   column in front of the first tile to the rf Metal3 track and pin.
 //!
 //! Coordinates are integers in database units (1 nm). Output is fully
 //! deterministic (fixed dates, netlist order, BTreeMaps).
@@ -223,15 +229,34 @@ pub fn read_leaves(dir: &Path, specs: &[LeafSpec]) -> Result<Leaves, String> {
 const VIA: i32 = 190; // Via1..Via4 (V1.a, Vn.a)
 const CNT: i32 = 160; // Cont (Cnt.a)
 const VW: i32 = 400; // vertical wire width (Metal2 / Metal4)
+const VIA_PAIR: i32 = 410; // centre distance of a via pair (0.19 um cuts, Vn.b 0.22 um space)
+const CROSS_H: i32 = 910; // height of the Metal3 / vertical patch at a crossing (via pair + 0.155 um)
 const TRACK_W: i32 = 500; // Metal3 track width
 const TRACK_P: i32 = 1200; // Metal3 track pitch
 const RING_W: i32 = 500; // tap ring width (Activ, Metal1)
 const TILE_GAP: i32 = 3000; // between tiles (NW.b1 1.8 um for different nets)
+/// RF feed (see `rf_bus`): TopVia2 on a cap's TopMetal1 PLUS tab, this far above the bottom plate's top
+/// edge (outside the MIM plate; the 2 um tab encloses the 0.9 um via by 0.55 um, TV2.c 0.5)
+const TAB_TV2_DY: i32 = 900;
+const TV2: i32 = 900; // TopVia2 (TV2.a, fixed size)
+const BUS_W: i32 = 4000; // TopMetal2 bus width (TM2.a 2.0 um; below 5 um, so TM2.bR does not apply)
+const FEED: i32 = 5000; // side of the via-stack pads of the feed (Metal3..TopMetal2)
+const FEED_GAP: i32 = 2000; // feed column: clearance to the first tiles
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 enum VLayer {
     M2,
     M4,
+}
+
+/// A vertical wire from a terminal to its track (y0..y1 includes the crossing patch).
+#[derive(Debug, Clone)]
+struct Vert {
+    net: String,
+    layer: VLayer,
+    x: i32,
+    y0: i32,
+    y1: i32,
 }
 
 #[derive(Debug, Clone)]
@@ -363,6 +388,7 @@ fn cap_tile(
     ox: i32,
     oy: i32,
     terms: &mut Vec<Term>,
+    tabs: &mut Vec<(String, i32, i32)>,
 ) -> Result<Rect, String> {
     let mim = Rect::from_arr(li.mim.ok_or("cmim leaf without MIM")?);
     let m5 = Rect::from_arr(li.metal5.ok_or("cmim leaf without Metal5")?);
@@ -385,23 +411,39 @@ fn cap_tile(
         loc.rect(METAL4, Rect::sq(cx, top + 3100, VW));
         terms.push(Term { net: minus.into(), x: mx + ox, y: my + oy, layer: VLayer::M4 });
         terms.push(Term { net: plus.into(), x: cx + ox, y: top + 3100 + oy, layer: VLayer::M4 });
+        tabs.push((plus.into(), cx + ox, top + TAB_TV2_DY + oy));
         for (l, r) in loc.rects {
             sh.rect(l, r.shift(ox, oy));
         }
         return Ok(Rect::new(m5.x0 - 1800, m5.y0, m5.x1, top + 3500).shift(ox, oy));
     }
-    // MINUS: Metal5 tab from the bottom plate
+    // MINUS: Metal5 tab from the bottom plate, two Via4 side by side (each cut is about 9 Ohm)
     loc.rect(METAL5, Rect::new(1000, top - 100, 2000, top + 1000));
-    loc.rect(VIA4, Rect::sq(1500, top + 700, VIA));
-    loc.rect(METAL4, Rect::sq(1500, top + 700, VW));
-    // PLUS: TopMetal1 tab out over the plate edge to a Metal5 island
-    loc.rect(TOPMETAL1, Rect::new(w - 4530, tm.y1 - 1000, w - 2530, top + 3500));
+    for dx in [-VIA_PAIR / 2, VIA_PAIR / 2] {
+        loc.rect(VIA4, Rect::sq(1500 + dx, top + 700, VIA));
+    }
+    loc.rect(METAL4, Rect::new(1500 - VIA_PAIR / 2 - 200, top + 500, 1500 + VIA_PAIR / 2 + 200, top + 900));
+    // PLUS: TopMetal1 tab out over the plate edge to a Metal5 island; two TopVia1 along the tab, two Via4
+    // side by side above them. The tab of an rf cap is 4 um wide: it takes two TopVia2 of the rf bus.
+    let half = if plus == "rf" { 2000 } else { 1000 };
+    loc.rect(TOPMETAL1, Rect::new(w - 3530 - half, tm.y1 - 1000, w - 3530 + half, top + 3500));
     loc.rect(METAL5, Rect::new(w - 4530, top + 1500, w - 2530, top + 3500));
-    loc.rect(TOPVIA1, Rect::sq(w - 3530, top + 2000, 420));
-    loc.rect(VIA4, Rect::sq(w - 3530, top + 3100, VIA));
-    loc.rect(METAL4, Rect::sq(w - 3530, top + 3100, VW));
+    for dy in [2000, 2840] {
+        loc.rect(TOPVIA1, Rect::sq(w - 3530, top + dy, 420));
+    }
+    for dx in [-VIA_PAIR / 2, VIA_PAIR / 2] {
+        loc.rect(VIA4, Rect::sq(w - 3530 + dx, top + 3300, VIA));
+    }
+    loc.rect(METAL4, Rect::new(w - 3530 - VIA_PAIR / 2 - 200, top + 3100, w - 3530 + VIA_PAIR / 2 + 200, top + 3500));
     terms.push(Term { net: minus.into(), x: 1500 + ox, y: top + 700 + oy, layer: VLayer::M4 });
-    terms.push(Term { net: plus.into(), x: w - 3530 + ox, y: top + 3100 + oy, layer: VLayer::M4 });
+    terms.push(Term { net: plus.into(), x: w - 3530 + ox, y: top + 3300 + oy, layer: VLayer::M4 });
+    if plus == "rf" {
+        for dx in [-(TV2 + 1060) / 2, (TV2 + 1060) / 2] {
+            tabs.push((plus.into(), w - 3530 + dx + ox, top + TAB_TV2_DY + oy));
+        }
+    } else {
+        tabs.push((plus.into(), w - 3530 + ox, top + TAB_TV2_DY + oy));
+    }
     for (l, r) in loc.rects {
         sh.rect(l, r.shift(ox, oy));
     }
@@ -457,6 +499,130 @@ fn res_tile(
     Ok((e, tile))
 }
 
+/// Low-resistance RF feed of the port net `rf` (issue 4, R+C extraction): the coupling caps carry
+/// milliamperes of reactive current at 920 MHz, and the 0.5 um Metal3 track with single vias measured
+/// about 120 Ohm from the pin to the farthest cap, which cost more input power than the rectifier used.
+/// Every cap whose PLUS (TopMetal1 tab) is `rf` gets a TopVia2 on its tab; one TopMetal2 bus over the cap
+/// row joins them and runs left to a feed column in front of the first tile, where a via stack
+/// (TopMetal2 .. Metal3, via arrays) and a wide Metal3 stub join the rf Metal3 track, which must be the
+/// lowest track (ports come first). The M4 verticals and the track stay as they are (in parallel).
+/// Returns the feed's extent (the caller grows the core by it), or None without rf caps.
+fn rf_bus(
+    sh: &mut Shapes,
+    tabs: &[(String, i32, i32)],
+    tracks: &[String],
+    x_left: i32,
+    track_y: impl Fn(usize) -> i32,
+    pin_x: impl Fn(i32) -> i32,
+) -> Result<Option<Rect>, String> {
+    let rf: Vec<(i32, i32)> = tabs.iter().filter(|t| t.0 == "rf").map(|t| (t.1, t.2)).collect();
+    if rf.is_empty() {
+        return Ok(None);
+    }
+    let y = rf[0].1;
+    if rf.iter().any(|t| t.1 != y) {
+        return Err("rf bus: the rf caps' tabs are not in one row".into());
+    }
+    let i = tracks.iter().position(|n| n == "rf").ok_or("rf bus: no rf track")?;
+    if i != 0 {
+        return Err("rf bus: the rf track must be the lowest (ports first)".into());
+    }
+    let fx = x_left - FEED_GAP - FEED / 2; // feed column centre (pads FEED x FEED)
+    let pin_x = pin_x(fx - FEED / 2);
+    let x1 = rf.iter().map(|t| t.0).max().unwrap();
+    for &(tx, ty) in &rf {
+        sh.rect(TOPVIA2, Rect::sq(tx, ty, TV2));
+    }
+    sh.rect(TOPMETAL2, Rect::new(fx - FEED / 2, y - BUS_W / 2, x1 + TV2 / 2 + 1000, y + BUS_W / 2));
+    // via stack at (fx, y): pads of FEED x FEED on Metal3, Metal4, Metal5, TopMetal1, TopMetal2
+    let pad = Rect::sq(fx, y, FEED);
+    for l in [METAL3, METAL4, METAL5, TOPMETAL1] {
+        sh.rect(l, pad);
+    }
+    let grid = |sh: &mut Shapes, l: Layer, s: i32, p: i32, n: i32| {
+        let o = -(n - 1) * p / 2;
+        for a in 0..n {
+            for b in 0..n {
+                sh.rect(l, Rect::sq(fx + o + a * p, y + o + b * p, s));
+            }
+        }
+    };
+    grid(sh, VIA3, VIA, 500, 8); // V3/V4: 0.19 um, space 0.31 um (Vn.b1 0.29 in arrays); enclosure 0.65 um
+    grid(sh, VIA4, VIA, 500, 8);
+    grid(sh, TOPVIA1, 420, 840, 5); // TV1: 0.42 um, space 0.42 um; Metal5 / TopMetal1 enclosure 0.61 um
+    grid(sh, TOPVIA2, TV2, TV2 + 1060, 2); // TV2: 0.9 um, space 1.06 um; enclosure 1.07 um
+    // Metal3 stub from the pad up to the rf track (its top edge), and a wide Metal3 piece below the track
+    // from the stub out to the pin (left of the substrate ring)
+    let ty = track_y(i);
+    sh.rect(METAL3, Rect::new(fx - FEED / 2, y - FEED / 2, fx + FEED / 2, ty + TRACK_W / 2));
+    sh.rect(METAL3, Rect::new(pin_x, ty + TRACK_W / 2 - FEED, fx, ty + TRACK_W / 2));
+    Ok(Some(Rect::new(fx - FEED / 2, y - FEED / 2, x_left, ty + TRACK_W / 2)))
+}
+
+/// Nets that carry the chain's RF and ripple currents: the pumped and storage nodes, the output and
+/// the ground (the netlister names the chain nodes a<k>, b<k>).
+fn heavy(net: &str) -> bool {
+    let rest = net.trim_start_matches(['a', 'b']);
+    net == "vout" || net == "vss" || (rest.len() < net.len() && !rest.is_empty() && rest.chars().all(|c| c.is_ascii_digit()))
+}
+
+const STRAP_W: i32 = 1700; // TopMetal1 strap width (TM1.a 1.64 um; TV1.d: 0.42 um enclosure of the 0.42 um TopVia1)
+const STRAP_P: i32 = 3400; // strap pitch (TM1.b 1.64 um space)
+const M5V_W: i32 = 620; // Metal5 riser width (TV1.c 0.1 um enclosure)
+
+/// TopMetal1 straps over the routing channel for the heavy nets (issue 4, R+C extraction): a 0.5 um Metal3
+/// track is 0.18 Ohm per um (88 mOhm/sq), and the chain's currents run along hundreds of um of it, which
+/// the extraction showed as 35..65 Ohm between a coupling cap and its transistors. Each heavy net gets a
+/// strap (18 mOhm/sq, 1.7 um wide: about 0.01 Ohm per um) above the channel, joined to its track at every
+/// crossing of one of its verticals: a Via3 pair up to Metal4, a Via4 pair up to a Metal5 riser, a TopVia1
+/// into the strap. A crossing is skipped where a riser would come too close to another net's Metal4
+/// vertical (the Metal4 patch) or Metal5 riser. Straps go in track order while they fit in the channel.
+fn straps(sh: &mut Shapes, tracks: &[String], verts: &[Vert], ch_bot: i32, ch_top: i32, track_y: &impl Fn(usize) -> i32) {
+    let mut risers: Vec<(i32, i32, i32)> = Vec::new(); // (x, y0, y1) of the Metal5 risers drawn
+    let mut k = 0;
+    for (i, net) in tracks.iter().enumerate() {
+        if !heavy(net) {
+            continue;
+        }
+        let ys = ch_bot + 1000 + k * STRAP_P;
+        if ys + STRAP_W / 2 > ch_top - 500 {
+            break;
+        }
+        let ty = track_y(i);
+        let mut xs: Vec<(i32, VLayer)> = verts.iter().filter(|v| &v.net == net).map(|v| (v.x, v.layer)).collect();
+        xs.sort_by_key(|v| v.0);
+        xs.dedup_by_key(|v| v.0);
+        let (lo, hi) = (ty.min(ys) - CROSS_H / 2, ty.max(ys) + CROSS_H / 2);
+        let mut joined = Vec::new();
+        for &(x, layer) in &xs {
+            let m4_clash = layer == VLayer::M2
+                && verts.iter().any(|v| {
+                    v.layer == VLayer::M4 && &v.net != net && (v.x - x).abs() < VW + 300 && v.y0 < ty + CROSS_H / 2 && v.y1 > ty - CROSS_H / 2
+                });
+            let m5_clash = risers.iter().any(|&(rx, y0, y1)| (rx - x).abs() < M5V_W + 300 && y0 < hi && y1 > lo);
+            if m4_clash || m5_clash || joined.last().is_some_and(|&j: &i32| x - j < M5V_W + 300) {
+                continue;
+            }
+            let patch = Rect::new(x - VW / 2, ty - CROSS_H / 2, x + VW / 2, ty + CROSS_H / 2);
+            sh.rect(METAL4, patch);
+            for dy in [-VIA_PAIR / 2, VIA_PAIR / 2] {
+                if layer == VLayer::M2 {
+                    sh.rect(VIA3, Rect::sq(x, ty + dy, VIA));
+                }
+                sh.rect(VIA4, Rect::sq(x, ty + dy, VIA));
+            }
+            sh.rect(METAL5, Rect::new(x - M5V_W / 2, lo, x + M5V_W / 2, hi));
+            sh.rect(TOPVIA1, Rect::sq(x, ys, 420));
+            risers.push((x, lo, hi));
+            joined.push(x);
+        }
+        if let (Some(&x0), Some(&x1)) = (joined.first(), joined.last()) {
+            sh.rect(TOPMETAL1, Rect::new(x0 - STRAP_W / 2, ys - STRAP_W / 2, x1 + STRAP_W / 2, ys + STRAP_W / 2));
+            k += 1;
+        }
+    }
+}
+
 fn sref(name: &str, x: i32, y: i32) -> GdsElement {
     GdsElement::GdsStructRef(GdsStructRef {
         name: name.to_string(),
@@ -509,12 +675,13 @@ pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
     // cap row at y = 0
     let mut x = 0;
     let mut cap_top = 0;
+    let mut tabs = Vec::new();
     for (e, name, li) in &caps {
         if let Element::Cap { plus, minus, .. } = e {
             let m5 = Rect::from_arr(li.metal5.ok_or("cmim leaf without Metal5")?);
             let ox = x - m5.x0;
             refs.push(sref(name, ox, 0));
-            let t = cap_tile(&mut sh, li, plus, minus, ox, 0, &mut terms)?;
+            let t = cap_tile(&mut sh, li, plus, minus, ox, 0, &mut terms, &mut tabs)?;
             grow_bb(t, &mut bbox);
             cap_top = cap_top.max(t.y1);
             x = t.x1 + TILE_GAP;
@@ -574,33 +741,56 @@ pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
     }
     // routing: verticals to tracks
     let mut span: BTreeMap<usize, (i32, i32)> = BTreeMap::new();
+    let mut patches: BTreeMap<usize, Vec<i32>> = BTreeMap::new();
+    let mut verts: Vec<Vert> = Vec::new();
     for t in &terms {
         let Some(i) = tracks.iter().position(|n| *n == t.net) else {
             continue;
         };
         let ty = track_y(i);
         let r = Rect::new(t.x - VW / 2, ty.min(t.y) - VW / 2, t.x + VW / 2, ty.max(t.y) + VW / 2);
-        match t.layer {
-            VLayer::M2 => {
-                sh.rect(METAL2, r);
-                sh.rect(VIA2, Rect::sq(t.x, ty, VIA));
-            }
-            VLayer::M4 => {
-                sh.rect(METAL4, r);
-                sh.rect(VIA3, Rect::sq(t.x, ty, VIA));
-            }
+        // two cuts stacked across the track (each Via2/Via3 is about 9 Ohm), on a local patch of the track
+        // and of the vertical: 0.91 um tall, so the gap to a patched neighbour track stays 0.29 um (M3.b)
+        let patch = Rect::new(t.x - VW / 2, ty - CROSS_H / 2, t.x + VW / 2, ty + CROSS_H / 2);
+        sh.rect(METAL3, patch);
+        patches.entry(i).or_default().push(t.x);
+        verts.push(Vert { net: t.net.clone(), layer: t.layer, x: t.x, y0: ty.min(t.y) - CROSS_H / 2, y1: ty.max(t.y) + CROSS_H / 2 });
+        let (wire, cut) = match t.layer {
+            VLayer::M2 => (METAL2, VIA2),
+            VLayer::M4 => (METAL4, VIA3),
+        };
+        sh.rect(wire, r);
+        sh.rect(wire, patch);
+        for dy in [-VIA_PAIR / 2, VIA_PAIR / 2] {
+            sh.rect(cut, Rect::sq(t.x, ty + dy, VIA));
         }
         let e = span.entry(i).or_insert((t.x, t.x));
         e.0 = e.0.min(t.x);
         e.1 = e.1.max(t.x);
     }
+    // Metal3 patches of one track closer than the Metal3 space: fill the notch between them
+    for (i, xs) in patches.iter_mut() {
+        xs.sort();
+        let ty = track_y(*i);
+        for w in xs.windows(2) {
+            if w[1] - w[0] - VW < 2 * VW {
+                sh.rect(METAL3, Rect::new(w[0], ty - CROSS_H / 2, w[1], ty + CROSS_H / 2));
+            }
+        }
+    }
+    straps(&mut sh, &tracks, &verts, ch_bot, ch_top, &track_y);
     let core = bbox.ok_or("empty circuit")?;
-    let core = core.union(&Rect::new(core.x0, ch_bot, core.x1, ch_top));
+    let mut core = core.union(&Rect::new(core.x0, ch_bot, core.x1, ch_top));
+    // the pin column lies left of the substrate ring around the core (see below)
+    let pin_of = |core_x0: i32| core_x0 - 2500 - RING_W - 3000;
+    if let Some(feed) = rf_bus(&mut sh, &tabs, &tracks, core.x0, track_y, pin_of)? {
+        core = core.union(&feed);
+    }
     // substrate guard ring, tied to vss at its left side
     let inner = core.grow(2500);
     ring(&mut sh, inner, true);
     let ring_x = inner.x0 - RING_W / 2;
-    let pin_x = inner.x0 - RING_W - 3000;
+    let pin_x = pin_of(core.x0);
     for (i, n) in tracks.iter().enumerate() {
         let ty = track_y(i);
         let (mut x0, x1) = span.get(&i).copied().unwrap_or((core.x0, core.x0));

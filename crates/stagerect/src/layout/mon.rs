@@ -118,7 +118,7 @@ fn cap_tile_down(
     let m5 = Rect::from_arr(li.metal5.ok_or("cmim leaf without Metal5")?);
     let mut loc = Shapes::default();
     let mut t = Vec::new();
-    let tb = cap_tile(&mut loc, li, plus, minus, 0, 0, &mut t)?;
+    let tb = cap_tile(&mut loc, li, plus, minus, 0, 0, &mut t, &mut Vec::new())?;
     // mirror y -> -y, then shift so that the tile's bottom sits at 0 and left at x
     let dx = x - tb.x0;
     let dy = tb.y1;
