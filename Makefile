@@ -178,10 +178,13 @@ pex-bench: pex-tag
 
 # generated layout report reports/<v>_layout.md (DRC per rule, LVS, guard ring, areas, LEF pins, extraction
 # inventory, junction C/leakage); GATE=1 adds the spec gate on schematic and extracted netlists side by side
-# (--reuse: a gate result of the same netlist text and conditions is not run again). GATE_PEX=c runs the
-# extracted gate on C + junctions (default; R + C + junctions, GATE_PEX=rc, is ~3x slower per bench)
+# (--reuse: a gate result of the same netlist text and conditions is not run again). GATE_PEX=rc runs the
+# extracted gate on R + C + junctions (default: the wiring resistance costs PCE that C alone hides, see
+# docs/layout_notes.md), GATE_PEX=c on C + junctions (~3x faster per bench); GATE_FORM=ci runs the gate's CI
+# form (3 dB, CI bench budget) instead of the short form (2 dB, default budget)
 GATE ?=
-GATE_PEX ?= c
+GATE_PEX ?= rc
+GATE_FORM ?= short
 report-layout: pex-tag signoff-mon signoff-top layout-png
 	$(PY) verify/report_layout.py --variant variants/$(SIGNOFF_V).toml --out reports/$(SIGNOFF_V)_layout.md \
-	    $(if $(GATE),--gate --reuse --pex $(GATE_PEX))
+	    $(if $(GATE),--gate --reuse --pex $(GATE_PEX) --form $(GATE_FORM))

@@ -68,7 +68,10 @@ def nproc() -> int:
     n = os.environ.get("STAGERECT_JOBS")
     if n:
         return max(1, int(n))
-    return max(1, os.cpu_count() or 1)
+    try:
+        return max(1, len(os.sched_getaffinity(0)))   # the cores this process may use (as `nproc` counts)
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
 
 
 def pool(jobs, label: str = "jobs", workers: int | None = None, quiet: bool = False):

@@ -19,7 +19,6 @@
    PCE side by side; --json writes rows and inventories. Exit 1 if a bench did not settle.
 """
 import argparse
-import os
 import re
 import sys
 from collections import Counter, defaultdict
@@ -29,6 +28,7 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 from analysis import checktag as ct  # noqa: E402
 from analysis import rectbench as rb  # noqa: E402
+from analysis import runner  # noqa: E402
 
 SUB = re.compile(r"^(.*)\.([tn]\d+)$")
 
@@ -227,7 +227,7 @@ def main():
             print(f"pex_bench: {name} done (Vout {r.vout:.4f} V)", flush=True)
             return name, r
 
-        with ThreadPoolExecutor(max(1, min(len(jobs), os.cpu_count() or 1))) as ex:
+        with ThreadPoolExecutor(max(1, min(len(jobs), runner.nproc()))) as ex:
             rows = list(ex.map(one, jobs))
         print(f"tt 27 C, A = {a.amp} V at {blk.freq / 1e6:g} MHz, RL {blk.rl:g} ohm, CL {blk.cl:g} F")
         for name, r in rows:

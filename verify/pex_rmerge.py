@@ -1,17 +1,22 @@
-"""Merge the sub-ohm resistors of an R+C extracted netlist (Magic extresist) into single nodes.
+"""Merge the very small resistors of an R+C extracted netlist (Magic extresist) into single nodes.
 
-  python verify/pex_rmerge.py --in IN.spice --out OUT.spice [--rmin 1.0]
+  python verify/pex_rmerge.py --in IN.spice --out OUT.spice [--rmin 0.05] [--series]
 
 Magic's `extresist` splits every net into subnodes joined by wire and via resistors; in the tag
-rectifier about 40 % of them are below 1 Ohm (via stacks, short Metal3-5 pieces).  Against the
-circuit's impedances (MOS channels of kOhm at the RF peaks, a 1 MOhm load, cap_cmim of 1 pF = 170 Ohm
-at 920 MHz) such a resistor changes no bench figure by a measurable amount (1 mA through 1 Ohm is 1 mV),
-but every subnode is a row of the circuit matrix.  This step joins the two ends of every resistor
-below --rmin (union-find over the resistor graph), renames the joined subnodes to one representative
-(a subckt port if there is one, else a name without a subnode suffix, else the shortest), drops those
-resistors and any capacitor whose ends became one node, and keeps everything else unchanged.
-Resistors of --rmin and above stay as extracted.  Prints what it merged; the output is a build
-product (build/), never committed.
+rectifier most of them are short Metal3-TopMetal2 pieces and via stacks.  Every subnode is a row of the
+circuit matrix, so this step joins the two ends of every resistor below --rmin (union-find over the
+resistor graph), renames the joined subnodes to one representative (a subckt port if there is one, else
+a name without a subnode suffix, else the shortest), drops those resistors and any capacitor whose ends
+became one node, and keeps everything else unchanged.  Resistors of --rmin and above stay as extracted;
+--series then eliminates wire-only subnodes exactly (series, stubs, star-delta: the resistance between
+kept nodes is unchanged).
+The threshold is set by power, not by voltage drop: the rectifier's input is high-Q, so the RF current
+in the rf feed is about 1 mA rms and in each pumped node a few 0.1 mA rms at -20 dBm.  A merged 0.5 Ohm
+on the rf bus would hide 0.5 uW, about 5 % of the input power (the 1 Ohm default of the first version
+did exactly that: the R+C bench read 35 % PCE where the unreduced netlist gave about 30 %).  At the
+0.05 Ohm default a merged resistor hides at most about 0.05 uW even on the rf feed (0.5 %), and the
+reduced tag netlist keeps about 1400 of 5350 resistors (1 Ohm: 1170).  Prints what it merged; the output
+is a build product (build/), never committed.
 """
 import argparse
 import re
@@ -205,6 +210,17 @@ def eliminate(lines, ports):
         for t, _ in targets:
             parallel(t)
         work += [t for t, _ in targets if t not in fixed]
+    # capacitors between the same two nodes are one capacitor (the elimination spreads each removed node's
+    # capacitors over its neighbours, so without this the count grows with every step)
+    cap = {}
+    for k in [k for k, e in el.items() if e[0] == "C"]:
+        e = el[k]
+        pair = tuple(sorted((e[2], e[3])))
+        if pair in cap:
+            el[cap[pair]][4] += e[4]
+            del el[k]
+        else:
+            cap[pair] = k
     out = [ln for ln in keep]
     # original order for the untouched lines; new R/C at the end, numbered afresh
     body = [f"{e[1] if e[0] == 'R' else 'C'}{'' if e[0] == 'R' else k} {e[2]} {e[3]} {e[4]:.9g}" for k, e in el.items()]
@@ -217,7 +233,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--in", dest="src", required=True)
     ap.add_argument("--out", required=True)
-    ap.add_argument("--rmin", type=float, default=1.0, help="resistors below this [Ohm] are merged (default 1)")
+    ap.add_argument("--rmin", type=float, default=0.05, help="resistors below this [Ohm] are merged (default 0.05)")
     ap.add_argument("--series", action="store_true",
                     help="also eliminate wire subnodes touched only by resistors and capacitors (see eliminate)")
     a = ap.parse_args(argv)

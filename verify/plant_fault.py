@@ -62,11 +62,13 @@ elif mode == "short_tracks":
         sys.exit("plant_fault: short_tracks needs two track indices")
     i, j = sorted(int(a) for a in args)
     m3 = pya.Region(top.begin_shapes_rec(li["metal3"])).merged()
-    # channel tracks: horizontal rectangles 0.5 um high, longer than 5 um (pins are 1 um long), taken from
-    # the shapes as drawn (merged, a track carries the 0.91 um via patches of its crossings)
+    # channel tracks: horizontal rectangles 0.5 um high (0.8 um for the chain nets' tracks), longer than
+    # 5 um (pins are 1 um long), taken from the shapes as drawn (merged, a track carries the 0.91 um via
+    # patches of its crossings)
     tracks = sorted({it.shape().box.transformed(it.trans()) for it in top.begin_shapes_rec(li["metal3"]).each()
-                     if it.shape().is_box() and it.shape().box.height() == 500 and it.shape().box.width() > 5000},
-                    key=lambda b: b.bottom)
+                     if it.shape().is_box() and it.shape().box.height() in (500, 800)
+                     and it.shape().box.width() > 5000},
+                    key=lambda b: b.center().y)
     a, b = tracks[i], tracks[j]
     x0, x1 = max(a.left, b.left), min(a.right, b.right)
     if x1 - x0 < 2000:

@@ -189,17 +189,19 @@ def netlist_key(netlist: Path) -> bytes:
     return "\n".join(sorted(lines)).encode()
 
 
-def run_gate(netlist: Path, conds: str, out: Path, tag: str, variant: Path, reuse=False):
+def run_gate(netlist: Path, conds: str, out: Path, tag: str, variant: Path, reuse=False, form="short"):
+    """analysis.checktag on one netlist at conds, MC off; form: "short" (2 dB, default bench budget) or "ci"
+    (3 dB, the CI bench budget: about 3x cheaper, more points left unsettled)."""
     js = out / f"gate_{tag}.json"
     key = out / f"gate_{tag}.key"
     import hashlib
-    want = hashlib.sha256(netlist_key(netlist) + conds.encode()).hexdigest()
+    want = hashlib.sha256(netlist_key(netlist) + conds.encode() + (b"" if form == "short" else form.encode())).hexdigest()
     if reuse and js.exists() and key.exists() and key.read_text().strip() == want:
         meta = json.loads(js.read_text())
         print(f"report_layout: reusing {rel(js)}", flush=True)
         return meta["verdicts"], meta.get("runtime_s", 0.0), 0 if all(v["ok"] for v in meta["verdicts"]) else 1
     cmd = [PY, "-m", "analysis.checktag", "--variant", str(variant), "--netlist", str(netlist),
-           "--conds", conds, "--mc", "0", "--out", str(out / f"gate_{tag}"), "--json", str(js)]
+           "--conds", conds, "--mc", "0", "--out", str(out / f"gate_{tag}"), "--json", str(js), f"--{form}"]
     t0 = time.time()
     print(f"report_layout: gate on {tag} netlist ({rel(netlist)}) at {conds} ...", flush=True)
     # the gate's progress lines (one per finished job) are passed through, prefixed; all output to the log
@@ -265,6 +267,8 @@ def main(argv=None):
                     help="reuse a gate JSON under build/<v>/pex/gate/ made from the same netlist text and conditions")
     ap.add_argument("--pex", choices=("rc", "c"), default="rc",
                     help="extracted netlist for the gate: rc = R+C+junctions (default), c = C+junctions")
+    ap.add_argument("--form", choices=("short", "ci"), default="short",
+                    help="form of the gate: short (2 dB, default bench budget) or ci (3 dB, CI bench budget)")
     a = ap.parse_args(argv)
     variant = Path(a.variant)
     v = tomllib.loads(variant.read_text())["name"]
@@ -321,8 +325,8 @@ def main(argv=None):
         gdir.mkdir(parents=True, exist_ok=True)
         sch = b / v / f"{v}.spice"
         with ThreadPoolExecutor(2) as ex:
-            fs = ex.submit(run_gate, sch, a.conds, gdir, "schematic", variant, a.reuse)
-            fe = ex.submit(run_gate, named[gate_net], a.conds, gdir, f"extracted_{a.pex}", variant, a.reuse)
+            fs = ex.submit(run_gate, sch, a.conds, gdir, "schematic", variant, a.reuse, a.form)
+            fe = ex.submit(run_gate, named[gate_net], a.conds, gdir, f"extracted_{a.pex}", variant, a.reuse, a.form)
             gate = (fs.result(), fe.result())
         (ve, te, rce) = gate[1]
         jse = gdir / f"gate_extracted_{a.pex}.json"
@@ -444,7 +448,7 @@ def main(argv=None):
                  f"`verify/report_layout.py --gate`).")
     else:
         (vs, ts, rcs), (ve, te, rce) = gate
-        L.append(f"Spec gate `analysis.checktag --conds {a.conds} --mc 0` on the schematic netlist "
+        L.append(f"Spec gate `analysis.checktag --{a.form} --conds {a.conds} --mc 0` on the schematic netlist "
                  f"({ts:.0f} s, exit {rcs}) and on the extracted {gate_net} netlist ({te:.0f} s, exit {rce}); "
                  f"the Monte Carlo row is schematic-only.")
         L.append("")

@@ -235,6 +235,16 @@ const TRACK_W: i32 = 500; // Metal3 track width
 const TRACK_P: i32 = 1200; // Metal3 track pitch
 const RING_W: i32 = 500; // tap ring width (Activ, Metal1)
 const TILE_GAP: i32 = 3000; // between tiles (NW.b1 1.8 um for different nets)
+/// Via1 cuts on a S/D strip's Metal1 extension: distances from the Activ edge (0.41 um pitch, V1.b 0.22 um)
+const SD_VIA1: [i32; 3] = [430, 840, 1250];
+/// inner edge of the S/D Metal2 bars, from the Activ edge (encloses the nearest Via1 cut by 0.055 um)
+const SD_BAR: i32 = 280;
+/// widest vertical wire in the channel (three via columns at VIA_PAIR pitch, 0.155 um enclosure)
+const HW: i32 = 1300;
+/// Metal2 / Metal4 space kept between widened verticals (M2.b / M4.b 0.21 um; 0.24 um next to wide metal)
+const V_SP: i32 = 300;
+/// Metal3 track width of the heavy (chain) nets that are not ports
+const TRACK_W_HEAVY: i32 = 800;
 /// RF feed (see `rf_bus`): TopVia2 on a cap's TopMetal1 PLUS tab, this far above the bottom plate's top
 /// edge (outside the MIM plate; the 2 um tab encloses the 0.9 um via by 0.55 um, TV2.c 0.5)
 const TAB_TV2_DY: i32 = 900;
@@ -257,6 +267,75 @@ struct Vert {
     x: i32,
     y0: i32,
     y1: i32,
+    /// extent left / right of x over the channel (VW / 2 unless widened by `widen`)
+    el: i32,
+    er: i32,
+}
+
+/// Centres of the via columns across a crossing patch x0..x1 (0.1 um enclosure at least, VIA_PAIR pitch).
+fn cut_cols(x0: i32, x1: i32) -> Vec<i32> {
+    let w = x1 - x0;
+    let n = ((w - 200 - VIA) / VIA_PAIR + 1).max(1);
+    let span = (n - 1) * VIA_PAIR + VIA;
+    let first = x0 + snap_down((w - span) / 2) + VIA / 2;
+    (0..n).map(|k| first + k * VIA_PAIR).collect()
+}
+
+/// Widen the channel verticals towards HW where the neighbours leave room (issue 4, R+C extraction: a
+/// 0.4 um vertical with a via pair at its track is about 5 + 4.5 Ohm, in series with every pumped node's
+/// RF current). Heavy nets first, then the gate nets, each in terminal order (deterministic). A vertical keeps
+/// V_SP to every vertical of another net on its layer whose y range overlaps; a vertical of the same net
+/// closer than that is touched (merged) instead. Never narrower than VW.
+fn widen(verts: &mut [Vert]) {
+    // the chain nets, then the main devices' gate nets g<k> (pumped through their gate caps); bias and
+    // limiter nets stay at VW (no RF current; a wider vertical only adds capacitance)
+    let gate = |n: &str| n.len() > 1 && n.starts_with('g') && n[1..].chars().all(|c| c.is_ascii_digit());
+    let mut order: Vec<usize> = (0..verts.len()).filter(|&i| heavy(&verts[i].net)).collect();
+    order.extend((0..verts.len()).filter(|&i| !heavy(&verts[i].net) && gate(&verts[i].net)));
+    for i in order {
+        let v = verts[i].clone();
+        let (mut lf, mut rf) = (HW, HW); // free room left / right of x
+        let mut same: Vec<(i32, i32, i32)> = Vec::new(); // same-net neighbours (x, el, er)
+        for (j, o) in verts.iter().enumerate() {
+            if j == i || o.layer != v.layer || o.y0 >= v.y1 || o.y1 <= v.y0 {
+                continue;
+            }
+            if o.net == v.net {
+                same.push((o.x, o.el, o.er));
+                continue;
+            }
+            if o.x >= v.x {
+                rf = rf.min(o.x - o.el - V_SP - v.x);
+            }
+            if o.x <= v.x {
+                lf = lf.min(v.x - (o.x + o.er) - V_SP);
+            }
+        }
+        let mut el = lf.min(HW / 2).max(VW / 2);
+        let mut er = rf.min(HW / 2).max(VW / 2);
+        let spare = HW - el - er;
+        if spare > 0 {
+            let add = spare.min(rf.max(VW / 2) - er);
+            er += add;
+            el += (HW - el - er).min(lf.max(VW / 2) - el);
+        }
+        // same-net neighbours: touch them rather than leave a slot narrower than V_SP
+        for &(ox, oel, oer) in &same {
+            if ox > v.x {
+                let gap = (ox - oel) - (v.x + er);
+                if gap > 0 && gap < V_SP && ox - oel - v.x <= rf.max(VW / 2) {
+                    er = ox - oel - v.x;
+                }
+            } else if ox < v.x {
+                let gap = (v.x - el) - (ox + oer);
+                if gap > 0 && gap < V_SP && v.x - (ox + oer) <= lf.max(VW / 2) {
+                    el = v.x - (ox + oer);
+                }
+            }
+        }
+        verts[i].el = snap_down(el).max(VW / 2);
+        verts[i].er = snap_down(er).max(VW / 2);
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -320,16 +399,24 @@ fn mos_core(loc: &mut Shapes, li: &LeafInfo) -> Result<(i32, i32, i32), String> 
     let strips: Vec<Rect> = li.sd.iter().map(|a| Rect::from_arr(*a)).collect();
     let s_c: Vec<i32> = strips.iter().step_by(2).map(|r| r.cx()).collect();
     let d_c: Vec<i32> = strips.iter().skip(1).step_by(2).map(|r| r.cx()).collect();
+    // Via1 cuts along each strip's extension (a single cut is about 9 Ohm in the kit's extraction, in
+    // series with every finger), under a Metal2 bar tall enough to cover them
+    // (sources: the two outer cuts only, so that the Metal2 bar stays clear of the gate poly bar below
+    // Activ, y -580..: a bar over it would add gate-source capacitance)
     for &c in &s_c {
         loc.rect(METAL1, Rect::new(c - 150, -1450, c + 150, act.y0));
-        loc.rect(VIA1, Rect::sq(c, -1250, VIA));
+        for dy in &SD_VIA1[1..] {
+            loc.rect(VIA1, Rect::sq(c, -dy, VIA));
+        }
     }
-    loc.rect(METAL2, Rect::new(s_c[0] - 200, -1450, s_c.last().unwrap() + 200, -1050));
+    loc.rect(METAL2, Rect::new(s_c[0] - 200, -1450, s_c.last().unwrap() + 200, -SD_VIA1[1] + VIA / 2 + 55));
     for &c in &d_c {
         loc.rect(METAL1, Rect::new(c - 150, wf, c + 150, wf + 1450));
-        loc.rect(VIA1, Rect::sq(c, wf + 1250, VIA));
+        for dy in SD_VIA1 {
+            loc.rect(VIA1, Rect::sq(c, wf + dy, VIA));
+        }
     }
-    loc.rect(METAL2, Rect::new(d_c[0] - 200, wf + 1050, xr + 1200, wf + 1450));
+    loc.rect(METAL2, Rect::new(d_c[0] - 200, wf + SD_BAR, xr + 1200, wf + 1450));
     Ok((s_c[0], xr, wf))
 }
 
@@ -417,12 +504,15 @@ fn cap_tile(
         }
         return Ok(Rect::new(m5.x0 - 1800, m5.y0, m5.x1, top + 3500).shift(ox, oy));
     }
-    // MINUS: Metal5 tab from the bottom plate, two Via4 side by side (each cut is about 9 Ohm)
-    loc.rect(METAL5, Rect::new(1000, top - 100, 2000, top + 1000));
-    for dx in [-VIA_PAIR / 2, VIA_PAIR / 2] {
-        loc.rect(VIA4, Rect::sq(1500 + dx, top + 700, VIA));
+    // MINUS: Metal5 tab from the bottom plate, 2 x 3 Via4 (each cut is about 9 Ohm; the coupling caps'
+    // MINUS carries the pumped node's RF current) under a Metal4 patch as wide as the widest vertical
+    loc.rect(METAL5, Rect::new(1500 - HW / 2, top - 100, 1500 + HW / 2, top + 1400));
+    for dy in [700, 700 + VIA_PAIR] {
+        for dx in [-VIA_PAIR, 0, VIA_PAIR] {
+            loc.rect(VIA4, Rect::sq(1500 + dx, top + dy, VIA));
+        }
     }
-    loc.rect(METAL4, Rect::new(1500 - VIA_PAIR / 2 - 200, top + 500, 1500 + VIA_PAIR / 2 + 200, top + 900));
+    loc.rect(METAL4, Rect::new(1500 - HW / 2, top + 500, 1500 + HW / 2, top + 1310));
     // PLUS: TopMetal1 tab out over the plate edge to a Metal5 island; two TopVia1 along the tab, two Via4
     // side by side above them. The tab of an rf cap is 4 um wide: it takes two TopVia2 of the rf bus.
     let half = if plus == "rf" { 2000 } else { 1000 };
@@ -431,10 +521,13 @@ fn cap_tile(
     for dy in [2000, 2840] {
         loc.rect(TOPVIA1, Rect::sq(w - 3530, top + dy, 420));
     }
-    for dx in [-VIA_PAIR / 2, VIA_PAIR / 2] {
-        loc.rect(VIA4, Rect::sq(w - 3530 + dx, top + 3300, VIA));
+    // 2 x 3 Via4 on the island (stacked over the TopVia1 as in the rf feed column)
+    for dy in [3300 - VIA_PAIR, 3300] {
+        for dx in [-VIA_PAIR, 0, VIA_PAIR] {
+            loc.rect(VIA4, Rect::sq(w - 3530 + dx, top + dy, VIA));
+        }
     }
-    loc.rect(METAL4, Rect::new(w - 3530 - VIA_PAIR / 2 - 200, top + 3100, w - 3530 + VIA_PAIR / 2 + 200, top + 3500));
+    loc.rect(METAL4, Rect::new(w - 3530 - HW / 2, top + 3300 - VIA_PAIR - 300, w - 3530 + HW / 2, top + 3500));
     terms.push(Term { net: minus.into(), x: 1500 + ox, y: top + 700 + oy, layer: VLayer::M4 });
     terms.push(Term { net: plus.into(), x: w - 3530 + ox, y: top + 3300 + oy, layer: VLayer::M4 });
     if plus == "rf" {
@@ -597,7 +690,12 @@ fn straps(sh: &mut Shapes, tracks: &[String], verts: &[Vert], ch_bot: i32, ch_to
         for &(x, layer) in &xs {
             let m4_clash = layer == VLayer::M2
                 && verts.iter().any(|v| {
-                    v.layer == VLayer::M4 && &v.net != net && (v.x - x).abs() < VW + 300 && v.y0 < ty + CROSS_H / 2 && v.y1 > ty - CROSS_H / 2
+                    v.layer == VLayer::M4
+                        && &v.net != net
+                        && x - VW / 2 - 300 < v.x + v.er
+                        && x + VW / 2 + 300 > v.x - v.el
+                        && v.y0 < ty + CROSS_H / 2
+                        && v.y1 > ty - CROSS_H / 2
                 });
             let m5_clash = risers.iter().any(|&(rx, y0, y1)| (rx - x).abs() < M5V_W + 300 && y0 < hi && y1 > lo);
             if m4_clash || m5_clash || joined.last().is_some_and(|&j: &i32| x - j < M5V_W + 300) {
@@ -741,40 +839,83 @@ pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
     }
     // routing: verticals to tracks
     let mut span: BTreeMap<usize, (i32, i32)> = BTreeMap::new();
-    let mut patches: BTreeMap<usize, Vec<i32>> = BTreeMap::new();
+    let mut patches: BTreeMap<usize, Vec<(i32, i32)>> = BTreeMap::new();
     let mut verts: Vec<Vert> = Vec::new();
+    let mut vterm: Vec<(usize, &Term)> = Vec::new(); // (track, terminal) of each vertical
+    // crossing patches per (track, cut layer): overlapping patches (same-net verticals merged by `widen`)
+    // get one set of cut columns across their union
+    let mut cut_spans: BTreeMap<(usize, Layer), Vec<(i32, i32)>> = BTreeMap::new();
     for t in &terms {
         let Some(i) = tracks.iter().position(|n| *n == t.net) else {
             continue;
         };
         let ty = track_y(i);
-        let r = Rect::new(t.x - VW / 2, ty.min(t.y) - VW / 2, t.x + VW / 2, ty.max(t.y) + VW / 2);
-        // two cuts stacked across the track (each Via2/Via3 is about 9 Ohm), on a local patch of the track
-        // and of the vertical: 0.91 um tall, so the gap to a patched neighbour track stays 0.29 um (M3.b)
-        let patch = Rect::new(t.x - VW / 2, ty - CROSS_H / 2, t.x + VW / 2, ty + CROSS_H / 2);
-        sh.rect(METAL3, patch);
-        patches.entry(i).or_default().push(t.x);
-        verts.push(Vert { net: t.net.clone(), layer: t.layer, x: t.x, y0: ty.min(t.y) - CROSS_H / 2, y1: ty.max(t.y) + CROSS_H / 2 });
+        verts.push(Vert {
+            net: t.net.clone(),
+            layer: t.layer,
+            x: t.x,
+            y0: ty.min(t.y) - CROSS_H / 2,
+            y1: ty.max(t.y) + CROSS_H / 2,
+            el: VW / 2,
+            er: VW / 2,
+        });
+        vterm.push((i, t));
+    }
+    widen(&mut verts);
+    for (v, &(i, t)) in verts.iter().zip(&vterm) {
+        let ty = track_y(i);
         let (wire, cut) = match t.layer {
             VLayer::M2 => (METAL2, VIA2),
             VLayer::M4 => (METAL4, VIA3),
         };
-        sh.rect(wire, r);
-        sh.rect(wire, patch);
-        for dy in [-VIA_PAIR / 2, VIA_PAIR / 2] {
-            sh.rect(cut, Rect::sq(t.x, ty + dy, VIA));
+        // the vertical at VW from its terminal; widened (v.el, v.er) over the channel only: a Metal2 vertical
+        // up to 1.5 um above the channel (the MOS tiles' own Metal2 starts 3.8 um above it), a Metal4 vertical
+        // over its whole length (the cap tabs' Metal4 patches are HW wide)
+        sh.rect(wire, Rect::new(t.x - VW / 2, ty.min(t.y) - VW / 2, t.x + VW / 2, ty.max(t.y) + VW / 2));
+        let (wy0, wy1) = match t.layer {
+            VLayer::M2 => (ty - CROSS_H / 2, (ch_top + 1500).min(t.y)),
+            VLayer::M4 => (t.y, ty + CROSS_H / 2),
+        };
+        if wy1 > wy0 {
+            sh.rect(wire, Rect::new(t.x - v.el, wy0, t.x + v.er, wy1));
         }
+        // crossing: a patch of the track and of the vertical, 0.91 um tall (the gap to a patched neighbour
+        // track stays 0.29 um, M3.b), as wide as the vertical; cuts in two rows (each Via2/Via3 cut is about
+        // 9 Ohm), as many columns as the width takes
+        let patch = Rect::new(t.x - v.el, ty - CROSS_H / 2, t.x + v.er, ty + CROSS_H / 2);
+        sh.rect(METAL3, patch);
+        sh.rect(wire, patch);
+        patches.entry(i).or_default().push((patch.x0, patch.x1));
+        cut_spans.entry((i, cut)).or_default().push((patch.x0, patch.x1));
         let e = span.entry(i).or_insert((t.x, t.x));
         e.0 = e.0.min(t.x);
         e.1 = e.1.max(t.x);
     }
-    // Metal3 patches of one track closer than the Metal3 space: fill the notch between them
+    for (&(i, cut), xs) in cut_spans.iter_mut() {
+        xs.sort();
+        let ty = track_y(i);
+        let mut merged: Vec<(i32, i32)> = Vec::new();
+        for &(a, b) in xs.iter() {
+            match merged.last_mut() {
+                Some(m) if a <= m.1 => m.1 = m.1.max(b),
+                _ => merged.push((a, b)),
+            }
+        }
+        for (a, b) in merged {
+            for cx in cut_cols(a, b) {
+                for dy in [-VIA_PAIR / 2, VIA_PAIR / 2] {
+                    sh.rect(cut, Rect::sq(cx, ty + dy, VIA));
+                }
+            }
+        }
+    }
+    // Metal3 patches of one track closer than 0.8 um: fill the notch between them
     for (i, xs) in patches.iter_mut() {
         xs.sort();
         let ty = track_y(*i);
         for w in xs.windows(2) {
-            if w[1] - w[0] - VW < 2 * VW {
-                sh.rect(METAL3, Rect::new(w[0], ty - CROSS_H / 2, w[1], ty + CROSS_H / 2));
+            if w[1].0 > w[0].1 && w[1].0 - w[0].1 < 2 * VW {
+                sh.rect(METAL3, Rect::new(w[0].1 - 5, ty - CROSS_H / 2, w[1].0 + 5, ty + CROSS_H / 2));
             }
         }
     }
@@ -799,7 +940,8 @@ pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
             sh.rect(pin(METAL3), Rect::new(pin_x, ty - TRACK_W / 2, pin_x + 1000, ty + TRACK_W / 2));
             sh.text(label(METAL3), pin_x + 500, ty, n);
         }
-        sh.rect(METAL3, Rect::new(x0 - VW / 2, ty - TRACK_W / 2, x1 + VW / 2, ty + TRACK_W / 2));
+        let tw = if heavy(n) && !c.ports.contains(n) { TRACK_W_HEAVY } else { TRACK_W };
+        sh.rect(METAL3, Rect::new(x0 - VW / 2, ty - tw / 2, x1 + VW / 2, ty + tw / 2));
         if n == "vss" {
             via_stack(&mut sh, ring_x, ty, METAL1, METAL3);
         }

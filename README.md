@@ -22,7 +22,8 @@ Layout: `make signoff-mon` / `make signoff-top` (monitor and top cell), `make pe
 extraction + the n-well junctions Magic lacks), `make pex-bench` (one tt 27 C bench point, schematic vs
 extracted), `make report-layout [GATE=1]` (generated `reports/tag_layout.md`: DRC per rule, LVS, guard
 rings, areas, LEF pins, extraction inventory; GATE=1 adds the spec gate on schematic and extracted
-netlists side by side, slow), `make layout-png` (`docs/img/layout_tag.png`).
+netlists side by side, slow: GATE_PEX=rc|c picks R + C + junctions (default) or C + junctions, GATE_FORM=short|ci
+the gate's form), `make layout-png` (`docs/img/layout_tag.png`).
 
 ## Status (see docs/ and the issues)
 - Milestone 1 (hand analysis, fixed spec tables): `docs/milestone1.md`, `spec/*.toml`.

@@ -277,6 +277,37 @@ microseconds (still 1.35 V after 4000 cycles, 422 s of simulation under load). T
 see the gate nodes' slow mode; settling these points needs about 1500 cycles per point (about 2 min each
 at 20 points per cycle), which the CI budget does not hold. Not changed.
 
+## 0.7 Session 11: gate-driven RF shunt at the port (study, not adopted)
+
+Section 0.6 named a gate-driven shunt at rf as the next step for the fwd_sb and stress rows. Tried as a
+what-if on a copy of `build/tag/tag.spice` (scratch script under `build/`, not committed): one
+`sg13_hv_nmos` rf -> vss, gate on the limiter gate lg, L = 0.45 um, W = 40 um (ng 8) or 120 um (ng 24); the
+vout shunt ML stays. Each point is analysis.checktag.settle + point_metrics (default bench budget).
+
+| W (um) | condition | A (V) | Pin (dBm) | Vout (V) | PCE (%) | settled | max fwd S-B (V), device | max \|Vds\|,\|Vgs\| (V) |
+|---|---|---|---|---|---|---|---|---|
+| none | tt 27 C | 0.70 | -7.82 | 2.912 | 5.1 | yes | 0.450 XPA9_1 | 2.91 |
+| 40 | tt 27 C | 0.70 | -3.03 | 2.913 | 1.7 | no | 0.450 XPA9_1 | 2.92 |
+| 120 | tt 27 C | 0.70 | -1.06 | 2.883 | 1.1 | no | 0.450 XPA9_1 | 2.89 |
+| 40 | tt 27 C | 0.90 | +1.45 | 2.973 | 0.6 | no | 0.611 XM3 | 3.06 |
+| 120 | tt 27 C | 0.90 | +3.19 | 2.938 | 0.4 | no | 0.619 XM3 | 3.03 |
+| none | ff 125 C | 0.33 | -19.49 | 1.820 | 29.5 | yes | 0.356 | 1.82 |
+| 120 | ff 125 C | 0.33 | -17.31 | 1.817 | 17.8 | yes | 0.356 | 1.82 |
+| none | ff -40 C | 0.33 | -23.63 | 1.701 | 66.8 | yes | 0.458 | 1.70 |
+| 120 | ff -40 C | 0.33 | -22.99 | 1.701 | 57.6 | yes | 0.458 | 1.74 |
+| none | ff -40 C | 0.45 | -19.44 | 2.627 | 60.7 | yes | 0.461 | 2.63 |
+| 120 | ff -40 C | 0.45 | -17.98 | 2.627 | 43.3 | yes | 0.461 | 2.63 |
+
+What it shows: the shunt does move the high-drive power off the chain (with W = 120 um, 0 dBm is reached near
+A = 0.72 V instead of about 1.03 V, where the chain's forward S-B bias is 0.45 V and the stress about 2.9 V, both
+inside their rows at tt 27 C), but (1) no high-drive point settled (13 runs each: the gate-node and lg slow modes
+of section 0.6 remain), and (2) driven from lg directly it costs PCE inside the span: lg sits at 0.1..0.3 V below
+the clamp (ff -40 C: 0.27 V) and the nmos conducts on the negative RF half-cycles (its source is then rf), so
+PCE falls from 29.5 to 17.8 % at ff 125 C (A = 0.33 V) and from 60.7 to 43.3 % at ff -40 C (A = 0.45 V). The
+ff 125 C span already fails by 0.27 dB, so this form would widen that failure. A usable form needs a gate
+driver that holds the shunt's gate hard at vss until the clamp (a comparator on lg, i.e. another loop with its
+own slow node), which was not attempted. `variants/tag.toml` is unchanged.
+
 ## 1. Topology (paper Fig. 5 idea, simplified)
 
 The paper (sec. 4) biases every main PMOS gate below its drain with a PMOS diode (P0..P6) fed by
