@@ -1,4 +1,4 @@
-"""Extraction completeness of the tag layout (issue 4): Magic C extraction + the n-well junctions.
+"""Extraction completeness of the tag layout (issue 4): Magic C and R + C extraction + the n-well junctions.
 
 On the generated layout (build/tag/tag.gds from `make signoff-tag`, else generated here):
 verify/pex.sh (C), verify/wells.py, verify/pex_wells.py, verify/pex_bench.py --no-bench, then checks
@@ -8,7 +8,8 @@ verify/pex.sh (C), verify/wells.py, verify/pex_wells.py, verify/pex_bench.py --n
   with ports rf vout vss; ties go into the top subckt);
 - every cap_cmim whose MINUS (Metal5 bottom plate) is not vss has extracted C to vss;
 - ngspice reads the renamed netlist and finds a non-singular operating point.
-About 15 s. Needs $PDK_ROOT, KLayout, Magic, ngspice.
+The checks take about 15 s; the R + C extraction about 1 min and the bench point (three benches side by
+side) 3-6 min. Needs $PDK_ROOT, KLayout, Magic, ngspice.
 """
 import json
 import os
@@ -55,6 +56,21 @@ def pex():
          "--json", OUT / "inv.json"])
     return {"wells": json.loads((OUT / "wells.json").read_text())["wells"],
             "named": OUT / "tag_rect_pex_named_c_wells.spice", "inv": json.loads((OUT / "inv.json").read_text())}
+
+
+@pytest.fixture(scope="module")
+def pex_rc(pex):
+    """R + C extraction of the same layout (verify/pex.sh rc: Magic extresist), the n-well junctions, the
+    reduction of make pex-tag (pex_rmerge --series, 0.05 Ohm merge threshold): the netlist as the gate uses it."""
+    gds = TAG / "tag.gds"
+    raw = OUT / "tag_rect_pex.spice"
+    run(["verify/pex.sh", gds, "tag_rect", raw, "rc"])
+    full = OUT / "tag_rect_pex_wells_full.spice"
+    run([PY, "verify/pex_wells.py", "--wells", OUT / "wells.json", "--ext", OUT / "magic_rc/tag_rect.ext",
+         "--spice", raw, "--out", full])
+    red = OUT / "tag_rect_pex_wells.spice"
+    run([PY, "verify/pex_rmerge.py", "--series", "--in", full, "--out", red])
+    return red
 
 
 def test_one_junction_per_well_on_its_net(pex):
@@ -119,20 +135,29 @@ print v(vout) v(x1.a3)
     assert 1.0 < v < 2.5, log[-1500:]
 
 
-def test_post_layout_bench_point(pex):
-    """Short post-layout bench: one settled point (tt 27 C, A = 0.4 V, 200 recorded cycles) on the schematic
-    and on the extracted C + junction netlist side by side (verify/pex_bench.py, 2 ngspice jobs, ~3 min on
-    2 cores). Both must settle; the layout may cost some output voltage (measured 2026-12-16: Vout 2.116 ->
-    1.753 V, PCE 58.7 -> 56.7 %) but PCE must stay within 10 % of the schematic's: a guard against a layout
-    change that adds gross parasitics. The spec rows after extraction: make report-layout GATE=1."""
+# PCE of the R + C + junction netlist against the schematic's at the bench point below: measured 0.58 on
+# 2026-12-16 after the via/track/strap work (schematic 58.7 %, R + C + junctions 34.3 %); the guard sits
+# below that, so a layout change that adds series resistance in the RF path (a single via back in a
+# pumped node's path, a narrowed rf feed) fails CI. The spec rows after extraction: make report-layout GATE=1.
+RC_PCE_FLOOR = 0.5
+
+
+def test_post_layout_bench_point(pex, pex_rc):
+    """Short post-layout bench: one settled point (tt 27 C, A = 0.4 V, 200 recorded cycles) on the schematic,
+    the extracted C + junction and the R + C + junction netlists side by side (verify/pex_bench.py, one
+    ngspice job each). All must settle. C + junctions: PCE within 10 % of the schematic's (measured 56.9 vs
+    58.7 %), a guard against gross parasitic capacitance. R + C + junctions: PCE at least RC_PCE_FLOOR of the
+    schematic's, a guard against resistance in the RF current path (the input is high-Q: tenths of an Ohm
+    in the rf feed cost microwatts)."""
     js = OUT / "bench.json"
     p = subprocess.run([PY, "verify/pex_bench.py", "--schematic", TAG / "tag.spice", "--raw",
-                        OUT / "tag_rect_pex_c_wells.spice", "--amp", "0.4", "--out", OUT, "--json", js],
+                        OUT / "tag_rect_pex_c_wells.spice", pex_rc, "--amp", "0.4", "--out", OUT, "--json", js],
                        cwd=REPO, env=ENV, capture_output=True, text=True)
     print(p.stdout[-1500:])
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     rows = json.loads(js.read_text())["rows"]
-    sch, ext = rows[0], rows[1]
-    assert sch["settled"] and ext["settled"]
+    sch, ext, rc = rows
+    assert sch["settled"] and ext["settled"] and rc["settled"], rows
     assert ext["pce"] >= 0.9 * sch["pce"], (sch, ext)
     assert 0.5 * sch["vout"] < ext["vout"] <= sch["vout"] * 1.02, (sch, ext)
+    assert rc["pce"] >= RC_PCE_FLOOR * sch["pce"], (sch, rc)

@@ -20,9 +20,13 @@
 //! - every via between a vertical and its track, and at a cap's terminal tabs, is
 //!   a pair of cuts (a single Via1..Via4 cut is about 9 Ohm in the kit's extraction,
 //!   and the caps carry milliamperes of RF current).
-//! - the RF feed (`rf_bus`): a TopMetal2 bus over the cap row joins the TopMetal1
-//!   tabs of every cap on `rf` (two TopVia2 each) and drops through a via-stack
-//!   column in front of the first tile to the rf Metal3 track and pin.
+//! - the RF feed (`rf_bus`): a TopMetal2 bus over the cap row's tab line (up to the
+//!   channel) joins every cap on `rf` (two TopVia2 on its tab, a TopVia2 array on its
+//!   TopMetal1 plate under TopMetal2) and drops through a via-stack column in front
+//!   of the first tile (cap-row bottom to rf track) to the rf Metal3 track and pin.
+//! - TopMetal1 straps over the channel for the chain nets (`straps`), joined by
+//!   via-array risers to the cap verticals at their tracks and to the MOS verticals
+//!   above the channel.
 //!
 //! Coordinates are integers in database units (1 nm). Output is fully
 //! deterministic (fixed dates, netlist order, BTreeMaps).
@@ -506,13 +510,14 @@ fn cap_tile(
     }
     // MINUS: Metal5 tab from the bottom plate, 2 x 3 Via4 (each cut is about 9 Ohm; the coupling caps'
     // MINUS carries the pumped node's RF current) under a Metal4 patch as wide as the widest vertical
-    loc.rect(METAL5, Rect::new(1500 - HW / 2, top - 100, 1500 + HW / 2, top + 1400));
-    for dy in [700, 700 + VIA_PAIR] {
+    // (second pass: the tab runs up to the tile's top with 8 x 3 Via4, about 0.4 Ohm instead of 1.5 Ohm)
+    loc.rect(METAL5, Rect::new(1500 - HW / 2, top - 100, 1500 + HW / 2, top + 3400));
+    for r in 0..8 {
         for dx in [-VIA_PAIR, 0, VIA_PAIR] {
-            loc.rect(VIA4, Rect::sq(1500 + dx, top + dy, VIA));
+            loc.rect(VIA4, Rect::sq(1500 + dx, top + 300 + r * VIA_PAIR, VIA));
         }
     }
-    loc.rect(METAL4, Rect::new(1500 - HW / 2, top + 500, 1500 + HW / 2, top + 1310));
+    loc.rect(METAL4, Rect::new(1500 - HW / 2, top + 100, 1500 + HW / 2, top + 3400));
     // PLUS: TopMetal1 tab out over the plate edge to a Metal5 island; two TopVia1 along the tab, two Via4
     // side by side above them. The tab of an rf cap is 4 um wide: it takes two TopVia2 of the rf bus.
     let half = if plus == "rf" { 2000 } else { 1000 };
@@ -592,19 +597,43 @@ fn res_tile(
     Ok((e, tile))
 }
 
+/// Cut array of size `s`, pitch `p` inside `r` with at least `e` enclosure on every side, centred
+/// (first cut on grid). Empty when not even one cut fits.
+fn cut_grid(sh: &mut Shapes, l: Layer, r: Rect, s: i32, p: i32, e: i32) {
+    let n = |w: i32| if w - 2 * e < s { 0 } else { (w - 2 * e - s) / p + 1 };
+    let (nx, ny) = (n(r.w()), n(r.h()));
+    let fx = r.x0 + snap_down((r.w() - ((nx - 1) * p + s)) / 2) + s / 2;
+    let fy = r.y0 + snap_down((r.h() - ((ny - 1) * p + s)) / 2) + s / 2;
+    for a in 0..nx {
+        for b in 0..ny {
+            sh.rect(l, Rect::sq(fx + a * p, fy + b * p, s));
+        }
+    }
+}
+
 /// Low-resistance RF feed of the port net `rf` (issue 4, R+C extraction): the coupling caps carry
 /// milliamperes of reactive current at 920 MHz, and the 0.5 um Metal3 track with single vias measured
 /// about 120 Ohm from the pin to the farthest cap, which cost more input power than the rectifier used.
-/// Every cap whose PLUS (TopMetal1 tab) is `rf` gets a TopVia2 on its tab; one TopMetal2 bus over the cap
-/// row joins them and runs left to a feed column in front of the first tile, where a via stack
-/// (TopMetal2 .. Metal3, via arrays) and a wide Metal3 stub join the rf Metal3 track, which must be the
-/// lowest track (ports come first). The M4 verticals and the track stay as they are (in parallel).
+/// Every cap whose PLUS (TopMetal1 tab) is `rf` gets two TopVia2 on its tab; one TopMetal2 bus over the
+/// cap row joins them and runs left to a feed column in front of the first tile, where a via stack
+/// (TopMetal2 .. Metal3, via arrays) and a wide Metal3 piece join the rf Metal3 track, which must be the
+/// lowest track (ports first). The M4 verticals and the track stay as they are (in parallel).
+/// Second pass (per-resistor i^2 R of the R+C netlist: the bus was half of the wiring loss, 1 Ohm from the
+/// pin to the first coupling cap at 1 mA rms): the bus runs from its old lower edge (just above the caps'
+/// TopMetal1 plates) up to `bus_top` (the channel's lower edge: not over the straps), so it still covers no
+/// storage or gate cap plate; over each rf cap's own TopMetal1 plate (the rf node itself) the TopMetal2 covers
+/// the plate with an array of TopVia2 straight onto it; the feed column's pads reach from the bottom of the
+/// cap row (`y_bot`) to the rf track, with arrays of every via (the feed was 0.3 Ohm of the 0.65 Ohm from the
+/// pin to the first coupling cap).
 /// Returns the feed's extent (the caller grows the core by it), or None without rf caps.
 fn rf_bus(
     sh: &mut Shapes,
     tabs: &[(String, i32, i32)],
+    plates: &[Rect],
     tracks: &[String],
     x_left: i32,
+    y_bot: i32,
+    bus_top: i32,
     track_y: impl Fn(usize) -> i32,
     pin_x: impl Fn(i32) -> i32,
 ) -> Result<Option<Rect>, String> {
@@ -620,36 +649,36 @@ fn rf_bus(
     if i != 0 {
         return Err("rf bus: the rf track must be the lowest (ports first)".into());
     }
-    let fx = x_left - FEED_GAP - FEED / 2; // feed column centre (pads FEED x FEED)
+    let fx = x_left - FEED_GAP - FEED / 2; // feed column centre (pads FEED wide)
     let pin_x = pin_x(fx - FEED / 2);
     let x1 = rf.iter().map(|t| t.0).max().unwrap();
     for &(tx, ty) in &rf {
         sh.rect(TOPVIA2, Rect::sq(tx, ty, TV2));
     }
-    sh.rect(TOPMETAL2, Rect::new(fx - FEED / 2, y - BUS_W / 2, x1 + TV2 / 2 + 1000, y + BUS_W / 2));
-    // via stack at (fx, y): pads of FEED x FEED on Metal3, Metal4, Metal5, TopMetal1, TopMetal2
-    let pad = Rect::sq(fx, y, FEED);
-    for l in [METAL3, METAL4, METAL5, TOPMETAL1] {
+    let bus_y0 = y - BUS_W / 2;
+    let bus_y1 = bus_top.max(y + BUS_W / 2);
+    sh.rect(TOPMETAL2, Rect::new(fx - FEED / 2, bus_y0, x1 + TV2 / 2 + 1000, bus_y1));
+    // over each rf cap's TopMetal1 plate: TopMetal2 down over the plate, TopVia2 array (0.9 um, space
+    // 1.06 um; 0.6 um enclosure, TV2.c / TV2.d 0.5)
+    for p in plates {
+        sh.rect(TOPMETAL2, Rect::new(p.x0, p.y0, p.x1, bus_y0.max(p.y1)));
+        cut_grid(sh, TOPVIA2, *p, TV2, TV2 + 1060, 600);
+    }
+    // feed column: pads FEED wide from the cap row's bottom up to the rf track's upper edge on Metal3 ..
+    // TopMetal2, with arrays of Via3 / Via4 (0.19 um, space 0.31 um, 0.65 um enclosure), TopVia1 (0.42 um,
+    // space 0.42 um, 0.61 um enclosure) and TopVia2
+    let ty = track_y(i);
+    let pad = Rect::new(fx - FEED / 2, y_bot.min(bus_y0), fx + FEED / 2, ty + TRACK_W / 2);
+    for l in [METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2] {
         sh.rect(l, pad);
     }
-    let grid = |sh: &mut Shapes, l: Layer, s: i32, p: i32, n: i32| {
-        let o = -(n - 1) * p / 2;
-        for a in 0..n {
-            for b in 0..n {
-                sh.rect(l, Rect::sq(fx + o + a * p, y + o + b * p, s));
-            }
-        }
-    };
-    grid(sh, VIA3, VIA, 500, 8); // V3/V4: 0.19 um, space 0.31 um (Vn.b1 0.29 in arrays); enclosure 0.65 um
-    grid(sh, VIA4, VIA, 500, 8);
-    grid(sh, TOPVIA1, 420, 840, 5); // TV1: 0.42 um, space 0.42 um; Metal5 / TopMetal1 enclosure 0.61 um
-    grid(sh, TOPVIA2, TV2, TV2 + 1060, 2); // TV2: 0.9 um, space 1.06 um; enclosure 1.07 um
-    // Metal3 stub from the pad up to the rf track (its top edge), and a wide Metal3 piece below the track
-    // from the stub out to the pin (left of the substrate ring)
-    let ty = track_y(i);
-    sh.rect(METAL3, Rect::new(fx - FEED / 2, y - FEED / 2, fx + FEED / 2, ty + TRACK_W / 2));
-    sh.rect(METAL3, Rect::new(pin_x, ty + TRACK_W / 2 - FEED, fx, ty + TRACK_W / 2));
-    Ok(Some(Rect::new(fx - FEED / 2, y - FEED / 2, x_left, ty + TRACK_W / 2)))
+    cut_grid(sh, VIA3, pad, VIA, 500, 650);
+    cut_grid(sh, VIA4, pad, VIA, 500, 650);
+    cut_grid(sh, TOPVIA1, pad, 420, 840, 610);
+    cut_grid(sh, TOPVIA2, pad, TV2, TV2 + 1060, 600);
+    // a wide Metal3 piece from the pad out to the pin (left of the substrate ring)
+    sh.rect(METAL3, Rect::new(pin_x, pad.y0, fx, ty + TRACK_W / 2));
+    Ok(Some(Rect::new(fx - FEED / 2, pad.y0.min(y - FEED / 2), x_left, ty + TRACK_W / 2)))
 }
 
 /// Nets that carry the chain's RF and ripple currents: the pumped and storage nodes, the output and
@@ -661,62 +690,89 @@ fn heavy(net: &str) -> bool {
 
 const STRAP_W: i32 = 1700; // TopMetal1 strap width (TM1.a 1.64 um; TV1.d: 0.42 um enclosure of the 0.42 um TopVia1)
 const STRAP_P: i32 = 3400; // strap pitch (TM1.b 1.64 um space)
-const M5V_W: i32 = 620; // Metal5 riser width (TV1.c 0.1 um enclosure)
+const M5V_W: i32 = 620; // narrowest Metal5 riser (TV1.c 0.1 um enclosure)
+/// Metal5 pad of a riser under its strap: two TopVia1 side by side (0.42 um, space 0.42 um, TV1.c 0.1 um)
+const TV1_PAD: i32 = 1500;
+/// strap end beyond the outermost riser centre (TV1.d 0.42 um enclosure of the outer TopVia1)
+const STRAP_END: i32 = 1100;
 
 /// TopMetal1 straps over the routing channel for the heavy nets (issue 4, R+C extraction): a 0.5 um Metal3
 /// track is 0.18 Ohm per um (88 mOhm/sq), and the chain's currents run along hundreds of um of it, which
 /// the extraction showed as 35..65 Ohm between a coupling cap and its transistors. Each heavy net gets a
 /// strap (18 mOhm/sq, 1.7 um wide: about 0.01 Ohm per um) above the channel, joined to its track at every
-/// crossing of one of its verticals: a Via3 pair up to Metal4, a Via4 pair up to a Metal5 riser, a TopVia1
-/// into the strap. A crossing is skipped where a riser would come too close to another net's Metal4
-/// vertical (the Metal4 patch) or Metal5 riser. Straps go in track order while they fit in the channel.
+/// vertical by a riser as wide as the vertical over the channel (up to HW): a Metal4 vertical (from the cap
+/// row) at its track crossing by a 2-row Via4 array, a Metal2 vertical (from a MOS tile) at its upper end just
+/// above the channel by a Metal3 / Metal4 patch with 2-row Via2, Via3 and Via4 arrays (the strap then bypasses
+/// the vertical's run through the channel and its track vias: the second-pass extraction showed 4-5 Ohm
+/// there), and two TopVia1 on a Metal5 pad into the strap (the first straps had via pairs, a 0.62 um riser and
+/// one TopVia1, about 11 Ohm per riser, more than the track they were to bypass). A vertical is skipped where
+/// its riser would come too close to another net's Metal5 riser. Straps go in track order while they fit in
+/// the channel.
 fn straps(sh: &mut Shapes, tracks: &[String], verts: &[Vert], ch_bot: i32, ch_top: i32, track_y: &impl Fn(usize) -> i32) {
-    let mut risers: Vec<(i32, i32, i32)> = Vec::new(); // (x, y0, y1) of the Metal5 risers drawn
-    let mut k = 0;
+    let mut risers: Vec<(i32, i32, i32, i32)> = Vec::new(); // (x0, x1, y0, y1) of the Metal5 drawn
+    // strap rows in track order (heavy nets with verticals, while they fit in the channel); risers are then
+    // drawn for the pumped nodes a<k> first (they carry the coupling caps' RF current), then the others in
+    // track order (the risers of Metal2 verticals run up through the rows above their strap)
+    let mut rows: Vec<(usize, i32)> = Vec::new(); // (track, strap centre y)
     for (i, net) in tracks.iter().enumerate() {
-        if !heavy(net) {
+        if !heavy(net) || !verts.iter().any(|v| &v.net == net) {
             continue;
         }
-        let ys = ch_bot + 1000 + k * STRAP_P;
+        let ys = ch_bot + 1000 + rows.len() as i32 * STRAP_P;
         if ys + STRAP_W / 2 > ch_top - 500 {
             break;
         }
+        rows.push((i, ys));
+    }
+    let pumped = |n: &str| n.len() > 1 && n.starts_with('a') && n[1..].chars().all(|c| c.is_ascii_digit());
+    rows.sort_by_key(|&(i, _)| (!pumped(&tracks[i]), i));
+    for (i, ys) in rows {
+        let net = &tracks[i];
         let ty = track_y(i);
-        let mut xs: Vec<(i32, VLayer)> = verts.iter().filter(|v| &v.net == net).map(|v| (v.x, v.layer)).collect();
-        xs.sort_by_key(|v| v.0);
-        xs.dedup_by_key(|v| v.0);
-        let (lo, hi) = (ty.min(ys) - CROSS_H / 2, ty.max(ys) + CROSS_H / 2);
-        let mut joined = Vec::new();
-        for &(x, layer) in &xs {
-            let m4_clash = layer == VLayer::M2
-                && verts.iter().any(|v| {
-                    v.layer == VLayer::M4
-                        && &v.net != net
-                        && x - VW / 2 - 300 < v.x + v.er
-                        && x + VW / 2 + 300 > v.x - v.el
-                        && v.y0 < ty + CROSS_H / 2
-                        && v.y1 > ty - CROSS_H / 2
-                });
-            let m5_clash = risers.iter().any(|&(rx, y0, y1)| (rx - x).abs() < M5V_W + 300 && y0 < hi && y1 > lo);
-            if m4_clash || m5_clash || joined.last().is_some_and(|&j: &i32| x - j < M5V_W + 300) {
+        let mut xs: Vec<&Vert> = verts.iter().filter(|v| &v.net == net).collect();
+        xs.sort_by_key(|v| v.x);
+        xs.dedup_by_key(|v| v.x);
+        let mut joined: Vec<(i32, i32)> = Vec::new(); // (x, right edge of its Metal5)
+        for v in xs {
+            let x = v.x;
+            // where the riser meets the vertical: a Metal4 vertical (from the cap row) at its track; a Metal2
+            // vertical (from a MOS tile) at its upper end above the channel, so that the strap bypasses the
+            // vertical's run through the channel and its track via too (Via2 + Via3 + Via4 arrays there)
+            let yj = if v.layer == VLayer::M2 { ch_top + 700 } else { ty };
+            let (lo, hi) = (yj.min(ys) - CROSS_H / 2, yj.max(ys) + CROSS_H / 2);
+            // riser body as wide as the vertical over the channel (at least M5V_W), the TopVia1 pad around x
+            let (bx0, bx1) = if v.el + v.er >= M5V_W { (x - v.el, x + v.er) } else { (x - M5V_W / 2, x + M5V_W / 2) };
+            let (rx0, rx1) = (bx0.min(x - TV1_PAD / 2), bx1.max(x + TV1_PAD / 2));
+            let (px0, px1) = (x - v.el.max(VW / 2), x + v.er.max(VW / 2)); // Metal4 patch
+            let m5_clash = risers.iter().any(|&(a, b, y0, y1)| rx0 - 300 < b && rx1 + 300 > a && y0 < hi + 300 && y1 > lo - 300);
+            if m5_clash || joined.last().is_some_and(|&(_, r)| rx0 - r < 300) {
                 continue;
             }
-            let patch = Rect::new(x - VW / 2, ty - CROSS_H / 2, x + VW / 2, ty + CROSS_H / 2);
+            let patch = Rect::new(px0, yj - CROSS_H / 2, px1, yj + CROSS_H / 2);
             sh.rect(METAL4, patch);
-            for dy in [-VIA_PAIR / 2, VIA_PAIR / 2] {
-                if layer == VLayer::M2 {
-                    sh.rect(VIA3, Rect::sq(x, ty + dy, VIA));
-                }
-                sh.rect(VIA4, Rect::sq(x, ty + dy, VIA));
+            if v.layer == VLayer::M2 {
+                sh.rect(METAL3, patch);
             }
-            sh.rect(METAL5, Rect::new(x - M5V_W / 2, lo, x + M5V_W / 2, hi));
-            sh.rect(TOPVIA1, Rect::sq(x, ys, 420));
-            risers.push((x, lo, hi));
-            joined.push(x);
+            for cx in cut_cols(px0, px1) {
+                for dy in [-VIA_PAIR / 2, VIA_PAIR / 2] {
+                    if v.layer == VLayer::M2 {
+                        sh.rect(VIA2, Rect::sq(cx, yj + dy, VIA));
+                        sh.rect(VIA3, Rect::sq(cx, yj + dy, VIA));
+                    }
+                    sh.rect(VIA4, Rect::sq(cx, yj + dy, VIA));
+                }
+            }
+            sh.rect(METAL5, Rect::new(bx0.min(px0), lo, bx1.max(px1), hi));
+            sh.rect(METAL5, Rect::new(x - TV1_PAD / 2, ys - CROSS_H / 2, x + TV1_PAD / 2, ys + CROSS_H / 2));
+            for dx in [-420, 420] {
+                sh.rect(TOPVIA1, Rect::sq(x + dx, ys, 420));
+            }
+            let (rx0, rx1) = (rx0.min(px0), rx1.max(px1));
+            risers.push((rx0, rx1, lo, hi));
+            joined.push((x, rx1));
         }
-        if let (Some(&x0), Some(&x1)) = (joined.first(), joined.last()) {
-            sh.rect(TOPMETAL1, Rect::new(x0 - STRAP_W / 2, ys - STRAP_W / 2, x1 + STRAP_W / 2, ys + STRAP_W / 2));
-            k += 1;
+        if let (Some(&(x0, _)), Some(&(x1, _))) = (joined.first(), joined.last()) {
+            sh.rect(TOPMETAL1, Rect::new(x0 - STRAP_END, ys - STRAP_W / 2, x1 + STRAP_END, ys + STRAP_W / 2));
         }
     }
 }
@@ -774,12 +830,16 @@ pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
     let mut x = 0;
     let mut cap_top = 0;
     let mut tabs = Vec::new();
+    let mut rf_plates: Vec<Rect> = Vec::new();
     for (e, name, li) in &caps {
         if let Element::Cap { plus, minus, .. } = e {
             let m5 = Rect::from_arr(li.metal5.ok_or("cmim leaf without Metal5")?);
             let ox = x - m5.x0;
             refs.push(sref(name, ox, 0));
             let t = cap_tile(&mut sh, li, plus, minus, ox, 0, &mut terms, &mut tabs)?;
+            if plus == "rf" {
+                rf_plates.push(Rect::from_arr(li.topmetal1.ok_or("cmim leaf without TopMetal1")?).shift(ox, 0));
+            }
             grow_bb(t, &mut bbox);
             cap_top = cap_top.max(t.y1);
             x = t.x1 + TILE_GAP;
@@ -924,7 +984,7 @@ pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
     let mut core = core.union(&Rect::new(core.x0, ch_bot, core.x1, ch_top));
     // the pin column lies left of the substrate ring around the core (see below)
     let pin_of = |core_x0: i32| core_x0 - 2500 - RING_W - 3000;
-    if let Some(feed) = rf_bus(&mut sh, &tabs, &tracks, core.x0, track_y, pin_of)? {
+    if let Some(feed) = rf_bus(&mut sh, &tabs, &rf_plates, &tracks, core.x0, core.y0, ch_bot, track_y, pin_of)? {
         core = core.union(&feed);
     }
     // substrate guard ring, tied to vss at its left side

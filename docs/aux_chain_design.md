@@ -308,6 +308,21 @@ ff 125 C span already fails by 0.27 dB, so this form would widen that failure. A
 driver that holds the shunt's gate hard at vss until the clamp (a comparator on lg, i.e. another loop with its
 own slow node), which was not attempted. `variants/tag.toml` is unchanged.
 
+**Newton shooting at high drive (bench study, not adopted).** The unsettled clamp points (section 0.6) were
+tried with a periodic-steady-state solver on a scratch script: the state is every DUT node voltage at RF phase
+0 (36 nodes: chain, gates, reference, limiter), the map is a 20-cycle transient from that state (50 points per
+cycle, reltol 1e-5), Newton on x = map(x) with a finite-difference Jacobian (5 mV steps, 37 runs per iteration
+in parallel). At tt 27 C, A = 0.9 V, from the quasi-static start at Vout = 3.0 V after 200 warm-up cycles, it
+converged in 8 iterations (max residual per 20 cycles 1.1e-2 -> 1.8e-5 V; 40 s per iteration on 2 cores) to
+Vout 3.054 V, Pin -2.47 dBm, PCE 1.65 %. But a 4000-cycle transient from that state (20 points per cycle) drifts
+steadily: Vout 3.056 -> 2.977 V, vbn 0.486 -> 0.469 V, g10 2.611 -> 2.522 V, still 1.4 mV of Vout per 100 cycles
+at the end; 200-cycle records from the state at 50 and 100 points per cycle (reltol 1e-4 or 1e-5) all show the
+same slope, so it is not the change of time step. The fixed point of the 20-cycle map is therefore not the
+attracting state: the bias reference and gate nodes have modes of several microseconds (thousands of cycles)
+that a 20-cycle finite-difference Jacobian does not resolve, or the point is a saddle between the clamped and a
+lower state. Settling these points needs maps of the order of the slow time constants (>= 1000 cycles) or a
+two-time-scale (envelope) method; neither fits the CI budget, and the full form would need hours per condition.
+
 ## 1. Topology (paper Fig. 5 idea, simplified)
 
 The paper (sec. 4) biases every main PMOS gate below its drain with a PMOS diode (P0..P6) fed by

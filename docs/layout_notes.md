@@ -101,21 +101,41 @@ What Magic's netlist has / lacks (kit 0.3.0 extract tech), and what we add:
   `pex_bench.py` puts it inside the top subckt (it used to land in the first `.ends` of the file).
 Inventory (tag_rect, 2026-12-16): 91 sg13_hv_pmos + 56 sg13_hv_nmos fingers (one X per finger), 20 cap_cmim,
 1 rhigh; C only: 180 C, 32 to vss (954 fF); R+C: 1081 C (888 fF to vss), 5108 R; + 28 junctions.
-Bench point tt 27 C, A = 0.4 V (`make pex-bench`, 200 recorded cycles, all settled):
+Bench point tt 27 C, A = 0.4 V (`make pex-bench`, 200 recorded cycles, all settled; layout of 2026-12-16
+after the RF-path work below):
 
 | netlist | Vout (V) | Pin (dBm) | PCE (%) |
 |---|---|---|---|
 | schematic | 2.116 | -21.18 | 58.7 |
-| extracted C | 1.902 | -22.18 | 59.8 |
-| extracted C + junctions | 1.753 | -22.66 | 56.7 |
+| extracted C | 1.799 | -22.71 | 60.4 |
+| extracted C + junctions | 1.660 | -23.19 | 57.5 |
+| extracted R + C + junctions (reduced, 0.05 Ohm) | 1.778 | -21.21 | 41.8 |
 
-The well junctions cost more output voltage at this drive than all of Magic's wiring C (-7 % against
--10 %). The R + C + junction netlist (5108 R) is ~3x slower per bench than C only (an 80-cycle probe took
-~2.5 min against ~50 s at a load of 12 on 8 cores) and ran into the runner's 600 s ngspice time-out at a
-load of 20: its row is missing above. `tests/test_pex.py` runs the
-schematic and C + junction point in CI (both must settle, extracted PCE >= 0.9 x schematic).
-Not yet: cap-row wrapping; the post-layout rows at corners through the spec gate (`make report-layout
-GATE=1`, slow: see reports/tag_layout.md).
+**Wiring resistance in the RF current path (session 11).** The rectifier's input is high-Q (input
+reactance of tens of Ohm against a real part of kOhm), so the RF current in the feed is about 1 mA rms and in
+each pumped node a few 0.1 mA rms at -20 dBm, and tenths of an Ohm cost microwatts. Measured by saving every
+resistor's current in the R + C bench and taking mean i^2 R per net (scratch scripts, not committed):
+before this work 3.6 uW of 9.2 uW input went into wiring (rf bus 1.7 uW, a2..a5 about 0.35 uW each, gate
+nets g3..g9 about 0.06 uW each, vss 0.14 uW); after it 2.0 uW of 7.6 uW (rf 0.53, a2..a5 0.24..0.28 each, vss
+0.13, g-nets 0.22 together). What was changed in the generator: 3 Via1 per drain strip and 2 per source strip
+(one before), 2 x 3 cut arrays at every vertical/track crossing, channel verticals of the chain and gate
+nets widened to 1.3 um where the neighbours allow, 0.8 um tracks for the chain nets, strap risers as wide as
+their vertical with 2-row Via3/Via4 arrays and 2 TopVia1 (joined at the vertical's top for Metal2
+verticals), the cap MINUS tab with 8 x 3 Via4, and the rf feed: a 6.6 um TopMetal2 bus that also covers every
+coupling cap's TopMetal1 plate (which is rf itself) with a 12 x 12 TopVia2 array, and a via-stack feed column
+from the cap-row bottom to the rf track. Area unchanged (0.08819 mm2).
+What still dominates: the pumped nodes (about 1.0 uW together), 13-15 Ohm from a coupling cap to a
+transistor finger, about half of it inside the device tile (Via1 + the PCell's 0.16 um Metal1 strip +
+contacts). Placing each coupling cap under its two transistors would remove the track run. Magic models
+large via arrays as a coarse mesh of 9-Ohm cuts, so its figure for our arrays is probably pessimistic.
+The measurement itself had a blind spot: `verify/pex_rmerge.py` merged resistors below 1 Ohm, which shorted
+the TopMetal2 bus segments (0.3-0.6 Ohm at 1 mA rms) and read 35 % where the unreduced netlist gave about
+30 %; the threshold is now 0.05 Ohm (about 1400 of 5400 resistors kept, parallel capacitors joined).
+The C-only rows do not show any of this: a post-layout figure from C + junctions alone overstates PCE by
+about 15 %-points at this point. `tests/test_pex.py` (CI) extracts R + C too and runs the schematic, the
+C + junction and the R + C + junction benches side by side: all must settle, C + junctions within 10 % of the
+schematic's PCE, R + C + junctions at least half of it (a guard against new series resistance in the RF path).
+Post-layout spec rows at corners: `make report-layout GATE=1` (reports/tag_layout.md).
 
 ## Rail monitor `tag_mon` and top cell `tag` (issue 5)
 
