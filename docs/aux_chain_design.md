@@ -323,6 +323,43 @@ that a 20-cycle finite-difference Jacobian does not resolve, or the point is a s
 lower state. Settling these points needs maps of the order of the slow time constants (>= 1000 cycles) or a
 two-time-scale (envelope) method; neither fits the CI budget, and the full form would need hours per condition.
 
+**The limiter latches at high drive: the clamp-region points are slow because the circuit is (long transients).**
+Brute-force transients of the schematic at A = 1.05 V (about 0 dBm) from the bench's own start (quasi-static
+bias, chain .ic at Vout = 3.0 V), 20 points per cycle, scratch scripts (not committed):
+
+| condition | cycles | Pin (dBm) | Vout (V) | residual settling error (V) | max \|Vds\|,\|Vgs\| (V), device | max fwd S-B (V), device |
+|---|---|---|---|---|---|---|
+| tt 27 C | 6000 | +0.59 | 2.947 | 0.026 | 3.11 XNS9 | 0.985 XM3 |
+| ss -40 C | 6000 | -0.53 | 3.550 | 0.042 | 3.600 XNS9 | 0.925 XM3 |
+| ss 125 C | 6000 | +1.03 | 1.162 | 1.18 (still rising) | 2.21 XNS9 | 0.977 XM3 |
+
+So near 0 dBm, once the bias has had its microseconds, the main devices' forward S-B bias is 0.92..0.98 V. That is far
+worse than the 0.65..0.80 V the short benches read. The stress at ss -40 C sits at the row's 3.6 V. At ss 125 C the
+output collapses. A 12000-cycle trace there shows how: Vout falls from the 3.0 V start to 0.55 V within 400 cycles
+while lg stays at 0.69 V, above Vout. It then climbs back at about 0.1 V per 400 cycles (2.44 V after 11600 cycles,
+13 us, Pin -1.3 dBm, still rising).
+
+The mechanism is the shunt limiter's gate node lg. The diode stack charges it quickly: its current grows
+exponentially with the output's overdrive. Only the nA sink NSL discharges it, since the bulk-to-drain diodes
+block any return path. About 0.4 pF of ML gate at a few tens of nA is a time constant of microseconds. Any
+overshoot of the output above the clamp therefore latches ML on, and the output collapses and recovers over
+about 10 us. A strong field's turn-on does exactly that. The unsettled clamp-region points of every gate run
+(and the dead state seen in section 0.4) are this slow mode of the circuit, not only a bench limitation.
+
+Candidate fix, tried as a what-if: a 10x stronger lg sink with one diode fewer, which keeps the knee. With
+`--set aux.lim_diodes=5 aux.lim_sink_w_um=40` (40u/4u sink), the same start does not collapse. Vout settles
+within 600..900 cycles: tt 27 C 3.000 V at +0.6 dBm, ff -40 C 3.023 V at +1.6 dBm, and ss 125 C 2.74 V at
++0.1 dBm (still +1 mV per 100 cycles). That is a clamp spread of 0.28 V over the three conditions.
+
+The same idea in the present footprint (sink 4.5u/0.45u, 5 diodes) went through the CI-form gate
+(`checktag --ci --mc 0`, 413 s on 3 cores). Its stress figures came out lower: 2.95 / 3.28 / 3.34 V at
+tt 27 / ss 125 / ff -40 C, against 3.60 / 3.74 / 3.68 V as built. But its clamp at ss 125 C sits lower, so
+pce_span fails there (7.66 dB, -0.34 dB). Its Vx error is larger (0.196 V at tt 27 C), and within the CI budget's
+200-cycle runs its clamp points still do not settle. It is not adopted. The next step is to size the
+limiter for a fast lg discharge at an unchanged or flatter knee, for example 6 diodes with a 5..10x sink, or a
+separate lg reset that follows the output down. Every row then needs a re-run at the full form; the CI bench
+budget needs records of about 1000 cycles at the clamp points.
+
 ## 1. Topology (paper Fig. 5 idea, simplified)
 
 The paper (sec. 4) biases every main PMOS gate below its drain with a PMOS diode (P0..P6) fed by

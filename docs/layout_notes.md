@@ -43,8 +43,10 @@ Added (aux network support):
 - `m > 1` devices are drawn as m copies (LVS combines them). Gate nets with >= 2 terminals get tracks.
 - Still one cap row: on tag the MOS row (45 tiles, 769 um) is the longer one; cap-row wrapping is not done.
 
-State on variants/tag.toml (aux): 0.0764 mm2 (768.98 x 99.40 um); DRC 0 (full deck, --no_density);
-guard-ring check 35 wells ok; LVS fails only on the rhigh (see below), all MOS and caps match.
+State on variants/tag.toml (aux) when the aux network was first laid out: 0.0764 mm2 (768.98 x 99.40 um); DRC 0
+(full deck, --no_density); guard-ring check 35 wells ok; LVS failed only on the rhigh (see below, since fixed).
+State of 2026-12-16 (session 11, after the RF-path work): 0.08819 mm2 (841.5 x 104.8 um), DRC 0, LVS match,
+28 wells with closed rings, off-grid 0 (reports/tag_layout.md).
 
 **rhigh LVS (netlister, not layout):** the kit's LVS measures a bent rhigh as `l = l_pcell + d(w, b)` and
 `ps = 0.18u` (b > 0), and compares w, l, ps, b exactly. Measured (kit extraction on PCells, l = 20/50/184u):
