@@ -355,7 +355,11 @@ The same idea in the present footprint (sink 4.5u/0.45u, 5 diodes) went through 
 (`checktag --ci --mc 0`, 413 s on 3 cores). Its stress figures came out lower: 2.95 / 3.28 / 3.34 V at
 tt 27 / ss 125 / ff -40 C, against 3.60 / 3.74 / 3.68 V as built. But its clamp at ss 125 C sits lower, so
 pce_span fails there (7.66 dB, -0.34 dB). Its Vx error is larger (0.196 V at tt 27 C), and within the CI budget's
-200-cycle runs its clamp points still do not settle. It is not adopted. The next step is to size the
+200-cycle runs its clamp points still do not settle. It is not adopted. Keeping 6 diodes with the
+4.5u/0.45u sink (same gate, 396 s) does the opposite. pce_span improves (ss 125 C 10.37 dB, ff -40 C 14.33 dB;
+against 9.49 / 11.74 dB as built), and vout_at_m14 settles at ss 125 and ff -40 C. But the cold clamp rises:
+stress at ff -40 C is 3.98 V (-0.38 V), and Vx error is 0.137..0.174 V. The clamp's temperature spread is the
+trade-off in both directions. The next step is to size the
 limiter for a fast lg discharge at an unchanged or flatter knee, for example 6 diodes with a 5..10x sink, or a
 separate lg reset that follows the output down. Every row then needs a re-run at the full form; the CI bench
 budget needs records of about 1000 cycles at the clamp points.
