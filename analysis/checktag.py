@@ -95,6 +95,13 @@ CL_DEFAULT = 10e-12
 
 DEV_RE = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\b(.*)$", re.I)
 CHAIN_RE = re.compile(r"^(vss|vout|a\d+|b\d+)$")
+# subnode suffix of an R + C extracted net (Magic extresist, renamed by verify/pex_bench.py): a3_t14, x.t9
+SUBNODE_RE = re.compile(r"(?:_t|\.t)\d+$")
+
+
+def base_net(n: str) -> str:
+    """The net a (sub)node belongs to: an R + C netlist puts each device terminal on a subnode of its net."""
+    return SUBNODE_RE.sub("", n)
 
 
 # ----------------------------------------------------------------- netlist
@@ -146,8 +153,9 @@ class Block:
         pairs = self.chain_pairs
         out = []
         for d in self.devices:
-            if frozenset((d.d, d.s)) in pairs and not CHAIN_RE.match(d.g) and d.g != d.d:
-                if d.b == d.s and d.b != d.d:
+            dd, ss, gg, bb = (base_net(n) for n in (d.d, d.s, d.g, d.b))
+            if frozenset((dd, ss)) in pairs and not CHAIN_RE.match(gg) and gg != dd:
+                if bb == ss and bb != dd:
                     d = Dev(d.name, d.s, d.g, d.d, d.b, d.model, d.params)
                 out.append(d)
         return out
@@ -158,15 +166,16 @@ class Block:
 
     def main_geometry(self):
         """Most common (w, l, ng) of the main-chain PMOS (a single faulted device does not move it).  The
-        instances on the same (d, g, s) nodes are one device (an extracted netlist has one instance per
-        finger): their widths and finger counts add."""
+        instances on the same (d, g, s) nets are one device (an extracted netlist has one instance per
+        finger, in R + C each on its own subnodes): their widths and finger counts add."""
         from collections import Counter
         groups = {}
         for x in self.compensated:
             if x.pmos:
                 ng = int(float(re.search(r"\bng\s*=\s*(\d+)", x.params).group(1))) if "ng" in x.params else 1
-                w, n, _ = groups.get((x.d, x.g, x.s), (0.0, 0, 0))
-                groups[(x.d, x.g, x.s)] = (w + x.param("w"), n + ng, x.param("l"))
+                key = tuple(base_net(n) for n in (x.d, x.g, x.s))
+                w, n, _ = groups.get(key, (0.0, 0, 0))
+                groups[key] = (w + x.param("w"), n + ng, x.param("l"))
         w, ng, l = Counter(groups.values()).most_common(1)[0][0]
         return {"w_um": w, "l_um": l, "ng": ng}
 

@@ -83,3 +83,20 @@ def test_extracted_fingers_oriented_and_grouped(tmp_path):
     assert len(blk.compensated) == 8
     assert all(d.d == "b1" and d.s == "a1" for d in blk.compensated)
     assert blk.main_geometry() == {"w_um": 32.0, "l_um": 0.4, "ng": 8}
+
+
+def test_rc_extracted_fingers_on_subnodes(tmp_path):
+    """An R + C extracted netlist puts every finger terminal on a subnode of its net (a1_t3, b1_t0, g2_t1):
+    the fingers are still main-chain devices, oriented by the net of their bulk, and one device in
+    main_geometry (Vx_opt of the whole device, not of a 4 um finger)."""
+    body = "".join(f"X{k} {f'b1_t{k} g2_t{k} a1_t{k}' if k % 2 else f'a1_t{k} g2 b1'} b1_t9 sg13_hv_pmos "
+                   f"w=4u l=0.4u ng=1 m=1\n" for k in range(8))
+    body += "X9 x.t1 x.t1 b1_t2 x.t1 sg13_hv_pmos w=0.6u l=14u ng=1 m=1\n"     # an aux diode: not main chain
+    p = tmp_path / "x.spice"
+    p.write_text(f".subckt x_rect rf vout vss\n{body}.ends x_rect\n")
+    sub, devs = ct.parse_netlist(p)
+    blk = ct.Block(p, sub, 2, devs, 1e6, 1e-11, 9.2e8)
+    assert ct.base_net("a3_t14") == "a3" and ct.base_net("a_7260_14834.t9") == "a_7260_14834"
+    assert len(blk.compensated) == 8
+    assert all(ct.base_net(d.d) == "b1" and ct.base_net(d.s) == "a1" for d in blk.compensated)
+    assert blk.main_geometry() == {"w_um": 32.0, "l_um": 0.4, "ng": 8}

@@ -233,7 +233,7 @@ def rejudge_vx(netlist: Path, js: Path, variant: Path, out: Path):
     from analysis import checktag as ct
     from analysis import spec as specmod
     blk = ct.make_block(variant, netlist, {}, out)
-    good = {d.name for d in blk.devices if d.b == d.d}
+    good = {d.name for d in blk.devices if ct.base_net(d.b) == ct.base_net(d.d)}
     rowmap = {r["id"]: r for r in specmod.rows("tag")}
     res = {}
     for name, pts in json.loads(js.read_text()).get("points", {}).items():

@@ -28,10 +28,11 @@ the gate's form), `make layout-png` (`docs/img/layout_tag.png`).
 ## Status (see docs/ and the issues)
 - Milestone 1 (hand analysis, fixed spec tables): `docs/milestone1.md`, `spec/*.toml`.
 - Tag rectifier with its own Vx network (`compensation.mode = "aux"`, every aux and limiter diode bulk =
-  drain): layout DRC 0 / LVS match / guard rings ok, schematic vs post-layout gate at tt 27 / ss 125 /
-  ff -40 C (`reports/tag_layout.md`); full spec gate over 5 corners x 3 temperatures + 40-run MC
+  drain): layout DRC 0 / LVS match / guard rings ok, schematic vs post-layout (Magic R + C + n-well
+  junctions) gate at tt 27 / ss 125 / ff -40 C in the CI form (`reports/tag_layout.md`; the wiring resistance
+  of the RF path: docs/layout_notes.md); full spec gate over 5 corners x 3 temperatures + 40-run MC
   (`reports/tag_schematic.md`, `make check-tag`); rows not met are listed with figure, margin and reason in
-  `spec/tag_known_fail.toml` (CI form) and `docs/aux_chain_design.md` 0.5 (Vx tracking of bulk-to-drain
+  `spec/tag_known_fail.toml` (CI form) and `docs/aux_chain_design.md` 0.5-0.7 (Vx tracking of bulk-to-drain
   diodes, forward S-B of the main devices at high drive, MC at -10 dBm against the 3.6 V clamp). DC screen
   of the network: `python -m analysis.auxscreen` (`reports/tag_aux_dc.md`).
   `variants/tag_ideal.toml` is the ideal-Vx hand-analysis variant (not for sign-off).
