@@ -74,7 +74,7 @@ Single bench point (tt 27 C, amplitude 0.4 V at 920 MHz, RL 1e+06 ohm, CL 10 pF;
 | extracted tag_rect_pex_c_wells.spice | 1.6595 | -23.19 | 57.46 | True |
 | extracted tag_rect_pex_wells.spice | 1.7782 | -21.21 | 41.75 | True |
 
-Spec gate `analysis.checktag --ci --conds tt:27,ss:125,ff:-40 --mc 0` on the schematic netlist (598 s, exit 1) and on the extracted R + C + junctions netlist (4574 s, exit 1); the Monte Carlo row is schematic-only.
+Spec gate `analysis.checktag --ci --conds tt:27,ss:125,ff:-40 --mc 0` on the schematic netlist (598 s, exit 1) and on the extracted R + C + junctions netlist (4145 s, exit 1); the Monte Carlo row is schematic-only.
 
 A row whose verdict is decided by unsettled bench points (rectbench's settling criterion) is a FAIL by construction and says so in the note; the figures then are not a design result.
 
@@ -83,21 +83,21 @@ A row whose verdict is decided by unsettled bench points (rectbench's settling c
 | vout_at_m14 | tt 27C | Vout of at least 1.0 V at -14 dBm delivered input power | >= 1 V | 2.825 | 2.723 | PASS / FAIL | sch: unsettled point(s) at -10.5 dBm: residual drift bounds the figure to 2.822..2.828. post: decided by unsettled point(s) at -15.3, -11.2 dBm. |
 | pce_span | tt 27C | PCE of at least 20% over a contiguous span of at least 8 dB | >= 8 dB | 11.07 | 10.91 | PASS / FAIL | sch: unsettled point(s) at -10.5 dBm: residual drift bounds the figure to 11.07..11.08. post: decided by unsettled point(s) at -15.3, -11.2 dBm. |
 | pce_peak | tt 27C | Peak PCE of at least 25% | >= 25 % | 60.9 | 41.12 | PASS / PASS | |
-| vx_error | tt 27C | Generated Vx within 50 mV of the computed optimum from -20 to -5 dBm | <= 0.05 V | 0.1001 | 0.02881 | FAIL / FAIL | sch: decided by unsettled point(s) at -7.5, -4.9 dBm. post: decided by unsettled point(s) at -15.3, -5.3, 0.3 dBm] [re-judged on the 2 bulk-tied-drain fingers, Vx_opt 0.463 V. |
+| vx_error | tt 27C | Generated Vx within 50 mV of the computed optimum from -20 to -5 dBm | <= 0.05 V | 0.1001 | 0.1076 | FAIL / FAIL | sch: decided by unsettled point(s) at -7.5, -4.9 dBm. post: decided by unsettled point(s) at -6.9, -5.3, 0.3 dBm] [re-judged on the 37 bulk-tied-drain fingers, Vx_opt 0.463 V. |
 | stress | tt 27C | No device above 3.6 V on \|Vds\| or \|Vgs\| up to 0 dBm | <= 3.6 V | 3.597 | 3.218 | FAIL / FAIL | sch: decided by unsettled point(s) at -2.2, 0.4 dBm. post: decided by unsettled point(s) at -5.3, 0.3 dBm. |
 | fwd_sb | tt 27C | Forward source-bulk bias of at most 0.5 V | <= 0.5 V | 0.7055 | 0.695 | FAIL / FAIL | sch: decided by unsettled point(s) at -2.2, 0.4 dBm. post: decided by unsettled point(s) at -5.3, 0.3 dBm. |
 | vout_at_m14 | ss 125C | Vout of at least 1.0 V at -14 dBm delivered input power | >= 1 V | 2.363 | 2.364 | FAIL / FAIL | sch: decided by unsettled point(s) at -19.3, -13.2 dBm. post: decided by unsettled point(s) at -13.8 dBm. |
 | pce_span | ss 125C | PCE of at least 20% over a contiguous span of at least 8 dB | >= 8 dB | 10.22 | 9.689 | PASS / PASS | sch: unsettled point(s) at -19.3, -13.2 dBm: residual drift bounds the figure to 9.044..22.01. post: unsettled point(s) at -13.8 dBm: residual drift bounds the figure to 8.238..21.85. |
 | pce_peak | ss 125C | Peak PCE of at least 25% | >= 25 % | 50.28 | 38.11 | PASS / PASS | |
-| vx_error | ss 125C | Generated Vx within 50 mV of the computed optimum from -20 to -5 dBm | <= 0.05 V | 0.1505 | 0.04158 | FAIL / FAIL | sch: decided by unsettled point(s) at -19.3, -9.5, -7.8, -2.6 dBm. post: decided by unsettled point(s) at -7.5, -2.9 dBm] [re-judged on the 2 bulk-tied-drain fingers, Vx_opt 0.358 V. |
+| vx_error | ss 125C | Generated Vx within 50 mV of the computed optimum from -20 to -5 dBm | <= 0.05 V | 0.1505 | 0.08566 | FAIL / FAIL | sch: decided by unsettled point(s) at -19.3, -9.5, -7.8, -2.6 dBm. post: decided by unsettled point(s) at -9.2, -7.5, -2.9 dBm] [re-judged on the 37 bulk-tied-drain fingers, Vx_opt 0.358 V. |
 | stress | ss 125C | No device above 3.6 V on \|Vds\| or \|Vgs\| up to 0 dBm | <= 3.6 V | 3.741 | 3.631 | FAIL / FAIL | sch: decided by unsettled point(s) at -0.7, 6.0 dBm. post: decided by unsettled point(s) at -1.4, 1.0 dBm. |
 | fwd_sb | ss 125C | Forward source-bulk bias of at most 0.5 V | <= 0.5 V | 0.7992 | 0.7306 | FAIL / FAIL | sch: decided by unsettled point(s) at -0.7, 6.0 dBm. post: decided by unsettled point(s) at -1.4, 1.0 dBm. |
 | vout_at_m14 | ff -40C | Vout of at least 1.0 V at -14 dBm delivered input power | >= 1 V | 2.966 | 2.976 | FAIL / PASS | sch: decided by unsettled point(s) at -15.7, -10.7 dBm. post: unsettled point(s) at -9.5 dBm: residual drift bounds the figure to 1.867..3.666. |
 | pce_span | ff -40C | PCE of at least 20% over a contiguous span of at least 8 dB | >= 8 dB | 12.13 | 12.97 | PASS / PASS | sch: unsettled point(s) at -15.7, -10.7 dBm: residual drift bounds the figure to 8.754..25. post: unsettled point(s) at -9.5 dBm: residual drift bounds the figure to 12.07..25. |
 | pce_peak | ff -40C | Peak PCE of at least 25% | >= 25 % | 66.85 | 45.56 | PASS / PASS | |
-| vx_error | ff -40C | Generated Vx within 50 mV of the computed optimum from -20 to -5 dBm | <= 0.05 V | 0.1652 | 0.03995 | FAIL / FAIL | sch: decided by unsettled point(s) at -15.7, -7.1, -5.6, 0.1 dBm. post: decided by unsettled point(s) at -5.5, -3.9 dBm] [re-judged on the 2 bulk-tied-drain fingers, Vx_opt 0.495 V. |
+| vx_error | ff -40C | Generated Vx within 50 mV of the computed optimum from -20 to -5 dBm | <= 0.05 V | 0.1652 | 0.1116 | FAIL / FAIL | sch: decided by unsettled point(s) at -15.7, -7.1, -5.6, 0.1 dBm. post: decided by unsettled point(s) at -5.5, -3.9 dBm] [re-judged on the 37 bulk-tied-drain fingers, Vx_opt 0.495 V. |
 | stress | ff -40C | No device above 3.6 V on \|Vds\| or \|Vgs\| up to 0 dBm | <= 3.6 V | 3.68 | 3.555 | FAIL / FAIL | sch: decided by unsettled point(s) at -5.6, 0.1 dBm. post: decided by unsettled point(s) at -3.9, 1.5 dBm. |
 | fwd_sb | ff -40C | Forward source-bulk bias of at most 0.5 V | <= 0.5 V | 0.627 | 0.6573 | FAIL / FAIL | sch: decided by unsettled point(s) at -5.6, 0.1 dBm. post: decided by unsettled point(s) at -3.9, 1.5 dBm. |
 | area | layout bbox (GDS) | Area of at most 0.09 mm2 | <= 0.09 mm2 | 0.08819 | 0.08819 | PASS / PASS | |
 
-_Report generated 2026-12-16 in 15 s._
+_Report generated 2026-12-16 in 13 s._
