@@ -224,29 +224,6 @@ def run_gate(netlist: Path, conds: str, out: Path, tag: str, variant: Path, reus
     return json.loads(js.read_text())["verdicts"], dt, r.returncode
 
 
-def rejudge_vx(netlist: Path, js: Path, variant: Path, out: Path):
-    """vx_error of an extracted-netlist gate run, judged again from its stored points on the fingers whose
-    named drain is their bulk-tied node (the main devices have bulk = drain; Magic names drain/source per
-    finger as it finds them, and a gate run before analysis.checktag oriented the fingers measured the
-    others' Vx from the source), with Vx_opt of the whole finger ensemble (Block.main_geometry).  Returns
-    {base condition: verdict dict}; the simulated points are not touched."""
-    from analysis import checktag as ct
-    from analysis import spec as specmod
-    blk = ct.make_block(variant, netlist, {}, out)
-    good = {d.name for d in blk.devices if ct.base_net(d.b) == ct.base_net(d.d)}
-    rowmap = {r["id"]: r for r in specmod.rows("tag")}
-    res = {}
-    for name, pts in json.loads(js.read_text()).get("points", {}).items():
-        c, t = name.split()
-        vx_opt = ct.vx_opt_job(blk, "mos_" + c, float(t.rstrip("C")), out / "rejudge" / name.replace(" ", "_"))()
-        pts2 = [dict(q, vx={k: x for k, x in q["vx"].items() if k in good}) for q in pts]
-        v, _ = ct.evaluate(pts2, vx_opt, rowmap, name, {"vx_error"})
-        d = v[0].__dict__
-        d["condition"] += f" [re-judged on the {len(good & set(pts[0]['vx']))} bulk-tied-drain fingers, Vx_opt {vx_opt:.3f} V]"
-        res[name] = d
-    return res
-
-
 # ------------------------------------------------------------------ report
 
 def fmt_i(i):
@@ -328,12 +305,6 @@ def main(argv=None):
             fs = ex.submit(run_gate, sch, a.conds, gdir, "schematic", variant, a.reuse, a.form)
             fe = ex.submit(run_gate, named[gate_net], a.conds, gdir, f"extracted_{a.pex}", variant, a.reuse, a.form)
             gate = (fs.result(), fe.result())
-        (ve, te, rce) = gate[1]
-        jse = gdir / f"gate_extracted_{a.pex}.json"
-        if ve is not None and jse.exists():
-            rj = rejudge_vx(named[gate_net], jse, variant, gdir)
-            ve = [rj.get(re.sub(r"\s*\[.*\]$", "", x["condition"]), x) if x["row"] == "vx_error" else x for x in ve]
-            gate = (gate[0], (ve, te, rce))
 
     # ---------------------------------------------------------------- markdown
     L = []
