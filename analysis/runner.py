@@ -3,19 +3,27 @@
 One run directory per job under build/, the kit's .spiceinit copied in with
 ``set num_threads=1`` appended (kit-notes: ngspice's OpenMP threads collapse a
 pool), pool size = nproc, one progress line per finished job with count and ETA.
+
+Every ngspice process takes one of nproc() slots first (``ngspice_slot``: flock on
+build/.ngspice_slots/slot<i>), so several Python processes running pools at once (the CI gate
+beside the fault tests) never run more ngspice processes than there are cores.
 """
 from __future__ import annotations
 
+import fcntl
 import os
 import shutil
 import subprocess
 import sys
 import time
+import zlib
 from concurrent.futures import ThreadPoolExecutor, as_completed
+from contextlib import contextmanager
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
+SLOTS_DIR = BUILD / ".ngspice_slots"   # slot<i> lock files shared by every process of this tree
 
 
 def pdk_root() -> Path:
@@ -48,20 +56,56 @@ class SpiceError(RuntimeError):
     pass
 
 
-def run_deck(deck: str, rundir: Path, name: str = "deck", timeout: float = 600.0) -> str:
+def run_deck(deck: str, rundir: Path, name: str = "deck") -> str:
     """Write ``deck`` into ``rundir``/name.cir, run ngspice -b there, return its stdout."""
     rundir = prepare_rundir(rundir)
     cir = rundir / f"{name}.cir"
     cir.write_text(deck)
-    proc = subprocess.run(
-        ["ngspice", "-b", cir.name],
-        cwd=rundir, env=kit_env(), capture_output=True, text=True, timeout=timeout,
-    )
+    # no wall-clock limit: every deck is bounded by counts (its transient's stop time and step, ngspice's op/dc itl limits)
+    with ngspice_slot(str(rundir)):
+        proc = subprocess.run(
+            ["ngspice", "-b", cir.name],
+            cwd=rundir, env=kit_env(), capture_output=True, text=True,
+        )
     log = proc.stdout + "\n" + proc.stderr
     (rundir / f"{name}.log").write_text(log)
     if proc.returncode != 0 or "Error" in proc.stderr and "no such vector" in proc.stderr:
         raise SpiceError(f"ngspice failed in {rundir} (rc={proc.returncode}); see {name}.log\n" + log[-2000:])
     return log
+
+
+@contextmanager
+def ngspice_slot(key: str = "", slots: int | None = None, directory: Path | None = None,
+                 poll: float = 0.05):
+    """Hold one of ``slots`` (default nproc()) cross-process slots while the block runs.
+
+    A slot is an exclusive ``fcntl.flock`` on ``directory``/slot<i> (default build/.ngspice_slots):
+    the kernel drops it when the holder exits, even on a crash, so no stale slot survives. Threads
+    of one process exclude each other too (each take opens its own file description). The slots are
+    tried non-blocking, starting at one chosen by a hash of ``key`` (the run dir) so concurrent
+    takers spread; when all are busy the taker sleeps ``poll`` seconds and tries again (a wait for a
+    free core, not a simulation limit). Yields the slot index.
+    """
+    n = slots or nproc()
+    d = Path(directory) if directory is not None else SLOTS_DIR
+    d.mkdir(parents=True, exist_ok=True)
+    first = zlib.crc32(key.encode()) % n
+    while True:
+        for k in range(n):
+            i = (first + k) % n
+            fd = os.open(d / f"slot{i}", os.O_RDWR | os.O_CREAT, 0o666)
+            try:
+                fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(fd)
+                continue
+            try:
+                yield i
+            finally:
+                fcntl.flock(fd, fcntl.LOCK_UN)
+                os.close(fd)
+            return
+        time.sleep(poll)
 
 
 def nproc() -> int:

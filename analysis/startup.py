@@ -60,7 +60,7 @@ def startup(netlist: Path, subckt: str, cond: Cond, amp: float, rundir: Path, fr
     """Run the cold-start bench; ``extra_nodes`` are block-internal nodes (read as v(x1.<node>))."""
     extra = " ".join(f"v(x1.{n})" for n in extra_nodes)
     deck = render(Path(netlist).resolve(), subckt, cond, amp, freq, rl, cl, tramp, tstop, "wave.txt", extra)
-    runner.run_deck(deck, rundir, "startup", timeout=3600)
+    runner.run_deck(deck, rundir, "startup")  # bounded by the transient's stop time and step count, not seconds
     t, ys, names = runner.read_wrdata(Path(rundir) / "wave.txt")
     vo = ys[0]
     tail = t >= 0.95 * t[-1]

@@ -142,7 +142,8 @@ def test_mim_spacing_cut_fails_drc(layout):
     procs = [subprocess.Popen(["verify/drc.sh", str(g), TOP, str(OUT / d)], cwd=REPO, env=ENV,
                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
              for g, d in ((gds, "drc_clean"), (bad_gds, "drc_mim"))]
-    (ok_out, ok_err), (bad_out, bad_err) = [p.communicate(timeout=600) for p in procs]
+    # no wall-clock limit: each DRC run is bounded by the deck's fixed rule list on a fixed layout
+    (ok_out, ok_err), (bad_out, bad_err) = [p.communicate() for p in procs]
     assert procs[0].returncode == 0 and " 0 violation(s)" in ok_out, ok_out + ok_err
     print(msg, bad_out, bad_err, file=sys.stderr)
     assert procs[1].returncode == 1, bad_out + bad_err

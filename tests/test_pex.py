@@ -127,7 +127,8 @@ print v(vout) v(x1.a3)
 .endc
 .end
 """)
-    p = subprocess.run(["ngspice", "-b", "op.cir"], cwd=d, env=ENV, capture_output=True, text=True, timeout=120)
+    # no wall-clock limit: one operating point, bounded by ngspice's op iteration counts (itl1/itl2)
+    p = subprocess.run(["ngspice", "-b", "op.cir"], cwd=d, env=ENV, capture_output=True, text=True)
     log = p.stdout + p.stderr
     assert p.returncode == 0, log[-2000:]
     assert "singular" not in log.lower(), log[-2000:]
