@@ -9,9 +9,10 @@
    into subnodes (net.tN / net.nN): they become name_tN / name_nN and one terminal subnode is named `name`.
    Model subckts after the top subckt (the n-well junction model of verify/pex_wells.py) pass unchanged.
    Nodes reached only by capacitors (Magic's node of the substrate under the rhigh body, which its
-   extract style separates from vss) get a 1 TOhm DC tie to vss inside the top subckt: without it the
-   operating point is singular and the bench's .ic is lost. The n-well junctions do not touch that node,
-   so the tie stays; at 920 MHz its 0.13 pF to vss holds it anyway.
+   extract style separates from vss) get a 1 TOhm DC tie to ground: without it the operating point is
+   singular and the bench's .ic is lost. The n-well junctions do not touch that node, so the tie stays;
+   at 920 MHz its 0.13 pF to vss holds it anyway. The ties are bench elements, not layout: they stand
+   outside the extracted subckt (after its .ends, see bench_ties), whose body stays the extracted circuit.
 2. Prints the parasitic inventory (devices, C and C to vss, R, junctions) of each renamed netlist;
    with --no-bench stops there.
 3. Runs analysis.rectbench.bench (settled, 200 cycles, last 50 measured) at tt 27 C on the schematic
@@ -89,11 +90,11 @@ def chain_map(lines, stages):
     return names
 
 
-def rename(src: Path, dst: Path, stages: int):
-    text = src.read_text()
+def rename_text(text: str, stages: int):
+    """Extracted netlist text -> (text with the chain nets renamed to the schematic names, names).
+    Only node names change (and Magic's trailing '#'); no element is added or removed."""
     lines = lines_of(text)
     names = chain_map(lines, stages)
-    named_exact = set()
     out = []
     for l in lines:
         f = l.split()
@@ -120,10 +121,21 @@ def rename(src: Path, dst: Path, stages: int):
         m = re.search(rf"(?<!\S){re.escape(s)}_([tn]\d+)(?!\S)", text)
         if m:
             text = re.sub(rf"(?<!\S){re.escape(m.group(0))}(?!\S)", s, text)
-    # nodes reached only by parasitic capacitors (e.g. Magic's node under the rhigh body) float at DC:
-    # ngspice's operating point is then singular and the bench's .ic is lost. Tie each with 1 TOhm to vss.
+    # Magic's generated names end in '#': not a character for ngspice vectors (v(x1.w_2176_16220#)); drop it
+    text = re.sub(r"(?<=\w)#(?=\s|$)", "", text, flags=re.M)
+    return text, names
+
+
+TOP = re.compile(r"^\.subckt\s+\S+\s+(rf\s+vout\s+vss\b.*)$", re.M | re.I)
+
+
+def floating_nodes(text: str):
+    """Nodes of the top subckt (ports rf vout vss) reached only by capacitors (e.g. Magic's node under
+    the rhigh body): they float at DC, ngspice's operating point is then singular and the .ic is lost."""
+    top = TOP.search(text)
+    ports = top.group(1).split()
     cap_nodes, dev_nodes = set(), set()
-    for l in text.splitlines():
+    for l in top_body(text).splitlines():
         f = l.split()
         if not f or f[0][0] not in "XxRrCcDd":
             continue
@@ -133,17 +145,48 @@ def rename(src: Path, dst: Path, stages: int):
             dev_nodes.update(t for t in f[1:] if "=" not in t and not t.startswith(("sg13_", "cap_", "rhigh")))
         else:
             dev_nodes.update(f[1:3])
-    top = re.search(r"^\.subckt\s+\S+\s+(rf\s+vout\s+vss\b.*)$", text, re.M | re.I)
-    ports = top.group(1).split()
-    floating = sorted(cap_nodes - dev_nodes - set(ports))
+    return sorted(cap_nodes - dev_nodes - set(ports))
+
+
+BENCH_INSTANCE = "x1"  # the DUT instance of every rectifier bench: X1 rf vout 0 <subckt> (analysis/rectbench.py)
+
+
+def bench_ties(text: str, floating) -> str:
+    """The DC ties of `floating` as bench elements, inserted right after the top subckt's .ends line.
+
+    The extracted subckt must stay exactly the extracted circuit (no ideal element in a signed-off block;
+    a 1 TOhm tie is a bench crutch, not layout), so the ties stand outside it. Exposing each node as an extra
+    port would change the 3-port interface that every bench, the gate and tests/test_pex.py instantiate
+    (X1 rf vout 0 <subckt>); instead the tie reaches the internal node by its hierarchical name x1.<node>
+    (ngspice names node n of instance X1 `x1.n`, as the benches' .ic and probes already use) and goes to the
+    bench ground 0, which is the block's vss port in every bench. A deck that instantiates the block under
+    another name gets a dangling, harmless 1 TOhm resistor instead of the tie."""
+    if not floating:
+        return text
+    ties = ("* DC ties of the capacitor-only nodes of the extracted block (verify/pex_bench.py): bench elements\n"
+            f"* outside the extracted subckt, on its internal nodes through the bench's DUT instance "
+            f"{BENCH_INSTANCE.upper()} (node {BENCH_INSTANCE}.<n>), 1 TOhm to ground 0 (the block's vss in the benches)\n"
+            + "".join(f"Rfloat{i} {BENCH_INSTANCE}.{n} 0 1e12\n" for i, n in enumerate(floating)))
+    top = TOP.search(text)
+    end = re.compile(r"^\.ends\b[^\n]*\n?", re.M | re.I).search(text, top.end())
+    tail = text[end.end():]
+    head = text[:end.end()] if text[:end.end()].endswith("\n") else text[:end.end()] + "\n"
+    return head + ties + tail
+
+
+def wrap(text: str, stages: int):
+    """Extracted netlist text -> (bench-ready text, names, floating nodes): chain nets renamed, the
+    extracted subckt otherwise unchanged, DC ties of its capacitor-only nodes after it (bench_ties)."""
+    text, names = rename_text(text, stages)
+    floating = floating_nodes(text)
+    return bench_ties(text, floating), names, floating
+
+
+def rename(src: Path, dst: Path, stages: int):
+    text, names, floating = wrap(src.read_text(), stages)
     if floating:
-        ties = "".join(f"Rfloat{i} {n} vss 1e12\n" for i, n in enumerate(floating))
-        end = re.compile(r"^\.ends\b", re.M | re.I).search(text, top.end())
-        text = (text[:end.start()] + "* DC ties of capacitor-only nodes (verify/pex_bench.py)\n" + ties
-                + text[end.start():])
-        print(f"{dst.name}: tied {len(floating)} capacitor-only node(s) to vss by 1 TOhm: {' '.join(floating)}")
-    # Magic's generated names end in '#': not a character for ngspice vectors (v(x1.w_2176_16220#)); drop it
-    text = re.sub(r"(?<=\w)#(?=\s|$)", "", text, flags=re.M)
+        print(f"{dst.name}: tied {len(floating)} capacitor-only node(s) to ground by 1 TOhm (bench side, "
+              f"outside the subckt): {' '.join(floating)}")
     dst.write_text(text)
     return names
 

@@ -8,7 +8,8 @@ const USAGE: &str = "\
 usage:
   stagerect netlist <variant.toml> -o <outdir> [--set key=value ...] [--name NEW]
       write <outdir>/<name>.spice (simulation) and <outdir>/<name>.cdl (LVS):
-      <name>_rect, and <name>_mon when the variant has a [monitor] table
+      <name>_rect, and <name>_mon when the variant has a [monitor] table;
+      no .cdl when the circuit holds an ideal element (hand-analysis variant)
   stagerect gds <variant.toml> -o <outdir> [--set ...] [--name NEW]
       write <outdir>/<name>.gds (top cell <name>_rect): device leaves from the
       kit PCells via pdk/leaves.py (klayout -zz -r, needs PDK_ROOT; leaves in
@@ -16,6 +17,8 @@ usage:
   stagerect lef <variant.toml> -o <outdir> [--set ...] [--name NEW]
       write <outdir>/<name>.lef: abstract of the same layout (pins rf, vout,
       vss on their metal, one OBS per metal layer)
+  gds, lef and the CDL refuse a circuit with an ideal element (ideal source,
+  R/C/L that is not a kit device): no ideal element in a signed-off block
   --cell rect|mon|top   (gds, lef) which cell: rect (default, <name>_rect in
                     <name>.gds), mon (<name>_mon in <name>_mon.gds, leaves in
                     <outdir>/leaves_mon/) or top (<name>: rect + mon side by
@@ -81,20 +84,51 @@ fn parse_args(argv: &[String]) -> Result<Args, String> {
 
 fn write_netlists(v: &params::Variant, src: &Path, out: &Path) -> Result<(), String> {
     let c = netlist::rectifier(v);
+    let mon = netlist::monitor(v);
     let shown = src.display().to_string();
     let mut spice = netlist::spice(&c, &shown);
-    let mut cdl = netlist::cdl(&c, &shown);
-    if let Some(m) = netlist::monitor(v) {
+    if let Some(m) = &mon {
         spice += "\n";
-        spice += &netlist::spice(&m, &shown);
-        cdl += "\n";
-        cdl += &netlist::cdl(&m, &shown);
+        spice += &netlist::spice(m, &shown);
     }
+    // The CDL (LVS netlist) only for a circuit of kit devices: the CDL writer
+    // refuses an ideal element (hand-analysis variants); the simulation netlist
+    // is still written for the hand-analysis benches.
+    let cdl = netlist::cdl(&c, &shown).and_then(|mut cdl| {
+        let mut files = Vec::new();
+        if let Some(m) = &mon {
+            cdl += "\n";
+            cdl += &netlist::cdl(m, &shown)?;
+            // top cell <name> (rectifier + monitor) for LVS, in its own file
+            let top = cdl.clone() + "\n" + &netlist::top_cdl(&v.name, &c, m, &shown)?;
+            files.push((format!("{}.cdl", v.name), cdl));
+            files.push((format!("{}_top.cdl", v.name), top));
+        } else {
+            files.push((format!("{}.cdl", v.name), cdl));
+        }
+        Ok(files)
+    });
     std::fs::create_dir_all(out).map_err(|e| format!("{}: cannot create: {e}", out.display()))?;
-    let mut files = vec![(format!("{}.spice", v.name), spice), (format!("{}.cdl", v.name), cdl.clone())];
-    if let Some(m) = netlist::monitor(v) {
-        // top cell <name> (rectifier + monitor) for LVS, in its own file
-        files.push((format!("{}_top.cdl", v.name), cdl + "\n" + &netlist::top_cdl(&v.name, &c, &m, &shown)));
+    let mut files = vec![(format!("{}.spice", v.name), spice)];
+    match cdl {
+        Ok(f) => files.extend(f),
+        Err(why) => {
+            // a CDL left from an earlier run would no longer match the .spice beside it
+            let mut stale = Vec::new();
+            for f in [format!("{}.cdl", v.name), format!("{}_top.cdl", v.name)] {
+                let p = out.join(f);
+                if p.exists() {
+                    std::fs::remove_file(&p).map_err(|e| format!("{}: cannot remove: {e}", p.display()))?;
+                    stale.push(p.display().to_string());
+                }
+            }
+            eprintln!(
+                "stagerect: note: {}.cdl not written: the circuit holds ideal elements (simulation \
+                 netlist only){} [{why}]",
+                out.join(&v.name).display(),
+                if stale.is_empty() { String::new() } else { format!("; removed stale {}", stale.join(", ")) }
+            );
+        }
     }
     for (f, text) in files {
         let p = out.join(f);
@@ -103,13 +137,24 @@ fn write_netlists(v: &params::Variant, src: &Path, out: &Path) -> Result<(), Str
     Ok(())
 }
 
-fn build_layout(v: &params::Variant, out: &Path, cell: &str) -> Result<(netlist::Circuit, gds21::GdsLibrary), String> {
+/// Build the layout of `cell`. Every circuit of the cell is checked for ideal
+/// elements first (`what`: GDS or LEF), before anything is written.
+fn build_layout(
+    v: &params::Variant,
+    src: &Path,
+    out: &Path,
+    cell: &str,
+    what: &str,
+) -> Result<(netlist::Circuit, gds21::GdsLibrary), String> {
+    let shown = src.display().to_string();
+    let signable = |c: netlist::Circuit| netlist::check_signable(&c, &shown, what).map(|_| c);
     match cell {
-        "rect" => build_cell(netlist::rectifier(v), out, "leaves", false),
-        "mon" => build_cell(monitor_of(v)?, out, "leaves_mon", true),
+        "rect" => build_cell(signable(netlist::rectifier(v))?, out, "leaves", false),
+        "mon" => build_cell(signable(monitor_of(v)?)?, out, "leaves_mon", true),
         "top" => {
-            let (rc, rl) = build_cell(netlist::rectifier(v), out, "leaves", false)?;
-            let (mc, ml) = build_cell(monitor_of(v)?, out, "leaves_mon", true)?;
+            let (rect, mon) = (signable(netlist::rectifier(v))?, signable(monitor_of(v)?)?);
+            let (rc, rl) = build_cell(rect, out, "leaves", false)?;
+            let (mc, ml) = build_cell(mon, out, "leaves_mon", true)?;
             let top = netlist::top_circuit(&v.name, &rc, &mc);
             let conn: Vec<(usize, &str, &str)> = netlist::top_connections(&rc, &mc);
             let lib = layout::mon::build_top(&top.name, &top.ports, &rl, &rc.name, &ml, &mc.name, &conn)?;
@@ -149,8 +194,8 @@ fn file_stem(v: &params::Variant, cell: &str) -> String {
     }
 }
 
-fn write_gds(v: &params::Variant, out: &Path, cell: &str) -> Result<(), String> {
-    let (_, lib) = build_layout(v, out, cell)?;
+fn write_gds(v: &params::Variant, src: &Path, out: &Path, cell: &str) -> Result<(), String> {
+    let (_, lib) = build_layout(v, src, out, cell, "the GDS")?;
     let p = out.join(format!("{}.gds", file_stem(v, cell)));
     std::fs::write(&p, layout::to_bytes(&lib)?).map_err(|e| format!("{}: cannot write: {e}", p.display()))
 }
@@ -193,7 +238,7 @@ fn main() -> ExitCode {
     }
     if args.cmd == "lef" {
         let out = args.out.as_deref().unwrap();
-        let r = build_layout(&v, out, &args.cell).and_then(|(c, lib)| {
+        let r = build_layout(&v, &args.variant, out, &args.cell, "the LEF").and_then(|(c, lib)| {
             let text = lef::to_string(&lef::abstract_of(&lib, &c.name, &c.ports)?)?;
             let p = out.join(format!("{}.lef", file_stem(&v, &args.cell)));
             std::fs::write(&p, text).map_err(|e| format!("{}: cannot write: {e}", p.display()))
@@ -204,7 +249,7 @@ fn main() -> ExitCode {
         };
     }
     if args.cmd == "gds" {
-        return match write_gds(&v, args.out.as_deref().unwrap(), &args.cell) {
+        return match write_gds(&v, &args.variant, args.out.as_deref().unwrap(), &args.cell) {
             Ok(()) => ExitCode::SUCCESS,
             Err(e) => fail(&e),
         };

@@ -78,9 +78,10 @@ fn no_ideal_element_in_aux_mode() {
         for first in ["nmos", "pmos"] {
             let c = build(n, first);
             assert!(!c.has_ideal());
-            let cd = netlist::cdl(&c, "variants/tag.toml");
-            assert!(!cd.contains("not signable"), "{cd}");
-            assert!(!cd.contains("* ideal "));
+            assert!(c.ideal_elements().is_empty());
+            // the CDL writer accepts it (it refuses a circuit with an ideal element)
+            let (_, _, cdev, _) = parse(&netlist::cdl(&c, "variants/tag.toml").unwrap(), true);
+            assert!(!cdev.is_empty());
             let (_, _, _, vs) = parse(&netlist::spice(&c, "variants/tag.toml"), false);
             assert!(vs.is_empty());
         }
@@ -184,7 +185,7 @@ fn aux_spice_and_cdl_agree() {
     for first in ["nmos", "pmos"] {
         let c = build(5, first);
         let sp = netlist::spice(&c, "variants/tag.toml");
-        let cd = netlist::cdl(&c, "variants/tag.toml");
+        let cd = netlist::cdl(&c, "variants/tag.toml").unwrap();
         let (sn, sp_ports, sdev, svs) = parse(&sp, false);
         let (cn, cd_ports, cdev, cvs) = parse(&cd, true);
         assert_eq!(sn, cn);

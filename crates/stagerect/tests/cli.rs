@@ -95,19 +95,10 @@ fn good_case_writes_both_netlists() {
     let cdl = std::fs::read_to_string(out.join("tag.cdl")).unwrap();
     assert!(spice.contains(".subckt tag_rect rf vout vss\n"));
     assert!(spice.contains("* generated from variants/tag.toml, do not edit\n"));
-    // tag.toml is mode = "aux": no ideal element, so the CDL is signable
-    assert!(!cdl.contains("not signable"), "{cdl}");
+    // tag.toml is mode = "aux": no ideal element, so the CDL is written (every element line
+    // a kit device: tests/ideal.rs, which also covers the hand-analysis variant)
+    assert!(cdl.contains(".subckt tag_rect rf vout vss\n"), "{cdl}");
     assert!(!spice.lines().any(|l| l.starts_with('V')));
-
-    // the hand-analysis variant keeps its ideal sources and the warning
-    let r = bin()
-        .args(["netlist", "variants/tag_ideal.toml", "-o"])
-        .arg(&out)
-        .output()
-        .unwrap();
-    assert!(r.status.success(), "{}", String::from_utf8_lossy(&r.stderr));
-    let cdl = std::fs::read_to_string(out.join("tag_ideal.cdl")).unwrap();
-    assert!(cdl.contains("* WARNING: contains ideal elements; this netlist is not signable\n"));
 
     let r = bin().args(["check", "variants/tag.toml"]).output().unwrap();
     assert!(r.status.success());

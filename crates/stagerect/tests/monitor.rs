@@ -145,7 +145,7 @@ fn check_same(sp: &str, cd: &str, sub: &str, ports: &[&str]) {
 fn spice_and_cdl_agree() {
     let c = mon();
     let sp = netlist::spice(&c, "variants/tag.toml");
-    let cd = netlist::cdl(&c, "variants/tag.toml");
+    let cd = netlist::cdl(&c, "variants/tag.toml").unwrap();
     check_same(&sp, &cd, "tag_mon", &["vdd", "pg", "vss"]);
     let (_, _, devs, _) = parse(&cd, true);
     assert_eq!(devs.len(), 35);

@@ -205,23 +205,24 @@ fn spice_and_cdl_read_back_to_same_devices() {
         for first in ["nmos", "pmos"] {
             let c = build(n, first);
             let sp = netlist::spice(&c, "variants/tag.toml");
-            let cd = netlist::cdl(&c, "variants/tag.toml");
+            // the ideal-Vx circuit has no CDL: the writer refuses it, naming every source
+            let err = netlist::cdl(&c, "variants/tag.toml").unwrap_err();
             let (sn, sports, sdev, svs) = parse(&sp, false);
+            assert_eq!(svs.len() as i64, 2 * n);
+            for v in &svs {
+                assert!(err.contains(&format!("{} (ideal V source", v.name)), "{err}");
+            }
+            // the writers agree on the kit devices: CDL of the same element list without the sources
+            let mut kit = c.clone();
+            kit.elements.retain(|e| !matches!(e, Element::IdealV { .. }));
+            let cd = netlist::cdl(&kit, "variants/tag.toml").unwrap();
             let (cn, cports, cdev, cvs) = parse(&cd, true);
             assert_eq!((sn.as_str(), cn.as_str()), ("tag_rect", "tag_rect"));
             assert_eq!(sports, ["rf", "vout", "vss"]);
             assert_eq!(cports, sports);
             assert_eq!(sdev, cdev, "stages={n} first={first}");
             assert_eq!(sdev.len() as i64, 2 * n + n + n - 1);
-            assert_eq!(svs.len() as i64, 2 * n);
             assert!(cvs.is_empty());
-            // each omitted ideal source is still mentioned in the CDL
-            for v in &svs {
-                assert!(cd.contains(&format!(
-                    "* ideal {} {} {} 0.35 (hand-analysis only, omitted from LVS)",
-                    v.name, v.nodes[0], v.nodes[1]
-                )));
-            }
             // and the devices match the model exactly
             for d in &sdev {
                 let e = c.elements.iter().find(|e| match e {
@@ -267,7 +268,11 @@ fn spice_and_cdl_read_back_to_same_devices() {
 fn tag_exact_lines() {
     let c = build(5, "nmos");
     let sp = netlist::spice(&c, "variants/tag.toml");
-    let cd = netlist::cdl(&c, "variants/tag.toml");
+    let err = netlist::cdl(&c, "variants/tag.toml").unwrap_err();
+    assert!(err.contains("VX2 (ideal V source b1 g2 0.35 V)"), "{err}");
+    let mut kit = c.clone();
+    kit.elements.retain(|e| !matches!(e, Element::IdealV { .. }));
+    let cd = netlist::cdl(&kit, "variants/tag.toml").unwrap();
     for l in [
         "XM1 vss g1 a1 vss sg13_hv_nmos w=8u l=0.45u ng=2 m=1",
         "VX1 g1 vss 0.35",
@@ -286,7 +291,6 @@ fn tag_exact_lines() {
     for l in [
         "MM2 b1 g2 a1 b1 sg13_hv_pmos w=16u l=0.4u ng=4 m=1",
         "CCC1 rf a1 cap_cmim w=25u l=25u m=1",
-        "* ideal VX2 b1 g2 0.35 (hand-analysis only, omitted from LVS)",
     ] {
         assert!(cd.lines().any(|x| x == l), "missing in cdl: {l}\n{cd}");
     }
@@ -298,7 +302,7 @@ fn writers_are_deterministic() {
     let v2 = variant_from_str(TAG, &[]).unwrap();
     let (c1, c2) = (netlist::rectifier(&v1), netlist::rectifier(&v2));
     assert_eq!(netlist::spice(&c1, "x.toml"), netlist::spice(&c2, "x.toml"));
-    assert_eq!(netlist::cdl(&c1, "x.toml"), netlist::cdl(&c2, "x.toml"));
+    assert_eq!(netlist::cdl(&c1, "x.toml").unwrap(), netlist::cdl(&c2, "x.toml").unwrap());
 }
 
 #[test]

@@ -159,8 +159,16 @@ fn leaf_spec(e: &Element) -> Option<Result<LeafSpec, String>> {
     }
 }
 
-/// Distinct leaves of a circuit, in first-use order.
+/// Err when the circuit holds an ideal element: no layout is drawn for it
+/// (an ideal source has no leaf and would silently leave its nets open).
+pub(crate) fn signable(c: &Circuit) -> Result<(), String> {
+    crate::netlist::check_signable(c, &format!("variant {}", c.variant), "a layout")
+}
+
+/// Distinct leaves of a circuit, in first-use order. Refuses a circuit with
+/// an ideal element ([`crate::netlist::check_signable`]).
 pub fn leaf_specs(c: &Circuit) -> Result<Vec<LeafSpec>, String> {
+    signable(c)?;
     let mut out: Vec<LeafSpec> = Vec::new();
     for e in &c.elements {
         if let Some(s) = leaf_of(e) {
@@ -792,6 +800,7 @@ fn fixed_date() -> GdsDateTime {
 
 /// Lay out circuit `c` from its leaves. Top cell = `c.name`.
 pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
+    signable(c)?;
     let mut sh = Shapes::default();
     let mut refs: Vec<GdsElement> = Vec::new();
     let mut terms: Vec<Term> = Vec::new();

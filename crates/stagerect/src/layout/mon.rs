@@ -140,6 +140,7 @@ fn cap_tile_down(
 
 /// Compact block layout of circuit `c` (top cell `c.name`).
 pub fn build_block(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
+    super::signable(c)?;
     let mut groups: Vec<((MosKind, String), Vec<Dev>)> = Vec::new();
     let mut caps: Vec<Dev> = Vec::new();
     let mut ress: Vec<Dev> = Vec::new();
@@ -607,7 +608,7 @@ mod tests {
         assert_eq!(t.name, "t");
         assert_eq!(count(t, pin(METAL3)), 4);
         assert_eq!(t.elems.iter().filter(|e| matches!(e, GdsElement::GdsStructRef(_))).count(), 2);
-        let cdl = crate::netlist::top_cdl("t", &rect, &m, "x.toml");
+        let cdl = crate::netlist::top_cdl("t", &rect, &m, "x.toml").unwrap();
         assert!(cdl.contains(".subckt t rf vout vss pg\nXRECT rf vout vss t_rect\nXMON vout pg vss t_mon\n"), "{cdl}");
     }
 }

@@ -1,6 +1,7 @@
 //! One internal circuit model and two writers:
 //! [`spice`] (simulation, kit devices as `X` subckt calls, ideal sources kept)
-//! and [`cdl`] (LVS for KLayout, `M`/`C`/`R` elements, ideal sources omitted).
+//! and [`cdl`] (LVS for KLayout, `M`/`C`/`R` elements). The CDL writer and the
+//! layout refuse a circuit that holds an ideal element ([`check_signable`]).
 //!
 //! Element naming: the model stores base names (`M2`, `CC1`, `CS1`, `VX2`).
 //! The simulation writer prefixes `X` (`XM2`, `XCC1`); the CDL writer prefixes
@@ -17,6 +18,14 @@ pub const PMOS_MODEL: &str = "sg13_hv_pmos";
 pub const NMOS_MODEL: &str = "sg13_hv_nmos";
 pub const CAP_MODEL: &str = "cap_cmim";
 pub const RES_MODEL: &str = "rhigh";
+
+/// The kit devices a signed-off block may hold. Anything else in a circuit
+/// (an ideal V/I source, an R/C/L that is not one of these) is ideal.
+pub const KIT_MODELS: [&str; 4] = [PMOS_MODEL, NMOS_MODEL, CAP_MODEL, RES_MODEL];
+
+/// The project rule that [`check_signable`] enforces.
+pub const NO_IDEAL_RULE: &str = "no ideal element stays in a signed-off block \
+     (ideal sources, R or C only in hand-analysis variants and bench stimulus/load)";
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum MosKind {
@@ -92,12 +101,58 @@ pub struct Circuit {
     pub elements: Vec<Element>,
 }
 
-impl Circuit {
-    pub fn has_ideal(&self) -> bool {
-        self.elements
-            .iter()
-            .any(|e| matches!(e, Element::IdealV { .. }))
+impl Element {
+    /// `None` for a kit device (its model is one of [`KIT_MODELS`]) or a
+    /// comment; otherwise a short description of the ideal element.
+    ///
+    /// The match is exhaustive on purpose: a new element kind does not compile
+    /// until it is classified here, so no future ideal element can slip into a
+    /// CDL or a layout.
+    pub fn ideal(&self) -> Option<String> {
+        let not_kit = |name: &str, model: &str| {
+            (!KIT_MODELS.contains(&model)).then(|| format!("{name} (model {model}, not a kit device)"))
+        };
+        match self {
+            Element::Comment(_) => None,
+            Element::Mos { name, kind, .. } => not_kit(name, kind.model()),
+            Element::Cap { name, .. } => not_kit(name, CAP_MODEL),
+            Element::Res { name, .. } => not_kit(name, RES_MODEL),
+            Element::IdealV {
+                name,
+                pos,
+                neg,
+                volts,
+                ..
+            } => Some(format!("{name} (ideal V source {pos} {neg} {} V)", num(*volts))),
+        }
     }
+}
+
+impl Circuit {
+    /// Descriptions of the elements that are not kit devices, in netlist order.
+    pub fn ideal_elements(&self) -> Vec<String> {
+        self.elements.iter().filter_map(Element::ideal).collect()
+    }
+
+    pub fn has_ideal(&self) -> bool {
+        self.elements.iter().any(|e| e.ideal().is_some())
+    }
+}
+
+/// `Err` (one line naming `source`, the circuit, every ideal element and the
+/// rule) when `c` holds an element that is not a kit device: `what` (a CDL, a
+/// GDS, a LEF) must not be written for it.
+pub fn check_signable(c: &Circuit, source: &str, what: &str) -> Result<(), String> {
+    let ideal = c.ideal_elements();
+    if ideal.is_empty() {
+        return Ok(());
+    }
+    Err(format!(
+        "{source}: refusing to write {what} of {}: it holds {} ideal element(s): {}; rule: {NO_IDEAL_RULE}",
+        c.name,
+        ideal.len(),
+        ideal.join(", ")
+    ))
 }
 
 /// A length in um as a SPICE number with the `u` suffix, shortest exact
@@ -263,36 +318,24 @@ pub fn spice(c: &Circuit, source: &str) -> String {
     s
 }
 
-/// LVS netlist (CDL for KLayout). Element letter + base name; ideal sources
-/// become comments and the header warns that the netlist is not signable.
-pub fn cdl(c: &Circuit, source: &str) -> String {
+/// LVS netlist (CDL for KLayout). Element letter + base name. A circuit that
+/// holds an ideal element is refused ([`check_signable`]): an LVS netlist is
+/// what a block is signed off against.
+pub fn cdl(c: &Circuit, source: &str) -> Result<String, String> {
+    check_signable(c, source, "the CDL (LVS netlist)")?;
     let mut s = header(c, "LVS (CDL)", source);
-    if c.has_ideal() {
-        s += "* WARNING: contains ideal elements; this netlist is not signable\n";
-    }
     s += &format!(".subckt {} {}\n", c.name, c.ports.join(" "));
     for e in &c.elements {
         match e {
             Element::Comment(t) => s += &format!("* {t}\n"),
-            Element::IdealV {
-                name,
-                pos,
-                neg,
-                volts,
-                ..
-            } => {
-                s += &format!(
-                    "* ideal {name} {pos} {neg} {} (hand-analysis only, omitted from LVS)\n",
-                    num(*volts)
-                )
-            }
+            Element::IdealV { .. } => unreachable!("refused by check_signable"),
             Element::Mos { .. } => s += &(mos_line("M", e).unwrap() + "\n"),
             Element::Cap { .. } => s += &(mos_line("C", e).unwrap() + "\n"),
             Element::Res { .. } => s += &(mos_line("R", e).unwrap() + "\n"),
         }
     }
     s += &format!(".ends {}\n", c.name);
-    s
+    Ok(s)
 }
 
 /// Top cell `<name>`: the rectifier and the monitor, the rectifier's output
@@ -327,8 +370,10 @@ pub fn top_connections<'a>(rect: &'a Circuit, mon: &'a Circuit) -> Vec<(usize, &
 }
 
 /// CDL of the top subckt (X-calls of the two child subckts, which must be in
-/// the same file).
-pub fn top_cdl(name: &str, rect: &Circuit, mon: &Circuit, source: &str) -> String {
+/// the same file). Refused when either child holds an ideal element.
+pub fn top_cdl(name: &str, rect: &Circuit, mon: &Circuit, source: &str) -> Result<String, String> {
+    check_signable(rect, source, "the top-cell CDL")?;
+    check_signable(mon, source, "the top-cell CDL")?;
     let top = top_circuit(name, rect, mon);
     let conn = top_connections(rect, mon);
     let mut s = header(&top, "LVS (CDL) top", source);
@@ -342,7 +387,7 @@ pub fn top_cdl(name: &str, rect: &Circuit, mon: &Circuit, source: &str) -> Strin
         s += &format!("X{} {} {}\n", if k == 0 { "RECT" } else { "MON" }, nets.join(" "), c.name);
     }
     s += &format!(".ends {}\n", top.name);
-    s
+    Ok(s)
 }
 
 #[cfg(test)]
@@ -356,6 +401,62 @@ mod tests {
         assert_eq!(um(0.45), "0.45u");
         assert_eq!(um(44.665), "44.665u");
         assert_eq!(um(0.1 * 3.0), "0.30000000000000004u"); // exact, never rounded
+    }
+
+    fn small(extra: Vec<Element>) -> Circuit {
+        let mut elements = vec![
+            Element::Comment("c".into()),
+            mos("M1".into(), MosKind::Pmos, "b", "g", "a", "b", 1.0, 0.4, 1, 1),
+            Element::Cap {
+                name: "CC1".into(),
+                plus: "rf".into(),
+                minus: "a".into(),
+                w_um: 5.0,
+                l_um: 5.0,
+                m: 1,
+            },
+        ];
+        elements.extend(extra);
+        Circuit {
+            name: "t_rect".into(),
+            variant: "t".into(),
+            ports: vec!["rf".into(), "vout".into(), "vss".into()],
+            notes: vec![],
+            elements,
+        }
+    }
+
+    #[test]
+    fn kit_only_circuit_is_signable() {
+        let c = small(vec![]);
+        assert!(!c.has_ideal());
+        assert!(c.ideal_elements().is_empty());
+        assert!(check_signable(&c, "x.toml", "a CDL").is_ok());
+        let cd = cdl(&c, "x.toml").unwrap();
+        assert!(cd.contains("MM1 b g a b sg13_hv_pmos w=1u l=0.4u ng=1 m=1\n"), "{cd}");
+        assert!(cd.contains("CCC1 rf a cap_cmim w=5u l=5u m=1\n"), "{cd}");
+    }
+
+    #[test]
+    fn cdl_refuses_an_ideal_source() {
+        let c = small(vec![Element::IdealV {
+            name: "VX1".into(),
+            pos: "b".into(),
+            neg: "g".into(),
+            volts: 0.44,
+            comment: String::new(),
+        }]);
+        assert!(c.has_ideal());
+        assert_eq!(c.ideal_elements(), ["VX1 (ideal V source b g 0.44 V)"]);
+        let e = cdl(&c, "variants/x.toml").unwrap_err();
+        assert!(e.starts_with("variants/x.toml: refusing to write the CDL (LVS netlist) of t_rect"), "{e}");
+        assert!(e.contains("1 ideal element(s): VX1 (ideal V source b g 0.44 V)"), "{e}");
+        assert!(e.contains(NO_IDEAL_RULE), "{e}");
+        assert!(!e.contains('\n'), "one line: {e}");
+        // the top cell of such a rectifier is refused too
+        assert!(top_cdl("t", &c, &small(vec![]), "variants/x.toml").is_err());
+        // the simulation netlist keeps it
+        assert!(spice(&c, "x.toml").contains("VX1 b g 0.44\n"));
     }
 
     #[test]
