@@ -1,6 +1,8 @@
 # stagerect: the single entry point.
 #   make tag     build the generator, write the tag netlists, run the hand analysis (milestone 1)
-#   make test    cargo tests + pytest (CI runs this via .ci/run)
+#   make test    cargo tests + pytest + gates + sign-offs (CI runs this via .ci/run); ends with the
+#                list of unmet figures and unbuilt items (spec/unmet.toml), pass or fail
+#   make release refuses while spec/unmet.toml holds an entry not shown out of reach
 SHELL := /bin/bash
 PY    := .venv/bin/python
 BIN   := target/release/stagerect
@@ -9,7 +11,13 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must point at the open PDKs holding ihp-sg13g2)
 endif
 
-.PHONY: all setup tag tag-netlist hand sweeps report-m1 faults test test-rust test-py clean check-tag check-tag-short mc
+.PHONY: all setup tag tag-netlist hand sweeps report-m1 faults test test-rust test-py clean check-tag check-tag-short mc \
+        unmet release
+
+# pytest's exit 5 (no test collected) is a failure, not a pass
+define pytest
+	$(PY) -m pytest $(1); rc=$$?; if [ $$rc -eq 5 ]; then echo "pytest: no tests ran (exit 5): failing"; exit 1; fi; exit $$rc
+endef
 
 all: tag
 
@@ -20,7 +28,7 @@ all: tag
 	touch $@
 
 $(BIN): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml
-	cargo build --release --quiet
+	cargo build --release --locked --quiet
 
 setup: .venv/.stamp $(BIN)
 
@@ -40,19 +48,38 @@ tag: tag-netlist hand sweeps report-m1 signoff-tag
 report-m1: setup
 	$(PY) -m analysis.report_m1
 
-test: setup test-rust test-py test-gate signoff-tag check-monitor-short signoff-mon check-monitor-pex-short signoff-top
+# every stage runs even when an earlier one fails (CI shows all that fails), then the unmet list is printed;
+# the exit code is non-zero when any stage failed
+TEST_STAGES := test-rust test-py test-gate signoff-tag check-monitor-short signoff-mon check-monitor-pex-short signoff-top
+test: setup
+	@rc=0; for t in $(TEST_STAGES); do \
+	    echo "=== make $$t"; $(MAKE) --no-print-directory $$t || { rc=1; echo "=== make $$t: FAILED"; }; \
+	done; \
+	echo; $(PY) -m analysis.unmet || rc=1; \
+	echo "make test: $$([ $$rc -eq 0 ] && echo PASS || echo FAIL)"; exit $$rc
 
 test-rust:
-	cargo test --release --quiet
+	cargo test --release --locked --quiet
 
 test-py:
-	$(PY) -m pytest -q -m 'not gate' tests
+	@$(call pytest,-q -m 'not gate' tests)
 
-# tag spec gate, CI form, in make test (tests/test_tag_gate.py: every row at tt 27 / ss 125 / ff -40 C + 40-run MC
-# + area; failing rows must be exactly spec/tag_known_fail.toml) and the planted circuit faults (tests/test_faults.py)
+# the one list of what is not met and not built (spec/unmet.toml)
+unmet: setup
+	$(PY) -m analysis.unmet
+
+# a release is cut only when the list holds nothing but rows shown out of reach (three recorded attempts)
+RELEASE ?=
+release: setup
+	$(PY) -m analysis.unmet --release
+	@test -n "$(RELEASE)" || { echo "release: give RELEASE=<name>"; exit 1; }
+	git tag -a "$(RELEASE)" -m "stagerect $(RELEASE)"
+
+# tag spec gate, CI form, in make test (tests/test_tag_gate.py: every row at the spec's ci_conditions + MC + area;
+# failing rows must agree with spec/unmet.toml form "ci") and the planted circuit faults (tests/test_faults.py)
 .PHONY: test-gate
 test-gate: setup
-	$(PY) -m pytest -q -s -m gate tests
+	@$(call pytest,-q -s -m gate tests)
 faults: test-gate
 
 # spec gate (issue 3): full = all corners x temperatures + 40-run MC, 1 dB step, writes the committed report;
@@ -77,8 +104,11 @@ check-monitor: setup
 	    --json build/checkmon/full.json || rc=$$?; \
 	exit $$rc
 
+# short forms in make test: the gate's verdicts are held against spec/unmet.toml (a FAIL must be listed,
+# a listed row must fail); exit 2 of the gate (simulation error) fails at once
 check-monitor-short: setup
-	$(PY) -m analysis.checkmon --short
+	rc=0; $(PY) -m analysis.checkmon --short --json build/checkmon/short.json || rc=$$?; \
+	if [ $$rc -gt 1 ]; then exit $$rc; fi; $(PY) -m analysis.unmet --check monitor:ci build/checkmon/short.json
 
 # post-layout monitor: GDS of <v>_mon, Magic C extraction (verify/pex.sh; wire R is irrelevant against
 # the MOhm rhigh bodies and Magic's extresist did not finish on this block), the NWell/substrate junction
@@ -93,15 +123,18 @@ pex-mon: setup
 	klayout -b -r verify/wells.py -rd gds=$(MON_D)/$(SIGNOFF_V)_mon.gds -rd top=$(SIGNOFF_V)_mon -rd out=$(MON_PEX_D)/wells.json
 	$(PY) verify/pex_wells.py --wells $(MON_PEX_D)/wells.json --ext $(MON_PEX_D)/magic_c/$(SIGNOFF_V)_mon.ext \
 	    --spice $(MON_PEX_D)/$(SIGNOFF_V)_mon_pex_c.spice --out $(MON_PEX)
+# conditions, mismatch runs and start-up conditions of an extracted cell: spec/monitor.toml postlayout_*
 check-monitor-pex: pex-mon
-	$(PY) -m analysis.checkmon --cell $(MON_PEX) --conds tt:27,ss:125,ff:-40 --mc 10 \
-	    --startup-conds tt:27,ss:125,ff:-40 --json $(MON_PEX_D)/checkmon_pex.json
+	$(PY) -m analysis.checkmon --cell $(MON_PEX) --startup-conds postlayout --json $(MON_PEX_D)/checkmon_pex.json
 check-monitor-pex-short: pex-mon
-	$(PY) -m analysis.checkmon --cell $(MON_PEX) --conds tt:27,ss:125,ff:-40 --mc 0 --startup-conds tt:27 --rate-ms ""
+	rc=0; $(PY) -m analysis.checkmon --cell $(MON_PEX) --mc 0 --startup-conds ci --rate-ms "" \
+	    --json $(MON_PEX_D)/checkmon_pex_short.json || rc=$$?; \
+	if [ $$rc -gt 1 ]; then exit $$rc; fi; $(PY) -m analysis.unmet --check monitor:layout $(MON_PEX_D)/checkmon_pex_short.json
 
-N ?= 40
+# N runs (default: the spec row's 40, seeds from spec/tag.toml); make mc N=500 runs more
+N ?=
 mc: setup
-	$(PY) -m analysis.mc --n $(N) --variant variants/tag.toml
+	$(PY) -m analysis.mc $(if $(N),--n $(N)) --variant variants/tag.toml
 
 clean:
 	rm -rf build
@@ -110,6 +143,8 @@ clean:
 # belong to a finished tile), LVS (outcome parsed), guard-ring check, area
 .PHONY: signoff-tag layout-png
 SIGNOFF_V := tag
+# the area row's limit [mm2] of the rectifier, read from spec/tag.toml (the monitor and top cell have no area row)
+AREA_LIMIT := $(shell python3 -c 'import tomllib; print(next(r["limit"] for r in tomllib.load(open("spec/tag.toml", "rb"))["row"] if r["id"] == "area"))')
 signoff-tag: setup
 	$(BIN) netlist variants/$(SIGNOFF_V).toml -o build/$(SIGNOFF_V)
 	$(BIN) gds variants/$(SIGNOFF_V).toml -o build/$(SIGNOFF_V)
@@ -118,7 +153,7 @@ signoff-tag: setup
 	verify/drc.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/drc
 	verify/lvs.sh build/$(SIGNOFF_V)/$(SIGNOFF_V).gds build/$(SIGNOFF_V)/$(SIGNOFF_V).cdl $(SIGNOFF_V)_rect build/$(SIGNOFF_V)/lvs
 	klayout -b -r verify/guardring.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect
-	klayout -b -r verify/area.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect
+	klayout -b -r verify/area.py -rd gds=build/$(SIGNOFF_V)/$(SIGNOFF_V).gds -rd top=$(SIGNOFF_V)_rect -rd limit=$(AREA_LIMIT)
 	@python3 verify/png_stale.py build/$(SIGNOFF_V)/$(SIGNOFF_V).gds docs/img/layout_$(SIGNOFF_V).png || true
 
 # monitor and top-cell layout sign-off (issue 5): <v>_mon alone (flat LVS vs <v>.cdl), then the top

@@ -51,11 +51,18 @@ from . import runner
 from . import spec as specmod
 
 OUT = runner.BUILD / "checkmon"
-STARTUP_TR = (1e-6, 1e-4, 1e-2)
+# the gate's conditions, mismatch runs, seeds, sections and ramps come from spec/monitor.toml
+_SPEC = specmod.load("monitor")
+_ROWS = {r["id"]: r for r in _SPEC["row"]}
+STARTUP_TR = tuple(_ROWS["startup"]["ramps_s"])
 RAMP_TR = 3.0     # threshold ramp 0 -> 1.6 V (and back to 0.6 V) in this time: slow enough to be static (docs)
-SHORT_MC = 10
-FULL_MC = 40
-RATING_V = 3.6
+SHORT_MC = _SPEC["meta"]["mc_runs_short"]
+FULL_MC = _SPEC["meta"]["mc_runs"]
+SEED_FIRST = _SPEC["meta"]["mc_seed_first"]
+NOM_V = _ROWS["vth_rise"]["nominal_v"]
+MC_RES = _SPEC["meta"]["mismatch_res"]
+# device ratings (INFO row): the tag stress row's limit (spec/tag.toml), the rating the brief states
+RATING_V = {r["id"]: r for r in specmod.rows("tag")}["stress"]["limit"]
 STARTUP_END_MIN = 0.9
 EXTRA = {
     "startup_end": {"id": "startup_end", "brief": "(gate extra) PG released after the start-up ramp",
@@ -168,7 +175,8 @@ def run_gate(conds, mc_n, st_conds, rat_conds, over, outdir: Path, want: set, mc
     for c, t in st_conds:
         if (c, t) not in conds:
             ramp_conds.append(mon.Cond(c, "res_typ", t))
-    mcs_c = [mon.Cond(f"{c}_mismatch", "res_typ_mismatch", t, s) for c, t in mc_conds for s in range(1, mc_n + 1)]
+    mcs_c = [mon.Cond(f"{c}_mismatch", MC_RES, t, s) for c, t in mc_conds
+             for s in range(SEED_FIRST, SEED_FIRST + mc_n)]
     jobs = [(c.tag, (lambda c=c: mon.run_ramp(c, over, tr=ramp_tr, root=outdir, cellsrc=cellsrc))) for c in ramp_conds + mcs_c]
     if "ratings" in want:
         jobs += [(f"ratings_{c}_{t:g}", (lambda c=c, t=t: run_ratings(c, t, over, outdir)))
@@ -191,7 +199,7 @@ def run_gate(conds, mc_n, st_conds, rat_conds, over, outdir: Path, want: set, mc
         sj = []
         for c, t in st_conds:
             vf = byc[(c, t)]["vth_fall"]
-            vf = vf if np.isfinite(vf) else 1.2   # no falling crossing: judge below the nominal level
+            vf = vf if np.isfinite(vf) else _ROWS["vth_rise"]["nominal_v"]   # no falling crossing: judge below the nominal level
             for tr in STARTUP_TR:
                 sj.append((f"{c}_{t:g}_tr{tr:g}", (lambda c=c, t=t, tr=tr, vf=vf:
                                                    mon.run_startup(mon.Cond(c, "res_typ", t), over, tr, vf,
@@ -283,14 +291,14 @@ def summary(data) -> list[str]:
     if cr:
         mid = (max(cr) + min(cr)) / 2
         L.append(f"vth_rise over {len(cr)} corner conditions: {min(cr):.4f}..{max(cr):.4f} V (mid {mid:.4f} V, "
-                 f"{100 * (min(cr) / 1.2 - 1):+.2f} .. {100 * (max(cr) / 1.2 - 1):+.2f} % of 1.2 V)")
+                 f"{100 * (min(cr) / NOM_V - 1):+.2f} .. {100 * (max(cr) / NOM_V - 1):+.2f} % of {NOM_V:g} V)")
     mc = np.array([r["vth_rise"] for r in data["mc"]])
     if len(mc):
         g = mc_groups(data)
         sig = [np.std([r["vth_rise"] for r in rs], ddof=1) for rs in g.values() if len(rs) > 1]
         L.append(f"vth_rise over {len(mc)} mismatch runs ({len(g)} conditions x {len(mc) // max(1, len(g))} seeds): "
-                 f"{np.nanmin(mc):.4f}..{np.nanmax(mc):.4f} V ({100 * (np.nanmin(mc) / 1.2 - 1):+.2f} .. "
-                 f"{100 * (np.nanmax(mc) / 1.2 - 1):+.2f} % of 1.2 V)"
+                 f"{np.nanmin(mc):.4f}..{np.nanmax(mc):.4f} V ({100 * (np.nanmin(mc) / NOM_V - 1):+.2f} .. "
+                 f"{100 * (np.nanmax(mc) / NOM_V - 1):+.2f} % of {NOM_V:g} V)"
                  + (f"; sigma per condition {1e3 * min(sig):.1f}..{1e3 * max(sig):.1f} mV" if sig else ""))
         hm = np.array([r["hyst"] for r in data["mc"]])
         L.append(f"mismatch runs (not judged): hyst {1e3 * np.nanmin(hm):.1f}..{1e3 * np.nanmax(hm):.1f} mV, "
@@ -440,14 +448,15 @@ def report_md(args, verdicts, data, form, title="Spec gate: rail monitor (schema
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m analysis.checkmon", description=__doc__.splitlines()[0])
     g = ap.add_mutually_exclusive_group()
-    g.add_argument("--short", action="store_true", help="ci_conditions + 10 mismatch runs each (default)")
-    g.add_argument("--full", action="store_true", help="5 corners x -40/27/125, 40 mismatch runs at each")
+    g.add_argument("--short", action="store_true", help=f"ci_conditions + {SHORT_MC} mismatch runs each (default)")
+    g.add_argument("--full", action="store_true", help=f"5 corners x -40/27/125, {FULL_MC} mismatch runs at each")
     ap.add_argument("--set", action="append", default=[], metavar="monitor.KEY=VALUE", help="netlister override")
     ap.add_argument("--conds", help="ramp conditions, e.g. tt:27,ss:125")
     ap.add_argument("--mc", type=int, default=None, help="mismatch runs per mismatch condition (seeds 1..N; 0 = none)")
     ap.add_argument("--mc-conds", help="conditions that get the mismatch runs, e.g. tt:27,ss:125 "
                                        "(default: every ramp condition)")
-    ap.add_argument("--startup-conds", help="start-up conditions, e.g. tt:27 ('none' = skip)")
+    ap.add_argument("--startup-conds", help="start-up conditions, e.g. tt:27, or a spec set: ci (startup_ci_conditions), "
+                                           "postlayout (postlayout_pairs), full, none")
     ap.add_argument("--rows", help="only these row ids (comma separated)")
     ap.add_argument("--rate-ms", default=None,
                     help="extra threshold ramps (ms, comma separated) at tt 27 C (else the first condition), INFO "
@@ -468,17 +477,21 @@ def main(argv=None):
     form = "full" if a.full else "short"
     full_conds = [(c, float(t)) for c in meta["corners_full"] for t in meta["temps_full_c"]]
     ci = [(c, float(t)) for c, t in meta["ci_conditions"]]
-    conds = parse_conds(a.conds) if a.conds else (full_conds if a.full else ci)
-    mc_n = a.mc if a.mc is not None else (meta["mc_runs"] if a.full else SHORT_MC)
+    # an extracted cell (post-layout gate) runs at the spec's post-layout pairs of the C + junction extraction
+    pl = [(c, float(t)) for kind, c, t in meta["postlayout_pairs"] if kind == "c"]
+    conds = parse_conds(a.conds) if a.conds else (pl if a.cell else full_conds if a.full else ci)
+    mc_n = a.mc if a.mc is not None else (meta["postlayout_mc_runs"] if a.cell else FULL_MC if a.full else SHORT_MC)
     mc_conds = parse_conds(a.mc_conds) if a.mc_conds else list(conds)
     if mc_n == 0:
         mc_conds = []
+    st_ci = [(c, float(t)) for c, t in meta["startup_ci_conditions"]]
+    named = {"none": [], "ci": st_ci, "postlayout": pl, "full": full_conds}
     if a.startup_conds:
-        st = [] if a.startup_conds == "none" else parse_conds(a.startup_conds)
+        st = named[a.startup_conds] if a.startup_conds in named else parse_conds(a.startup_conds)
     else:
-        st = full_conds if a.full else [("mos_tt", 27.0)]
-    rat = [] if (a.no_ratings or a.cell) else ([("mos_ss", -40.0), ("mos_tt", 27.0), ("mos_ff", 125.0)] if a.full
-                                              else [("mos_tt", 27.0)])
+        st = full_conds if a.full else pl if a.cell else st_ci
+    rat_all = [(c, float(t)) for c, t in meta["ratings_conditions"]]
+    rat = [] if (a.no_ratings or a.cell) else (rat_all if a.full else ci[:1])   # short: the typical CI condition
     rowids = [r["id"] for r in specmod.rows("monitor")] + list(EXTRA)
     want = set(a.rows.split(",")) if a.rows else set(rowids)
     if not want & {"startup", "startup_end"}:

@@ -79,9 +79,16 @@ from . import runner
 from . import spec as specmod
 
 OUT = runner.BUILD / "checktag"
-PIN_LO, PIN_HI = -25.0, 0.0
-VX_LO, VX_HI = -20.0, -5.0
-VOUT_PIN = -14.0
+# every figure the gate runs at is read from spec/tag.toml (tests/test_spec_consistency.py holds them
+# against the brief): the Pin sweep, the Vx range, the -14 dBm point, the 20 % level, the forms' steps
+_SPEC = specmod.load("tag")
+_ROW = {r["id"]: r for r in _SPEC["row"]}
+PIN_LO, PIN_HI = _ROW["pce_span"]["pin_range_dbm"]
+VX_LO, VX_HI = _ROW["vx_error"]["pin_range_dbm"]
+VOUT_PIN = _ROW["vout_at_m14"]["pin_dbm"]
+STRESS_PIN_MAX = _ROW["stress"]["pin_max_dbm"]
+FWD_PIN_MAX = _ROW["fwd_sb"]["pin_range_dbm"][1]
+MC_ROW = _ROW["mc_pce_m10"]
 # bench budgets of the forms (keyword arguments of rectbench.bench_wave): full and short settle every point
 # with the default secant budget; the CI form (make test, on 2 cores) records at 50 points per cycle
 # (PCE within 0.2 %-points and Pin within 0.02 dB of 100 points per cycle, measured at tt 27 C, -19.9 dBm)
@@ -89,9 +96,10 @@ VOUT_PIN = -14.0
 # their slope is still the start-up transient's and no point settled): a point that does not settle in
 # that budget is reported unsettled and taints the rows it decides (it is not retried).
 CI_BENCH = {"record_ppc": 50, "max_iter": 2, "max_record": 2}
-CI_STEP_DB = 3.0
-PCE_SPAN_LEVEL = 20.0   # [%], the brief's "PCE of at least 20%" of row pce_span (its limit is the 8 dB width)
-CL_DEFAULT = 10e-12
+STEP_DB = _SPEC["meta"]["step_db"]
+CI_STEP_DB = STEP_DB["ci"]
+PCE_SPAN_LEVEL = _ROW["pce_span"]["level_pct"]   # [%], "PCE of at least 20%" (the row's limit is the 8 dB width)
+CL_DEFAULT = _SPEC["meta"]["load_cap_f"]
 
 DEV_RE = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\b(.*)$", re.I)
 CHAIN_RE = re.compile(r"^(vss|vout|a\d+|b\d+)$")
@@ -395,9 +403,9 @@ def decisive_points(ps, pce, vxerr, stress, fsb):
     d["pce_peak"] = {max(inr, key=lambda j: pce[j])} if inr else set()
     vin = [j for j in range(len(ps)) if VX_LO <= ps[j] <= VX_HI]
     d["vx_error"] = ({max(vin, key=lambda j: vxerr[j])} if vin else set()) | _bracket(ps, VX_LO) | _bracket(ps, VX_HI)
-    upto0 = [j for j in range(len(ps)) if ps[j] <= PIN_HI]
-    for rid, v in (("stress", stress), ("fwd_sb", fsb)):
-        d[rid] = ({max(upto0, key=lambda j: v[j])} if upto0 else set()) | _bracket(ps, PIN_HI)
+    for rid, v, top in (("stress", stress, STRESS_PIN_MAX), ("fwd_sb", fsb, FWD_PIN_MAX)):
+        upto0 = [j for j in range(len(ps)) if ps[j] <= top]
+        d[rid] = ({max(upto0, key=lambda j: v[j])} if upto0 else set()) | _bracket(ps, top)
     return d
 
 
@@ -436,8 +444,8 @@ def evaluate(points: list, vx_opt: float | None, rowmap: dict, condname: str, wa
             sel = list(vv[(ps >= VX_LO) & (ps <= VX_HI)]) + [interp(ps, vv, VX_LO), interp(ps, vv, VX_HI)]
             errs.append(max(abs(x - vx_opt) for x in sel))
         meas["vx_error"] = float(max(errs)) if errs else float("nan")
-    meas["stress"] = upto(ps, [max(q["vds_max"], q["vgs_max"]) for q in pts], PIN_HI)
-    meas["fwd_sb"] = upto(ps, [q["fwd_sb"] for q in pts], PIN_HI)
+    meas["stress"] = upto(ps, [max(q["vds_max"], q["vgs_max"]) for q in pts], STRESS_PIN_MAX)
+    meas["fwd_sb"] = upto(ps, [q["fwd_sb"] for q in pts], FWD_PIN_MAX)
     note = []
     if not ok_cover:
         note.append(f"sweep covers {ps.min():.1f}..{ps.max():.1f} dBm only")
@@ -539,7 +547,7 @@ class Form:
     mc_bench_kw: dict | None = None
 
 
-FORMS = {"full": Form(1.0), "short": Form(2.0), "ci": Form(CI_STEP_DB, CI_BENCH, CI_MC_BENCH)}
+FORMS = {"full": Form(STEP_DB["full"]), "short": Form(STEP_DB["short"]), "ci": Form(CI_STEP_DB, CI_BENCH, CI_MC_BENCH)}
 
 
 def bench_tag(bench_kw) -> str:
@@ -589,10 +597,11 @@ def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PI
     mc = None
     if mc_n and "mc_pce_m10" in want:
         from . import mc as mcmod
-        tt = raw.get("tt 27C")
+        mcc = f"{MC_ROW['corner'].replace('mos_', '')} {MC_ROW['temp_c']:g}C"
+        tt = raw.get(mcc)
         mc = cached(blk, f"mc_{mc_n}{bench_tag(mc_bench_kw)}",
                     lambda: mcmod.run_mc(blk, mc_n, outdir / "mc", nominal_points=tt, bench_kw=mc_bench_kw))
-        verdicts.append(specmod.judge(rowmap["mc_pce_m10"], mc["min"], f"tt 27C MC {mc_n} runs"))
+        verdicts.append(specmod.judge(rowmap["mc_pce_m10"], mc["min"], f"{mcc} MC {mc_n} runs"))
         if mc["unsettled"]:
             verdicts[-1].ok = False
             verdicts[-1].condition += f" [{mc['unsettled']} runs unsettled]"
@@ -608,12 +617,14 @@ def sens_1v(blk: Block, rundir: Path, rl: float | None = None, cond: rb.Cond | N
     nspec = specmod.load("node")
     row = {r["id"]: r for r in nspec["row"]}["sens_1v"]
     rl = rl or float(nspec["meta"]["load_ohm"])
-    ch = sweeps.Chain(blk.netlist, blk.subckt, blk.stages, cond or rb.Cond(), rl, rundir, bench_kw)
-    s = ch.solve(sweeps.m_vout_db, 0.0, 1.0 / (2 * blk.stages) + 0.25, 25.0, 0.15, max_iter=6)
+    cond = cond or rb.Cond(mos=row["corner"], temp=row["temp_c"])
+    ch = sweeps.Chain(blk.netlist, blk.subckt, blk.stages, cond, rl, rundir, bench_kw)
+    s = ch.solve(sweeps.m_vout_db, 20 * math.log10(row["vout_v"]), 1.0 / (2 * blk.stages) + 0.25, 25.0, 0.15,
+                 max_iter=6)
     pred = row.get("predicted_dbm")
     out = {"pin_1v_dbm": s["pin_dbm"], "settled": s["settled"], "predicted_dbm": pred, "verdict": None}
     if isinstance(pred, (int, float)):
-        v = specmod.judge(row, abs(s["pin_dbm"] - pred), f"tt 27C {rl/1e3:g}k")
+        v = specmod.judge(row, abs(s["pin_dbm"] - pred), f"{cond.mos.replace('mos_', '')} {cond.temp:g}C {rl/1e3:g}k")
         v.ok = v.ok and s["settled"]
         out["verdict"] = v
     return out
@@ -722,7 +733,7 @@ def main(argv=None):
     ap.add_argument("--report", help="write a markdown report here")
     ap.add_argument("--conds", help="override conditions, e.g. tt:27,ss:125")
     ap.add_argument("--rows", help="only these row ids (comma separated)")
-    ap.add_argument("--mc", type=int, default=None, help="MC runs (default 40; 0 = skip)")
+    ap.add_argument("--mc", type=int, default=None, help=f"MC runs (default {MC_ROW['runs']}, spec; 0 = skip)")
     ap.add_argument("--step", type=float, default=None,
                     help="simulated Pin step [dB] (default: 2 short, 1 full); report grid is always 1 dB")
     ap.add_argument("--out", default=None, help="run directory (default build/checktag/<form>)")
@@ -742,7 +753,7 @@ def main(argv=None):
     fm = FORMS[form]
     step = a.step or fm.step_db
     bench_kw = fm.bench_kw
-    mc_n = 40 if a.mc is None else a.mc
+    mc_n = MC_ROW["runs"] if a.mc is None else a.mc
     outdir = Path(a.out) if a.out else OUT / form
     variant = Path(a.variant)
     blk = make_block(variant, Path(a.netlist) if a.netlist else None, parse_sets(a.set), outdir)

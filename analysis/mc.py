@@ -22,9 +22,14 @@ from . import rectbench as rb
 from . import runner
 from . import spec as specmod
 
-PIN = -10.0
+# the row's point, runs, seeds, condition and mismatch sections come from spec/tag.toml (row mc_pce_m10)
+ROW = {r["id"]: r for r in specmod.rows("tag")}["mc_pce_m10"]
+PIN = ROW["pin_dbm"]
+RUNS = ROW["runs"]
+SEED_FIRST = ROW["seed_first"]
 TOL_DB = 0.25
-MC_COND = dict(mos="mos_tt_mismatch", cap="cap_typ_mismatch", temp=27.0)
+MC_COND = dict(mos=ROW["mismatch"][0], cap=ROW["mismatch"][1], temp=ROW["temp_c"])
+assert ROW["mismatch"][0].startswith(ROW["corner"] + "_"), "MC mismatch section must be the row's corner's"
 
 
 def nominal_amp(blk, outdir: Path, points=None):
@@ -36,7 +41,8 @@ def nominal_amp(blk, outdir: Path, points=None):
         guess = None
         for k in range(6):
             near = min(pts, key=lambda q: abs(q["pin_dbm"] - PIN)) if pts else {}
-            r, _ = ct.settle(blk, rb.Cond(), a, outdir / f"nom{k}", guess, blk.nodes)
+            r, _ = ct.settle(blk, rb.Cond(mos=ROW["corner"], temp=ROW["temp_c"]), a, outdir / f"nom{k}", guess,
+                             blk.nodes)
             pts.append({"amp": r.amp, "pin_dbm": r.pin_dbm, "vout": r.vout})
             if abs(r.pin_dbm - PIN) < 0.2:
                 break
@@ -90,12 +96,13 @@ def mc_job(blk, seed, amp, vout, slope, outdir: Path, bench_kw=None):
 def run_mc(blk, n, outdir: Path, nominal_points=None, bench_kw=None):
     outdir = Path(outdir)
     amp, vout, slope = nominal_amp(blk, outdir / "nominal", nominal_points)
-    jobs = [(f"mc seed {s}", mc_job(blk, s, amp, vout, slope, outdir, bench_kw)) for s in range(1, n + 1)]
+    seeds = range(SEED_FIRST, SEED_FIRST + n)
+    jobs = [(f"mc seed {s}", mc_job(blk, s, amp, vout, slope, outdir, bench_kw)) for s in seeds]
     res = runner.pool(jobs, "mc")
     lim = {r["id"]: r for r in specmod.rows("tag")}["mc_pce_m10"]["limit"]
     p = np.array([r["pce"] for r in res])
     pins = [x for r in res for x in r["pin_dbm"]]
-    return {"n": n, "amp": amp, "runs": res, "mean": float(p.mean()), "sigma": float(p.std(ddof=1)) if n > 1 else 0.0,
+    return {"n": n, "seeds": [seeds[0], seeds[-1]] if n else [], "amp": amp, "runs": res, "mean": float(p.mean()), "sigma": float(p.std(ddof=1)) if n > 1 else 0.0,
             "min": float(p.min()), "max": float(p.max()), "limit": lim,
             "yield": float(100 * np.mean(p >= lim)), "unsettled": sum(not r["settled"] for r in res),
             "pin_min": min(pins), "pin_max": max(pins)}
@@ -104,7 +111,7 @@ def run_mc(blk, n, outdir: Path, nominal_points=None, bench_kw=None):
 def main(argv=None):
     from . import checktag as ct
     ap = argparse.ArgumentParser(prog="python -m analysis.mc", description=__doc__.splitlines()[0])
-    ap.add_argument("--n", type=int, default=40)
+    ap.add_argument("--n", type=int, default=RUNS)
     ap.add_argument("--variant", default="variants/tag.toml")
     ap.add_argument("--netlist")
     ap.add_argument("--set", action="append", default=[], metavar="K=V")
@@ -112,7 +119,8 @@ def main(argv=None):
     outdir = runner.BUILD / "mc"
     blk = ct.make_block(Path(a.variant), Path(a.netlist) if a.netlist else None, ct.parse_sets(a.set), outdir)
     m = run_mc(blk, a.n, outdir)
-    print(f"MC {m['n']} runs (seeds 1..{m['n']}), PCE at {PIN:g} dBm, tt 27 C mismatch: "
+    print(f"MC {m['n']} runs (seeds {SEED_FIRST}..{SEED_FIRST + m['n'] - 1}), PCE at {PIN:g} dBm, "
+          f"{MC_COND['mos']} {MC_COND['temp']:g} C: "
           f"mean {m['mean']:.2f} %, sigma {m['sigma']:.2f} %, min {m['min']:.2f} %, max {m['max']:.2f} %, "
           f"yield {m['yield']:.1f} % (>= {m['limit']:g} %), unsettled runs {m['unsettled']}")
     return 0 if m["min"] >= m["limit"] and not m["unsettled"] else 1

@@ -100,6 +100,20 @@ def divider_for(vr: float, vrise: float = 1.2, vfall: float = 1.09, r_total_ohm:
     return rt / k, ra / k, rs / k
 
 
+# the figures the benches read at come from spec/monitor.toml (tests/test_spec_consistency.py)
+def _spec():
+    from . import spec as specmod
+    d = specmod.load("monitor")
+    return d["meta"], {r["id"]: r for r in d["row"]}
+
+
+_META, _ROW = _spec()
+IQ_RAIL_V = _ROW["iq"]["rail_v"]
+PG_RAIL_V = _ROW["pg_low_0v7"]["rail_v"]
+MISMATCH_RES = _META["mismatch_res"]
+MISMATCH_CAP = _META["mismatch_cap"]
+
+
 @dataclass
 class Cond:
     mos: str = "mos_tt"
@@ -109,7 +123,7 @@ class Cond:
 
     @property
     def cap(self) -> str:
-        return "cap_typ_mismatch" if "mismatch" in self.mos else "cap_typ"
+        return MISMATCH_CAP if "mismatch" in self.mos else "cap_typ"
 
     @property
     def corner(self) -> str:
@@ -135,7 +149,7 @@ def _crossings(t, y, level):
     return out
 
 
-def analyse_ramp(t, vdd, pg, idd, vmid=1.2, v07=0.7):
+def analyse_ramp(t, vdd, pg, idd, vmid=IQ_RAIL_V, v07=PG_RAIL_V):
     """Measure a ramp up / ramp down record (vdd rises, holds, falls)."""
     ipk = int(np.argmax(vdd))
     up = slice(0, ipk + 1)

@@ -1,7 +1,7 @@
 """Specification tables (spec/*.toml): load, print with the brief's figure beside the adopted limit,
 and hold measured figures against them (PASS/FAIL with margin).
 
-python -m analysis.spec [tag|monitor|node]   prints the table(s)
+python -m analysis.spec [tag|monitor|node|match|views]   prints the table(s)
 """
 from __future__ import annotations
 
@@ -12,6 +12,16 @@ from dataclasses import dataclass
 from .runner import REPO
 
 SPEC = REPO / "spec"
+TABLES = ["tag", "monitor", "node", "match", "views"]   # one per use case of the brief
+# the user's brief, copied by command into shared/ beside the repository (never retyped into the project)
+BRIEF = REPO.parent / "shared" / "references" / "brief.md"
+
+
+def brief_text() -> str:
+    """The brief's text.  CI lays shared/ beside the clone: its absence is an error, never a skip."""
+    if not BRIEF.is_file():
+        raise FileNotFoundError(f"{BRIEF} is missing: shared/references must lie beside the repository")
+    return BRIEF.read_text()
 
 
 def load(name: str) -> dict:
@@ -42,24 +52,34 @@ class Verdict:
     ok: bool
 
     def line(self) -> str:
-        return (f"| {self.row} | {self.condition} | {self.brief} | {self.limit} | {self.measured:.4g} | "
+        m = self.measured if isinstance(self.measured, str) else f"{self.measured:.4g}"
+        return (f"| {self.row} | {self.condition} | {self.brief} | {self.limit} | {m} | "
                 f"{self.margin:+.4g} | {'PASS' if self.ok else 'FAIL'} |")
 
 
-def judge(row: dict, measured: float, condition: str = "") -> Verdict:
-    """Hold one measured figure against a row. Margin > 0 means inside the limit."""
+def judge(row: dict, measured, condition: str = "") -> Verdict:
+    """Hold one measured figure against a row. Margin > 0 means inside the limit (>=, <=, within); an
+    == row has margin 0 when met, else -|measured - limit| (numbers) or -1 (a string outcome such as the
+    LVS row's "match").  A NaN figure fails every row."""
     op, lim = row["op"], row["limit"]
-    if op == ">=":
-        margin = measured - lim
-    elif op == "<=":
-        margin = lim - measured
-    elif op == "==":
-        margin = 0.0 if measured == lim else -abs(measured - lim)
-    elif op == "within":
-        margin = min(measured - lim[0], lim[1] - measured)
+    if op == "==":
+        if isinstance(lim, str) or isinstance(measured, str):
+            margin = 0.0 if str(measured) == str(lim) else -1.0
+        else:
+            margin = 0.0 if measured == lim else -abs(measured - lim)
+        ok = margin == 0.0
     else:
-        raise ValueError(f"unknown op {op!r} in row {row['id']}")
-    ok = margin >= 0 if op != "==" else margin == 0
+        if isinstance(measured, str):
+            raise TypeError(f"row {row['id']}: {op} needs a number, got {measured!r}")
+        if op == ">=":
+            margin = measured - lim
+        elif op == "<=":
+            margin = lim - measured
+        elif op == "within":
+            margin = min(measured - lim[0], lim[1] - measured)
+        else:
+            raise ValueError(f"unknown op {op!r} in row {row['id']}")
+        ok = margin >= 0     # False for NaN
     return Verdict(row["id"], condition, row["brief"], fmt_limit(row), measured, margin, ok)
 
 
@@ -73,7 +93,7 @@ def table_md(name: str) -> str:
 
 
 def main(argv=None):
-    names = (argv or sys.argv[1:]) or ["tag", "monitor", "node"]
+    names = (argv or sys.argv[1:]) or TABLES
     for n in names:
         print(table_md(n))
         print()

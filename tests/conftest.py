@@ -30,7 +30,7 @@ def tag_gate_started():
 @pytest.fixture(scope="session")
 def tag_short(tag_gate_started):
     """The CI-form gate's JSON (verdicts, points, MC), once it has finished.  Used by
-    tests/test_tag_gate.py (rows against spec/tag_known_fail.toml) and tests/test_faults.py (the
+    tests/test_tag_gate.py (rows against spec/unmet.toml) and tests/test_faults.py (the
     unfaulted tt 27 C verdicts)."""
     p, js = tag_gate_started
     rc = p.wait()

@@ -5,7 +5,7 @@ Faults are netlist edits made by this test on a copy of the generated .spice (ne
     (pce_span, pce_peak) must FAIL;
 (b) one auxiliary diode (the first diode of the middle compensated PMOS's Vx stack) with its bulk
     tied to its source instead of its drain -> the Vx row (and the node variant's 1 V sensitivity
-    row) must FAIL.  Only meaningful when variants/tag.toml is in aux mode (skipped otherwise).
+    row) must FAIL.  variants/tag.toml must be in aux mode (a test asserts it).
 
 "Exactly those rows": each faulted circuit goes through the CI form of the gate at tt 27 C on the rows
 its fault is meant to fail (a: vout_at_m14, pce_span, pce_peak over -25..-8 dBm, where PCE is above 6 %
@@ -13,14 +13,15 @@ and the span ends; b: vx_error over -20..-5 dBm), and the test asserts
     fails(faulted) == fails(unfaulted) | EXPECTED
 on those rows.  The unfaulted verdicts come from the session's CI gate (tag_short fixture).
 
-Measured state of the design (issue 3 closing notes), asserted here as it is:
-- (a) is NOT caught: the tag chain has about 2.4x margin on peak PCE, and W/10 of one of ten devices
-  costs about n VT ln 10 (~80 mV) of one stage's drop and 1-2 %-points of PCE; the test is a strict
-  xfail (it turns red the day the gate catches the fault, then the marker goes).
+Where a fault is not caught it is an entry of spec/unmet.toml (kind "fault not caught", with its figure
+and the reason); analysis.unmet.check_fault holds the outcome against the list both ways: a fault not
+caught and not listed fails, a fault caught and still listed fails (the list must shrink).
+- (a): the tag chain has about 2.4x margin on peak PCE, and W/10 of one of ten devices costs about
+  n VT ln 10 (~80 mV) of one stage's drop and 1-2 %-points of PCE: listed (docs/aux_chain_design.md 0.8).
 - (b): the unfaulted design already fails vx_error at tt 27 C (bulk-to-drain diodes do not track the
   optimum, docs/aux_chain_design.md 0.5), so the row verdict alone cannot tell the fault; the test
   asserts in addition that, on settled points only, the faulted Vx error exceeds the unfaulted one by
-  more than the row's limit (50 mV).  The 1 V sensitivity row (node variant) is not caught: strict xfail.
+  more than the row's limit (50 mV).  The 1 V sensitivity row (node variant) is not caught: listed.
 Needs $PDK_ROOT and ngspice.
 """
 import os
@@ -34,6 +35,7 @@ from analysis import checktag as ct
 from analysis import rectbench as rb
 from analysis import runner
 from analysis import spec as specmod
+from analysis import unmet
 
 # STAGERECT_FAULT_VARIANT: another variant file (e.g. variants/tag_ideal.toml for a quick check of fault (a))
 VARIANT = Path(os.environ.get("STAGERECT_FAULT_VARIANT", runner.REPO / "variants" / "tag.toml"))
@@ -177,23 +179,24 @@ def show(label, vs):
 
 
 @pytest.mark.gate
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "known gap (issue 3 closing note): the PCE rows have ~2.4x margin on peak PCE; W/10 of one of the ten "
-    "main devices costs ~80 mV of one stage's drop and 1-2 %-points of PCE (session 8, 2 dB form: peak 59.9 vs "
-    "61.5 %, span 11.05 vs 11.13 dB). strict: the day the gate catches it, this test fails and the marker goes"))
 def test_fault_a_main_pmos_shrunk_fails_pce(faulted, base):
     name, (got, _, _) = faulted["a"]
     bv = {r: v for r, v in base[0].items() if r in ROWS_A}
     show("\nunfaulted:", bv)
     show(f"fault (a) {name} W/10:", got)
     assert not (fails(bv) & EXPECT_A), f"unfaulted circuit already fails {fails(bv) & EXPECT_A}"
-    assert fails(got) == fails(bv) | EXPECT_A
+    caught = fails(got) == fails(bv) | EXPECT_A
+    problems = unmet.check_fault("a", caught)
+    assert not problems, "\n".join(problems)
 
 
 # ----------------------------------------------------------------- (b) aux diode bulk to source
 
+def test_tag_is_in_aux_mode():
+    assert aux_mode(), f"{VARIANT} is not in aux mode: fault (b) has no auxiliary diode to fault"
+
+
 @pytest.mark.gate
-@pytest.mark.skipif(not aux_mode(), reason="variants/tag.toml is in ideal-Vx mode: no auxiliary diode to fault")
 def test_fault_b_aux_diode_bulk_to_source_fails_vx(base_blk, faulted, base):
     assert "b" in faulted, f"no auxiliary diode found on the drain of {middle_main_pmos(base_blk).name}"
     dname, (got, pts, vx_opt) = faulted["b"]
@@ -217,16 +220,12 @@ def _sens_predicted():
 
 
 @pytest.mark.gate
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "known gap (issue 3 closing note): with one of 10 gates over-biased by the fault, the 1 V sensitivity "
-    "at 300 kOhm moves by about half a dB, well inside the row's 3 dB; the brief expects this fault to fail "
-    "the sensitivity row. strict: the day the gate catches it, this test fails and the marker must go"))
-@pytest.mark.skipif(not aux_mode(), reason="variants/tag.toml is in ideal-Vx mode: no auxiliary diode to fault")
-@pytest.mark.skipif(not isinstance(_sens_predicted(), (int, float)),
-                    reason="spec/node.toml sens_1v has no prediction yet (predicted_dbm = 'TBD'): "
-                           "the sensitivity row cannot be judged")
 def test_fault_b_aux_diode_bulk_to_source_fails_sensitivity(faulted):
+    assert isinstance(_sens_predicted(), (int, float)), "spec/node.toml sens_1v has no prediction"
     s0, s1 = faulted["sens"]
     print(f"\n1 V sensitivity at 300 kOhm, tt 27 C: unfaulted {s0['pin_1v_dbm']:.2f} dBm, faulted "
-          f"{s1['pin_1v_dbm']:.2f} dBm (prediction {s0['predicted_dbm']} dBm, row: within 3 dB)")
-    assert s0["verdict"].ok and not s1["verdict"].ok
+          f"{s1['pin_1v_dbm']:.2f} dBm (prediction {s0['predicted_dbm']} dBm, row: within 3 dB); "
+          f"|error| {s0['verdict'].measured:.2f} / {s1['verdict'].measured:.2f} dB")
+    assert s0["verdict"].ok, "the unfaulted circuit fails the sensitivity row: the fault test cannot tell"
+    problems = unmet.check_fault("b_sens", not s1["verdict"].ok)
+    assert not problems, "\n".join(problems)

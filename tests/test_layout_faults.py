@@ -10,9 +10,9 @@ build/layout_faults/ (never committed); the unfaulted layout is checked by the s
     unfaulted: 0 violations.
 (c) ring_removed: the n-tap ring of NWell #3 deleted -> verify/guardring.py exits 1 with a FAIL
     line naming exactly that well's box; unfaulted: every well ok.
-Reuses build/tag/tag.gds + tag.cdl (from `make signoff-tag`) when present, else generates them with
-target/release/stagerect.  Needs $PDK_ROOT, KLayout (with its Python module in $PYTHON_EXE or
-python3).  Nothing is skipped: a missing tool fails the test.  About 1 min on 2 cores.
+Generates the tag layout and CDL with target/release/stagerect into build/layout_faults/base (never reuses
+a GDS left in build/ by an earlier run).  Needs $PDK_ROOT, KLayout (with its Python module in $PYTHON_EXE or
+python3).  A missing tool fails the test.  About 1 min on 2 cores.
 """
 import os
 import re
@@ -24,8 +24,8 @@ import pytest
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
-TAG = BUILD / "tag"
 OUT = BUILD / "layout_faults"
+TAG = OUT / "base"
 TOP = "tag_rect"
 PY = os.environ.get("PYTHON_EXE", "python3")
 ENV = dict(os.environ, PDK="ihp-sg13g2")
@@ -39,12 +39,11 @@ def run(cmd, **kw):
 def layout():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     gds, cdl = TAG / "tag.gds", TAG / "tag.cdl"
-    if not (gds.exists() and cdl.exists()):
-        binp = REPO / "target" / "release" / "stagerect"
-        assert binp.exists(), "target/release/stagerect not built (make setup)"
-        for sub in ("netlist", "gds"):
-            r = run([binp, sub, "variants/tag.toml", "-o", TAG])
-            assert r.returncode == 0, r.stdout + r.stderr
+    binp = REPO / "target" / "release" / "stagerect"
+    assert binp.exists(), "target/release/stagerect not built (make setup)"
+    for sub in ("netlist", "gds"):
+        r = run([binp, sub, "variants/tag.toml", "-o", TAG])
+        assert r.returncode == 0, r.stdout + r.stderr
     OUT.mkdir(parents=True, exist_ok=True)
     return gds, cdl
 

@@ -45,10 +45,7 @@ def test_sizes_come_from_variant():
 
 
 def test_cell_is_netlister_subckt(tmp_path):
-    try:
-        monitor.runner.stagerect_bin()
-    except RuntimeError:
-        pytest.skip("stagerect binary not built")
+    monitor.runner.stagerect_bin()     # a missing binary fails the test (make setup builds it)
     f, sub = monitor.cell(tmp_path, overrides={"monitor.rs_l_um": 2000.0})
     text = (tmp_path / f).read_text()
     assert sub == "tag_mon"

@@ -26,13 +26,10 @@ SCALE = 1.3
 
 
 def _gate(tmp_name, sets):
-    if not shutil.which("ngspice"):
-        pytest.skip("ngspice not installed")
-    try:
-        runner.stagerect_bin()
-        runner.pdk_root()
-    except RuntimeError as e:
-        pytest.skip(str(e))
+    # a missing tool fails the test
+    assert shutil.which("ngspice"), "ngspice not installed"
+    runner.stagerect_bin()
+    runner.pdk_root()
     js = OUT / f"{tmp_name}.json"
     argv = ARGS + ["--out", str(OUT / tmp_name), "--json", str(js)]
     for s in sets:

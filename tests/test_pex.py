@@ -1,11 +1,13 @@
 """Extraction completeness of the tag layout (issue 4): Magic C and R + C extraction + the n-well junctions.
 
-On the generated layout (build/tag/tag.gds from `make signoff-tag`, else generated here):
+On the layout generated here from variants/tag.toml into build/test_pex/layout (never a GDS left in build/
+by an earlier run):
 verify/pex.sh (C), verify/wells.py, verify/pex_wells.py, verify/pex_bench.py --no-bench, then checks
 - one kit ddnwpsub_pex junction per NWell polygon, on the bulk net of the PMOS fingers in that well;
   the main-chain wells land on chain nodes (a1..a5, b1..b4, vout) after renaming;
 - the junction model subckt follows the top subckt (the gate and the benches read the first subckt
-  with ports rf vout vss; ties go into the top subckt);
+  with ports rf vout vss); the DC ties of floating nodes stand outside it, in the bench part (the extracted
+  block's subckt stays the extracted circuit: no element that is not in the layout);
 - every cap_cmim whose MINUS (Metal5 bottom plate) is not vss has extracted C to vss;
 - ngspice reads the renamed netlist and finds a non-singular operating point.
 The checks take about 15 s; the R + C extraction about 1 min and the bench point (three benches side by
@@ -24,8 +26,8 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO / "verify"))
 import pex_bench  # noqa: E402
 
-TAG = REPO / "build" / "tag"
 OUT = REPO / "build" / "test_pex"
+TAG = OUT / "layout"
 ENV = dict(os.environ, PDK="ihp-sg13g2")
 PY = sys.executable
 
@@ -40,10 +42,9 @@ def run(cmd, **kw):
 def pex():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     gds, spice = TAG / "tag.gds", TAG / "tag.spice"
-    if not gds.exists() or not spice.exists():
-        b = REPO / "target/release/stagerect"
-        run([b, "netlist", "variants/tag.toml", "-o", TAG])
-        run([b, "gds", "variants/tag.toml", "-o", TAG])
+    b = REPO / "target/release/stagerect"
+    run([b, "netlist", "variants/tag.toml", "-o", TAG])
+    run([b, "gds", "variants/tag.toml", "-o", TAG])
     OUT.mkdir(parents=True, exist_ok=True)
     raw = OUT / "tag_rect_pex_c.spice"
     run(["verify/pex.sh", gds, "tag_rect", raw, "c"])
@@ -88,12 +89,12 @@ def test_one_junction_per_well_on_its_net(pex):
     assert ab == pytest.approx(sorted(w["area_um2"] for w in pex["wells"]), rel=1e-5)
 
 
-def test_model_after_top_subckt_and_ties_inside(pex):
+def test_model_after_top_subckt_and_ties_outside(pex):
     text = pex["named"].read_text()
     subs = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
     assert subs[0] == "tag_rect" and "ddnwpsub_pex" in subs[1:]
     top = pex_bench.top_body(text)
-    assert "Rfloat" not in text or "Rfloat" in top
+    assert "Rfloat" not in top, "a bench tie inside the extracted block's subckt"
     # the kit's '*+ikp' comment lines inside continued .model cards do not swallow the card
     lines = pex_bench.lines_of(text)
     edge = next(l for l in lines if l.startswith(".model dsubedge0_mod"))

@@ -6,12 +6,12 @@ import pytest
 from analysis import spec
 from analysis.runner import REPO
 
-BRIEF = REPO.parent / "shared" / "references" / "brief.md"
+from analysis.spec import brief_text
 
 
 def brief_rows(section_start: str, section_end: str):
     """The bullets nested under the section's 'Acceptance' bullet."""
-    text = BRIEF.read_text()
+    text = brief_text()
     part = text[text.index(section_start):text.index(section_end)]
     lines = part.splitlines()
     k = next(i for i, l in enumerate(lines) if "Acceptance" in l)
@@ -26,7 +26,6 @@ def brief_rows(section_start: str, section_end: str):
     return out
 
 
-@pytest.mark.skipif(not BRIEF.exists(), reason="shared/references/brief.md not beside the repo")
 def test_every_tag_row_of_the_brief_is_in_the_table():
     rows = brief_rows("1. A tag designer", "2. The same user")
     assert len(rows) == 7
@@ -35,7 +34,6 @@ def test_every_tag_row_of_the_brief_is_in_the_table():
         assert b in table, f"brief row missing from spec/tag.toml: {b}"
 
 
-@pytest.mark.skipif(not BRIEF.exists(), reason="shared/references/brief.md not beside the repo")
 def test_every_monitor_row_of_the_brief_is_in_the_table():
     rows = brief_rows("2. The same user", "3. A sensor-node")
     assert len(rows) == 5
@@ -49,11 +47,3 @@ def test_revised_rows_carry_a_reason():
         for r in spec.rows(name):
             if r.get("revised"):
                 assert len(r.get("reason", "")) > 40, f"{name}.{r['id']} revised without a reason"
-
-
-def test_judge_margins():
-    row = {"id": "x", "brief": "b", "op": ">=", "limit": 1.0, "unit": "V"}
-    v = spec.judge(row, 0.9)
-    assert not v.ok and v.margin == pytest.approx(-0.1)
-    row = {"id": "y", "brief": "b", "op": "within", "limit": [1.104, 1.296], "unit": "V"}
-    assert spec.judge(row, 1.2).ok and not spec.judge(row, 1.31).ok

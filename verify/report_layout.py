@@ -49,9 +49,10 @@ def rel(p) -> str:
         return str(p)
 
 
-def sh(cmd, env=None, timeout=3600):
+def sh(cmd, env=None):
+    # no wall-clock limit: every run here is bounded by its own count (DRC/LVS decks, transient stop times)
     e = dict(os.environ, PDK="ihp-sg13g2", **(env or {}))
-    r = subprocess.run(cmd, cwd=REPO, env=e, capture_output=True, text=True, timeout=timeout)
+    r = subprocess.run(cmd, cwd=REPO, env=e, capture_output=True, text=True)
     return r.returncode, r.stdout + r.stderr
 
 
@@ -164,7 +165,7 @@ def junction_figures(wells_json: Path, spice_with_wells: Path, outdir: Path):
         (d / "jmodel.lib").write_text((outdir / "jmodel.lib").read_text())
         (d / "j.cir").write_text("\n".join(lines) + "\n")
         rc = subprocess.run(["ngspice", "-b", "j.cir"], cwd=d, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
         def num(fname):
             t = (d / fname).read_text() if (d / fname).exists() else ""
             mm = re.search(r"=\s*([-0-9.eE+]+)", t)
@@ -239,7 +240,8 @@ def main(argv=None):
     ap.add_argument("--variant", default="variants/tag.toml")
     ap.add_argument("--out", default="reports/tag_layout.md")
     ap.add_argument("--gate", action="store_true", help="run the spec gate on schematic and extracted netlists")
-    ap.add_argument("--conds", default="tt:27,ss:125,ff:-40")
+    ap.add_argument("--conds", default=None,
+                    help="gate conditions, e.g. tt:27,ss:125 (default: spec/tag.toml [postlayout] pairs of --pex)")
     ap.add_argument("--reuse", action="store_true",
                     help="reuse a gate JSON under build/<v>/pex/gate/ made from the same netlist text and conditions")
     ap.add_argument("--pex", choices=("rc", "c"), default="rc",
@@ -247,6 +249,11 @@ def main(argv=None):
     ap.add_argument("--form", choices=("short", "ci"), default="short",
                     help="form of the gate: short (2 dB, default bench budget) or ci (3 dB, CI bench budget)")
     a = ap.parse_args(argv)
+    if a.conds is None:
+        pairs = tomllib.loads((REPO / "spec" / "tag.toml").read_text())["postlayout"]["pairs"]
+        a.conds = ",".join(f"{c.replace('mos_', '')}:{t:g}" for kind, c, t in pairs if kind == a.pex)
+        if not a.conds:
+            ap.error(f"spec/tag.toml [postlayout] pairs hold no '{a.pex}' extraction: give --conds")
     variant = Path(a.variant)
     v = tomllib.loads(variant.read_text())["name"]
     b = REPO / "build"

@@ -364,6 +364,24 @@ limiter for a fast lg discharge at an unchanged or flatter knee, for example 6 d
 separate lg reset that follows the output down. Every row then needs a re-run at the full form; the CI bench
 budget needs records of about 1000 cycles at the clamp points.
 
+## 0.8 Planted faults (a) and (b): what the gate sees (issue 11)
+
+The brief's planted faults (a) "a main-chain PMOS shrunk to a tenth of its W/L, which fails the PCE row" and
+(b) "one auxiliary diode with its bulk tied to its source, which fails the Vx and sensitivity rows" run in CI
+(tests/test_faults.py, CI form of the gate at tt 27 C). Where a fault is not caught, it is an entry of
+spec/unmet.toml (kind "fault not caught"), and the test fails the day it is caught until the entry goes.
+
+- **(a), not caught.** The middle main PMOS at W/10 (same L): 2 dB form, tt 27 C, peak PCE 59.9 % against 61.5 %
+  unfaulted, span 11.05 against 11.13 dB (session 8). The PCE rows have about 2.4x margin on peak PCE; W/10 of
+  one of ten main devices costs about n VT ln 10 (about 80 mV) of one stage's drop and 1-2 %-points of PCE. A
+  PCE row would need a limit within about 2 %-points of the unfaulted peak to catch it; issue 16 runs the
+  fault where the PCE rows are thinnest.
+- **(b) on the Vx row, caught**: on settled points the Vx error rises from about 32 to about 240 mV.
+- **(b) on the 1 V sensitivity row, not caught.** Measured on the tag netlist at 300 kOhm (the node variant is
+  not built), tt 27 C, CI bench budget: -21.86 dBm unfaulted, -21.40 dBm faulted, against the -20.6 dBm
+  prediction (row: within 3 dB): |error| 1.26 and 0.80 dB. One of ten gates over-biased moves the
+  sensitivity by about half a dB.
+
 ## 1. Topology (paper Fig. 5 idea, simplified)
 
 The paper (sec. 4) biases every main PMOS gate below its drain with a PMOS diode (P0..P6) fed by
