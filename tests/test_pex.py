@@ -153,7 +153,7 @@ def test_post_layout_bench_point(pex, pex_rc):
     in the rf feed cost microwatts)."""
     js = OUT / "bench.json"
     p = subprocess.run([PY, "verify/pex_bench.py", "--schematic", TAG / "tag.spice", "--raw",
-                        OUT / "tag_rect_pex_c_wells.spice", pex_rc, "--amp", "0.4", "--out", OUT, "--json", js],
+                        OUT / "tag_rect_pex_c_wells.spice", pex_rc, "--out", OUT, "--json", js],
                        cwd=REPO, env=ENV, capture_output=True, text=True)
     print(p.stdout[-1500:])
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]

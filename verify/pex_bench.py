@@ -30,6 +30,7 @@ sys.path.insert(0, str(REPO))
 from analysis import checktag as ct  # noqa: E402
 from analysis import rectbench as rb  # noqa: E402
 from analysis import runner  # noqa: E402
+from analysis import spec as specmod  # noqa: E402
 
 SUB = re.compile(r"^(.*)\.([tn]\d+)$")
 
@@ -235,14 +236,19 @@ def main():
     ap.add_argument("--variant", default=str(REPO / "variants/tag.toml"))
     ap.add_argument("--schematic", default=str(REPO / "build/tag/tag.spice"))
     ap.add_argument("--raw", nargs="+", default=[str(REPO / "build/tag/pex/tag_rect_pex_c.spice")])
-    ap.add_argument("--amp", type=float, default=0.4)
+    # the CI post-layout point (corner, temperature, amplitude) is spec/tag.toml [postlayout] ci_point
+    pt = specmod.load("tag")["postlayout"]["ci_point"]
+    ap.add_argument("--amp", type=float, default=pt["amp_v"])
+    ap.add_argument("--corner", default=pt["corner"])
+    ap.add_argument("--temp", type=float, default=pt["temp_c"])
     ap.add_argument("--out", default=str(REPO / "build/tag/pex"))
     ap.add_argument("--json", help="write the bench rows and inventories as JSON here")
     ap.add_argument("--no-bench", action="store_true", help="only rename and count (no ngspice)")
     a = ap.parse_args()
     out = Path(a.out).resolve()
     blk = ct.make_block(Path(a.variant), Path(a.schematic), {}, out)
-    cond = rb.Cond()
+    cond = rb.Cond(mos=a.corner, temp=a.temp)
+    cname = f"{a.corner.replace('mos_', '')} {a.temp:g} C"
     inv, named = {}, []
     for raw in a.raw:
         raw = Path(raw)
@@ -272,7 +278,7 @@ def main():
 
         with ThreadPoolExecutor(max(1, min(len(jobs), runner.nproc()))) as ex:
             rows = list(ex.map(one, jobs))
-        print(f"tt 27 C, A = {a.amp} V at {blk.freq / 1e6:g} MHz, RL {blk.rl:g} ohm, CL {blk.cl:g} F")
+        print(f"{cname}, A = {a.amp} V at {blk.freq / 1e6:g} MHz, RL {blk.rl:g} ohm, CL {blk.cl:g} F")
         for name, r in rows:
             if r is None:
                 print(f"  {name:40s} FAILED (see above)")
@@ -282,7 +288,7 @@ def main():
     if a.json:
         import json
         Path(a.json).write_text(json.dumps({
-            "cond": "tt 27 C", "amp_v": a.amp, "freq_hz": blk.freq, "rl_ohm": blk.rl, "cl_f": blk.cl,
+            "cond": cname, "amp_v": a.amp, "freq_hz": blk.freq, "rl_ohm": blk.rl, "cl_f": blk.cl,
             "rows": [{"name": n, "vout": r.vout, "pin_dbm": r.pin_dbm, "pce": r.pce, "settled": r.settled,
                       "settle_err_v": r.settle_err_v} if r else {"name": n, "failed": True} for n, r in rows],
             "inventory": inv}, indent=1))

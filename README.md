@@ -4,20 +4,38 @@ Rust generator of threshold-compensated Dickson RF-energy-harvesting rectifiers 
 thick-oxide devices (sg13_hv_pmos, cap_cmim, rhigh), after zareianjahromi2022: a 5-stage PMOS Dickson
 with every PMOS bulk tied to its drain and a gate compensation voltage Vx.
 
-On a fresh machine (with `$PDK_ROOT` holding `ihp-sg13g2`, cargo, python3, ngspice), these two commands do
-all set-up (Python venv with numpy, scipy, scikit-rf, pytest, matplotlib; `cargo build --release`):
+On a fresh machine these two commands do all set-up (a Python venv from the pinned `requirements.txt`;
+`cargo build --release --locked`):
 
 ```
 make tag     # main job: build, netlists, hand analysis + sweeps, docs/milestone1.md, layout sign-off of 'tag'
 make test    # the tests (CI runs exactly this through .ci/run): cargo, pytest, the tag spec gate (CI form)
-             # with the planted circuit faults, layout sign-offs and layout faults, monitor gates
+             # with the planted circuit faults, layout sign-offs and layout faults, monitor gates; it ends
+             # with the list of what is not met and not built (spec/unmet.toml), pass or fail
 ```
+
+Tools the two commands rely on: `make`; `cargo` (a rustup toolchain); `python3` >= 3.11 with `venv`;
+`ngspice` (45); KLayout (`klayout`, and `$PYTHON_EXE` - default `python3` - with the `klayout` Python module
+for the kit's run_drc.py / run_lvs.py); Magic (`magic`, for the extraction); and the IHP kit under
+`$PDK_ROOT/ihp-sg13g2` (the Makefile and `.ci/run` export `PDK=ihp-sg13g2`). `.ci/run` checks each of them,
+installs a missing Debian package (`make`, `ngspice`, `klayout`, `magic`, `python3`, `python3-venv`, `cargo`)
+with apt-get, derives `RUSTUP_HOME`/`CARGO_HOME` from the `cargo` on PATH (never from HOME), makes
+`$HOME/.xschem`, and fails with a message where it cannot (no `$PDK_ROOT`, no klayout module); `bash .ci/run
+--check-only` does all but `make test`. It passes with `HOME` pointing at an empty folder.
+
+**What is not met yet:** `spec/unmet.toml` is the one list (`make unmet` prints it; `make test` ends with it):
+every spec row that fails at a condition (CI form, full form, post-layout), every planted fault the gate does
+not catch, and every row, view and item of the brief not built yet, each with its best figure, the limit
+and margin from `spec/*.toml`, and the attempts made. CI holds it both ways against what it measures (a FAIL
+not listed, or a listed row that passes, fails CI). `make release RELEASE=<name>` refuses while it holds an
+entry not shown out of reach.
 
 Other entries: `make signoff-tag` (GDS, LEF, KLayout DRC with the kit's full deck, LVS, guard-ring check,
 area), `make check-tag` (full spec gate: 5 corners x 3 temperatures, 1 dB step, 40-run MC; writes
-`reports/tag_schematic.md`), `make check-tag-short` (the CI form: tt 27 / ss 125 / ff -40 C, 3 dB step, a
+`reports/tag_schematic.md`), `make check-tag-short` (the CI form: the spec's ci_conditions tt 27 / ss 125 / ff -40 C, 3 dB step, a
 smaller bench budget, 40-run MC), `make mc N=500`, `make test-gate` (part of `make test`: the CI form against
-`spec/tag_known_fail.toml` and the planted circuit faults).
+`spec/unmet.toml` and the planted circuit faults). Every figure a gate runs at (Pin ranges and points, levels,
+MC runs, seeds and mismatch sections, conditions, post-layout pairs) is read from `spec/*.toml`.
 Layout: `make signoff-mon` / `make signoff-top` (monitor and top cell), `make pex-tag` (Magic C and R+C
 extraction + the n-well junctions Magic lacks), `make pex-bench` (one tt 27 C bench point, schematic vs
 extracted), `make report-layout [GATE=1]` (generated `reports/tag_layout.md`: DRC per rule, LVS, guard
@@ -32,7 +50,7 @@ the gate's form), `make layout-png` (`docs/img/layout_tag.png`).
   junctions) gate at tt 27 / ss 125 / ff -40 C in the CI form (`reports/tag_layout.md`; the wiring resistance
   of the RF path: docs/layout_notes.md); full spec gate over 5 corners x 3 temperatures + 40-run MC
   (`reports/tag_schematic.md`, `make check-tag`); rows not met are listed with figure, margin and reason in
-  `spec/tag_known_fail.toml` (CI form) and `docs/aux_chain_design.md` 0.5-0.7 (Vx tracking of bulk-to-drain
+  `spec/unmet.toml` and `docs/aux_chain_design.md` 0.5-0.7 (Vx tracking of bulk-to-drain
   diodes, forward S-B of the main devices at high drive, MC at -10 dBm against the 3.6 V clamp). DC screen
   of the network: `python -m analysis.auxscreen` (`reports/tag_aux_dc.md`).
   `variants/tag_ideal.toml` is the ideal-Vx hand-analysis variant (not for sign-off).
@@ -74,6 +92,14 @@ is reported as not settled.
 
 ## Packages
 The brief names gds21 and lef21 (Rust) and numpy, scipy, scikit-rf, pytest (Python); all are served by the
-registries here. The Rust crate also uses serde, toml, serde_json and serde_path_to_error (field names in errors);
-gds21 and lef21 are pinned to 3.0.0-pre.2. lef21's writer emits `MACRO name ;`, which LEF does not
-allow; `stagerect lef` strips the `;`.
+registries here. `requirements.txt` pins what the Python code imports (numpy, scipy, matplotlib) and pytest;
+scikit-rf joins it with the input match (use case 4), which is not built yet. The Rust crate also uses serde,
+toml, serde_json and serde_path_to_error (field names in errors); gds21 and lef21 are pinned to 3.0.0-pre.2,
+and `Cargo.lock` is used as is (`--locked`). lef21's writer emits `MACRO name ;`, which LEF does not allow;
+`stagerect lef` strips the `;`.
+
+## Sign-off refuses ideal elements
+`stagerect gds`, `stagerect lef` and the CDL writer refuse a circuit holding an ideal element (an ideal source,
+or an R/C that is not a kit device), such as the hand-analysis variant `variants/tag_ideal.toml`; `stagerect
+netlist` still writes its simulation netlist (no CDL). The DC ties that the post-layout bench needs for
+floating extracted nodes stand in the bench, outside the extracted block's subckt.
