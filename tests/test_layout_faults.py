@@ -6,6 +6,11 @@ build/layout_faults/ (never committed); the unfaulted layout is checked by the s
     the source and drain of MM2) -> verify/lvs.sh exits 1 with "netlists do not match", the
     extracted layout netlist has one net fewer and a 32 um main PMOS with drain == source;
     unfaulted: MATCH.
+(d) open_track: a 1 um gap cut through the Metal3 track of the gate net g4 (the Vx of the middle main PMOS,
+    between its aux network and its gate) -> verify/lvs.sh exits 1 with "netlists do not match" and the
+    extracted layout netlist has one net more (g4 fell apart); unfaulted: MATCH.  (A chain node such as a3
+    is not opened by one cut: its TopMetal1 strap runs beside the track, so the fault is planted where the
+    track is the net's only path.)
 (b) mim_space: MIM #2 moved to 0.40 um from MIM #1 -> verify/drc.sh exits 1 and reports MIM.b;
     unfaulted: 0 violations.
 (c) ring_removed: the n-tap ring of NWell #3 deleted -> verify/guardring.py exits 1 with a FAIL
@@ -123,7 +128,7 @@ def test_short_adjacent_stage_nodes_fails_lvs(layout):
     bad = run(["verify/lvs.sh", bad_gds, cdl, TOP, OUT / "lvs_short"])
     print(msg, bad.stdout, bad.stderr, file=sys.stderr)
     assert bad.returncode == 1, bad.stdout + bad.stderr
-    assert "netlists do not match" in bad.stderr
+    assert "netlists do not match" in bad.stdout + bad.stderr
     n_ok, mos_ok = extracted(OUT / "lvs_clean")
     n_bad, mos_bad = extracted(OUT / "lvs_short")
     assert n_bad == n_ok - 1, (n_ok, n_bad)  # exactly two nets merged into one
@@ -132,6 +137,21 @@ def test_short_adjacent_stage_nodes_fails_lvs(layout):
         return [m for m in mos if m[4] == "sg13_hv_pmos" and m[5] and m[5] >= 32 and m[0] == m[2]]
     assert not shorted_main(mos_ok)
     assert len(shorted_main(mos_bad)) == 1  # MM2: drain b1 == source a1
+
+
+def test_open_gate_net_fails_lvs(layout):
+    gds, cdl = layout
+    (ig,) = track_index(cdl, ["g4"])
+    ok = run(["verify/lvs.sh", gds, cdl, TOP, OUT / "lvs_clean_open"])
+    assert ok.returncode == 0 and "MATCH" in ok.stdout, ok.stdout + ok.stderr
+    bad_gds, msg = plant(gds, "open_g4.gds", "open_track", ig)
+    bad = run(["verify/lvs.sh", bad_gds, cdl, TOP, OUT / "lvs_open"])
+    print(msg, bad.stdout, bad.stderr, file=sys.stderr)
+    assert bad.returncode == 1, bad.stdout + bad.stderr
+    assert "netlists do not match" in bad.stdout + bad.stderr
+    n_ok, _ = extracted(OUT / "lvs_clean_open")
+    n_bad, _ = extracted(OUT / "lvs_open")
+    assert n_bad == n_ok + 1, (n_ok, n_bad)  # exactly one net split into two
 
 
 def test_mim_spacing_cut_fails_drc(layout):

@@ -8,6 +8,10 @@
 #                    they must overlap in x. Adjacent tracks: a Metal3 bridge mid-overlap, 0.5 um wide;
 #                    otherwise a Metal4 jumper (0.4 um wide, Via3 on both tracks) at the first x of the
 #                    overlap where it touches no other Metal4 or Via3 (so it joins exactly the two nets)
+#      open_track I:        cut a 1 um gap through routing-channel track I (numbered as for short_tracks) at
+#                    the middle of its longest stretch free of vias (Via2, Via3) and of other Metal3
+#                    shapes, so that the track's net falls apart into two (an open, caught by LVS when
+#                    the track is the net's only path there)
 #      mim_space [K] [GAP]: move MIM (36/0) shape #K (1-based, by left edge, K >= 2) left so that its
 #                    space to MIM #K-1 is GAP um (default 0.40, below MIM.b = 0.60); only the MIM moves
 # Prints one line describing what was planted (positions in um); exits 1 on a bad argument.
@@ -25,7 +29,7 @@ ly.read(src)
 top = [c for c in ly.top_cells() if not c.name.startswith("$$$")][0]
 dbu = ly.dbu
 LAY = {"activ": (1, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "metal3": (30, 0),
-       "nwell": (31, 0), "mim": (36, 0), "via3": (49, 0), "metal4": (50, 0)}
+       "nwell": (31, 0), "mim": (36, 0), "via2": (29, 0), "via3": (49, 0), "metal4": (50, 0)}
 li = {n: ly.layer(*ld) for n, ld in LAY.items()}
 
 
@@ -102,6 +106,40 @@ elif mode == "short_tracks":
     what = "short_tracks: %s %.2f,%.2f..%.2f,%.2f um between track %d (y %.2f) and track %d (y %.2f)" % (
         kind, um(bridge.left), um(bridge.bottom), um(bridge.right), um(bridge.top),
         i, um(a.center().y), j, um(b.center().y))
+elif mode == "open_track":
+    if len(args) != 1:
+        sys.exit("plant_fault: open_track needs one track index")
+    i = int(args[0])
+    tracks = sorted({it.shape().box.transformed(it.trans()) for it in top.begin_shapes_rec(li["metal3"]).each()
+                     if it.shape().is_box() and it.shape().box.height() in (500, 800)
+                     and it.shape().box.width() > 5000},
+                    key=lambda b: b.center().y)
+    t = tracks[i]
+    vias = pya.Region(top.begin_shapes_rec(li["via2"])) + pya.Region(top.begin_shapes_rec(li["via3"]))
+    m3 = pya.Region(top.begin_shapes_rec(li["metal3"])).merged()
+    # the track's own merged shape carries the via patches of its crossings: keep clear of every via and of
+    # every Metal3 shape that leaves the track's band
+    band = pya.Region(pya.Box(t.left, t.bottom - 600, t.right, t.top + 600))
+    busy = sorted([(b.bbox().left, b.bbox().right) for b in (vias & band).each()] +
+                  [(b.bbox().left, b.bbox().right) for b in ((m3 & band) - pya.Region(t)).each()])
+    free, x = [], t.left + 1500
+    for l, r in busy:
+        if l - 1500 > x:
+            free.append((x, l - 1500))
+        x = max(x, r + 1500)
+    if t.right - 1500 > x:
+        free.append((x, t.right - 1500))
+    if not free:
+        sys.exit("plant_fault: track %d has no via-free stretch" % i)
+    x0, x1 = max(free, key=lambda f: f[1] - f[0])
+    cx = (x0 + x1) // 2 // 10 * 10
+    cut = pya.Box(cx - 500, t.bottom - 10, cx + 500, t.top + 10)
+    r = pya.Region(top.begin_shapes_rec(li["metal3"])).merged() - pya.Region(cut)
+    top.flatten(-1, True)
+    top.shapes(li["metal3"]).clear()
+    top.shapes(li["metal3"]).insert(r)
+    what = "open_track: 1 um gap in track %d (y %.2f, x %.2f..%.2f) at x %.2f um" % (
+        i, um(t.center().y), um(t.left), um(t.right), um(cx))
 elif mode == "mim_space":
     k = int(args[0]) if args else 2
     gap = float(args[1]) if len(args) > 1 else 0.40
