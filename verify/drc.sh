@@ -20,16 +20,5 @@ if [ -z "$dbs" ]; then
     tail -20 "$run/run_drc.log" >&2
     exit 2
 fi
-python3 - "$top" $dbs <<'PY'
-import sys, collections, xml.etree.ElementTree as ET
-top, dbs = sys.argv[1], sys.argv[2:]
-n = collections.Counter()
-for db in dbs:
-    for it in ET.parse(db).getroot().iter("item"):
-        n[(it.findtext("category") or "?").strip("'")] += 1
-for k in sorted(n):
-    print(f"  {k:24s} {n[k]}")
-tot = sum(n.values())
-print(f"drc {top}: {tot} violation(s) in {len(n)} rule(s), {len(dbs)} database(s)")
-sys.exit(1 if tot else 0)
-PY
+# judging (per-rule counts, exit 1 on any violation, 2 on an unreadable database): verify/drc_count.py
+python3 "$(dirname "$0")/drc_count.py" "$top" $dbs

@@ -16,11 +16,10 @@ rm -rf "$run"; mkdir -p "$run"
 "$py" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py" \
     --layout="$gds" --netlist="$cdl" --topcell="$top" --run_dir="$run" --run_mode="${LVS_RUN_MODE:-flat}" >"$run/run_lvs.log" 2>&1
 rc=$?
-outcome=$(grep -E "\| Outcome " "$run/run_lvs.log" | tail -1 | sed -E 's/.*\| Outcome *\| *//; s/ *\|.*$//')
-if [[ "$outcome" == *"PASS (netlists match)"* ]]; then
-    echo "lvs $top: MATCH ($outcome)"
+# the verdict (last "| Outcome |" row, MATCH on stdout / NO MATCH on stderr): verify/lvs_outcome.py
+if python3 "$(dirname "$0")/lvs_outcome.py" "$run/run_lvs.log" "$top"; then
     exit 0
 fi
-echo "lvs $top: NO MATCH: ${outcome:-no outcome line} (run_lvs.py exit $rc); log: $run/run_lvs.log" >&2
+echo "lvs $top: run_lvs.py exit $rc; log: $run/run_lvs.log" >&2
 grep -iE "match|error|warning" "$run/run_lvs.log" | tail -15 >&2
 exit 1

@@ -4,6 +4,8 @@
 
 Compares the SHA-256 of the GDS with the `gds-sha256` tEXt chunk that verify/png.py writes into the
 PNG. Prints one line; exits 0 when they agree, 1 when the PNG is stale (run `make layout-png`).
+A stale picture is only a WARNING, never a sign-off failure: the exit code 1 lets a caller see it, and
+callers run it as `... || true`.
 """
 import hashlib
 import struct
@@ -32,7 +34,8 @@ def main(gds, png):
     if have == want:
         print(f"png {png}: up to date with {gds}")
         return 0
-    print(f"png {png}: STALE (shows {str(have)[:12]}, layout is {want[:12]}): run make layout-png")
+    print(f"png_stale: WARNING: {png} is STALE (shows {str(have)[:12]}, layout is {want[:12]}): run make "
+          f"layout-png (a warning, not a check: it never fails the sign-off)")
     return 1
 
 
