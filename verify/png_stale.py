@@ -40,4 +40,6 @@ def main(gds, png):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python verify/png_stale.py X.gds docs/img/layout_X.png")
     sys.exit(main(*sys.argv[1:3]))

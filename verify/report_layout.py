@@ -38,6 +38,8 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(REPO / "verify"))
 import pex_bench  # noqa: E402
+import drc_count  # noqa: E402
+from lvs_outcome import MATCH as LVS_MATCH, outcome as lvs_outcome_of  # noqa: E402
 
 PY = str(REPO / ".venv/bin/python")
 
@@ -72,12 +74,8 @@ def drc_counts(run: Path, gds: Path):
         fresh(run / "missing.lyrdb", gds, "DRC result database")
     for db in dbs:
         fresh(db, gds, "DRC result database")
-    n = Counter()
-    for db in dbs:
-        root = ET.parse(db).getroot()
-        for it in root.iter("item"):
-            n[(it.findtext("category") or "?").strip("'")] += 1
-        # categories with zero items: every rule the deck checked
+    n = drc_count.count(dbs)     # the sign-off's own judge (verify/drc.sh)
+    # categories with zero items: every rule the deck checked
     cats = set()
     for db in dbs:
         for c in ET.parse(db).getroot().iter("category"):
@@ -91,11 +89,10 @@ def lvs_outcome(run: Path, gds: Path):
     log = run / "run_lvs.log"
     fresh(log, gds, "LVS log")
     text = log.read_text(errors="replace")
-    m = re.findall(r"\| Outcome\s*\|\s*(.*?)\s*\|", text)
-    out = m[-1] if m else "no outcome line"
+    out = lvs_outcome_of(text) or "no outcome line"      # the sign-off's own judge (verify/lvs.sh)
     mm = re.search(r"\b(deep|flat)\s+mode is enabled", text)
     mode = mm.group(1) if mm else "?"
-    return out, "PASS (netlists match)" in out, mode
+    return out, LVS_MATCH in out, mode
 
 
 def klayout_check(script: str, gds: Path, top: str):
