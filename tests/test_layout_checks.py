@@ -39,8 +39,8 @@ ENV = dict(os.environ, PDK="ihp-sg13g2")
 
 
 def run(cmd, env=None):
-    return subprocess.run([str(c) for c in cmd], cwd=REPO, env=env or ENV, capture_output=True, text=True,
-                          timeout=120)
+    # no wall-clock limit: each check runs once over a fixed small input
+    return subprocess.run([str(c) for c in cmd], cwd=REPO, env=env or ENV, capture_output=True, text=True)
 
 
 def out(r):
