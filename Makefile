@@ -53,10 +53,10 @@ report-m1: setup
 TEST_STAGES := test-rust test-py test-gate signoff-tag check-monitor-short signoff-mon check-monitor-pex-short signoff-top
 test: setup
 	@rc=0; for t in $(TEST_STAGES); do \
-	    echo "=== make $$t"; $(MAKE) --no-print-directory $$t || { rc=1; echo "=== make $$t: FAILED"; }; \
+	    echo "=== make $$t"; $(MAKE) --no-print-directory $$t || { rc=1; failed="$$failed $$t"; }; \
 	done; \
-	echo; $(PY) -m analysis.unmet || rc=1; \
-	echo "make test: $$([ $$rc -eq 0 ] && echo PASS || echo FAIL)"; exit $$rc
+	echo; echo "=== make test: $$([ $$rc -eq 0 ] && echo 'every stage passed' || echo "FAILED:$$failed")"; \
+	echo; $(PY) -m analysis.unmet || rc=1; exit $$rc
 
 test-rust:
 	cargo test --release --locked --quiet
