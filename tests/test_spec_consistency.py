@@ -170,3 +170,16 @@ def test_makefile_types_no_gate_figure():
     mk = (REPO / "Makefile").read_text()
     for pat in (r"--conds\s+tt:", r"--mc\s+[1-9]", r"\bN\s*\?=\s*\d", r"--seed"):
         assert not re.search(pat, mk), f"Makefile types a gate figure: {pat}"
+
+
+def test_the_tag_variant_is_built_for_the_spec_conditions():
+    """variants/tag.toml's frequency, bench load and temperature range are the spec's (the netlister and the
+    benches read the variant; the gate reads RL and f from the spec: they must not drift apart)."""
+    import tomllib
+    v = tomllib.loads((REPO / "variants" / "tag.toml").read_text())
+    meta = spec.load("tag")["meta"]
+    assert v["freq_hz"] == meta["freq_hz"]
+    assert v["load"]["r_ohm"] == meta["load_ohm"]
+    assert v["load"]["c_out_pf"] * 1e-12 == pytest.approx(meta["load_cap_f"])
+    assert [v["operating"]["temp_min_c"], v["operating"]["temp_max_c"]] == [min(meta["temps_full_c"]),
+                                                                            max(meta["temps_full_c"])]

@@ -205,3 +205,16 @@ def test_print_and_release():
     assert sum(1 for l in lines if l.startswith("| ") and not l.startswith("| block")) == len(DATA["unmet"])
     r = subprocess.run([sys.executable, "-m", "analysis.unmet", "--release"], cwd=REPO, capture_output=True, text=True)
     assert r.returncode == 1 and "REFUSED" in r.stdout
+
+
+def test_every_test_input_is_committed():
+    """tests/cases and tests/fixtures hold only files git tracks (an ignore rule such as *.log or *.lyrdb
+    must not hide a fixture: git add -f)."""
+    for d in ("tests/cases", "tests/fixtures"):
+        if not (REPO / d).is_dir():
+            continue
+        p = subprocess.run(["git", "ls-files", "--others", d], cwd=REPO, capture_output=True, text=True)
+        assert p.returncode == 0 and p.stdout.strip() == "", f"untracked test inputs: {p.stdout}"
+        p = subprocess.run(["git", "ls-files", "--others", "--ignored", "--exclude-standard", d], cwd=REPO,
+                           capture_output=True, text=True)
+        assert p.stdout.strip() == "", f"ignored, untracked test inputs: {p.stdout}"

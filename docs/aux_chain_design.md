@@ -371,15 +371,17 @@ The brief's planted faults (a) "a main-chain PMOS shrunk to a tenth of its W/L, 
 (tests/test_faults.py, CI form of the gate at tt 27 C). Where a fault is not caught, it is an entry of
 spec/unmet.toml (kind "fault not caught"), and the test fails the day it is caught until the entry goes.
 
-- **(a), not caught.** The middle main PMOS at W/10 (same L): 2 dB form, tt 27 C, peak PCE 59.9 % against 61.5 %
-  unfaulted, span 11.05 against 11.13 dB (session 8). The PCE rows have about 2.4x margin on peak PCE; W/10 of
+- **(a), not caught.** The middle main PMOS (XM6) at W/10 (same L), CI form at tt 27 C (2026-12-17): peak PCE
+  59.63 % against 60.9 % unfaulted, span 11.28 against 11.07 dB, Vout at -14 dBm 2.794 against 2.825 V (its
+  brackets unsettled in the CI budget); the 2 dB form (session 8) gave 59.9 against 61.5 %, 11.05 against 11.13 dB. The PCE rows have about 2.4x margin on peak PCE; W/10 of
   one of ten main devices costs about n VT ln 10 (about 80 mV) of one stage's drop and 1-2 %-points of PCE. A
   PCE row would need a limit within about 2 %-points of the unfaulted peak to catch it; issue 16 runs the
   fault where the PCE rows are thinnest.
-- **(b) on the Vx row, caught**: on settled points the Vx error rises from about 32 to about 240 mV.
+- **(b) on the Vx row, caught** (XPA6_1, the first diode of XM6's stack): row figure 0.1001 -> 0.2414 V; on
+  settled points the Vx error rises from 32.4 to 240.2 mV (Vx_opt 0.463 V).
 - **(b) on the 1 V sensitivity row, not caught.** Measured on the tag netlist at 300 kOhm (the node variant is
-  not built), tt 27 C, CI bench budget: -21.86 dBm unfaulted, -21.40 dBm faulted, against the -20.6 dBm
-  prediction (row: within 3 dB): |error| 1.26 and 0.80 dB. One of ten gates over-biased moves the
+  not built), tt 27 C, CI bench budget (2026-12-17): -21.85 dBm unfaulted, -21.38 dBm faulted, against the
+  -20.6 dBm prediction (row: within 3 dB): |error| 1.25 and 0.78 dB. One of ten gates over-biased moves the
   sensitivity by about half a dB.
 
 ## 1. Topology (paper Fig. 5 idea, simplified)
