@@ -109,11 +109,9 @@ def test_cmim_bottom_plate_has_c_to_vss(pex):
 
 
 def test_ngspice_operating_point(pex):
-    d = OUT / "op"
-    d.mkdir(exist_ok=True)
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    (d / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    (d / "op.cir").write_text(f"""* extracted tag_rect + junctions: operating point
+    from analysis import runner
+    # through the project's runner: kit .spiceinit + one thread, a slot among at most nproc ngspice runs
+    log = runner.run_deck(f"""* extracted tag_rect + junctions: operating point
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -127,11 +125,7 @@ op
 print v(vout) v(x1.a3)
 .endc
 .end
-""")
-    # no wall-clock limit: one operating point, bounded by ngspice's op iteration counts (itl1/itl2)
-    p = subprocess.run(["ngspice", "-b", "op.cir"], cwd=d, env=ENV, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    assert p.returncode == 0, log[-2000:]
+""", OUT / "op", "op")
     assert "singular" not in log.lower(), log[-2000:]
     v = float(re.search(r"v\(vout\)\s*=\s*([-0-9.e+]+)", log).group(1))
     assert 1.0 < v < 2.5, log[-1500:]
