@@ -1,7 +1,7 @@
 """The judging parts of the layout sign-off checks, each on a case just past its limit (must fail) and
 one just inside (must pass), without the kit's DRC/LVS engines:
 
-- DRC: verify/drc_count.py on tests/cases/drc_one_violation.lyrdb (one item) and drc_clean.lyrdb (none),
+- DRC: verify/drc_count.py on tests/cases/drc_one_violation.rdb.xml (one item) and drc_clean.rdb.xml (none),
   in the format the kit's run_drc.py writes; unreadable databases exit 2; verify/drc.sh wired to it
   (a stub run_drc.py under a temporary $PDK_ROOT drops a case database into the run directory).
 - LVS: verify/lvs_outcome.py on excerpts of real run_lvs.py logs (tests/cases/lvs_*.log: match,
@@ -77,20 +77,20 @@ def drc_count(*dbs, top="drc_probe"):
 
 
 def test_drc_one_violation_fails():
-    r = drc_count(CASES / "drc_one_violation.lyrdb")
+    r = drc_count(CASES / "drc_one_violation.rdb.xml")
     assert r.returncode == 1, out(r)
     assert re.search(r"^  M1\.a +1$", r.stdout, re.M), out(r)
     assert "drc drc_probe: 1 violation(s) in 1 rule(s), 1 database(s)" in r.stdout
 
 
 def test_drc_clean_passes():
-    r = drc_count(CASES / "drc_clean.lyrdb")
+    r = drc_count(CASES / "drc_clean.rdb.xml")
     assert r.returncode == 0, out(r)
     assert r.stdout == "drc drc_probe: 0 violation(s) in 0 rule(s), 1 database(s)\n"
 
 
 def test_drc_counts_over_several_databases():
-    r = drc_count(CASES / "drc_clean.lyrdb", CASES / "drc_one_violation.lyrdb", CASES / "drc_one_violation.lyrdb")
+    r = drc_count(CASES / "drc_clean.rdb.xml", CASES / "drc_one_violation.rdb.xml", CASES / "drc_one_violation.rdb.xml")
     assert r.returncode == 1, out(r)
     assert re.search(r"^  M1\.a +2$", r.stdout, re.M), out(r)
     assert "2 violation(s) in 1 rule(s), 3 database(s)" in r.stdout
@@ -99,7 +99,7 @@ def test_drc_counts_over_several_databases():
 def test_drc_unreadable_database_is_a_tool_failure(tmp_path):
     assert drc_count().returncode == 2  # no database given
     assert drc_count(tmp_path / "missing.lyrdb").returncode == 2
-    text = (CASES / "drc_one_violation.lyrdb").read_text()
+    text = (CASES / "drc_one_violation.rdb.xml").read_text()
     cut = tmp_path / "cut.lyrdb"
     cut.write_text(text[:len(text) // 2])  # a database cut off while written
     other = tmp_path / "other.lyrdb"
@@ -108,7 +108,7 @@ def test_drc_unreadable_database_is_a_tool_failure(tmp_path):
         r = drc_count(db)
         assert r.returncode == 2, (db.name, out(r))
     # a clean database next to an unreadable one does not pass either
-    assert drc_count(CASES / "drc_clean.lyrdb", cut).returncode == 2
+    assert drc_count(CASES / "drc_clean.rdb.xml", cut).returncode == 2
 
 
 def stub_kit(tmp_path, which, body):
@@ -128,8 +128,8 @@ if src:
 
 
 @pytest.mark.parametrize("case, rc, line", [
-    ("drc_one_violation.lyrdb", 1, "drc stub: 1 violation(s) in 1 rule(s), 1 database(s)"),
-    ("drc_clean.lyrdb", 0, "drc stub: 0 violation(s) in 0 rule(s), 1 database(s)"),
+    ("drc_one_violation.rdb.xml", 1, "drc stub: 1 violation(s) in 1 rule(s), 1 database(s)"),
+    ("drc_clean.rdb.xml", 0, "drc stub: 0 violation(s) in 0 rule(s), 1 database(s)"),
     (None, 2, "drc: no result database"),
 ])
 def test_drc_sh_judges_through_drc_count(tmp_path, case, rc, line):
