@@ -50,7 +50,8 @@ report-m1: setup
 
 # every stage runs even when an earlier one fails (CI shows all that fails), then the unmet list is printed;
 # the exit code is non-zero when any stage failed
-TEST_STAGES := test-rust test-py test-gate signoff-tag check-monitor-short signoff-mon check-monitor-pex-short signoff-top
+TEST_STAGES := test-rust test-py test-gate signoff-tag check-monitor-short signoff-mon check-monitor-pex-short signoff-top \
+               test-xcheck
 test: setup
 	@rc=0; for t in $(TEST_STAGES); do \
 	    echo "=== make $$t"; $(MAKE) --no-print-directory $$t || { rc=1; failed="$$failed $$t"; }; \
@@ -62,7 +63,16 @@ test-rust:
 	cargo test --release --locked --quiet
 
 test-py:
-	@$(call pytest,-q -m 'not gate' tests)
+	@$(call pytest,-q -m 'not gate and not xcheck' tests)
+
+# the independent cross-check decks (verify/xcheck/) against the gates' figures of the stages before (issue 12)
+.PHONY: test-xcheck xcheck
+test-xcheck: setup
+	@$(call pytest,-q -s -m xcheck tests/test_xcheck.py)
+
+# the committed cross-check report with the long settling proof (reports/xcheck.md, stamped with the netlist)
+xcheck: setup
+	$(PY) verify/xcheck/xcheck.py --long --report reports/xcheck.md
 
 # the one list of what is not met and not built (spec/unmet.toml)
 unmet: setup

@@ -11,31 +11,30 @@ the exit code.  Exit 1 on any FAIL, 2 on a simulation error.
 Forms: --full (make check-tag, writes reports/tag_schematic.md): 5 corners x -40/27/125 C, 1 dB simulated
 step, default bench budget, 40-run MC.  --short: the spec's ci_conditions (tt 27, ss 125, ff -40 C), 2 dB,
 default budget, 40-run MC.  --ci (make check-tag-short, run by make test): the same conditions, 3 dB step
-and the bench budget CI_BENCH (records at 50 points per cycle, at most 3 probes + 2 records per point),
-40-run MC with one recorded run per seed (CI_MC_BENCH): sized for 2 CI cores.
+and the bench budget CI_BENCH (every run at 50 points per cycle, Jacobians at 25), 40-run MC from the
+settled nominal state (CI_MC_BENCH): sized for 2 CI cores.
 
-What is measured (all transient benches of benches/rect_tran.cir: .ic near the settled output,
-secant on the output slope as in analysis.rectbench.bench, then 200 recorded RF cycles; the
-last 50 are measured; delivered Pin = mean v*i at the port):
+What is measured (all transient benches of benches/rect_tran.cir, each point settled by Newton shooting on
+every node, analysis.rectbench.bench_wave: the state is every node of the block and vout at phase 0 of the
+RF source, the map is 100 RF cycles, the Jacobian is by finite differences; a point is settled when the
+predicted distance of every node to the periodic steady state is at most 1 mV + 0.5 % of Vout; the last
+run is the record and its last 50 cycles are measured; delivered Pin = mean v*i at the port):
 
 Pin sweep (rows vout_at_m14, pce_span, pce_peak)
-    Per condition an adaptive amplitude sweep: each next amplitude is chosen from the local
-    dPin/dlnA so that the simulated points are about ``--step`` dB apart in *measured* Pin
-    (short form 2 dB, full form 1 dB), from below -25 dBm to above 0 dBm (one sweep per
-    condition, one pool job).  The 1 dB report grid -25..0 dBm is interpolated
-    between simulated points (ln Vout and PCE linear in Pin [dBm]).  Vout at -14 dBm is
-    interpolated the same way; the PCE >= 20 % span is the widest contiguous run of the
-    piecewise-linear PCE(Pin) above the limit with interpolated edges, clipped to -25..0 dBm;
-    the peak is the maximum simulated PCE within -25..0 dBm.  Speed: from the fourth point of a
-    segment on, the .ic output voltage is extrapolated (quadratic in ln A through the three nearest
-    settled points) and the recorded 200-cycle run is tried first; it is kept only if it meets
-    rectbench's settling criterion, else the secant with 200-cycle probes follows.  A point that did not
-    settle (rectbench's residual-settling criterion) taints every row it decides (decisive_points): the
-    row is not judged PASS.  For the output rows (vout_at_m14, pce_span, pce_peak) the residual drift
-    of an unsettled point is bounded by |dVout/dt| * RL*CL (its settle_err_v): the row is re-evaluated
-    with every unsettled Vout moved by that much down and up (PCE as Vout^2), and a verdict that holds
-    at both ends is kept (the condition says so).  Vx, stress and fwd_sb depend on the slow bias
-    nodes, whose residual drift is not bounded by the output's: unsettled deciding points taint them.
+    Per condition one continuation sweep (one pool job): the first point mid-range (-15 dBm) from the
+    quasi-static guess after a 2000-cycle warm-up transient, then steps down below -25 dBm and up above
+    0 dBm, each from the nearest settled point moved along its tangent (the state's derivative in ln A)
+    with the last point's Jacobian; a step is at most ``--step`` dB of measured Pin (full form 1 dB, short
+    2 dB, CI 3 dB) and at most STEP_DLNA in ln A, and is halved when its point does not settle.  The 1 dB
+    report grid -25..0 dBm is interpolated between simulated points (ln Vout and PCE linear in Pin
+    [dBm]).  Vout at -14 dBm is interpolated the same way; the PCE >= 20 % span is the widest contiguous
+    run of the piecewise-linear PCE(Pin) above the limit with interpolated edges, clipped to -25..0 dBm;
+    the peak is the maximum simulated PCE within -25..0 dBm.  A point that did not settle taints every
+    row it decides (decisive_points): the row is not judged PASS.  For the output rows (vout_at_m14,
+    pce_span, pce_peak) the predicted distance of Vout of an unsettled point (its settle_err_v) bounds its
+    residual: the row is re-evaluated with every unsettled Vout moved by that much down and up (PCE as
+    Vout^2), and a verdict that holds at both ends is kept (the condition says so).  Vx, stress and
+    fwd_sb depend on the bias nodes: unsettled deciding points taint them.
 Vx (row vx_error)
     Compensated transistors = main-chain devices (drain and source both on chain nodes
     vss/a<k>/b<k>/vout, gate elsewhere).  Vx = mean over the measured window of v(d)-v(g) for
@@ -89,13 +88,13 @@ VOUT_PIN = _ROW["vout_at_m14"]["pin_dbm"]
 STRESS_PIN_MAX = _ROW["stress"]["pin_max_dbm"]
 FWD_PIN_MAX = _ROW["fwd_sb"]["pin_range_dbm"][1]
 MC_ROW = _ROW["mc_pce_m10"]
-# bench budgets of the forms (keyword arguments of rectbench.bench_wave): full and short settle every point
-# with the default secant budget; the CI form (make test, on 2 cores) records at 50 points per cycle
-# (PCE within 0.2 %-points and Pin within 0.02 dB of 100 points per cycle, measured at tt 27 C, -19.9 dBm)
-# and gives a point at most 3 probes and 2 recorded runs (all of 200 cycles; 100-cycle probes were tried:
-# their slope is still the start-up transient's and no point settled): a point that does not settle in
-# that budget is reported unsettled and taints the rows it decides (it is not retried).
-CI_BENCH = {"record_ppc": 50, "max_iter": 2, "max_record": 2}
+# bench budgets of the forms (keyword arguments of rectbench.bench_wave, Newton shooting on every node):
+# full and short record at 100 points per cycle (Jacobians at 50), at most 8 shooting runs and 3 Jacobians
+# per point; the CI form (make test, on 2 cores) runs everything at 50 points per cycle (PCE within
+# 0.2 %-points and Pin within 0.02 dB of 100 points per cycle, measured at tt 27 C, -19.9 dBm) with at most
+# 8 runs and 2 Jacobians per point: a point that does not settle in that budget is reported unsettled
+# (with the node and its predicted distance) and taints the rows it decides (it is not retried).
+CI_BENCH = {"record_ppc": 50, "probe_ppc": 25, "max_iter": 8, "max_jac": 1}
 STEP_DB = _SPEC["meta"]["step_db"]
 CI_STEP_DB = STEP_DB["ci"]
 PCE_SPAN_LEVEL = _ROW["pce_span"]["level_pct"]   # [%], "PCE of at least 20%" (the row's limit is the 8 dB width)
@@ -250,7 +249,7 @@ def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
     for d in blk.compensated:
         y = v(d.d) - v(d.g) if d.pmos else v(d.g) - v(d.d)
         vx[d.name] = float(rb._window_mean(t, y, t0, t1))
-        if t[0] <= tp + 1e-15:
+        if t[0] <= tp + 0.01 / blk.freq:   # the record holds the previous window (t[0] is printed to 12 digits)
             vx_drift = max(vx_drift, abs(vx[d.name] - float(rb._window_mean(t, y, tp, t0))))
     # orientation-free: which diffusion is the source changes within an RF cycle (and an extracted netlist
     # names drain and source per finger either way round), so |Vgs| is taken against both diffusions and
@@ -258,81 +257,128 @@ def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
     # for a bulk-to-drain device)
     vds = vgs = fsb = 0.0
     worst = {}
+    chain = {d.name for d in blk.compensated}
+    st_chain = fsb_chain = 0.0
     for d in blk.devices:
         a = float(np.max(np.abs(v(d.d) - v(d.s))))
         b = max(float(np.max(np.abs(v(d.g) - v(d.s)))), float(np.max(np.abs(v(d.g) - v(d.d)))))
         if max(a, b) > max(vds, vgs):
             worst["stress"] = d.name
         vds, vgs = max(vds, a), max(vgs, b)
+        if d.name in chain:
+            st_chain = max(st_chain, a, b)
         if d.pmos:
             f = max(float(np.max(v(d.s) - v(d.b))), float(np.max(v(d.d) - v(d.b))))
             if f > fsb:
                 worst["fwd_sb"] = d.name
             fsb = max(fsb, f)
+            if d.name in chain:
+                fsb_chain = max(fsb_chain, f)
     return {"amp": res.amp, "pin_dbm": res.pin_dbm, "vout": res.vout, "pce": res.pce, "settled": res.settled,
-            "settle_err_v": res.settle_err_v, "runs": res.extra["runs"], "ic_vout": res.extra["ic_vout"], "vx": vx, "vx_drift_per_window": vx_drift, "vds_max": vds, "vgs_max": vgs, "fwd_sb": fsb,
+            "settle_err_v": res.settle_err_v, "runs": res.extra["runs"], "ic_vout": res.extra["ic_vout"],
+            "settle_err_max_v": res.extra.get("settle_err_max_v"), "settle_node": res.extra.get("settle_node"),
+            "jacobians": res.extra.get("jacobians"), "state": wave.get("state"), "vx": vx, "vx_drift_per_window": vx_drift, "vds_max": vds, "vgs_max": vgs, "fwd_sb": fsb,
+            "stress_chain": st_chain, "fwd_sb_chain": fsb_chain,
             "worst": worst}
 
 
 amp_guess = rb.amp_guess
 
 
+def scaled_state(blk: Block, q: dict, ratio: float) -> dict:
+    """A start state for a neighbouring amplitude from one settled point q: every node scaled by the expected
+    output ratio (the chain, the limiter stack hanging from vout), except each compensated gate, moved with
+    its drain (its Vx kept), the reference mirror gate pb, moved with vout (its Vsg kept), and the bias
+    nodes set by a diode above vss (vbn, rs, su, the first gate), kept."""
+    old = q["state"]
+    st = {n: v * ratio for n, v in old.items()}
+    for d in blk.compensated:
+        g, dr = "x1." + d.g, ("vout" if d.d == "vout" else "x1." + d.d)
+        if g in st and dr in st:
+            st[g] = old[g] + (st[dr] - old[dr])
+    if "x1.pb" in st:
+        st["x1.pb"] = old["x1.pb"] + (st["vout"] - old["vout"])
+    for n in ("x1.vbn", "x1.rs", "x1.su", "x1.g1"):
+        if n in st:
+            st[n] = old[n]
+    return st
+
+
+# the first point of a sweep starts from the quasi-static guess (rectbench.dc_ic), far from its fixed point:
+# it gets this bench budget on top of the form's
+FIRST_POINT_KW = {"max_iter": 22, "max_jac": 4, "warmup": 2000}
+# a continuation point gets at most this many shooting runs and Jacobians: a step that does not settle with
+# them is halved (cheaper than fresh Jacobians far from the fixed point)
+STEP_KW = {"max_iter": 6, "max_jac": 1, "warmup": 200}
+MAX_POINTS = 45      # per sweep (both directions)
+STEP_DLNA = 0.08     # largest continuation step in ln A: the chord Jacobian of the last point stays good
+
+
 def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: Path, bench_kw=None):
-    """Adaptive amplitude sweep: points ~step_db apart in measured Pin from <= p_start to >= p_stop.
-    bench_kw: bench budget (CI_BENCH) passed to rectbench.bench_wave."""
+    """Adaptive amplitude sweep: points ~step_db apart in measured Pin covering p_start..p_stop.
+    bench_kw: bench budget (CI_BENCH) passed to rectbench.bench_wave.
+    Continuation: the first point sits mid-range (-15 dBm for -25..0), where the shooting converges from
+    the quasi-static guess; the sweep then steps down below p_start and up above p_stop.  Every later point
+    starts from the nearest settled point's state moved along its tangent (the state's derivative in ln A,
+    rectbench.bench_wave want_tangent) and from the last shooting Jacobian.  A step that does not settle is
+    halved and taken again from the settled point (at most twice); the step grows back after a point that
+    settles.  Points that never settled stay in the list, flagged (they taint the rows they decide)."""
     bench_kw = bench_kw or {}
     nodes = blk.nodes
     pts = []
-    a = amp_guess(blk.stages, p_start, blk.rl)
-    guess = None
     k = 0
+    jac = None
 
-    def run(a, guess):
-        nonlocal k
-        trust = False
-        if len(pts) >= 3:
-            # quadratic in (ln A, ln ic_vout) through the three nearest settled points: the .ic value that
-            # settled them (not their mean Vout: the proportional chain .ic shifts the output a little)
-            near = sorted([q for q in pts if q["settled"]], key=lambda q: abs(math.log(q["amp"] / a)))[:3]
-            if len(near) == 3 and len({q["amp"] for q in near}) == 3:
-                c = np.polyfit([math.log(q["amp"]) for q in near], [math.log(max(q["ic_vout"], 1e-4)) for q in near], 2)
-                guess = float(math.exp(np.polyval(c, math.log(a))))
-                trust = True
-        r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", guess, nodes, trust_guess=trust, **bench_kw)
+    def run(a, base=None, extra_kw=None):
+        nonlocal k, jac
+        kw = dict(bench_kw)
+        kw.update(extra_kw or {})
+        state = None
+        if base is not None:
+            dl = math.log(a / base["amp"])
+            tan = base.get("tangent")
+            state = ({n: v + dl * tan[n] for n, v in base["state"].items()} if tan
+                     else scaled_state(blk, base, math.exp(1.5 * dl)))
+        r, w = settle(blk, cond, a, rundir / f"pt{k:02d}", None, nodes, state=state, jac=jac, want_tangent=True, **kw)
+        if r.settled:
+            jac = w.get("jac")
         k += 1
         m = point_metrics(blk, r, w)
+        m["tangent"] = w.get("tangent")
         pts.append(m)
+        print(f"[sweep {cond.tag}] point {k}: A {a:.4f} V, Pin {m['pin_dbm']:.2f} dBm, Vout {m['vout']:.4f} V, "
+              f"PCE {100 * m['pce']:.1f} %, {'settled' if m['settled'] else 'NOT settled'} (largest predicted "
+              f"distance {1e3 * m['settle_err_max_v']:.2f} mV at {m['settle_node']}), {m['runs']} runs",
+              file=sys.stderr, flush=True)
         return m
 
-    def slope_at(p_from):   # dPin/dlnA, dlnV/dlnA from the two nearest points
-        if len(pts) < 2:
-            return 9.5, 1.0
-        s = sorted(pts, key=lambda q: abs(q["pin_dbm"] - p_from))[:2]
-        dl = math.log(s[0]["amp"] / s[1]["amp"])
-        if dl == 0:
-            return 9.5, 1.0
-        sp = (s[0]["pin_dbm"] - s[1]["pin_dbm"]) / dl
-        sv = math.log(max(s[0]["vout"], 1e-4) / max(s[1]["vout"], 1e-4)) / dl
-        return min(max(sp, 3.0), 25.0), min(max(sv, 0.2), 6.0)
-
-    m = run(a, guess)
-    # make sure the first point lies at or below p_start
-    for _ in range(6):
-        if m["pin_dbm"] <= p_start + 0.05:
+    # mid-range, below the shunt limiter's clamp (-15 dBm for -25..0: A = 0.55 V for the tag)
+    first = run(amp_guess(blk.stages, p_start + 0.4 * (p_stop - p_start), blk.rl, drop=0.15), extra_kw=FIRST_POINT_KW)
+    for f in (1.12, 0.9):
+        if first["settled"]:
             break
-        sp, sv = slope_at(p_start)
-        dl = max((p_start - 0.3 - m["pin_dbm"]) / sp, -0.5)
-        a2 = a * math.exp(dl)
-        m = run(a2, max(0.03, m["vout"] * math.exp(sv * dl)))
-        a = a2
-    lowest = min(pts, key=lambda q: q["pin_dbm"])
-    a, cur = lowest["amp"], lowest
-    while cur["pin_dbm"] < p_stop - 0.05 and k < 60:
-        sp, sv = slope_at(cur["pin_dbm"])
-        target = min(cur["pin_dbm"] + step_db, max(p_stop + 0.3, cur["pin_dbm"] + 0.3))
-        dl = min(max((target - cur["pin_dbm"]) / sp, 0.01), 0.4)
-        a = cur["amp"] * math.exp(dl)
-        cur = run(a, max(0.03, cur["vout"] * math.exp(sv * dl)))
+        # another amplitude from the quasi-static guess
+        first = run(first["amp"] * f, extra_kw=FIRST_POINT_KW)
+    for direction, goal in ((-1, p_start), (+1, p_stop)):
+        cur = first
+        sp = 9.5                       # dPin/dlnA [dB], updated from the points
+        step = min(step_db, 1.5)       # first steps short: the slope is a guess
+        tries = 0
+        while (cur["pin_dbm"] - goal) * direction < -0.05 and k < MAX_POINTS:
+            target = cur["pin_dbm"] + direction * step
+            target = max(target, goal - 0.3) if direction < 0 else min(target, max(goal + 0.3, cur["pin_dbm"] + 0.3))
+            dl = min(max((target - cur["pin_dbm"]) / sp, -STEP_DLNA), STEP_DLNA)
+            m = run(cur["amp"] * math.exp(dl), cur, STEP_KW)
+            if m["settled"]:
+                if m["amp"] != cur["amp"]:
+                    sp = min(max((m["pin_dbm"] - cur["pin_dbm"]) / math.log(m["amp"] / cur["amp"]), 3.0), 25.0)
+                cur, tries = m, 0
+                step = min(step * 1.5, step_db)
+            elif tries < 2:
+                tries += 1
+                step = min(step, abs(dl) * sp) / 2     # again from the settled point, half the step
+            else:
+                cur, tries = m, 0          # give up on settling here: go on from the unsettled point
     return pts
 
 
@@ -478,6 +524,9 @@ def evaluate(points: list, vx_opt: float | None, rowmap: dict, condname: str, wa
                               max(q["vx"][n] for q in pts if VX_LO <= q["pin_dbm"] <= VX_HI))
                           for n in pts[0]["vx"]} if any(VX_LO <= p <= VX_HI for p in ps) else {}),
             "vx_drift_max": max(q.get("vx_drift_per_window", 0.0) for q in pts),
+            "settle_worst": max(((q.get("settle_err_max_v") or 0.0, q.get("settle_node") or "-") for q in pts
+                                 if q["settled"]), default=(float("nan"), "-")),
+            "unsettled_n": sum(not q["settled"] for q in pts),
             "worst": {k: max(pts, key=lambda q: q.get(k2, 0))["worst"].get(k) for k, k2 in
                       (("stress", "vds_max"), ("fwd_sb", "fwd_sb"))}}
     return verdicts, info
@@ -530,11 +579,11 @@ def cached(blk: Block, key: str, fn):
     return r
 
 
-# MC budget of the CI form: one recorded run per seed at the nominal -10 dBm amplitude, from the nominal's
-# output, no correction bench (PCE at the Pin the run measured, range reported): -10 dBm sits in the
-# limiter's clamp, where the slow bias nodes do not settle within a CI budget anyway; such seeds are
-# counted as unsettled and the row is not judged PASS.  40 seeds x 1 record: ~5 min on 2 CI cores.
-CI_MC_BENCH = {"record_ppc": 50, "max_iter": 0, "max_record": 1, "correct": False}
+# MC budget of the CI form: every seed starts from the settled nominal state and shooting Jacobian at the
+# nominal -10 dBm amplitude (analysis.mc.nominal_state) and gets at most 8 shooting runs and one fresh
+# Jacobian, no correction bench (PCE at the Pin the run measured, range reported); a seed that does not
+# settle is counted as unsettled and the row is not judged PASS.
+CI_MC_BENCH = {"record_ppc": 50, "probe_ppc": 25, "max_iter": 6, "max_jac": 0, "correct": False}
 
 
 @dataclass(frozen=True)
@@ -555,8 +604,34 @@ def bench_tag(bench_kw) -> str:
     return "".join(f"_{k}{v}" for k, v in sorted((bench_kw or {}).items()))
 
 
+def cond_label(corner, temp) -> str:
+    return f"{corner.replace('mos_', '')} {temp:g}C"
+
+
+def resweep(blk: Block, cond: rb.Cond, points: list, p_lo, p_hi, rundir: Path, bench_kw=None):
+    """The block at the amplitudes of another sweep of the same topology (``points``: its settled points
+    covering p_lo..p_hi and one beyond each end), each point from that sweep's settled state, the shooting
+    Jacobian carried from point to point."""
+    bench_kw = dict(bench_kw or {})
+    use = sorted([q for q in points if q.get("settled") and q.get("state")], key=lambda q: q["pin_dbm"])
+    inside = [i for i, q in enumerate(use) if p_lo <= q["pin_dbm"] <= p_hi]
+    if inside:
+        use = use[max(0, inside[0] - 1):inside[-1] + 2]
+    out, jac = [], None
+    for k, q in enumerate(use):
+        r, w = settle(blk, cond, q["amp"], rundir / f"pt{k:02d}", None, blk.nodes, state=q["state"], jac=jac,
+                      **bench_kw)
+        if r.settled:
+            jac = w.get("jac")
+        m = point_metrics(blk, r, w)
+        out.append(m)
+        print(f"[resweep {cond.tag}] point {k + 1}/{len(use)}: A {q['amp']:.4f} V, Pin {m['pin_dbm']:.2f} dBm, "
+              f"PCE {100 * m['pce']:.1f} %, {'settled' if m['settled'] else 'NOT settled'}", file=sys.stderr, flush=True)
+    return out
+
+
 def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PIN_LO, PIN_HI), bench_kw=None,
-             mc_bench_kw=None):
+             mc_bench_kw=None, start_points=None):
     """Sweeps (one pool job per condition), hand-calc Vx optimum, then the MC.  Returns
     (verdicts, infos, raw points, mc, runtime).  bench_kw: bench budget of every point (CI_BENCH in the
     CI form, None = default); mc_bench_kw: the MC's (default: bench_kw)."""
@@ -576,10 +651,17 @@ def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PI
         # one sweep per condition, low to high: every point after the third starts from a guess
         # extrapolated from its settled neighbours (a high segment started on its own would first
         # have to find its Pin from an amplitude guess, which the shunt limiter makes poor)
-        jobs.append((f"sweep {cond.tag} {lo:g}..{hi:g}",
-                     (lambda c=cond, d=d: cached(blk, f"sweep_{c.tag}_{step_db:g}_{lo:g}_{hi:g}{bt}",
-                                                 lambda: sweep_segment(blk, c, lo, hi, step_db, d / "sweep",
-                                                                       bench_kw)))))
+        if start_points and cond_label(corner, temp) in start_points:
+            # another circuit of the same topology (a planted fault): its points at the given sweep's
+            # amplitudes, each from that sweep's settled state (resweep)
+            sp = start_points[cond_label(corner, temp)]
+            jobs.append((f"resweep {cond.tag} {lo:g}..{hi:g}",
+                         (lambda c=cond, d=d, sp=sp: resweep(blk, c, sp, lo, hi, d / "resweep", bench_kw))))
+        else:
+            jobs.append((f"sweep {cond.tag} {lo:g}..{hi:g}",
+                         (lambda c=cond, d=d: cached(blk, f"sweep_{c.tag}_{step_db:g}_{lo:g}_{hi:g}{bt}",
+                                                     lambda: sweep_segment(blk, c, lo, hi, step_db, d / "sweep",
+                                                                           bench_kw)))))
         keys.append(("sweep", (corner, temp)))
     res = runner.pool(jobs, "checktag")
     by = {}
@@ -694,14 +776,17 @@ def report_md(blk, args, verdicts, infos, mc, dt, rowmap, want, form):
                                          for n in names) + " |")
     L += ["", "| condition | simulated points | largest simulated Pin step [dB] | Vx_opt [V] | "
           "measured Vx range -20..-5 dBm [V] | max Vx change between the last two 50-cycle windows [mV] | "
+          "unsettled points | largest predicted distance of a settled point [mV] (node) | "
           "worst stress device | worst fwd S-B device |",
-          "|---|---|---|---|---|---|---|---|"]
+          "|---|---|---|---|---|---|---|---|---|---|"]
     for n in names:
         i = infos[n]
         rng = i["vx_range"]
         vr = (f"{min(a for a, _ in rng.values()):.3f}..{max(b for _, b in rng.values()):.3f}" if rng else "-")
         vo = f"{i['vx_opt']:.3f}" if i["vx_opt"] is not None else "-"
+        sw = i.get("settle_worst", (float("nan"), "-"))
         L.append(f"| {n} | {i['npts']} | {i['step_sim_max']:.2f} | {vo} | {vr} | {1e3 * i['vx_drift_max']:.2f} | "
+                 f"{i.get('unsettled_n', '-')} | {1e3 * sw[0]:.2f} ({sw[1]}) | "
                  f"{i['worst'].get('stress')} | "
                  f"{i['worst'].get('fwd_sb')} |")
     if mc:

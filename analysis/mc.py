@@ -66,7 +66,29 @@ def nominal_amp(blk, outdir: Path, points=None):
     return amp, vout, float(slope)
 
 
-def mc_job(blk, seed, amp, vout, slope, outdir: Path, bench_kw=None):
+def nominal_state(blk, amp, outdir: Path, points=None, bench_kw=None):
+    """The settled nominal (no mismatch) state and shooting Jacobian at the MC amplitude: every seed starts
+    there (a mismatch draw moves the state by a few per cent: the shooting converges in a few runs).
+    From the nearest settled sweep point moved along its tangent, else from the quasi-static guess."""
+    from . import checktag as ct
+    state = None
+    near = sorted([q for q in (points or []) if q.get("settled") and q.get("state")],
+                  key=lambda q: abs(math.log(q["amp"] / amp)))
+    if near:
+        q = near[0]
+        dl = math.log(amp / q["amp"])
+        state = ({n: v + dl * q["tangent"][n] for n, v in q["state"].items()} if q.get("tangent")
+                 else dict(q["state"]))
+    kw = dict(bench_kw or {})
+    kw.pop("correct", None)
+    kw.update(ct.FIRST_POINT_KW if state is None else {})
+    kw["max_jac"] = max(kw.get("max_jac", 1), 1)
+    r, w = ct.settle(blk, rb.Cond(mos=ROW["corner"], temp=ROW["temp_c"]), amp, outdir / "nominal_at_amp", None,
+                     blk.nodes, state=state, **kw)
+    return w["state"], w["jac"], r.settled
+
+
+def mc_job(blk, seed, amp, vout, slope, outdir: Path, bench_kw=None, start=None):
     """One seed.  bench_kw: bench budget; its key "correct" (default True) = run the correction bench when
     Pin misses -10 dBm by more than TOL_DB (False: the PCE of the first bench at the Pin it measured)."""
     bench_kw = dict(bench_kw or {})
@@ -74,13 +96,14 @@ def mc_job(blk, seed, amp, vout, slope, outdir: Path, bench_kw=None):
     def job():
         from . import checktag as ct
         cond = rb.Cond(seed=seed, **MC_COND)
-        r1, _ = ct.settle(blk, cond, amp, outdir / f"s{seed:03d}" / "a", vout, blk.nodes, trust_guess=True,
-                          **bench_kw)
+        st, jac = start if start else (None, None)
+        r1, w1 = ct.settle(blk, cond, amp, outdir / f"s{seed:03d}" / "a", vout, blk.nodes, state=st, jac=jac,
+                           **bench_kw)
         pts = [r1]
         if correct and abs(r1.pin_dbm - PIN) > TOL_DB:
             a2 = amp * math.exp((PIN - r1.pin_dbm) / slope)
             r2, _ = ct.settle(blk, cond, a2, outdir / f"s{seed:03d}" / "b", r1.vout * (a2 / amp) ** 1.5,
-                              blk.nodes, **bench_kw)
+                              blk.nodes, state=w1["state"], jac=w1["jac"], **bench_kw)
             pts.append(r2)
         if len(pts) == 2 and pts[0].pin_dbm != pts[1].pin_dbm:
             p = sorted(pts, key=lambda r: r.pin_dbm)
@@ -96,8 +119,9 @@ def mc_job(blk, seed, amp, vout, slope, outdir: Path, bench_kw=None):
 def run_mc(blk, n, outdir: Path, nominal_points=None, bench_kw=None):
     outdir = Path(outdir)
     amp, vout, slope = nominal_amp(blk, outdir / "nominal", nominal_points)
+    st, jac, nom_ok = nominal_state(blk, amp, outdir, nominal_points, bench_kw)
     seeds = range(SEED_FIRST, SEED_FIRST + n)
-    jobs = [(f"mc seed {s}", mc_job(blk, s, amp, vout, slope, outdir, bench_kw)) for s in seeds]
+    jobs = [(f"mc seed {s}", mc_job(blk, s, amp, vout, slope, outdir, bench_kw, (st, jac))) for s in seeds]
     res = runner.pool(jobs, "mc")
     lim = {r["id"]: r for r in specmod.rows("tag")}["mc_pce_m10"]["limit"]
     p = np.array([r["pce"] for r in res])
@@ -105,7 +129,7 @@ def run_mc(blk, n, outdir: Path, nominal_points=None, bench_kw=None):
     return {"n": n, "seeds": [seeds[0], seeds[-1]] if n else [], "amp": amp, "runs": res, "mean": float(p.mean()), "sigma": float(p.std(ddof=1)) if n > 1 else 0.0,
             "min": float(p.min()), "max": float(p.max()), "limit": lim,
             "yield": float(100 * np.mean(p >= lim)), "unsettled": sum(not r["settled"] for r in res),
-            "pin_min": min(pins), "pin_max": max(pins)}
+            "pin_min": min(pins), "pin_max": max(pins), "nominal_settled": nom_ok}
 
 
 def main(argv=None):

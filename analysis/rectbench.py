@@ -89,8 +89,8 @@ def render(netlist: Path, subckt: str, cond: Cond, amp: float, freq: float, rl: 
         variant=subckt, mos=cond.mos, cap=cond.cap, res=cond.res, temp=cond.temp,
         amp=f"{amp:.6g}", freq=f"{freq:.6g}", netlist=str(netlist), options=opts, subckt=subckt,
         rl=f"{rl:.6g}", cl=f"{cl:.6g}",
-        ic=" ".join(f"v({k})={v:.6g}" for k, v in ic.items()),
-        tstep=f"{per / pts_per_cycle:.4g}", tstop=f"{ncyc * per:.6g}", tsave=f"{(ncyc - nsave) * per:.6g}",
+        ic=" ".join(f"v({k})={v:.9g}" for k, v in ic.items()),
+        tstep=f"{per / pts_per_cycle:.4g}", tstop=f"{ncyc * per:.12g}", tsave=f"{(ncyc - nsave) * per:.12g}",
         tmax=f"{per / pts_per_cycle:.4g}", ncyc=ncyc, out=out, extra=extra_vecs,
     )
 
@@ -146,125 +146,238 @@ def amp_guess(stages: int, pin_dbm: float, rl: float, pce: float = 0.5, drop: fl
     return math.sqrt(pce * 1e-3 * 10 ** (pin_dbm / 10) * rl) / (2 * stages) + drop
 
 
+def state_nodes(ic: dict) -> list:
+    """The shooting state: every DUT node of an .ic dict (vout, x1.<node>) in a fixed order."""
+    return sorted(ic, key=lambda k: (k != "vout", k))
+
+
+def run_state(netlist, subckt, cond, amp, freq, rl, cl, x: dict, rundir, ncyc, nmeas, ppc):
+    """One transient of ``ncyc`` RF cycles from the full node state ``x`` (every DUT node and vout at
+    phase 0 of the RF source).  Saves the last 2*nmeas cycles of rf, i(vin), vout and every state node.
+    Returns window means (pin, vout, slope as run_once) plus ``end``: every state node at t = ncyc*T."""
+    names = state_nodes(x)
+    per = 1.0 / freq
+    nsave = min(max(nmeas * 2, 2), ncyc)
+    extra = " ".join(f"v({n})" for n in names if n != "vout")
+    for attempt in range(len(OPTION_SETS)):
+        deck = render(netlist, subckt, cond, amp, freq, rl, cl, x, ncyc, nsave, "wave.txt", extra,
+                      pts_per_cycle=ppc, attempt=attempt)
+        try:
+            runner.run_deck(deck, rundir, "bench")
+            break
+        except runner.SpiceError:
+            if attempt == len(OPTION_SETS) - 1:
+                raise
+    t, ys, _ = runner.read_wrdata(Path(rundir) / "wave.txt")
+    v, i, vo = ys[0], ys[1], ys[2]
+    t1 = ncyc * per
+    t0 = t1 - nmeas * per
+    half = nmeas // 2 * per
+    wave_nodes = [n for n in names if n != "vout"]
+    end = {"vout": float(vo[-1])}
+    end.update({n: float(y[-1]) for n, y in zip(wave_nodes, ys[3:])})
+    return dict(pin=_window_mean(t, -v * i, t0, t1), vout=_window_mean(t, vo, t0, t1),
+                slope=((_window_mean(t, vo, t1 - half, t1) - _window_mean(t, vo, t0, t0 + half)) / half
+                       if half > 0 else 0.0),
+                t=t, ys=ys, names=wave_nodes, end=end)
+
+
+SHOOT_CYC = 100      # cycles of one shooting run (the map whose fixed point is the periodic steady state)
+SHOOT_H = 0.004       # finite-difference step of the Jacobian columns [V] (the map is reproducible to ~1 uV)
+JAC_AGE_DLNA = 0.1   # a settled verdict needs a Jacobian from within 10 % of the amplitude
+SHOOT_MAX_STEP = 1.0  # largest change of any node in one Newton step [V]
+
+
+def jacobian(netlist, subckt, cond, amp, freq, rl, cl, x: dict, rundir, ncyc, ppc):
+    """Finite-difference Jacobian dPhi/dx of the ncyc-cycle map at x: the map of ncyc/2 cycles is
+    differentiated (one base run and one run per state node, side by side in the job pool, at ``ppc``
+    points per cycle) and squared (Phi_n = Phi_n/2 o Phi_n/2; near the fixed point both factors are the
+    same).  Returns {"names", "J"}."""
+    names = state_nodes(x)
+    half = max(1, ncyc // 2)
+
+    def col(k):
+        def job():
+            xp = dict(x)
+            if k is not None:
+                xp[names[k]] = x[names[k]] + SHOOT_H
+            r = run_state(netlist, subckt, cond, amp, freq, rl, cl, xp, Path(rundir) / f"j{'b' if k is None else k}",
+                          half, 1, ppc)
+            return np.array([r["end"][n] for n in names])
+        return job
+    res = runner.pool([(f"jac {k}", col(k)) for k in [None] + list(range(len(names)))], "jacobian", quiet=True)
+    base = res[0]
+    J = np.array([(res[k + 1] - base) / SHOOT_H for k in range(len(names))]).T
+    if 2 * half == ncyc:
+        J = J @ J
+    return {"names": names, "J": J, "amp": amp}
+
+
+def restart_error(args, names, x, phi, rundir, ncyc, ppc):
+    """The step that a restart from .ic puts on the state: Phi(Phi(x)) - Phi_2(x), Phi_2 one run of twice the
+    cycles.  Measured here (kit 0.3.0): about +77 uV on vbn, +31 uV on rs, +40..60 uV on gates at
+    A = 0.4 V, the same at reltol 1e-4..1e-6 and 50..200 points per cycle, so not the integrator's error
+    but state that a node voltage does not carry.  Small, but the slowest mode (~2e4 cycles) integrates
+    it: uncorrected, the fixed point of the 100-cycle map sat ~20 mV above the continuous run's state.
+    Along the slow directions (dPhi/dx ~ 1) the difference is the step itself; the fast directions forget
+    it.  Returned as a vector over ``names``, subtracted from Phi in F."""
+    jobs = [("2x", lambda: run_state(*args, dict(zip(names, phi)), Path(rundir) / "again", ncyc, 1, ppc)["end"]),
+            ("long", lambda: run_state(*args, dict(zip(names, x)), Path(rundir) / "long", 2 * ncyc, 1, ppc)["end"])]
+    twice, long = runner.pool(jobs, "restart", quiet=True)
+    return np.array([twice[n] - long[n] for n in names])
+
+
 def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq: float, rl: float,
-               cl: float, rundir: Path, vout_guess: float | None = None, nodes=(), ncyc: int = 200,
-               nmeas: int = 50, settle_tol: float = 0.005, probe_cyc: int = 200, max_iter: int = 8,
-               trust_guess: bool = False, probe_ppc: int = 50, max_record: int = 4, record_ppc: int = 100,
-               jump_tol: float = 0.02):
-    """Settle Vout by a bracketed secant on its slope, then the recorded 200-cycle bench.
+               cl: float, rundir: Path, vout_guess: float | None = None, nodes=(), ncyc: int = SHOOT_CYC,
+               nmeas: int = 50, settle_tol: float = 0.005, settle_atol: float = 0.001, max_iter: int = 14,
+               probe_ppc: int = 50, record_ppc: int = 100, state: dict | None = None, jac: dict | None = None,
+               max_jac: int = 3, want_tangent: bool = False, warmup: int = 0, **_unused):
+    """Periodic steady state of every node by Newton shooting, then the measured record.
 
-    Probes (``probe_cyc`` cycles at ``probe_ppc`` points per cycle, about a fifth of the cost of a
-    recorded run) search the .ic output voltage whose output slope is zero; the recorded run
-    (``ncyc`` cycles, 100 points per cycle) starts from that root and is accepted only if it meets the
-    settling criterion |dVout/dt| * RL*CL <= settle_tol * Vout itself; otherwise its slope joins the
-    secant and another recorded run follows (at most ``max_record``).  Once the slope has taken both
-    signs the root is bracketed and a secant step outside the bracket is replaced by bisection.
-    ``nodes``: DUT nodes whose waveforms are saved in the recorded runs.
-    ``trust_guess``: the guess comes from a smooth extrapolation of settled neighbours, so the recorded
-    run is tried first.
-    Returns (Result, wave) with wave = {"t", "rf", "vout", node...} of the recorded run."""
+    The state x is every DUT node and vout at phase 0 of the RF source; Phi(x) is the state after ``ncyc``
+    RF cycles (run_state at ``record_ppc`` points per cycle).  Newton on F(x) = Phi(x) - x with the
+    Jacobian dPhi/dx by finite differences (jacobian(), at ``probe_ppc``; ``jac`` from a neighbouring
+    point is reused: a chord iteration; a Broyden update was tried and diverged on large steps); a fresh
+    Jacobian (at most ``max_jac`` per point) when a step does not shrink the predicted distance to half.  After each run the predicted
+    distance of every node to the fixed point is d = -(J - I)^-1 F: the point is settled when
+    |d_node| <= settle_atol + settle_tol * Vout for every node (output, chain, gates, reference, limiter),
+    the linearised form of "started from above and from below, the runs converge": it covers each slow
+    node, whatever its time constant (the slowest here is ~2e4 RF cycles, far beyond RL*CL).
+    The last run is the record: Vout, Pin (mean v*i at the port) over its last ``nmeas`` cycles.
+    ``state``: start state (dict node -> V); else the chain proportional to ``vout_guess`` and the bias
+    nodes quasi-static (dc_ic).  Returns (Result, wave) with wave = {"t", "rf", "vout", node...} of the
+    record plus "state" (the best estimate x + d) and "jac" (to pass to the next point)."""
     rundir = Path(rundir)
-    nodes = list(nodes)
-    args = (netlist, subckt, stages, cond, amp, freq, rl, cl)
-    if vout_guess is None:
-        # the ideal-pump guess, capped at 2.5 V: an .ic far above a shunt limiter's clamp dumps the
-        # output within a few cycles into the dead (uncompensated) state, which then costs the
-        # secant many runs; from below, the output only rises
-        vout_guess = min(max(0.05, 2 * stages * (amp - 0.2)), 2.5)
-    tau = rl * cl
-    err = lambda r: abs(r["slope"]) * tau  # noqa: E731
-    ok = lambda r: err(r) <= settle_tol * max(r["vout"], 0.05)  # noqa: E731
+    if state is None:
+        if vout_guess is None:
+            vout_guess = min(max(0.05, 2 * stages * (amp - 0.2)), 2.5)
+        state = dc_ic(netlist, subckt, stages, cond, vout_guess, rundir)
+    names = state_nodes(state)
+    if jac is not None and jac["names"] != names:
+        jac = None
+    # no node of a Dickson chain leaves [-A, 2 N A + A]: a start or a Newton step outside is clipped there
+    lo_v, hi_v = -amp, (2 * stages + 1) * amp
+    x = np.clip(np.array([state[n] for n in names]), lo_v, hi_v)
+    args = (netlist, subckt, cond, amp, freq, rl, cl)
     hist = []
-    final = None
-    nrec = 0
-    def record(x):
-        nonlocal final, nrec
-        r = run_once(*args, x, rundir / ("b" if nrec == 0 and trust_guess else f"b{nrec}"), ncyc, nmeas,
-                     pts_per_cycle=record_ppc, nodes=nodes)
-        nrec += 1
-        final = (x, r)
-        hist.append((x, r["slope"], r["vout"]))
-        return r
+    njac = 0
+    dist_prev = None
+    r = None
+    ok = False
+    eps = None
+    runs = 0
 
-    def probe(x):
-        r = run_once(*args, x, rundir / f"p{len(hist)}", probe_cyc, min(nmeas, probe_cyc // 2), pts_per_cycle=probe_ppc,
-                     nodes=nodes)
-        hist.append((x, r["slope"], r["vout"]))
-        return r
+    def shoot(x, tag):
+        """One shooting run from x: (record, Phi(x) - eps - x)."""
+        nonlocal eps, runs
+        r = run_state(*args, dict(zip(names, x)), rundir / tag, ncyc, nmeas, record_ppc)
+        runs += 1
+        phi = np.array([r["end"][n] for n in names])
+        if eps is None:
+            eps = restart_error(args, names, x, phi, rundir / "eps", ncyc, record_ppc)
+            runs += 2
+        return r, phi - eps - x
 
-    def bracketed(xn, seq):
-        pos = [x for x, f in seq if f > 0]
-        neg = [x for x, f in seq if f < 0]
-        if pos and neg:
-            bl, bh = max(pos), min(neg)
-            if bl < bh and not (bl < xn < bh):
-                xn = 0.5 * (bl + bh)
-        return xn
+    def newton(F):
+        return np.linalg.solve(jac["J"] - np.eye(len(names)), -F)
 
-    def secant(seq):
-        (xa, sa), (xb, sb) = seq[-2], seq[-1]
-        xn = xb if sb == sa or xa == xb else xb - sb * (xb - xa) / (sb - sa)
-        lo, hi = 0.5 * min(xa, xb), 2.0 * max(xa, xb) + 0.05
-        return bracketed(min(max(xn, max(lo, 1e-3)), hi), seq)
+    def fresh(x, tag):
+        nonlocal jac, njac
+        jac = jacobian(*args, dict(zip(names, x)), rundir / tag, ncyc, probe_ppc)
+        njac += 1
 
-    def finish():
-        xn, rf = final
-        pin, vout = rf["pin"], rf["vout"]
-        pce = vout ** 2 / rl / pin if pin > 0 else 0.0
-        res = Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=rf["slope"], settle_err_v=err(rf),
-                     settled=ok(rf) and not jumped(xn, rf), extra={"ic_vout": xn, "history": hist, "runs": len(hist),
-                                            "records": nrec})
-        ys = rf["ys"]
-        wave = {"t": rf["t"], "rf": ys[0], "vout": ys[2]}
-        wave.update(zip(nodes, ys[3:]))
-        return res, wave
-
-    def jumped(x, r):
-        """The output left its .ic within the run (fast dynamics: a shunt limiter's clamp, or a collapse
-        from above the clamp into the dead state): the .ic was not a point of the slow manifold."""
-        return abs(r["vout"] - x) > jump_tol * max(x, 0.05)
-
-    def fval(x, r):
-        """Secant function of a run: the late-window output slope, or, when the output jumped within
-        the run, the jump over the run's time (same sign convention: positive = the .ic is too low)."""
-        if jumped(x, r):
-            return (r["vout"] - x) / (r["t"][-1] - nmeas / freq / 2)
-        return r["slope"]
-
-    def step(x, r, seq):
-        """Next .ic output voltage after run r from x.  A collapse (the output fell to less than half)
-        means the start sat above a shunt limiter's clamp: 15 % lower (unless a bracket exists).  Else
-        the bracketed secant (bisection inside a bracket) on fval of all runs, or a first step."""
-        fs = [(a, b) for a, b in seq]
-        if len(fs) >= 2 and fs[-1][0] != fs[-2][0]:
-            return secant(fs)
-        if r["vout"] < 0.5 * x:
-            return 0.85 * x
-        if jumped(x, r):
-            return r["vout"]
-        return max(1e-3, x + math.copysign(max((0.02 if trust_guess else 0.1) * x, 0.02), r["slope"]))
-
-    seq = []      # (x, fval) of every run
-    x = vout_guess
-    r = record(x) if trust_guess else probe(x)
-    seq.append((x, fval(x, r)))
-    if not (trust_guess and ok(r) and not jumped(x, r)):
-        # probe phase: the root to the tolerance
-        for _ in range(max_iter):
-            x = step(x, r, seq)
-            r = probe(x)
-            seq.append((x, fval(x, r)))
-            if ok(r) and not jumped(x, r):
+    if warmup:
+        # a plain transient first: the fast and medium modes (limiter stack, mirror, chain distribution)
+        # relax, the Newton steps then act on the slow ones only
+        w0 = run_state(*args, dict(zip(names, x)), rundir / "warmup", warmup, 1, probe_ppc)
+        x = np.clip(np.array([w0["end"][n] for n in names]), lo_v, hi_v)
+    r, F = shoot(x, "s0")
+    if jac is None:
+        fresh(x, "jac0")
+    d = newton(F)
+    jac_at_x = njac > 0
+    ok = False
+    tol = settle_atol + settle_tol * max(abs(r["vout"]), 0.05)
+    while True:
+        dist = float(np.max(np.abs(d)))
+        tol = settle_atol + settle_tol * max(abs(r["vout"]), 0.05)
+        hist.append((runs, float(x[names.index("vout")]), dist, names[int(np.argmax(np.abs(d)))]))
+        if dist <= tol:
+            if abs(math.log(amp / jac.get("amp", amp))) > JAC_AGE_DLNA:
+                # the predicted distance is only as good as the Jacobian: one of this amplitude decides
+                fresh(x, f"jac{runs}")
+                jac_at_x = True
+                d = newton(F)
+                continue
+            ok = True
+            break
+        if runs >= max_iter:
+            break
+        # damped Newton step: the full step (at most SHOOT_MAX_STEP on any node); accepted when the
+        # predicted distance at the new state has shrunk, else the Jacobian is renewed at x (once) and
+        # the step shortened by 3 until it does
+        lam = min(1.0, SHOOT_MAX_STEP / dist)
+        accepted = False
+        while runs < max_iter:
+            xt = np.clip(x + lam * d, lo_v, hi_v)
+            try:
+                rt, Ft = shoot(xt, f"s{runs}")
+            except runner.SpiceError:
+                rt = None
+            if rt is not None:
+                dt = newton(Ft)
+                if float(np.max(np.abs(dt))) < (1.0 - 0.3 * lam) * dist:
+                    accepted = True
+                    break
+            if not jac_at_x and njac < max_jac:
+                fresh(x, f"jac{runs}")
+                jac_at_x = True
+                d = newton(F)
+                dist = float(np.max(np.abs(d)))
+                lam = min(1.0, SHOOT_MAX_STEP / dist)
+                continue
+            lam /= 3.0
+            if lam < 0.01:
                 break
-        # recorded runs from the root estimate
-        x = step(x, r, seq)
-        while nrec < max_record:
-            r = record(x)
-            seq.append((x, fval(x, r)))
-            if ok(r) and not jumped(x, r):
-                break
-            x = step(x, r, seq)
-    return finish()
+        if not accepted:
+            break
+        x, r, F, d = xt, rt, Ft, dt
+        jac_at_x = False
+        if lam < 1.0 and njac < max_jac and float(np.max(np.abs(d))) > 0.5 * dist:
+            # a damped step that converged slowly: the Jacobian of the new state
+            fresh(x, f"jac{runs}")
+            jac_at_x = True
+            d = newton(F)
+    tangent = None
+    if ok and want_tangent:
+        # continuation: the state's derivative in ln A at the fixed point, -(J - I)^-1 dF/dlnA (one run at a
+        # 2 % higher amplitude from the settled state, the same restart correction)
+        da = 0.02
+        try:
+            rt = run_state(netlist, subckt, cond, amp * math.exp(da), freq, rl, cl, dict(zip(names, x + d)),
+                           rundir / "tangent", ncyc, 1, record_ppc)
+            runs += 1
+            dF = (np.array([rt["end"][n] for n in names]) - eps - (x + d)) / da
+            tangent = dict(zip(names, newton(dF).tolist()))
+        except runner.SpiceError:
+            tangent = None
+    iv = names.index("vout")
+    pin, vout = r["pin"], r["vout"]
+    pce = vout ** 2 / rl / pin if pin > 0 else 0.0
+    best = dict(zip(names, (x + d).tolist()))
+    worst = int(np.argmax(np.abs(d) ))
+    res = Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=r["slope"], settle_err_v=float(abs(d[iv])),
+                 settled=ok, extra={"ic_vout": float(x[iv]), "history": hist, "runs": runs + njac * (len(names) + 1),
+                                    "records": runs, "jacobians": njac, "settle_err_max_v": float(abs(d[worst])),
+                                    "settle_node": names[worst], "settle_tol_v": tol})
+    ys = r["ys"]
+    wave = {"t": r["t"], "rf": ys[0], "vout": ys[2]}
+    for n, y in zip(r["names"], ys[3:]):
+        wave[n.removeprefix("x1.")] = y
+    wave["state"] = best
+    wave["jac"] = jac
+    wave["tangent"] = tangent
+    return res, wave
 
 
 def bench(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq: float, rl: float, cl: float,
@@ -322,7 +435,9 @@ def dc_ic(netlist: Path, subckt: str, stages: int, cond: Cond, vout: float, rund
         return ic
     for mm in re.finditer(r"^x1\.(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M | re.I):
         n = mm.group(1).lower()
-        if n.startswith(("q_", "vq_")) or "#" in n or "." in n:
+        if n.startswith(("q_", "vq_")) or "#" in n or "." in n or re.search(r"_[tn]\d+$", n):
+            # not a state node: Magic's auto-named nets, and the subnodes of an R + C extracted net
+            # (net_t<k>, verify/pex_bench.py), which follow their net through milliohms
             continue
         key = f"x1.{n}"
         if key not in ic:

@@ -128,15 +128,33 @@ class Chain:
         self.bench_kw = bench_kw or {}   # bench budget (rectbench.bench_wave keywords), e.g. checktag.CI_BENCH
         self.rundir = Path(rundir)
         self.results: list[rb.Result] = []
+        self.waves: list[dict] = []     # per result: settled state, shooting Jacobian, tangent (continuation)
 
     def run(self, amp):
-        guess = None
-        if self.results:
-            p = min(self.results, key=lambda r: abs(math.log(r.amp / amp)))
-            guess = max(0.05, p.vout + 2 * self.stages * (amp - p.amp) * 0.8)
-        r = rb.bench(self.nl, self.subckt, self.stages, self.cond, amp, FREQ, self.rl, CL,
-                     self.rundir / f"a{len(self.results):02d}", vout_guess=guess, **self.bench_kw)
+        """A settled bench at amp.  Continuation (rectbench.bench_wave): from the nearest settled result's
+        state moved along its tangent, with its shooting Jacobian; the first from the quasi-static guess
+        with a larger budget."""
+        guess, state, jac = None, None, None
+        kw = dict(self.bench_kw)
+        near = sorted([(r, w) for r, w in zip(self.results, self.waves) if r.settled and w.get("state")],
+                      key=lambda rw: abs(math.log(rw[0].amp / amp)))
+        if near:
+            p, w = near[0]
+            dl = math.log(amp / p.amp)
+            tan = w.get("tangent")
+            state = {n: v + dl * tan[n] for n, v in w["state"].items()} if tan else dict(w["state"])
+            jac = w.get("jac")
+        else:
+            from .checktag import FIRST_POINT_KW
+            kw.update(FIRST_POINT_KW)
+            if self.results:
+                p = min(self.results, key=lambda r: abs(math.log(r.amp / amp)))
+                guess = max(0.05, p.vout + 2 * self.stages * (amp - p.amp) * 0.8)
+        r, w = rb.bench_wave(self.nl, self.subckt, self.stages, self.cond, amp, FREQ, self.rl, CL,
+                             self.rundir / f"a{len(self.results):02d}", vout_guess=guess, state=state, jac=jac,
+                             want_tangent=True, **kw)
         self.results.append(r)
+        self.waves.append({k: w.get(k) for k in ("state", "jac", "tangent")})
         return r
 
     def solve(self, metric, target, a0, slope0, tol, max_iter=5):

@@ -98,10 +98,12 @@ def faulted_block(blk, text: str, tag: str):
     return ct.make_block(VARIANT, p, {}, out)
 
 
-def gate(blk, tag, rows, pin_range):
-    """CI form of the gate at tt 27 C on these rows: ({row: verdict}, sweep points, Vx optimum)."""
+def gate(blk, tag, rows, pin_range, start_points=None):
+    """CI form of the gate at tt 27 C on these rows: ({row: verdict}, sweep points, Vx optimum).
+    start_points: the unfaulted gate's points per condition; the faulted circuit is then simulated at
+    their amplitudes from their settled states (checktag.resweep), not swept from scratch."""
     verdicts, infos, raw, _, _ = ct.run_gate(blk, COND, CI.step_db, set(rows), 0, OUT / tag / "run", pin_range,
-                                             bench_kw=CI.bench_kw)
+                                             bench_kw=CI.bench_kw, start_points=start_points)
     return {v.row: v for v in verdicts}, raw["tt 27C"], infos["tt 27C"]["vx_opt"]
 
 
@@ -114,19 +116,21 @@ def vx_error_settled(points, vx_opt):
 # ----------------------------------------------------------------- fixtures
 
 @pytest.fixture(scope="module")
-def faulted(base_blk, tag_gate_started):
+def faulted(base_blk, base):
     """Both faulted circuits through the gate and the 1 V sensitivity of the unfaulted and fault-(b)
-    circuits, as four pool jobs, while the unfaulted CI gate runs beside them (tag_gate_started):
-    {"a": (device, gate), "b": (diode, gate), "sens": (unfaulted, faulted)}."""
+    circuits, as pool jobs, after the unfaulted CI gate (base): each faulted circuit is simulated at the
+    unfaulted sweep's amplitudes, from its settled states (every node), so no faulted sweep starts from
+    scratch.  {"a": (device, gate), "b": (diode, gate), "sens": (unfaulted, faulted)}."""
     text = Path(base_blk.netlist).read_text()
     dev = middle_main_pmos(base_blk)
+    start = {"tt 27C": base[1]}
     jobs = [("fault (a)", lambda: (dev.name, gate(faulted_block(base_blk, shrink_device(text, dev.name), "a_shrink"),
-                                                  "a_shrink", ROWS_A, RANGE_A)))]
+                                                  "a_shrink", ROWS_A, RANGE_A, start)))]
     keys = ["a"]
     d = aux_diode_for(base_blk, dev) if aux_mode() else None
     if d is not None:
         blk_b = faulted_block(base_blk, bulk_to_source(text, d), "b_bulk")
-        jobs.append(("fault (b)", lambda: (d.name, gate(blk_b, "b_bulk", ROWS_B, RANGE_B))))
+        jobs.append(("fault (b)", lambda: (d.name, gate(blk_b, "b_bulk", ROWS_B, RANGE_B, start))))
         keys.append("b")
         if isinstance(_sens_predicted(), (int, float)):
             for k, b in (("sens0", base_blk), ("sens1", blk_b)):

@@ -269,11 +269,13 @@ def main():
         def one(job):
             name, nl, d = job
             try:
-                r = rb.bench(nl, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, d)
-            except Exception as e:  # a timed-out or failed ngspice run: report it, keep the other rows
+                r, w = rb.bench_wave(nl, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, d)
+            except Exception as e:  # a failed ngspice run: report it, keep the other rows
                 print(f"pex_bench: {name} FAILED: {str(e).splitlines()[0][:200]}", flush=True)
                 return name, None
             print(f"pex_bench: {name} done (Vout {r.vout:.4f} V)", flush=True)
+            r.extra["state"] = w["state"]
+            r.extra["netlist"] = str(Path(nl).resolve())
             return name, r
 
         with ThreadPoolExecutor(max(1, min(len(jobs), runner.nproc()))) as ex:
@@ -289,8 +291,11 @@ def main():
         import json
         Path(a.json).write_text(json.dumps({
             "cond": cname, "amp_v": a.amp, "freq_hz": blk.freq, "rl_ohm": blk.rl, "cl_f": blk.cl,
+            "corner": cond.mos, "temp_c": cond.temp,
             "rows": [{"name": n, "vout": r.vout, "pin_dbm": r.pin_dbm, "pce": r.pce, "settled": r.settled,
-                      "settle_err_v": r.settle_err_v} if r else {"name": n, "failed": True} for n, r in rows],
+                      "settle_err_v": r.settle_err_v, "settle_err_max_v": r.extra.get("settle_err_max_v"),
+                      "settle_node": r.extra.get("settle_node"), "state": r.extra.get("state"),
+                      "netlist": r.extra.get("netlist")} if r else {"name": n, "failed": True} for n, r in rows],
             "inventory": inv}, indent=1))
     bad = [n for n, r in rows if r is None or not r.settled]
     return 1 if bad else 0
