@@ -11,7 +11,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must point at the open PDKs holding ihp-sg13g2)
 endif
 
-.PHONY: all setup tag tag-netlist hand sweeps report-m1 faults test test-rust test-py clean check-tag check-tag-short mc \
+.PHONY: all setup tag tag-netlist hand sweeps report-m1 faults test test-rust test-py clean check-tag check-tag-short check-tag-ci mc \
         unmet release
 
 # pytest's exit 5 (no test collected) is a failure, not a pass
@@ -85,8 +85,9 @@ release: setup
 	@test -n "$(RELEASE)" || { echo "release: give RELEASE=<name>"; exit 1; }
 	git tag -a "$(RELEASE)" -m "stagerect $(RELEASE)"
 
-# tag spec gate, CI form, in make test (tests/test_tag_gate.py: every row at the spec's ci_conditions + MC + area;
-# failing rows must agree with spec/unmet.toml form "ci") and the planted circuit faults (tests/test_faults.py)
+# tag spec gate, CI form, in make test (tests/test_tag_gate.py: the committed heavy run reports/tag_gate_ci.json,
+# stamp checked, its deciding points simulated again; failing rows must agree with spec/unmet.toml form "ci")
+# and the planted circuit faults (tests/test_faults.py, started from the stored settled states)
 .PHONY: test-gate
 test-gate: setup
 	@$(call pytest,-q -s -m gate tests)
@@ -100,6 +101,13 @@ check-tag: setup
 
 check-tag-short: setup
 	$(PY) -m analysis.checktag --ci --variant variants/tag.toml
+
+# the CI form as a heavy run (about 40 min on 8 cores: every point settled by Newton shooting on every node),
+# committed as reports/tag_gate_ci.json (stamped with the netlist's and the bench code's hashes) and
+# reports/tag_gate_ci.md; make test refuses a stale stamp and runs its short form (tests/test_tag_gate.py)
+check-tag-ci: setup
+	$(PY) -m analysis.checktag --ci --variant variants/tag.toml --out build/checktag/ci \
+	    --json reports/tag_gate_ci.json --report reports/tag_gate_ci.md
 
 # rail monitor spec gate (issue 5): full = 5 corners x -40/27/125 C, 40 mismatch runs at each of them,
 # start-up ramps 1 us/100 us/10 ms at every condition, plus the post-layout gate (check-monitor-pex), all in

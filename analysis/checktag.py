@@ -309,7 +309,7 @@ def scaled_state(blk: Block, q: dict, ratio: float) -> dict:
 FIRST_POINT_KW = {"max_iter": 22, "max_jac": 4, "warmup": 2000}
 # a continuation point gets at most this many shooting runs and Jacobians: a step that does not settle with
 # them is halved (cheaper than fresh Jacobians far from the fixed point)
-STEP_KW = {"max_iter": 6, "max_jac": 1, "warmup": 200}
+STEP_KW = {"max_iter": 8, "max_jac": 2, "warmup": 200}
 MAX_POINTS = 45      # per sweep (both directions)
 STEP_DLNA = 0.08     # largest continuation step in ln A: the chord Jacobian of the last point stays good
 
@@ -553,6 +553,27 @@ def vx_opt_job(blk: Block, corner: str, temp: float, rundir: Path):
 CACHE = runner.BUILD / "checktag" / "cache"
 
 
+def code_hash() -> str:
+    """SHA-256 (first 16) of what produces a sweep or an MC: the bench module and deck, the MC module, the
+    sweep, point and continuation code of this module and the forms' budgets (not the evaluation, so a
+    change of how rows are judged re-judges stored points)."""
+    import hashlib
+    import inspect
+    h = hashlib.sha256()
+    for f in ("rectbench.py", "mc.py"):
+        h.update((runner.REPO / "analysis" / f).read_bytes())
+    h.update((runner.REPO / "benches" / "rect_tran.cir").read_bytes())
+    for code in (sweep_segment, resweep, scaled_state, point_metrics, settle, make_block, parse_netlist, Block, Dev):
+        h.update(inspect.getsource(code).encode())
+    h.update(repr((CI_BENCH, CI_MC_BENCH, FIRST_POINT_KW, STEP_KW, STEP_DLNA, MAX_POINTS)).encode())
+    return h.hexdigest()[:16]
+
+
+def netlist_hash(path) -> str:
+    import hashlib
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
 def cached(blk: Block, key: str, fn):
     """Result of fn() stored under build/checktag/cache/<hash of the netlist text and the bench code>/key.json:
     a gate run on the same netlist (e.g. the full form after the short one, or the CI fault tests after the
@@ -583,7 +604,7 @@ def cached(blk: Block, key: str, fn):
 # nominal -10 dBm amplitude (analysis.mc.nominal_state) and gets at most 8 shooting runs and one fresh
 # Jacobian, no correction bench (PCE at the Pin the run measured, range reported); a seed that does not
 # settle is counted as unsettled and the row is not judged PASS.
-CI_MC_BENCH = {"record_ppc": 50, "probe_ppc": 25, "max_iter": 6, "max_jac": 0, "correct": False}
+CI_MC_BENCH = {"record_ppc": 50, "probe_ppc": 25, "max_iter": 8, "max_jac": 1, "correct": False}
 
 
 @dataclass(frozen=True)
@@ -602,6 +623,41 @@ FORMS = {"full": Form(STEP_DB["full"]), "short": Form(STEP_DB["short"]), "ci": F
 def bench_tag(bench_kw) -> str:
     """Cache-key suffix of a bench budget ('' for the default one)."""
     return "".join(f"_{k}{v}" for k, v in sorted((bench_kw or {}).items()))
+
+
+def short_check(blk: Block, data: dict, outdir: Path, bench_kw=None) -> list:
+    """Short form of a stored gate run (reports/tag_gate_ci.json): per condition its settled points nearest
+    -14 dBm and at the PCE peak are simulated again from their stored states, each with a fresh Jacobian;
+    each must settle and reproduce the stored Vout (within 1 mV + 0.5 %) and PCE (within 1 %).  Returns
+    one dict per point, side by side, with ok."""
+    bench_kw = dict(bench_kw or CI_BENCH)
+    bench_kw.update({"max_iter": 3, "max_jac": 1})
+    jobs, meta = [], []
+    for cname, pts in data["points"].items():
+        ok_pts = [q for q in pts if q["settled"] and q.get("state") and PIN_LO <= q["pin_dbm"] <= PIN_HI]
+        if not ok_pts:
+            continue
+        pick = {min(ok_pts, key=lambda q: abs(q["pin_dbm"] - VOUT_PIN))["amp"]: "near -14 dBm",
+                max(ok_pts, key=lambda q: q["pce"])["amp"]: "PCE peak"}
+        corner, temp = cname.split()
+        cond = rb.Cond(mos="mos_" + corner, temp=float(temp.rstrip("C")))
+        for q in ok_pts:
+            if q["amp"] in pick:
+                d = Path(outdir) / f"{cond.tag}_{len(jobs)}"
+                jobs.append((f"short {cname} {pick[q['amp']]}",
+                             (lambda q=q, c=cond, d=d: settle(blk, c, q["amp"], d, None, blk.nodes,
+                                                               state=q["state"], **bench_kw)[0])))
+                meta.append((cname, pick[q["amp"]], q))
+    res = runner.pool(jobs, "checktag short")
+    out = []
+    for (cname, what, q), r in zip(meta, res):
+        dv = abs(r.vout - q["vout"])
+        dp = abs(r.pce - q["pce"])
+        out.append({"condition": cname, "what": what, "amp": q["amp"], "vout": q["vout"], "vout_again": r.vout,
+                    "pce": q["pce"], "pce_again": r.pce, "settled_again": r.settled,
+                    "distance_mv": 1e3 * r.extra["settle_err_max_v"], "node": r.extra["settle_node"],
+                    "ok": r.settled and dv <= 1e-3 + 5e-3 * q["vout"] and dp <= 0.01 * q["pce"]})
+    return out
 
 
 def cond_label(corner, temp) -> str:
@@ -754,7 +810,8 @@ def report_md(blk, args, verdicts, infos, mc, dt, rowmap, want, form):
     L = ["# Spec gate: tag rectifier (schematic)", "",
          "Generated by `python -m analysis.checktag` "
          f"({form} form); do not edit. Netlist: `{_rel(blk.netlist)}`, subckt `{blk.subckt}`, "
-         f"{blk.stages} stages, RL = {blk.rl/1e3:g} kOhm, CL = {blk.cl*1e12:g} pF, {blk.freq/1e6:g} MHz.",
+         f"{blk.stages} stages, RL = {blk.rl/1e3:g} kOhm, CL = {blk.cl*1e12:g} pF, {blk.freq/1e6:g} MHz; "
+         "every bench point settled by Newton shooting on every node (docs/settling.md).",
          "", f"**Result: {'FAIL' if fails else 'PASS'}** ({len(verdicts) - len(fails)} of {len(verdicts)} "
          f"checks pass; runtime {dt/60:.1f} min on {runner.nproc()} jobs).", ""]
     nr = [r for r in NOT_RUN if r in want]
@@ -868,7 +925,9 @@ def main(argv=None):
     if a.json:
         Path(a.json).parent.mkdir(parents=True, exist_ok=True)
         Path(a.json).write_text(json.dumps({"verdicts": [v.__dict__ for v in verdicts], "runtime_s": dt,
-                                            "points": raw, "mc": mc}, indent=1, default=float))
+                                            "points": raw, "mc": mc, "form": form,
+                                            "stamp": {"netlist": netlist_hash(blk.netlist), "code": code_hash()}},
+                                           indent=1, default=float))
     return 1 if fails else 0
 
 

@@ -9,30 +9,22 @@ import pytest
 
 
 @pytest.fixture(scope="session")
-def tag_gate_started():
-    """Starts the tag spec gate, CI form (spec ci_conditions + 40-run MC + area, 3 dB step, CI bench
-    budget: `python -m analysis.checktag --ci`), as a background process, once per session.  Started
-    first so that the planted-fault benches of tests/test_faults.py run beside it: its three sweeps on two
-    CI cores would leave one core idle for a third of the time."""
+def tag_short():
+    """The CI form of the tag spec gate (spec ci_conditions, 40-run MC, area; every point settled by Newton
+    shooting on every node): a heavy run, `make check-tag-ci` (about 40 min on 8 cores), whose JSON is
+    committed as reports/tag_gate_ci.json, stamped with the netlist's and the bench code's hashes.
+    This fixture regenerates the netlist, refuses a stale stamp (the message names the command), and
+    returns the committed result; tests/test_tag_gate.py re-simulates its deciding points (the short
+    form) and holds its verdicts against spec/unmet.toml; tests/test_faults.py starts the faulted circuits
+    from its settled states."""
+    from analysis import checktag as ct
     from analysis import runner
-    out = runner.BUILD / "checktag" / "ci"
-    js = out / "gate.json"
-    cmd = [sys.executable, "-m", "analysis.checktag", "--ci", "--out", str(out), "--json", str(js),
-           "--report", str(out / "report.md")]
-    # not captured: the gate's progress lines (one per finished bench job, with ETA) reach the CI log
-    # when pytest runs with -s (make test-gate)
-    p = subprocess.Popen(cmd, cwd=runner.REPO)
-    yield p, js
-    if p.poll() is None:
-        p.kill()
-
-
-@pytest.fixture(scope="session")
-def tag_short(tag_gate_started):
-    """The CI-form gate's JSON (verdicts, points, MC), once it has finished.  Used by
-    tests/test_tag_gate.py (rows against spec/unmet.toml) and tests/test_faults.py (the
-    unfaulted tt 27 C verdicts)."""
-    p, js = tag_gate_started
-    rc = p.wait()
-    assert rc in (0, 1), f"spec gate did not run (exit {rc})"
-    return json.loads(js.read_text())
+    js = runner.REPO / "reports" / "tag_gate_ci.json"
+    assert js.is_file(), "reports/tag_gate_ci.json missing: run make check-tag-ci"
+    data = json.loads(js.read_text())
+    blk = ct.make_block(runner.REPO / "variants" / "tag.toml", None, {}, runner.BUILD / "checktag" / "ci_short")
+    stamp = {"netlist": ct.netlist_hash(blk.netlist), "code": ct.code_hash()}
+    assert data.get("stamp") == stamp, (f"reports/tag_gate_ci.json is stale (stamp {data.get('stamp')}, now "
+                                        f"{stamp}): run make check-tag-ci")
+    data["block"] = blk
+    return data

@@ -139,7 +139,7 @@ RC_PCE_FLOOR = 0.5
 
 
 def test_post_layout_bench_point(pex, pex_rc):
-    """Short post-layout bench: one settled point (tt 27 C, A = 0.4 V, 200 recorded cycles) on the schematic,
+    """Short post-layout bench: one settled point (tt 27 C, A = 0.4 V, every node settled) on the schematic,
     the extracted C + junction and the R + C + junction netlists side by side (verify/pex_bench.py, one
     ngspice job each). All must settle. C + junctions: PCE within 10 % of the schematic's (measured 56.9 vs
     58.7 %), a guard against gross parasitic capacitance. R + C + junctions: PCE at least RC_PCE_FLOOR of the

@@ -1,6 +1,9 @@
-"""The tag spec gate in CI (issue 3): the short form of every rectifier bench, every row of
-spec/tag.toml measured and held against its limit at the CI conditions (tt 27 C, ss 125 C,
-ff -40 C), the 40-run fixed-seed MC and the area from the GDS.
+"""The tag spec gate in CI (issue 3, issue 12): every row of spec/tag.toml at the CI conditions (tt 27 C,
+ss 125 C, ff -40 C), the 40-run fixed-seed MC and the area from the GDS.  Since every point is settled by
+Newton shooting on every node (analysis.rectbench.bench_wave), the CI form is a heavy run (make
+check-tag-ci, about 40 min on 8 cores) committed as reports/tag_gate_ci.json with the netlist's and the
+bench code's hashes; CI refuses a stale stamp (conftest.tag_short) and runs its short form: the deciding
+points simulated again from their stored states (test_short_form_reproduces_the_stored_gate).
 
 A failing row is not hidden: the gate prints it FAIL with its margin.  CI passes only when the failing
 rows agree with spec/unmet.toml's entries of form "ci" both ways (analysis.unmet.check): a FAIL not on
@@ -56,3 +59,19 @@ def test_the_gate_ran_what_the_spec_says(tag_short):
     mcv = [v for v in tag_short["verdicts"] if v["row"] == "mc_pce_m10"]
     assert len(mcv) == 1 and mcv[0]["condition"].startswith(
         f"{cond_name(mc_row['corner'], mc_row['temp_c'])} MC {mc_row['runs']} runs")
+
+
+@pytest.mark.gate
+def test_short_form_reproduces_the_stored_gate(tag_short):
+    """The short form of the heavy CI-form gate: per condition the settled points nearest -14 dBm and at the
+    PCE peak, simulated again from their stored states with a fresh shooting Jacobian, settle and reproduce
+    the stored Vout and PCE (analysis.checktag.short_check)."""
+    from analysis import checktag as ct
+    rows = ct.short_check(tag_short["block"], tag_short, runner.BUILD / "checktag" / "ci_short" / "points")
+    for r in rows:
+        print(f"{r['condition']:>9} {r['what']:<12} A {r['amp']:.4f} V: Vout {r['vout']:.4f} / {r['vout_again']:.4f} V, "
+              f"PCE {100 * r['pce']:.2f} / {100 * r['pce_again']:.2f} %, settled again {r['settled_again']} "
+              f"({r['distance_mv']:.2f} mV at {r['node']}) {'ok' if r['ok'] else 'DIFFERS'}")
+    meta = specmod.load("tag")["meta"]
+    assert {r["condition"] for r in rows} == {cond_name(c, t) for c, t in meta["ci_conditions"]}
+    assert all(r["ok"] for r in rows)

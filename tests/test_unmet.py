@@ -159,6 +159,11 @@ BRIEF_ITEMS = {
     ("views", "datasheet"): lambda: _exists("reports/*_datasheet.md"),
     ("tag", "layout fault: a net opened in the layout, caught by LVS"):
         lambda: "open" in (REPO / "verify" / "plant_fault.py").read_text().lower(),
+    # issue 12: the heavy reports regenerated with every node settled (their text says so)
+    ("tag", "full-form gate with every node settled"):
+        lambda: "settled by Newton shooting on every node" in (REPO / "reports" / "tag_schematic.md").read_text(),
+    ("tag", "post-layout gate with every node settled"):
+        lambda: "settled by Newton shooting" in (REPO / "reports" / "tag_layout.md").read_text(),
     ("next release", "cross-coupled differential variant"): lambda: _exists("variants/*diff*.toml"),
     ("next release", "output clamp for strong fields"): lambda: _exists("spec/clamp.toml"),
 }

@@ -139,3 +139,37 @@ def test_committed_report_is_current(xc):
     proof = text.split("## Settling proof (long form)", 1)[1]
     rows = [l for l in proof.splitlines() if l.startswith("| tt")]
     assert rows and all("| yes |" in l and "| NO |" not in l for l in rows), proof
+
+
+# ----------------------------------------------------------------- the comparison's own edges (no simulation)
+
+@pytest.mark.parametrize("kind", sorted(compare.TOL))
+def test_comparison_edges(kind):
+    """Each tolerance, rel or abs, on both sides: just inside agrees, just past disagrees."""
+    deck = 1.234
+    tol = compare.tol_of(kind, deck)
+    for sgn in (1, -1):
+        assert compare.check(kind, "edge", deck + sgn * tol * 0.999, deck)["ok"]
+        assert not compare.check(kind, "edge", deck + sgn * tol * 1.001 + sgn * 1e-15, deck)["ok"]
+    assert not compare.check(kind, "edge", float("nan"), deck)["ok"]
+
+
+def test_worst_takes_the_end_the_row_asks():
+    vals = {"a": 1.0, "b": 3.0, "c": 2.0}
+    assert compare.worst(">=", vals) == ("a", 1.0) and compare.worst("<=", vals) == ("b", 3.0)
+    with pytest.raises(ValueError):
+        compare.worst("==", vals)
+
+
+def test_conditions_are_the_specs():
+    """The cross-check runs at tt 27 C and at the gate's hottest CI condition (spec/tag.toml), the monitor at
+    tt 27 C and one extreme of spec/monitor.toml's CI conditions; the drive levels are about -22, -14 and
+    -8 dBm (issue 12) inside the tag's Pin range."""
+    from analysis import spec
+    tag_ci = [tuple(c) for c in spec.load("tag")["meta"]["ci_conditions"]]
+    rect = [tuple(c) for c in xcheck.META["rect_conditions"]]
+    assert rect[0] == ("mos_tt", 27.0) and rect[1] == max(tag_ci, key=lambda c: c[1]) and set(rect) <= set(tag_ci)
+    mon_ci = [tuple(c) for c in spec.load("monitor")["meta"]["ci_conditions"]]
+    assert ("mos_tt", 27.0) in [tuple(c) for c in xcheck.META["mon_conditions"]]
+    assert set(tuple(c) for c in xcheck.META["mon_conditions"]) <= set(mon_ci)
+    assert xcheck.META["drive_dbm"] == [-22.0, -14.0, -8.0]

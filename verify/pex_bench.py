@@ -15,9 +15,10 @@
    outside the extracted subckt (after its .ends, see bench_ties), whose body stays the extracted circuit.
 2. Prints the parasitic inventory (devices, C and C to vss, R, junctions) of each renamed netlist;
    with --no-bench stops there.
-3. Runs analysis.rectbench.bench (settled, 200 cycles, last 50 measured) at tt 27 C on the schematic
-   netlist and on each renamed extracted netlist (one ngspice job each, side by side); prints Vout / Pin /
-   PCE side by side; --json writes rows and inventories. Exit 1 if a bench did not settle.
+3. Runs analysis.rectbench.bench_wave (every node settled by Newton shooting, the gate's first-point budget;
+   the last 50 of 100 recorded cycles measured) at tt 27 C on the schematic netlist and on each renamed
+   extracted netlist (one job each, side by side); prints Vout / Pin / PCE side by side; --json writes rows
+   (with each settled state, for the cross-check deck) and inventories. Exit 1 if a bench did not settle.
 """
 import argparse
 import re
@@ -269,7 +270,10 @@ def main():
         def one(job):
             name, nl, d = job
             try:
-                r, w = rb.bench_wave(nl, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, d)
+                # one point from the quasi-static guess: the gate's first-point budget (2000-cycle warm-up,
+                # then Newton shooting on every node)
+                r, w = rb.bench_wave(nl, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, d,
+                                     **ct.FIRST_POINT_KW)
             except Exception as e:  # a failed ngspice run: report it, keep the other rows
                 print(f"pex_bench: {name} FAILED: {str(e).splitlines()[0][:200]}", flush=True)
                 return name, None

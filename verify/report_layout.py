@@ -407,7 +407,8 @@ def main(argv=None):
     L.append("")
     if bench:
         L.append(f"Single bench point ({bench['cond']}, amplitude {bench['amp_v']} V at {bench['freq_hz'] / 1e6:g} MHz, "
-                 f"RL {bench['rl_ohm']:g} ohm, CL {bench['cl_f'] * 1e12:g} pF; `verify/pex_bench.py`):")
+                 f"RL {bench['rl_ohm']:g} ohm, CL {bench['cl_f'] * 1e12:g} pF; `verify/pex_bench.py`, every node "
+                 f"settled by Newton shooting):")
         L.append("")
         L.append("| netlist | Vout (V) | Pin (dBm) | PCE (%) | settled |")
         L.append("|---|---|---|---|---|")
@@ -427,8 +428,9 @@ def main(argv=None):
                  f"({ts:.0f} s, exit {rcs}) and on the extracted {gate_net} netlist ({te:.0f} s, exit {rce}); "
                  f"the Monte Carlo row is schematic-only.")
         L.append("")
-        L.append("A row whose verdict is decided by unsettled bench points (rectbench's settling criterion) is a "
-                 "FAIL by construction and says so in the note; the figures then are not a design result.")
+        L.append("Every bench point is settled by Newton shooting on every node (docs/settling.md). A row whose "
+                 "verdict is decided by unsettled bench points is a FAIL by construction and says so in the note; "
+                 "the figures then are not a design result.")
         L.append("")
         if vs is None or ve is None:
             L.append("The gate ended with a simulation error: see build/<v>/pex/gate/gate_*.log.")

@@ -2,12 +2,14 @@
 
   python verify/xcheck/xcheck.py [--long] [--report reports/xcheck.md] [--json build/xcheck/xcheck.json]
 
-Gate figures are read from the gate runs' JSON (run them first, as make test does; a missing one is produced
-here by the same command):
-  rectifier  build/checktag/ci/gate.json       python -m analysis.checktag --ci   (make test-gate)
+Gate figures are read from the gate runs' JSON (make test runs them first; a missing one is produced here
+by the same command):
+  rectifier  reports/tag_gate_ci.json          make check-tag-ci (the heavy CI form, committed, stamped)
   monitor    build/checkmon/short.json         python -m analysis.checkmon --short  (make check-monitor-short)
   post-layout build/test_pex/bench.json        tests/test_pex.py (verify/pex_bench.py on the R + C netlist)
-  area       the area row of the rectifier gate (its GDS: build/checktag/ci/layout/tag.gds)
+  area       the area row of the rectifier gate, against the GDS written here from the same variant
+The netlist and GDS are written here by the generator (build/xcheck/); the rectifier gate's stamp must
+match that netlist.
 Deck figures: verify/xcheck/rect.cir, monitor.cir (ngspice) and area.py (KLayout) through run.py.
 
 Rectifier: per condition of spec/xcheck.toml (tt 27 C and the hottest CI condition) the gate's settled sweep
@@ -38,11 +40,12 @@ import run as deck  # noqa: E402
 REPO = HERE.parent.parent
 BUILD = REPO / "build"
 OUT = BUILD / "xcheck"
-GATE_JSON = BUILD / "checktag" / "ci" / "gate.json"
+GATE_JSON = REPO / "reports" / "tag_gate_ci.json"
 MON_JSON = BUILD / "checkmon" / "short.json"
 PEX_JSON = BUILD / "test_pex" / "bench.json"
-NETLIST = BUILD / "checktag" / "ci" / "netlist" / "tag.spice"
-GDS = BUILD / "checktag" / "ci" / "layout" / "tag.gds"
+NETLIST = OUT / "netlist" / "tag.spice"
+GDS = OUT / "layout" / "tag.gds"
+BIN = REPO / "target" / "release" / "stagerect"
 PY = sys.executable
 META = compare.load()["meta"]
 
@@ -55,11 +58,20 @@ def cname(c, t):
     return f"{c.replace('mos_', '')} {t:g}C"
 
 
+def generate():
+    """The tag netlist and GDS from variants/tag.toml (the generator, as the gates do)."""
+    for what, d in (("netlist", NETLIST.parent), ("gds", GDS.parent)):
+        subprocess.run([str(BIN), what, str(REPO / "variants" / "tag.toml"), "-o", str(d)], cwd=REPO, check=True,
+                       capture_output=True)
+
+
 def ensure_gate():
     if not GATE_JSON.is_file():
-        subprocess.run([PY, "-m", "analysis.checktag", "--ci", "--out", str(GATE_JSON.parent), "--json",
-                        str(GATE_JSON)], cwd=REPO, check=False)
-    return json.loads(GATE_JSON.read_text())
+        raise SystemExit(f"{GATE_JSON.relative_to(REPO)} missing: run make check-tag-ci")
+    gate = json.loads(GATE_JSON.read_text())
+    if gate.get("stamp", {}).get("netlist") != sha(NETLIST):
+        raise SystemExit(f"{GATE_JSON.relative_to(REPO)} is stale for this netlist: run make check-tag-ci")
+    return gate
 
 
 def ensure_mon():
@@ -257,6 +269,7 @@ def report(rows, longs, stamp, cmd) -> str:
 
 
 def collect(long=False):
+    generate()
     gate = ensure_gate()
     mon = ensure_mon()
     netlist = NETLIST

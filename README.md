@@ -32,9 +32,14 @@ entry not shown out of reach.
 
 Other entries: `make signoff-tag` (GDS, LEF, KLayout DRC with the kit's full deck, LVS, guard-ring check,
 area), `make check-tag` (full spec gate: 5 corners x 3 temperatures, 1 dB step, 40-run MC; writes
-`reports/tag_schematic.md`), `make check-tag-short` (the CI form: the spec's ci_conditions tt 27 / ss 125 / ff -40 C, 3 dB step, a
-smaller bench budget, 40-run MC), `make mc N=500`, `make test-gate` (part of `make test`: the CI form against
-`spec/unmet.toml` and the planted circuit faults). Every figure a gate runs at (Pin ranges and points, levels,
+`reports/tag_schematic.md`), `make check-tag-ci` (the CI form: the spec's ci_conditions tt 27 / ss 125 / ff -40 C,
+3 dB step, 40-run MC; every bench point settled by Newton shooting on every node (docs/settling.md), a heavy run
+of about 40 min on 8 cores committed as `reports/tag_gate_ci.json` / `.md`, stamped with the netlist's and the
+bench code's hashes), `make mc N=500`, `make test-gate` (part of `make test`: refuses a stale
+`reports/tag_gate_ci.json`, simulates its deciding points again, holds its verdicts against `spec/unmet.toml`,
+and the planted circuit faults), `make xcheck` (independent ngspice decks and a KLayout script re-measure every
+figure kind of the reports, with the long settling proof from above and below: `reports/xcheck.md`;
+`make test-xcheck`, the last stage of `make test`, runs its CI form and the four planted harness errors). Every figure a gate runs at (Pin ranges and points, levels,
 MC runs, seeds and mismatch sections, conditions, post-layout pairs) is read from `spec/*.toml`.
 Layout: `make signoff-mon` / `make signoff-top` (monitor and top cell), `make pex-tag` (Magic C and R+C
 extraction + the n-well junctions Magic lacks), `make pex-bench` (one tt 27 C bench point, schematic vs

@@ -65,6 +65,8 @@ MOS are one instance per finger (the schematic's ng fingers). The rhigh body nod
 
 ## Post-layout figures
 
+> **Superseded in part (issue 12, 2026-12-17; this note is the only hand edit).** The bench point and the gate below come from the Vout-only settle, optimistic at low drive (docs/settling.md): the post-layout point with every node settled is measured by `tests/test_pex.py` in CI and cross-checked in `reports/xcheck.md`; the post-layout gate has not been rerun (listed in `spec/unmet.toml`).
+
 Single bench point (tt 27 C, amplitude 0.4 V at 920 MHz, RL 1e+06 ohm, CL 10 pF; `verify/pex_bench.py`):
 
 | netlist | Vout (V) | Pin (dBm) | PCE (%) | settled |

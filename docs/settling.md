@@ -1,0 +1,75 @@
+# Settling every slow node, and the independent cross-check (issue 12)
+
+## 1. What was wrong
+
+The gate settled a bench point by a secant on the output slope only: every other node started from a
+DC operating point without RF (`rectbench.dc_ic`), and a point counted as settled when
+|dVout/dt| x RL x CL was below 0.5 % of Vout over a 200-cycle record. Two assumptions failed:
+
+- the bias nodes (the ten compensated gates on 0.94 pF each, the reference `vbn` on 0.94 pF with nA
+  currents, the mirror and the limiter stack) relax over 1e3 .. 2e4 RF cycles, and their state under RF is
+  not their DC state;
+- RL x CL is not an upper bound of the output's time constant: the chain's capacitors add to CL.
+
+Measured at the point the layout report quotes (tt 27 C, A = 0.40 V, `build/tag/tag.spice`):
+
+| how | Vout [V] | note |
+|---|---|---|
+| old gate (Vout secant, 200 cycles) | 2.1156 | "settled" |
+| plain transient from that state, 30000 cycles | 2.0996 (1k) -> 1.8561 (10k) -> 1.7239 (20k) -> 1.6346 (30k) | still falling ~7 mV per 1000 cycles; `vbn`, the gates and `pb` drift with it |
+| Newton shooting on every node (this issue) | 1.5365 | predicted distance 0.3 mV (Vout), 1.1 mV worst node; a 3000-cycle transient from it drifts 0.24 mV |
+
+A start from half of every node (`vbn` at 0.23 V) went elsewhere: after 30000 cycles Vout 0.73 V and
+still falling, with the reference stuck near its start (`vbn` 0.226 V). The reference has a second, dead
+or nearly dead state that the start-up circuit does not leave within tens of microseconds. This is a
+design finding for the reference (not fixed here; see the closing note of issue 12).
+
+## 2. The method: Newton shooting on every node (`analysis/rectbench.py`, `bench_wave`)
+
+- State x: every node of the block and vout at phase 0 of the RF source (the nodes of the subckt as the
+  DC operating point prints them; Magic's auto-named nets and the subnodes of an R + C net are not state:
+  they follow their net through milliohms).
+- Map Phi: 100 RF cycles of the bench from `.ic` = x (all nodes), the end state read at exactly 100
+  periods (the stop time printed to 12 digits: at 6 digits the period error of 0.03 % kicked the fast
+  nodes by ~0.7 mV at every restart).
+- **Restart error.** Phi(Phi(x)) differs from the 200-cycle run from x: +77 uV on `vbn`, +31 uV on `rs`,
+  +40..60 uV on the gates, the same at reltol 1e-4, 1e-5 and 1e-6 and at 50..200 points per cycle, so
+  not integration error but state that node voltages do not carry. Small, but the slowest mode (~2e4
+  cycles, 0.006 of its distance per 100 cycles) integrates it: uncorrected, the fixed point sat ~20 mV
+  above the continuous run. It is measured once per point (`restart_error`) and subtracted from Phi.
+- Jacobian by finite differences (4 mV per node): the 50-cycle map differentiated at 25..50 points per
+  cycle and squared. The map is smooth to about 1 uV, so the finite differences are clean.
+- Damped Newton: the full step (at most 1 V on a node) is kept when the predicted distance shrinks,
+  else a fresh Jacobian (budgeted) or a third of the step.
+- **Settled** when the predicted distance of every node, d = -(J - I)^-1 F, is at most 1 mV + 0.5 % of
+  Vout, with a Jacobian from within 10 % of the amplitude (a stale one underestimates the slow modes).
+  This is the linearised form of "started from above and from below, the runs meet": it covers each slow
+  node whatever its time constant. The last run is the record; its last 50 cycles are measured.
+- First point from the quasi-static guess after a 2000-cycle warm-up transient (the limiter stack and the
+  mirror relax, Newton then acts on the slow nodes). A Broyden update instead of fresh Jacobians was
+  tried and diverged on large steps.
+- Sweeps by continuation (`checktag.sweep_segment`): the first point mid-range (-15 dBm), then steps down
+  and up, each from the nearest settled point moved along its tangent (the state's derivative in ln A, one
+  extra run) with the previous Jacobian, at most 0.08 in ln A per step, halved when a point does not
+  settle.
+
+Cost: a point from a good neighbour takes 4..6 runs of 100 cycles; one that needs a fresh Jacobian
+about 40 runs (the Jacobian's are a quarter of the cost). The CI form of the gate is therefore a heavy
+run (`make check-tag-ci`, reports/tag_gate_ci.json, stamped with the netlist's and the bench code's
+hashes); `make test` refuses a stale stamp and simulates its deciding points again (the short form).
+
+## 3. The independent cross-check (`verify/xcheck/`)
+
+Plain decks that share only the generated netlist and the kit with the harness:
+
+- `rect.cir`: two copies of the rectifier, started above and below a given state, the same drive; Vout,
+  Pin (mean of -v*i at the port), PCE, Vx of M2 and M7 (mean drain minus gate), max |Vds| / |Vgs| and max
+  forward source-bulk bias of the chain, by `meas ... avg` and `vecmax`; the last-window mean of every
+  slow node of both copies (XN lines).
+- `monitor.cir`: one triangular rail ramp 0 -> 1.6 -> 0.6 V (3 s each way); thresholds from
+  `when v(pg)=v(vdd)/2` (last rise, last fall), hysteresis, Iq at 1.2 V, PG at 0.7 V.
+- `area.py`: the bounding box of the GDS top cell, KLayout, its own script.
+
+`verify/xcheck/xcheck.py` compares (tolerances in `spec/xcheck.toml`, one reason each) and writes
+`reports/xcheck.md`; `tests/test_xcheck.py` runs it last in `make test` and feeds it four planted harness
+errors (power doubled, thresholds swapped, max for min, Vx sign), each of which must fail.
