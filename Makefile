@@ -223,7 +223,7 @@ pex-tag: signoff-tag
 	    --raw $(PEX_D)/$(SIGNOFF_V)_rect_pex_c.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_c_wells.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells.spice \
 	    --out $(PEX_D)
 
-# one settled bench point at spec/tag.toml [postlayout] ci_point (tt 27 C, A = 0.4 V): schematic vs extracted C, C + junctions, R + C + junctions
+# one settled bench point at spec/tag.toml [postlayout] ci_point (tt 27 C, A = 0.55 V): schematic vs extracted C, C + junctions, R + C + junctions
 pex-bench: pex-tag
 	$(PY) verify/pex_bench.py --variant variants/$(SIGNOFF_V).toml --schematic build/$(SIGNOFF_V)/$(SIGNOFF_V).spice \
 	    --raw $(PEX_D)/$(SIGNOFF_V)_rect_pex_c.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_c_wells.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells.spice \

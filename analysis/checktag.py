@@ -277,7 +277,7 @@ def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
     return {"amp": res.amp, "pin_dbm": res.pin_dbm, "vout": res.vout, "pce": res.pce, "settled": res.settled,
             "settle_err_v": res.settle_err_v, "runs": res.extra["runs"], "ic_vout": res.extra["ic_vout"],
             "settle_err_max_v": res.extra.get("settle_err_max_v"), "settle_node": res.extra.get("settle_node"),
-            "jacobians": res.extra.get("jacobians"), "state": wave.get("state"), "vx": vx, "vx_drift_per_window": vx_drift, "vds_max": vds, "vgs_max": vgs, "fwd_sb": fsb,
+            "jacobians": res.extra.get("jacobians"), "records": res.extra.get("records"), "state": wave.get("state"), "vx": vx, "vx_drift_per_window": vx_drift, "vds_max": vds, "vgs_max": vgs, "fwd_sb": fsb,
             "stress_chain": st_chain, "fwd_sb_chain": fsb_chain,
             "worst": worst}
 
@@ -309,20 +309,25 @@ def scaled_state(blk: Block, q: dict, ratio: float) -> dict:
 FIRST_POINT_KW = {"max_iter": 22, "max_jac": 4, "warmup": 2000}
 # a continuation point gets at most this many shooting runs and Jacobians: a step that does not settle with
 # them is halved (cheaper than fresh Jacobians far from the fixed point)
-STEP_KW = {"max_iter": 8, "max_jac": 2, "warmup": 200}
-MAX_POINTS = 45      # per sweep (both directions)
-STEP_DLNA = 0.08     # largest continuation step in ln A: the chord Jacobian of the last point stays good
+STEP_KW = {"max_iter": 8, "max_jac": 1, "warmup": 200}
+STEP_TRIES = 4       # a step that does not settle is halved up to this many times
+MAX_POINTS = 80      # per sweep (both directions)
+RESWEEP_POINTS = 8   # points of a resweep (a planted fault at the unfaulted sweep's amplitudes)
+STEP_DLNA = 0.05     # largest continuation step in ln A: the chord Jacobian of the last point stays good
 
 
 def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: Path, bench_kw=None):
     """Adaptive amplitude sweep: points ~step_db apart in measured Pin covering p_start..p_stop.
     bench_kw: bench budget (CI_BENCH) passed to rectbench.bench_wave.
     Continuation: the first point sits mid-range (-15 dBm for -25..0), where the shooting converges from
-    the quasi-static guess; the sweep then steps down below p_start and up above p_stop.  Every later point
-    starts from the nearest settled point's state moved along its tangent (the state's derivative in ln A,
-    rectbench.bench_wave want_tangent) and from the last shooting Jacobian.  A step that does not settle is
-    halved and taken again from the settled point (at most twice); the step grows back after a point that
-    settles.  Points that never settled stay in the list, flagged (they taint the rows they decide)."""
+    the quasi-static guess after a warm-up (FIRST_POINT_KW; two other amplitudes if it does not settle);
+    the sweep then steps down below p_start and up above p_stop.  Every later point starts from the
+    nearest settled point's state moved along its tangent (the state's derivative in ln A,
+    rectbench.bench_wave want_tangent) and from the last shooting Jacobian.  A step is at most ``step_db``
+    in Pin and STEP_DLNA in ln A (half of it at first, growing by 1.5 after a point that settled within 8
+    shooting runs); a step whose point does not settle is halved and taken again from the settled point,
+    up to STEP_TRIES times; then that direction stops there (the rows needing the rest of the range say
+    so).  Unsettled points stay in the list, flagged: they taint the rows they decide."""
     bench_kw = bench_kw or {}
     nodes = blk.nodes
     pts = []
@@ -362,23 +367,29 @@ def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: P
     for direction, goal in ((-1, p_start), (+1, p_stop)):
         cur = first
         sp = 9.5                       # dPin/dlnA [dB], updated from the points
-        step = min(step_db, 1.5)       # first steps short: the slope is a guess
+        dl_max = STEP_DLNA / 2         # first steps short: the slope is a guess
         tries = 0
         while (cur["pin_dbm"] - goal) * direction < -0.05 and k < MAX_POINTS:
-            target = cur["pin_dbm"] + direction * step
+            target = cur["pin_dbm"] + direction * step_db
             target = max(target, goal - 0.3) if direction < 0 else min(target, max(goal + 0.3, cur["pin_dbm"] + 0.3))
-            dl = min(max((target - cur["pin_dbm"]) / sp, -STEP_DLNA), STEP_DLNA)
+            dl = min(max((target - cur["pin_dbm"]) / sp, -dl_max), dl_max)
+            dl = max(dl, 0.005) if direction > 0 else min(dl, -0.005)
             m = run(cur["amp"] * math.exp(dl), cur, STEP_KW)
             if m["settled"]:
                 if m["amp"] != cur["amp"]:
-                    sp = min(max((m["pin_dbm"] - cur["pin_dbm"]) / math.log(m["amp"] / cur["amp"]), 3.0), 25.0)
+                    sp = min(max((m["pin_dbm"] - cur["pin_dbm"]) / math.log(m["amp"] / cur["amp"]), 1.0), 25.0)
                 cur, tries = m, 0
-                step = min(step * 1.5, step_db)
-            elif tries < 2:
+                if m.get("records", 99) <= 8:
+                    dl_max = min(dl_max * 1.5, STEP_DLNA)   # an easy step: a longer one next
+            elif tries < STEP_TRIES:
                 tries += 1
-                step = min(step, abs(dl) * sp) / 2     # again from the settled point, half the step
+                dl_max = abs(dl) / 2       # again from the settled point, half the step
             else:
-                cur, tries = m, 0          # give up on settling here: go on from the unsettled point
+                # no settled point within the smallest step: this direction ends here (the rows that need
+                # the rest of the range say so: "sweep covers ... only")
+                print(f"[sweep {cond.tag}] no settled point beyond {cur['pin_dbm']:.2f} dBm "
+                      f"({'down' if direction < 0 else 'up'}): stopped", file=sys.stderr, flush=True)
+                break
     return pts
 
 
@@ -563,15 +574,18 @@ def code_hash() -> str:
     for f in ("rectbench.py", "mc.py"):
         h.update((runner.REPO / "analysis" / f).read_bytes())
     h.update((runner.REPO / "benches" / "rect_tran.cir").read_bytes())
-    for code in (sweep_segment, resweep, scaled_state, point_metrics, settle, make_block, parse_netlist, Block, Dev):
+    for code in (sweep_segment, scaled_state, point_metrics, settle, make_block, parse_netlist, Block, Dev):
         h.update(inspect.getsource(code).encode())
-    h.update(repr((CI_BENCH, CI_MC_BENCH, FIRST_POINT_KW, STEP_KW, STEP_DLNA, MAX_POINTS)).encode())
+    h.update(repr((CI_BENCH, CI_MC_BENCH, FIRST_POINT_KW, STEP_KW, STEP_DLNA, MAX_POINTS, STEP_TRIES)).encode())
     return h.hexdigest()[:16]
 
 
 def netlist_hash(path) -> str:
+    """SHA-256 (first 16) of a netlist without its comment lines (the header names the variant's path, which
+    differs between checkouts); verify/xcheck/xcheck.netlist_sha is the same (a test holds them equal)."""
     import hashlib
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+    lines = [l for l in Path(path).read_text().splitlines() if not l.startswith("*")]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:16]
 
 
 def cached(blk: Block, key: str, fn):
@@ -664,15 +678,20 @@ def cond_label(corner, temp) -> str:
     return f"{corner.replace('mos_', '')} {temp:g}C"
 
 
-def resweep(blk: Block, cond: rb.Cond, points: list, p_lo, p_hi, rundir: Path, bench_kw=None):
+def resweep(blk: Block, cond: rb.Cond, points: list, p_lo, p_hi, rundir: Path, bench_kw=None, max_points=RESWEEP_POINTS):
     """The block at the amplitudes of another sweep of the same topology (``points``: its settled points
     covering p_lo..p_hi and one beyond each end), each point from that sweep's settled state, the shooting
-    Jacobian carried from point to point."""
+    Jacobian carried from point to point; at most ``max_points`` of them, spread evenly in Pin."""
     bench_kw = dict(bench_kw or {})
     use = sorted([q for q in points if q.get("settled") and q.get("state")], key=lambda q: q["pin_dbm"])
     inside = [i for i, q in enumerate(use) if p_lo <= q["pin_dbm"] <= p_hi]
     if inside:
         use = use[max(0, inside[0] - 1):inside[-1] + 2]
+    if max_points and len(use) > max_points:
+        # the two ends (they cover the range) and points evenly spread in Pin between them
+        targets = np.linspace(use[0]["pin_dbm"], use[-1]["pin_dbm"], max_points)
+        idx = sorted({int(np.argmin([abs(q["pin_dbm"] - t) for q in use])) for t in targets})
+        use = [use[i] for i in idx]
     out, jac = [], None
     for k, q in enumerate(use):
         r, w = settle(blk, cond, q["amp"], rundir / f"pt{k:02d}", None, blk.nodes, state=q["state"], jac=jac,

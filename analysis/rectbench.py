@@ -433,11 +433,19 @@ def dc_ic(netlist: Path, subckt: str, stages: int, cond: Cond, vout: float, rund
         log = runner.run_deck(_dc_deck(netlist, subckt, stages, cond, ic), rundir, "dcq")
     except runner.SpiceError:
         return ic
+    bases = set()
     for mm in re.finditer(r"^x1\.(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M | re.I):
         n = mm.group(1).lower()
-        if n.startswith(("q_", "vq_")) or "#" in n or "." in n or re.search(r"_[tn]\d+$", n):
-            # not a state node: Magic's auto-named nets, and the subnodes of an R + C extracted net
-            # (net_t<k>, verify/pex_bench.py), which follow their net through milliohms
+        sub = re.match(r"^([^.#]+)\.[tn]\d+$", n)
+        if sub and not sub.group(1).startswith("x"):
+            # an R + C extracted net Magic named (a_17792_14834.t19): one of its subnodes stands for the net
+            # (the others follow it through milliohms), so the net's slow state is not reset at a restart
+            if sub.group(1) in bases:
+                continue
+            bases.add(sub.group(1))
+        elif n.startswith(("q_", "vq_")) or "#" in n or "." in n or re.search(r"_[tn]\d+$", n):
+            # not a state node: device-internal nodes (x...), and the subnodes of a renamed R + C net
+            # (net_t<k>, verify/pex_bench.py), whose net is a node of its own
             continue
         key = f"x1.{n}"
         if key not in ic:

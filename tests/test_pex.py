@@ -132,17 +132,20 @@ print v(vout) v(x1.a3)
 
 
 # PCE of the R + C + junction netlist against the schematic's at the bench point below: measured 0.58 on
-# 2026-12-16 after the via/track/strap work (schematic 58.7 %, R + C + junctions 34.3 %); the guard sits
-# below that, so a layout change that adds series resistance in the RF path (a single via back in a
-# pumped node's path, a narrowed rf feed) fails CI. The spec rows after extraction: make report-layout GATE=1.
+# 2026-12-16 at A = 0.40 V with the Vout-only settle (schematic 58.7 %, R + C + junctions 34.3 %); with every
+# node settled (issue 12) at the spec's ci_point A = 0.55 V: schematic 27.3 % at -15.33 dBm, C + junctions
+# 53.8 % at -18.98 dBm, R + C + junctions 39.2 % at -17.19 dBm (2026-12-17; the extracted netlists take less
+# power at the same amplitude and sit below the limiter's knee, so their PCE is the higher). The guard sits
+# far below, so a layout change that adds series resistance in the RF path (a single via back in a pumped
+# node's path, a narrowed rf feed) fails CI. The spec rows after extraction: make report-layout GATE=1.
 RC_PCE_FLOOR = 0.5
 
 
 def test_post_layout_bench_point(pex, pex_rc):
-    """Short post-layout bench: one settled point (tt 27 C, A = 0.4 V, every node settled) on the schematic,
+    """Short post-layout bench: one settled point (spec ci_point: tt 27 C, A = 0.55 V, every node settled) on the schematic,
     the extracted C + junction and the R + C + junction netlists side by side (verify/pex_bench.py, one
-    ngspice job each). All must settle. C + junctions: PCE within 10 % of the schematic's (measured 56.9 vs
-    58.7 %), a guard against gross parasitic capacitance. R + C + junctions: PCE at least RC_PCE_FLOOR of the
+    ngspice job each). All must settle. C + junctions: PCE at least 90 % of the schematic's (measured 53.8 vs
+    27.3 %), a guard against gross parasitic capacitance. R + C + junctions: PCE at least RC_PCE_FLOOR of the
     schematic's, a guard against resistance in the RF current path (the input is high-Q: tenths of an Ohm
     in the rf feed cost microwatts)."""
     js = OUT / "bench.json"

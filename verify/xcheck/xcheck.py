@@ -54,6 +54,13 @@ def sha(p: Path) -> str:
     return hashlib.sha256(Path(p).read_bytes()).hexdigest()[:16]
 
 
+def netlist_sha(p: Path) -> str:
+    """SHA-256 (first 16) of a netlist without its comment lines (the header names the variant's path):
+    the same as analysis.checktag.netlist_hash, which stamps the stored gate (a test holds them equal)."""
+    lines = [l for l in Path(p).read_text().splitlines() if not l.startswith("*")]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:16]
+
+
 def cname(c, t):
     return f"{c.replace('mos_', '')} {t:g}C"
 
@@ -69,7 +76,7 @@ def ensure_gate():
     if not GATE_JSON.is_file():
         raise SystemExit(f"{GATE_JSON.relative_to(REPO)} missing: run make check-tag-ci")
     gate = json.loads(GATE_JSON.read_text())
-    if gate.get("stamp", {}).get("netlist") != sha(NETLIST):
+    if gate.get("stamp", {}).get("netlist") != netlist_sha(NETLIST):
         raise SystemExit(f"{GATE_JSON.relative_to(REPO)} is stale for this netlist: run make check-tag-ci")
     return gate
 
@@ -210,9 +217,21 @@ def long_rows(points, netlist):
     """Settling proof (long form): both copies from 1 % of Vout above / below the gate's state on every node,
     long_ncyc cycles at long_ppc; per slow node the two last-window means and their gap."""
     pts = [p for p in points if p[4] is not None]
-    jobs = rect_jobs(pts, netlist, META["long_ncyc"], META["long_ppc"],
-                     lambda q: META["long_delta_rel"] * q["vout"], "long")
-    res = pool(jobs, "long")
+    # the long decks take tens of minutes: their results are kept under build/xcheck/ by their inputs
+    # (netlist, deck, parameters, points and states) and reused when all are the same
+    key = hashlib.sha256(json.dumps([sha(netlist), sha(HERE / "rect.cir"), META,
+                                     [(p[0], p[3], p[4]["amp"], p[4]["state"]) for p in pts]],
+                                    sort_keys=True).encode()).hexdigest()[:16]
+    keep = OUT / f"long_{key}.json"
+    if keep.is_file():
+        res = {tuple(k.split("|")): v for k, v in json.loads(keep.read_text()).items()}
+        res = {(a, float(b)): v for (a, b), v in res.items()}
+    else:
+        jobs = rect_jobs(pts, netlist, META["long_ncyc"], META["long_ppc"],
+                         lambda q: META["long_delta_rel"] * q["vout"], "long")
+        res = pool(jobs, "long")
+        keep.parent.mkdir(parents=True, exist_ok=True)
+        keep.write_text(json.dumps({f"{k[0]}|{k[1]}": v for k, v in res.items()}))
     out = []
     for name, c, t, drive, q in pts:
         r = res[(name, drive)]
@@ -289,7 +308,7 @@ def collect(long=False):
     rows += area_rows(gate)
     longs = long_rows([p for p in points if p[1] == "mos_tt"], netlist) if long else []
     return {"rows": rows, "longs": longs, "points": points, "by": by, "gate_by": gate_by, "rect": res,
-            "mon_gate": mon, "mon": mres, "stamp": {"netlist": sha(netlist)}}
+            "mon_gate": mon, "mon": mres, "stamp": {"netlist": netlist_sha(netlist)}}
 
 
 def main(argv=None):

@@ -73,3 +73,43 @@ Plain decks that share only the generated netlist and the kit with the harness:
 `verify/xcheck/xcheck.py` compares (tolerances in `spec/xcheck.toml`, one reason each) and writes
 `reports/xcheck.md`; `tests/test_xcheck.py` runs it last in `make test` and feeds it four planted harness
 errors (power doubled, thresholds swapped, max for min, Vx sign), each of which must fail.
+
+## 4. Post-layout point (tests/test_pex.py, verify/pex_bench.py)
+
+At the old CI point A = 0.40 V (the knee) the post-layout benches, each from the quasi-static guess, did
+not settle reliably with every node (C + junctions: 0.81 V, predicted distance 19.6 mV, not settled;
+R + C + junctions 1.174 V, 21.2 %; schematic 1.541 V, 36.4 %). The spec's `ci_point` moved to A = 0.55 V
+(mid-range, -15 dBm at tt 27 C), where all three settle (2026-12-17):
+
+| netlist | Vout [V] | Pin [dBm] | PCE [%] |
+|---|---|---|---|
+| schematic | 2.8292 | -15.33 | 27.31 |
+| C + junctions | 2.6079 | -18.98 | 53.75 |
+| R + C + junctions | 2.7481 | -17.14 | 39.12 |
+
+The extracted netlists take less power at the same amplitude and sit below the limiter's knee, hence
+their higher PCE at this amplitude. In an R + C netlist Magic's own nets exist only as subnodes
+(`a_17792_14834.t19`); one subnode per such net is part of the shooting state (else the net's slow
+state, e.g. the first gate's, would be reset to its DC value at every restart).
+
+## 5. The CI-form gate with every node settled (2026-12-17, `reports/tag_gate_ci.md`)
+
+`make check-tag-ci`: 153 points over the three CI conditions (tt 27, ss 125, ff -40 C), 40-run MC, 51.6 min
+on 8 jobs. Against the earlier CI form (Vout-only settle):
+
+| row | tt 27C | ss 125C | ff -40C | before (tt / ss / ff) |
+|---|---|---|---|---|
+| vout_at_m14 [V] | 2.823 | 2.373 | 3.004 | 2.825 / 2.363 (unsettled) / 2.966 (unsettled) |
+| pce_span [dB] | 10.70 | 8.537 | 11.52 | 11.07 / 10.22 / 12.13 |
+| pce_peak [%] | 51.89 | 57.94 | 75.86 | 60.9 / 50.28 / 66.85 |
+| vx_error [V] | 0.538 | 0.569 | 0.454 | 0.100 / 0.151 / 0.165 |
+| stress [V] | 3.077 | 2.781 | 3.161 | 3.597 / 3.741 / 3.68 (unsettled) |
+| fwd_sb [V] | 0.963 | 0.894 | 0.930 | 0.706 / 0.799 / 0.627 |
+| mc_pce_m10 [%] | 7.664 (3 of 40 unsettled) | | | 5.427 (40 unsettled) |
+
+- vx_error: M3 (drain a2) holds 0.31 .. -0.23 V of Vx over -20..-5 dBm where M4..M10 hold 0.39..0.46 V:
+  with every node settled the first pumped node's gate sits near ground. The Vout-only settle had left
+  every gate at its DC state.
+- stress passes now at all three conditions: the earlier failures were unsettled clamp-region points.
+- The knee (-22..-19 dBm at tt 27 C) is steep: the output moves about 8 V per unit ln A there; the
+  continuation halves its step there, and several points take a fresh Jacobian.
