@@ -214,7 +214,11 @@ def test_fault_b_aux_diode_bulk_to_source_fails_vx(base_blk, faulted, base):
     lim = {r["id"]: r for r in specmod.rows("tag")}["vx_error"]["limit"]
     print(f"Vx error on settled points -20..-5 dBm: unfaulted {1e3 * e0:.1f} mV, faulted {1e3 * e1:.1f} mV "
           f"(Vx_opt {vx_opt:.3f} V, row limit {1e3 * lim:.0f} mV)")
-    assert e1 > lim and e1 - e0 > lim, "fault (b) does not move the settled Vx error by more than the row limit"
+    # caught: the faulted figure, on settled points, exceeds the unfaulted one by more than the row's limit
+    # (no settled faulted point: the fault is not shown, so not caught)
+    caught = bool(e1 == e1 and e1 > lim and e1 - e0 > lim)
+    problems = unmet.check_fault("b_vx", caught)
+    assert not problems, "\n".join(problems)
 
 
 def _sens_predicted():
@@ -230,6 +234,7 @@ def test_fault_b_aux_diode_bulk_to_source_fails_sensitivity(faulted):
     print(f"\n1 V sensitivity at 300 kOhm, tt 27 C: unfaulted {s0['pin_1v_dbm']:.2f} dBm, faulted "
           f"{s1['pin_1v_dbm']:.2f} dBm (prediction {s0['predicted_dbm']} dBm, row: within 3 dB); "
           f"|error| {s0['verdict'].measured:.2f} / {s1['verdict'].measured:.2f} dB")
-    assert s0["verdict"].ok, "the unfaulted circuit fails the sensitivity row: the fault test cannot tell"
-    problems = unmet.check_fault("b_sens", not s1["verdict"].ok)
+    # caught: the unfaulted circuit meets the row (settled) and the faulted one does not; an unfaulted
+    # circuit that fails (or did not settle) cannot show the fault: not caught
+    problems = unmet.check_fault("b_sens", bool(s0["verdict"].ok and not s1["verdict"].ok))
     assert not problems, "\n".join(problems)

@@ -63,9 +63,9 @@ def test_the_gate_ran_what_the_spec_says(tag_short):
 
 @pytest.mark.gate
 def test_short_form_reproduces_the_stored_gate(tag_short):
-    """The short form of the heavy CI-form gate: per condition the settled points nearest -14 dBm and at the
-    PCE peak, simulated again from their stored states with a fresh shooting Jacobian, settle and reproduce
-    the stored Vout and PCE (analysis.checktag.short_check)."""
+    """The short form of the heavy CI-form gate: per condition the settled point nearest -14 dBm, simulated
+    again from its stored state with a fresh shooting Jacobian, settles and reproduces the stored Vout and
+    PCE (analysis.checktag.short_check)."""
     from analysis import checktag as ct
     rows = ct.short_check(tag_short["block"], tag_short, runner.BUILD / "checktag" / "ci_short" / "points")
     for r in rows:

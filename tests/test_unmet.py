@@ -164,6 +164,9 @@ BRIEF_ITEMS = {
         lambda: "settled by Newton shooting on every node" in (REPO / "reports" / "tag_schematic.md").read_text(),
     ("tag", "post-layout gate with every node settled"):
         lambda: "settled by Newton shooting" in (REPO / "reports" / "tag_layout.md").read_text(),
+    # issue 12: the long settling proof of reports/xcheck.md (copies from above and below meet) at every point
+    ("tag", "settling proven from above and below at every cross-checked drive"):
+        lambda: "| NO |" not in (REPO / "reports" / "xcheck.md").read_text().split("## Settling proof", 1)[-1],
     ("next release", "cross-coupled differential variant"): lambda: _exists("variants/*diff*.toml"),
     ("next release", "output clamp for strong fields"): lambda: _exists("spec/clamp.toml"),
 }

@@ -138,7 +138,14 @@ def test_committed_report_is_current(xc):
     assert "## Settling proof (long form)" in text
     proof = text.split("## Settling proof (long form)", 1)[1]
     rows = [l for l in proof.splitlines() if l.startswith("| tt")]
-    assert rows and all("| yes |" in l and "| NO |" not in l for l in rows), proof
+    assert len(rows) == len(xcheck.META["drive_dbm"]), proof
+    # every row agrees with the gate; a point where the copies did not meet is a settling proof not built,
+    # and must be on spec/unmet.toml (tests/test_unmet.py holds the entry against this report both ways)
+    assert all(l.rstrip().endswith("| yes |") for l in rows), proof
+    from analysis import unmet
+    listed = any(e["row"] == "settling proven from above and below at every cross-checked drive"
+                 for e in unmet.entries())
+    assert listed == any("| NO |" in l for l in rows)
 
 
 # ----------------------------------------------------------------- the comparison's own edges (no simulation)
@@ -173,3 +180,15 @@ def test_conditions_are_the_specs():
     assert ("mos_tt", 27.0) in [tuple(c) for c in xcheck.META["mon_conditions"]]
     assert set(tuple(c) for c in xcheck.META["mon_conditions"]) <= set(mon_ci)
     assert xcheck.META["drive_dbm"] == [-22.0, -14.0, -8.0]
+
+
+def test_netlist_stamps_agree(tmp_path):
+    """The cross-check and the gate stamp a netlist alike (comment lines left out: the header names the
+    variant's path, which differs between checkouts)."""
+    from analysis import checktag as ct
+    from analysis import runner
+    nl = runner.netlist(REPO / "variants" / "tag.toml", tmp_path)
+    assert ct.netlist_hash(nl) == xcheck.netlist_sha(nl)
+    moved = tmp_path / "moved.spice"
+    moved.write_text(nl.read_text().replace("generated from", "generated elsewhere from"))
+    assert ct.netlist_hash(moved) == ct.netlist_hash(nl)

@@ -220,7 +220,8 @@ def long_rows(points, netlist):
     # the long decks take tens of minutes: their results are kept under build/xcheck/ by their inputs
     # (netlist, deck, parameters, points and states) and reused when all are the same
     key = hashlib.sha256(json.dumps([sha(netlist), sha(HERE / "rect.cir"), META,
-                                     [(p[0], p[3], p[4]["amp"], p[4]["state"]) for p in pts]],
+                                     [(p[0], p[3], f"{p[4]['amp']:.6g}",
+                                       {k: f"{v:.6g}" for k, v in p[4]["state"].items()}) for p in pts]],
                                     sort_keys=True).encode()).hexdigest()[:16]
     keep = OUT / f"long_{key}.json"
     if keep.is_file():
