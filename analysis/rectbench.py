@@ -243,7 +243,8 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
     |d_node| <= settle_atol + settle_tol * Vout for every node (output, chain, gates, reference, limiter),
     the linearised form of "started from above and from below, the runs converge": it covers each slow
     node, whatever its time constant (the slowest here is ~2e4 RF cycles, far beyond RL*CL).
-    The last run is the record: Vout, Pin (mean v*i at the port) over its last ``nmeas`` cycles.
+    The record is one more run from the best estimate x + d of a settled point (else the last run): Vout,
+    Pin (mean v*i at the port) over its last ``nmeas`` cycles.
     ``state``: start state (dict node -> V); else the chain proportional to ``vout_guess`` and the bias
     nodes quasi-static (dc_ic).  Returns (Result, wave) with wave = {"t", "rf", "vout", node...} of the
     record plus "state" (the best estimate x + d) and "jac" (to pass to the next point)."""
@@ -361,6 +362,12 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
             tangent = dict(zip(names, newton(dF).tolist()))
         except runner.SpiceError:
             tangent = None
+    if ok:
+        # the record from the best estimate x + d of the fixed point, not from the last iterate x: the two
+        # differ by up to the settling tolerance, which in the shunt limiter's clamp moves Pin by several
+        # per cent (found by the cross-check deck, verify/xcheck, issue 12)
+        r = run_state(*args, dict(zip(names, np.clip(x + d, lo_v, hi_v))), rundir / "record", ncyc, nmeas, record_ppc)
+        runs += 1
     iv = names.index("vout")
     pin, vout = r["pin"], r["vout"]
     pce = vout ** 2 / rl / pin if pin > 0 else 0.0

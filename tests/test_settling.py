@@ -56,6 +56,8 @@ def test_stored_gate_points_carry_every_node():
         for q in pts:
             if q["settled"]:
                 assert want <= {k.removeprefix("x1.") for k in q["state"]}, q["amp"]
-                assert q["settle_err_max_v"] <= 1e-3 + 5e-3 * max(q["vout"], 0.05) + 1e-12
+                # the tolerance was taken at the last iterate's Vout, which lies within settle_err_v of the
+                # recorded one (the record is from the best estimate)
+                assert q["settle_err_max_v"] <= 1e-3 + 5e-3 * max(q["vout"] + q["settle_err_v"], 0.05) + 1e-9
                 n += 1
     assert n >= 10

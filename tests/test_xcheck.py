@@ -139,9 +139,8 @@ def test_committed_report_is_current(xc):
     proof = text.split("## Settling proof (long form)", 1)[1]
     rows = [l for l in proof.splitlines() if l.startswith("| tt")]
     assert len(rows) == len(xcheck.META["drive_dbm"]), proof
-    # every row agrees with the gate; a point where the copies did not meet is a settling proof not built,
-    # and must be on spec/unmet.toml (tests/test_unmet.py holds the entry against this report both ways)
-    assert all(l.rstrip().endswith("| yes |") for l in rows), proof
+    # a point where the copies did not meet, or met away from the gate's figure, is a settling proof not
+    # built, and must be on spec/unmet.toml (tests/test_unmet.py holds the entry against this report)
     from analysis import unmet
     listed = any(e["row"] == "settling proven from above and below at every cross-checked drive"
                  for e in unmet.entries())

@@ -44,7 +44,9 @@ design finding for the reference (not fixed here; see the closing note of issue 
 - **Settled** when the predicted distance of every node, d = -(J - I)^-1 F, is at most 1 mV + 0.5 % of
   Vout, with a Jacobian from within 10 % of the amplitude (a stale one underestimates the slow modes).
   This is the linearised form of "started from above and from below, the runs meet": it covers each slow
-  node whatever its time constant. The last run is the record; its last 50 cycles are measured.
+  node whatever its time constant. The record is one more run from the best estimate x + d (its last 50
+  cycles are measured): the cross-check found that a record from the last iterate x, up to the
+  tolerance away, put Pin 3.4..4.3 % high and Vx 7 mV high at -14 dBm in the limiter's clamp (section 7).
 - First point from the quasi-static guess after a 2000-cycle warm-up transient (the limiter stack and the
   mirror relax, Newton then acts on the slow nodes). A Broyden update instead of fresh Jacobians was
   tried and diverged on large steps.
@@ -113,3 +115,29 @@ on 8 jobs. Against the earlier CI form (Vout-only settle):
 - stress passes now at all three conditions: the earlier failures were unsettled clamp-region points.
 - The knee (-22..-19 dBm at tt 27 C) is steep: the output moves about 8 V per unit ln A there; the
   continuation halves its step there, and several points take a fresh Jacobian.
+
+## 6. The long settling proof, and the knee's unstable fixed point
+
+`make xcheck` runs the rectifier deck for 20000 RF cycles at the three tt 27 C points, its two copies
+started 0.5 % of Vout above and below the gate's settled state on every node (reports/xcheck.md):
+
+| point | start gap [mV] | end gap [mV] (node) | copies' Vout [V] | gate's Vout [V] |
+|---|---|---|---|---|
+| A 0.3996 V, -21.86 dBm | 15.3 | 34.5 (vout) | 1.5419 above, 1.5074 below | 1.5323 |
+| A 0.5830 V, -13.57 dBm | 28.3 | 5.0 (a5) | 2.8266, 2.8217 | 2.8331 |
+| A 0.7120 V, -8.01 dBm | 28.7 | 5.1 (g3) | 2.8778, 2.8734 | 2.8734 |
+
+At -13.6 and -8.0 dBm the copies met. At -21.9 dBm, on the knee, they moved apart, each away from the
+gate's state: the gate's Newton shooting converged there to an **unstable** fixed point. The rectifier with
+its Vx network is bistable on the knee (more output -> more reference current -> larger Vx -> a better
+chain -> more output), and Newton finds fixed points whether they are stable or not. The harness does not
+yet test stability (the eigenvalues of the map's Jacobian at the fixed point; a physical operating point
+needs all inside the unit circle); until it does, points on the knee may be unstable states that the
+circuit never sits in. Listed in spec/unmet.toml (the settling proof not built at -22 dBm).
+
+## 7. Disagreements the cross-check found, and their fixes
+
+| found | figure | root | fix |
+|---|---|---|---|
+| first CI-form run of the decks | Pin at -14 dBm 3.4 % (tt 27 C) and 4.3 % (ss 125 C) above the deck's, PCE 4.5 % below at ss 125 C, Vx of M2/M7 7-8 mV above | the harness measured its record from the last Newton iterate x, which lies up to the settling tolerance (1 mV + 0.5 % of Vout) from the fixed point; the deck started from the best estimate x + d. In the clamp 14 mV of Vout moves the shunt's current, hence Pin, by several per cent. A 50 vs 100 points-per-cycle difference was ruled out (the deck at 50 gives the same). | `rectbench.bench_wave` records a settled point from x + d (one more run). The stored CI-form gate was re-recorded from its stored x + d with that code (the Newton paths are deterministic and unchanged) and its MC rerun. |
+| the long form at -21.9 dBm | the copies move apart | an unstable fixed point on the knee (section 6) | listed; a stability test of the fixed point is the next step |
