@@ -144,6 +144,11 @@ class Chain:
             tan = w.get("tangent")
             state = {n: v + dl * tan[n] for n, v in w["state"].items()} if tan else dict(w["state"])
             jac = w.get("jac")
+            if abs(dl) > 0.1:
+                # a long step (the secant on ln A may move by 0.55..1.8x): the first point's budget, with its
+                # warm-up transient from the predicted state
+                from .checktag import FIRST_POINT_KW
+                kw.update(FIRST_POINT_KW)
         else:
             from .checktag import FIRST_POINT_KW
             kw.update(FIRST_POINT_KW)
