@@ -441,7 +441,20 @@ def dc_ic(netlist: Path, subckt: str, stages: int, cond: Cond, vout: float, rund
     except runner.SpiceError:
         return ic
     bases = set()
+    # a node tied to another by an ideal source inside the block (the hand-analysis variants' Vx sources,
+    # "VX2 b1 g2 0.75") is not a state of its own: the source fixes it from its other node
+    tied = set()
+    body = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+rf\s+vout\s+vss\b[^\n]*\n(.*?)^\.ends", Path(netlist).read_text(),
+                     re.M | re.S | re.I)
+    for line in (body.group(1).splitlines() if body else []):
+        f = line.split()
+        if len(f) >= 3 and f[0][0] in "VvEe":
+            pn = [n.lower() for n in f[1:3]]
+            chainish = [n for n in pn if n in ("vss", "0", "vout", "rf") or re.match(r"^[ab]\d+$", n)]
+            tied.add(pn[0] if pn[1] in chainish and pn[0] not in chainish else pn[1])
     for mm in re.finditer(r"^x1\.(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M | re.I):
+        if mm.group(1).lower() in tied:
+            continue
         n = mm.group(1).lower()
         sub = re.match(r"^([^.#]+)\.[tn]\d+$", n)
         if sub and not sub.group(1).startswith("x"):
