@@ -272,8 +272,10 @@ def main():
             try:
                 # one point from the quasi-static guess: the gate's first-point budget (2000-cycle warm-up,
                 # then Newton shooting on every node)
+                # Jacobians at 25 points per cycle as in the gate's CI form (the record stays at 100): an R + C
+                # netlist's finite-difference columns were most of the CI time of tests/test_pex.py
                 r, w = rb.bench_wave(nl, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, d,
-                                     **ct.FIRST_POINT_KW)
+                                     **ct.FIRST_POINT_KW, probe_ppc=25)
             except Exception as e:  # a failed ngspice run: report it, keep the other rows
                 print(f"pex_bench: {name} FAILED: {str(e).splitlines()[0][:200]}", flush=True)
                 return name, None
