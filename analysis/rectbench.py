@@ -95,6 +95,18 @@ def render(netlist: Path, subckt: str, cond: Cond, amp: float, freq: float, rl: 
     )
 
 
+def _run_bench(deck_of, rundir):
+    """Run the bench deck deck_of(attempt) in rundir.  A start from .ic occasionally trips ngspice's
+    timestep control at t=0: the next attempt uses the next integration option set (OPTION_SETS)."""
+    for attempt in range(len(OPTION_SETS)):
+        try:
+            runner.run_deck(deck_of(attempt), rundir, "bench")
+            return attempt
+        except runner.SpiceError:
+            if attempt == len(OPTION_SETS) - 1:
+                raise
+
+
 def _window_mean(t, y, t0, t1):
     m = (t >= t0) & (t <= t1)
     return np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0])
@@ -108,19 +120,16 @@ def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, nc
         extra_vecs = (extra_vecs + " " + " ".join(vec_name(n) for n in nodes)).strip()
     per = 1.0 / freq
     nsave = max(nmeas * 2, 2)
-    # a start from .ic occasionally trips ngspice's timestep control at t=0:
-    # retry with another integration method, then with a slightly moved .ic
-    for attempt in range(len(OPTION_SETS)):
+    started = {}
+
+    def deck(attempt):
+        # the retries of a failed start also move the .ic a little (2 % lower from the third on)
         v0 = vout0 * (1.0 - 0.02 * (attempt // 2))
-        ic = dc_ic(netlist, subckt, stages, cond, v0, Path(rundir))
-        deck = render(netlist, subckt, cond, amp, freq, rl, cl, ic, ncyc, min(nsave, ncyc),
+        started["ic"] = dc_ic(netlist, subckt, stages, cond, v0, Path(rundir))
+        return render(netlist, subckt, cond, amp, freq, rl, cl, started["ic"], ncyc, min(nsave, ncyc),
                       "wave.txt", extra_vecs, pts_per_cycle=pts_per_cycle, attempt=attempt)
-        try:
-            runner.run_deck(deck, rundir, "bench")
-            break
-        except runner.SpiceError:
-            if attempt == len(OPTION_SETS) - 1:
-                raise
+    _run_bench(deck, rundir)
+    ic = started["ic"]
     t, ys, names = runner.read_wrdata(Path(rundir) / "wave.txt")
     v, i, vo = ys[0], ys[1], ys[2]
     tend = ncyc * per
@@ -159,15 +168,8 @@ def run_state(netlist, subckt, cond, amp, freq, rl, cl, x: dict, rundir, ncyc, n
     per = 1.0 / freq
     nsave = min(max(nmeas * 2, 2), ncyc)
     extra = " ".join(f"v({n})" for n in names if n != "vout")
-    for attempt in range(len(OPTION_SETS)):
-        deck = render(netlist, subckt, cond, amp, freq, rl, cl, x, ncyc, nsave, "wave.txt", extra,
-                      pts_per_cycle=ppc, attempt=attempt)
-        try:
-            runner.run_deck(deck, rundir, "bench")
-            break
-        except runner.SpiceError:
-            if attempt == len(OPTION_SETS) - 1:
-                raise
+    _run_bench(lambda attempt: render(netlist, subckt, cond, amp, freq, rl, cl, x, ncyc, nsave, "wave.txt", extra,
+                                      pts_per_cycle=ppc, attempt=attempt), rundir)
     t, ys, _ = runner.read_wrdata(Path(rundir) / "wave.txt")
     v, i, vo = ys[0], ys[1], ys[2]
     t1 = ncyc * per
