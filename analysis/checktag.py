@@ -642,12 +642,12 @@ def bench_tag(bench_kw) -> str:
 def short_check(blk: Block, data: dict, outdir: Path, bench_kw=None) -> list:
     """Short form of a stored gate run (reports/tag_gate_ci.json): per condition its settled point nearest
     -14 dBm (the row's point, off the knee) is simulated again from its stored state with a fresh Jacobian;
-    it must settle and reproduce the stored Vout within twice the settling tolerance (each of the two is
+    it must settle (rectbench.bench_wave: a verified a posteriori distance) and reproduce the stored Vout within twice the settling tolerance (each of the two is
     within 1 mV + 0.5 % of the fixed point) and PCE within 6 % (that Vout tolerance moves the shunt
     limiter's current, hence Pin, by a few per cent in its clamp: 4.5 % measured at ss 125 C).  Returns
     one dict per point, side by side, with ok."""
     bench_kw = dict(bench_kw or CI_BENCH)
-    bench_kw.update({"max_iter": 3, "max_jac": 1})
+    bench_kw.update({"max_iter": 6, "max_jac": 1})
     jobs, meta = [], []
     for cname, pts in data["points"].items():
         ok_pts = [q for q in pts if q["settled"] and q.get("state") and PIN_LO <= q["pin_dbm"] <= PIN_HI]

@@ -186,7 +186,9 @@ def run_state(netlist, subckt, cond, amp, freq, rl, cl, x: dict, rundir, ncyc, n
 
 SHOOT_CYC = 100      # cycles of one shooting run (the map whose fixed point is the periodic steady state)
 SHOOT_H = 0.004       # finite-difference step of the Jacobian columns [V] (the map is reproducible to ~1 uV)
-JAC_AGE_DLNA = 0.1   # a settled verdict needs a Jacobian from within 10 % of the amplitude
+VERIFY_FLOOR_V = 2e-4  # a verifying step below this is the map's noise (1 uV through (J - I)^-1 of the slow mode)
+VERIFY_RHO_MAX = 0.9  # a chord contraction slower than this certifies nothing
+LAMBDA_MARGIN = 1e-3  # a fixed point whose map has an eigenvalue beyond 1 + this is unstable
 SHOOT_MAX_STEP = 1.0  # largest change of any node in one Newton step [V]
 
 
@@ -240,16 +242,18 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
     RF cycles (run_state at ``record_ppc`` points per cycle).  Newton on F(x) = Phi(x) - x with the
     Jacobian dPhi/dx by finite differences (jacobian(), at ``probe_ppc``; ``jac`` from a neighbouring
     point is reused: a chord iteration; a Broyden update was tried and diverged on large steps); a fresh
-    Jacobian (at most ``max_jac`` per point) when a step does not shrink the predicted distance to half.  After each run the predicted
-    distance of every node to the fixed point is d = -(J - I)^-1 F: the point is settled when
-    |d_node| <= settle_atol + settle_tol * Vout for every node (output, chain, gates, reference, limiter),
-    the linearised form of "started from above and from below, the runs converge": it covers each slow
-    node, whatever its time constant (the slowest here is ~2e4 RF cycles, far beyond RL*CL).
-    The record is one more run from the best estimate x + d of a settled point (else the last run): Vout,
-    Pin (mean v*i at the port) over its last ``nmeas`` cycles.
+    Jacobian (at most ``max_jac`` per point) when a step does not shrink the predicted distance to half.
+    After each run the predicted distance of every node to the fixed point is d = -(J - I)^-1 F.  When
+    |d| <= settle_atol + settle_tol * Vout on every node (output, chain, gates, reference, limiter), one more
+    run from x + d verifies it and is the record (Vout, Pin as the mean of v*i at the port, over its last
+    ``nmeas`` cycles): its own step dv gives the chord's contraction rho = |dv| / |d| and the a posteriori
+    distance |dv| / (1 - rho) of x + d from the fixed point, which must meet the same tolerance (rho >= 0.9
+    certifies nothing: Newton goes on with a fresh Jacobian).  This is the linearised form of "started from
+    above and from below, the runs converge" and it needs no Jacobian of the point itself.  A fixed point
+    whose map has an eigenvalue outside the unit circle (the bistable knee) is not settled.
     ``state``: start state (dict node -> V); else the chain proportional to ``vout_guess`` and the bias
     nodes quasi-static (dc_ic).  Returns (Result, wave) with wave = {"t", "rf", "vout", node...} of the
-    record plus "state" (the best estimate x + d) and "jac" (to pass to the next point)."""
+    record plus "state" (the record's start, x + d) and "jac" (to pass to the next point)."""
     rundir = Path(rundir)
     if state is None:
         if vout_guess is None:
@@ -301,19 +305,45 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
     jac_at_x = njac > 0
     ok = False
     tol = settle_atol + settle_tol * max(abs(r["vout"]), 0.05)
+    xs = None       # the start of the verifying record run (the best estimate of the fixed point)
+    est = None      # a posteriori distance of xs from the fixed point, per node
     while True:
         dist = float(np.max(np.abs(d)))
         tol = settle_atol + settle_tol * max(abs(r["vout"]), 0.05)
         hist.append((runs, float(x[names.index("vout")]), dist, names[int(np.argmax(np.abs(d)))]))
         if dist <= tol:
-            if abs(math.log(amp / jac.get("amp", amp))) > JAC_AGE_DLNA:
-                # the predicted distance is only as good as the Jacobian: one of this amplitude decides
+            # predicted settled: verified by one more run from the best estimate x + d (that run is also the
+            # record).  Its own Newton step dv shows how good the prediction was: the chord iteration
+            # contracts by rho = |dv| / |d|, so the distance of x + d from the fixed point is at most
+            # |dv| / (1 - rho).  A Jacobian from another amplitude or a slow mode the finite differences
+            # missed shows up as rho near or above 1 (an unstable fixed point as well); then Newton goes on
+            # from x + d with a fresh Jacobian.
+            xv = np.clip(x + d, lo_v, hi_v)
+            try:
+                rv, Fv = shoot(xv, f"v{runs}")
+            except runner.SpiceError:
+                break
+            dv = newton(Fv)
+            adv = float(np.max(np.abs(dv)))
+            rho = adv / max(dist, VERIFY_FLOOR_V)
+            tol = settle_atol + settle_tol * max(abs(rv["vout"]), 0.05)
+            hist.append((runs, float(xv[names.index("vout")]), adv, names[int(np.argmax(np.abs(dv)))]))
+            xs, r = xv, rv
+            certified = adv <= VERIFY_FLOOR_V or rho < VERIFY_RHO_MAX
+            est = np.abs(dv) / (1.0 - min(rho, VERIFY_RHO_MAX)) if adv > VERIFY_FLOOR_V else np.abs(dv)
+            if certified and float(np.max(est)) <= tol:
+                ok = True
+                break
+            if runs >= max_iter:
+                break
+            x, F, d = xv, Fv, dv
+            jac_at_x = False
+            if njac < max_jac:
                 fresh(x, f"jac{runs}")
                 jac_at_x = True
                 d = newton(F)
-                continue
-            ok = True
-            break
+            xs = None
+            continue
         if runs >= max_iter:
             break
         # damped Newton step: the full step (at most SHOOT_MAX_STEP on any node); accepted when the
@@ -351,34 +381,37 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
             fresh(x, f"jac{runs}")
             jac_at_x = True
             d = newton(F)
+    if xs is None:
+        # not verified: the last run is the record, its predicted distance the error
+        xs, est = x, np.abs(d)
+    # the fixed point's stability: the spectral radius of the map's Jacobian (the last one used).  Newton
+    # converges on an unstable fixed point as well (the knee of the transfer curve is bistable); a real
+    # circuit never holds it, so it does not count as settled
+    lam_max = float(np.max(np.abs(np.linalg.eigvals(jac["J"]))))
+    if lam_max > 1.0 + LAMBDA_MARGIN:
+        ok = False
     tangent = None
     if ok and want_tangent:
         # continuation: the state's derivative in ln A at the fixed point, -(J - I)^-1 dF/dlnA (one run at a
         # 2 % higher amplitude from the settled state, the same restart correction)
         da = 0.02
         try:
-            rt = run_state(netlist, subckt, cond, amp * math.exp(da), freq, rl, cl, dict(zip(names, x + d)),
+            rt = run_state(netlist, subckt, cond, amp * math.exp(da), freq, rl, cl, dict(zip(names, xs)),
                            rundir / "tangent", ncyc, 1, record_ppc)
             runs += 1
-            dF = (np.array([rt["end"][n] for n in names]) - eps - (x + d)) / da
+            dF = (np.array([rt["end"][n] for n in names]) - eps - xs) / da
             tangent = dict(zip(names, newton(dF).tolist()))
         except runner.SpiceError:
             tangent = None
-    if ok:
-        # the record from the best estimate x + d of the fixed point, not from the last iterate x: the two
-        # differ by up to the settling tolerance, which in the shunt limiter's clamp moves Pin by several
-        # per cent (found by the cross-check deck, verify/xcheck, issue 12)
-        r = run_state(*args, dict(zip(names, np.clip(x + d, lo_v, hi_v))), rundir / "record", ncyc, nmeas, record_ppc)
-        runs += 1
     iv = names.index("vout")
     pin, vout = r["pin"], r["vout"]
     pce = vout ** 2 / rl / pin if pin > 0 else 0.0
-    best = dict(zip(names, (x + d).tolist()))
-    worst = int(np.argmax(np.abs(d) ))
-    res = Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=r["slope"], settle_err_v=float(abs(d[iv])),
-                 settled=ok, extra={"ic_vout": float(x[iv]), "history": hist, "runs": runs + njac * (len(names) + 1),
-                                    "records": runs, "jacobians": njac, "settle_err_max_v": float(abs(d[worst])),
-                                    "settle_node": names[worst], "settle_tol_v": tol})
+    best = dict(zip(names, xs.tolist()))
+    worst = int(np.argmax(est))
+    res = Result(amp=amp, pin_w=pin, vout=vout, pce=pce, drift_v_per_s=r["slope"], settle_err_v=float(est[iv]),
+                 settled=ok, extra={"ic_vout": float(xs[iv]), "history": hist, "runs": runs + njac * (len(names) + 1),
+                                    "records": runs, "jacobians": njac, "settle_err_max_v": float(est[worst]),
+                                    "settle_node": names[worst], "settle_tol_v": tol, "lambda_max": lam_max})
     ys = r["ys"]
     wave = {"t": r["t"], "rf": ys[0], "vout": ys[2]}
     for n, y in zip(r["names"], ys[3:]):
