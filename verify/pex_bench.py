@@ -17,7 +17,8 @@
    with --no-bench stops there.
 3. Runs analysis.rectbench.bench_wave (every node settled by Newton shooting, the gate's first-point budget;
    the last 50 of 100 recorded cycles measured) at tt 27 C on the schematic netlist and on each renamed
-   extracted netlist (one job each, side by side); prints Vout / Pin / PCE side by side; --json writes rows
+   extracted netlist (one job each, side by side; an R + C netlist starts from the settled state of the
+   C-only netlist of the same layout, seed_state); prints Vout / Pin / PCE side by side; --json writes rows
    (with each settled state, for the cross-check deck) and inventories. Exit 1 if a bench did not settle.
 """
 import argparse
@@ -34,6 +35,23 @@ from analysis import runner  # noqa: E402
 from analysis import spec as specmod  # noqa: E402
 
 SUB = re.compile(r"^(.*)\.([tn]\d+)$")
+# points per RF cycle of the shooting (record) runs and of the Jacobian's finite-difference runs
+PPC = {"record": 100, "probe": 25}
+SEEDED_WARMUP = 200  # cycles of plain transient before Newton on an R + C netlist started from the C-only state
+
+
+def seed_state(netlist: Path, blk, cond, rundir: Path, seed: dict) -> dict:
+    """The shooting state of ``netlist`` (an R + C extraction) from the settled state of the C-only extraction
+    of the same layout: each node takes the voltage of its net (Magic's R subnodes net.nK / net.tK that of
+    net); a node the C-only state lacks keeps its quasi-static start (rectbench.dc_ic)."""
+    src = seed["state"]
+    st = rb.dc_ic(netlist, blk.subckt, blk.stages, cond, src["vout"], rundir)
+    for k in st:
+        m = SUB.match(k)
+        b = m.group(1) if m else k
+        if b in src:
+            st[k] = src[b]
+    return st
 
 
 def base(n):
@@ -245,6 +263,8 @@ def main():
     ap.add_argument("--out", default=str(REPO / "build/tag/pex"))
     ap.add_argument("--json", help="write the bench rows and inventories as JSON here")
     ap.add_argument("--no-bench", action="store_true", help="only rename and count (no ngspice)")
+    ap.add_argument("--record-ppc", type=int, default=PPC["record"], help="points per RF cycle of the shooting runs")
+    ap.add_argument("--probe-ppc", type=int, default=PPC["probe"], help="points per RF cycle of the Jacobian runs")
     a = ap.parse_args()
     out = Path(a.out).resolve()
     blk = ct.make_block(Path(a.variant), Path(a.schematic), {}, out)
@@ -262,30 +282,47 @@ def main():
         named.append((raw, ren))
     rows = []
     if not a.no_bench:
-        # one ngspice process per bench (runner: num_threads=1), benches side by side
+        # one ngspice process per bench (runner: num_threads=1), benches side by side: the schematic and the
+        # netlists without resistors first, then each R + C netlist from the settled state of the C-only
+        # netlist of the same layout (its nets carry the same names; Magic's R subnodes .nK/.tK take their
+        # net's voltage): a 2000-cycle warm-up of the R + C netlist was most of tests/test_pex.py's CI time
+        # and its Newton path from the quasi-static start did not always settle (CI, 2026-12-17: 929 mV off)
         from concurrent.futures import ThreadPoolExecutor
-        jobs = [("schematic " + Path(a.schematic).name, blk.netlist, out / "bench_sch")]
-        jobs += [("extracted " + raw.name, ren, out / f"bench_{raw.stem}") for raw, ren in named]
+        jobs = [("schematic " + Path(a.schematic).name, blk.netlist, out / "bench_sch", None)]
+        seeded = []
+        for raw, ren in named:
+            job = ("extracted " + raw.name, ren, out / f"bench_{raw.stem}", None)
+            (seeded if inv[raw.name]["r"] else jobs).append(job)
 
         def one(job):
-            name, nl, d = job
+            name, nl, d, seed = job
+            kw = dict(ct.FIRST_POINT_KW, record_ppc=a.record_ppc, probe_ppc=a.probe_ppc)
+            if seed is not None:
+                kw["warmup"] = SEEDED_WARMUP
             try:
-                # one point from the quasi-static guess: the gate's first-point budget (2000-cycle warm-up,
-                # then Newton shooting on every node)
-                # Jacobians at 25 points per cycle as in the gate's CI form (the record stays at 100): an R + C
-                # netlist's finite-difference columns were most of the CI time of tests/test_pex.py
+                # one point: the gate's first-point budget (warm-up, then Newton shooting on every node)
                 r, w = rb.bench_wave(nl, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, d,
-                                     **ct.FIRST_POINT_KW, probe_ppc=25)
+                                     state=seed_state(nl, blk, cond, d, seed) if seed else None, **kw)
             except Exception as e:  # a failed ngspice run: report it, keep the other rows
                 print(f"pex_bench: {name} FAILED: {str(e).splitlines()[0][:200]}", flush=True)
                 return name, None
             print(f"pex_bench: {name} done (Vout {r.vout:.4f} V)", flush=True)
             r.extra["state"] = w["state"]
             r.extra["netlist"] = str(Path(nl).resolve())
+            if seed is not None:
+                r.extra["seeded_from"] = seed["name"]
             return name, r
 
         with ThreadPoolExecutor(max(1, min(len(jobs), runner.nproc()))) as ex:
             rows = list(ex.map(one, jobs))
+        done = {n: r for n, r in rows}
+        for i, (name, nl, d, _) in enumerate(seeded):
+            c_name = name.replace("_pex_", "_pex_c_")
+            r_c = done.get(c_name)
+            seeded[i] = (name, nl, d, {"name": c_name, "state": r_c.extra["state"]} if r_c and r_c.settled else None)
+        if seeded:
+            with ThreadPoolExecutor(max(1, min(len(seeded), runner.nproc()))) as ex:
+                rows += list(ex.map(one, seeded))
         print(f"{cname}, A = {a.amp} V at {blk.freq / 1e6:g} MHz, RL {blk.rl:g} ohm, CL {blk.cl:g} F")
         for name, r in rows:
             if r is None:
