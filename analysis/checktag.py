@@ -277,7 +277,8 @@ def point_metrics(blk: Block, res: rb.Result, wave: dict, nmeas=50):
     return {"amp": res.amp, "pin_dbm": res.pin_dbm, "vout": res.vout, "pce": res.pce, "settled": res.settled,
             "settle_err_v": res.settle_err_v, "runs": res.extra["runs"], "ic_vout": res.extra["ic_vout"],
             "settle_err_max_v": res.extra.get("settle_err_max_v"), "settle_node": res.extra.get("settle_node"),
-            "jacobians": res.extra.get("jacobians"), "records": res.extra.get("records"), "state": wave.get("state"), "vx": vx, "vx_drift_per_window": vx_drift, "vds_max": vds, "vgs_max": vgs, "fwd_sb": fsb,
+            "jacobians": res.extra.get("jacobians"), "records": res.extra.get("records"),
+            "lambda_max": res.extra.get("lambda_max"), "state": wave.get("state"), "vx": vx, "vx_drift_per_window": vx_drift, "vds_max": vds, "vgs_max": vgs, "fwd_sb": fsb,
             "stress_chain": st_chain, "fwd_sb_chain": fsb_chain,
             "worst": worst}
 
@@ -314,6 +315,7 @@ STEP_TRIES = 4       # a step that does not settle is halved up to this many tim
 MAX_POINTS = 80      # per sweep (both directions)
 RESWEEP_POINTS = 5   # points of a resweep (a planted fault at the unfaulted sweep's amplitudes)
 STEP_DLNA = 0.05     # largest continuation step in ln A: the chord Jacobian of the last point stays good
+JUMP_DLNA = (0.05, 0.1)  # below a fold, fresh points this far (ln A) under the branch's last settled point
 
 
 def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: Path, bench_kw=None):
@@ -327,7 +329,9 @@ def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: P
     in Pin and STEP_DLNA in ln A (half of it at first, growing by 1.5 after a point that settled within 8
     shooting runs); a step whose point does not settle is halved and taken again from the settled point,
     up to STEP_TRIES times; then that direction stops there (the rows needing the rest of the range say
-    so).  Unsettled points stay in the list, flagged: they taint the rows they decide."""
+    so), except once going down: there the branch has a fold (the knee is bistable), and a fresh point a
+    little lower (JUMP_DLNA, the first point's budget) finds the branch the circuit falls to, from which the
+    sweep goes on.  Unsettled points stay in the list, flagged: they taint the rows they decide."""
     bench_kw = bench_kw or {}
     nodes = blk.nodes
     pts = []
@@ -369,6 +373,7 @@ def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: P
         sp = 9.5                       # dPin/dlnA [dB], updated from the points
         dl_max = STEP_DLNA / 2         # first steps short: the slope is a guess
         tries = 0
+        jumped = False
         while (cur["pin_dbm"] - goal) * direction < -0.05 and k < MAX_POINTS:
             target = cur["pin_dbm"] + direction * step_db
             target = max(target, goal - 0.3) if direction < 0 else min(target, max(goal + 0.3, cur["pin_dbm"] + 0.3))
@@ -385,6 +390,22 @@ def sweep_segment(blk: Block, cond: rb.Cond, p_start, p_stop, step_db, rundir: P
                 tries += 1
                 dl_max = abs(dl) / 2       # again from the settled point, half the step
             else:
+                if direction < 0 and not jumped:
+                    # a fold: the branch the sweep followed down ends here (the rectifier with its Vx network
+                    # is bistable on the knee, docs/settling.md).  Below it the circuit falls to the other
+                    # branch: a fresh point from the quasi-static start after a warm-up, a little lower
+                    jumped = True
+                    for dlj in JUMP_DLNA:
+                        m = run(cur["amp"] * math.exp(-dlj), extra_kw=FIRST_POINT_KW)
+                        if m["settled"]:
+                            break
+                    if m["settled"]:
+                        print(f"[sweep {cond.tag}] fold at {cur['pin_dbm']:.2f} dBm (A {cur['amp']:.4f} V): the "
+                              f"output falls to {m['vout']:.3f} V at {m['pin_dbm']:.2f} dBm; the sweep goes on "
+                              f"from there", file=sys.stderr, flush=True)
+                        m["after_fold"] = True
+                        cur, tries, sp, dl_max = m, 0, 9.5, STEP_DLNA / 2
+                        continue
                 # no settled point within the smallest step: this direction ends here (the rows that need
                 # the rest of the range say so: "sweep covers ... only")
                 print(f"[sweep {cond.tag}] no settled point beyond {cur['pin_dbm']:.2f} dBm "
@@ -576,7 +597,7 @@ def code_hash() -> str:
     h.update((runner.REPO / "benches" / "rect_tran.cir").read_bytes())
     for code in (sweep_segment, scaled_state, point_metrics, settle, make_block, parse_netlist, Block, Dev):
         h.update(inspect.getsource(code).encode())
-    h.update(repr((CI_BENCH, CI_MC_BENCH, FIRST_POINT_KW, STEP_KW, STEP_DLNA, MAX_POINTS, STEP_TRIES)).encode())
+    h.update(repr((CI_BENCH, CI_MC_BENCH, FIRST_POINT_KW, STEP_KW, STEP_DLNA, MAX_POINTS, STEP_TRIES, JUMP_DLNA)).encode())
     return h.hexdigest()[:16]
 
 
