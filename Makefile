@@ -113,7 +113,7 @@ check-tag-ci: setup
 # start-up ramps 1 us/100 us/10 ms at every condition, plus the post-layout gate (check-monitor-pex), all in
 # the committed report reports/monitor.md; short = ci_conditions + 10 mismatch runs at each + start-up at
 # tt 27 (run by make test)
-.PHONY: check-monitor check-monitor-short pex-mon check-monitor-pex check-monitor-pex-short
+.PHONY: pex-point check-monitor check-monitor-short pex-mon check-monitor-pex check-monitor-pex-short
 MON_PEX_D = build/$(SIGNOFF_V)_mon/pex
 MON_PEX = $(MON_PEX_D)/$(SIGNOFF_V)_mon_pex_c_wells.spice
 check-monitor: setup
@@ -228,6 +228,15 @@ pex-bench: pex-tag
 	$(PY) verify/pex_bench.py --variant variants/$(SIGNOFF_V).toml --schematic build/$(SIGNOFF_V)/$(SIGNOFF_V).spice \
 	    --raw $(PEX_D)/$(SIGNOFF_V)_rect_pex_c.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_c_wells.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells.spice \
 	    --out $(PEX_D) --json $(PEX_D)/pex_bench.json
+
+# the post-layout CI point as a heavy run (about 25 min on 2 cores: the R + C netlist starts from the C + junction
+# netlist's settled state; 50 points per cycle for the runs and the Jacobians, whose columns agree then), committed
+# as reports/tag_pex_point.json, stamped with each netlist's hash and the bench code's; tests/test_pex.py checks
+# the stamps against the netlists it extracts and runs the short form (each row's record again from its state)
+pex-point: pex-tag
+	$(PY) verify/pex_bench.py --variant variants/$(SIGNOFF_V).toml --schematic build/$(SIGNOFF_V)/$(SIGNOFF_V).spice \
+	    --raw $(PEX_D)/$(SIGNOFF_V)_rect_pex_c_wells.spice $(PEX_D)/$(SIGNOFF_V)_rect_pex_wells.spice \
+	    --record-ppc 50 --probe-ppc 50 --out $(PEX_D)/point --json reports/$(SIGNOFF_V)_pex_point.json
 
 # generated layout report reports/<v>_layout.md (DRC per rule, LVS, guard ring, areas, LEF pins, extraction
 # inventory, junction C/leakage); GATE=1 adds the spec gate on schematic and extracted netlists side by side

@@ -14,6 +14,7 @@ The checks take about 15 s; the R + C extraction about 1 min and the bench point
 side) 3-6 min. Needs $PDK_ROOT, KLayout, Magic, ngspice.
 """
 import json
+import math
 import os
 import re
 import subprocess
@@ -133,30 +134,59 @@ print v(vout) v(x1.a3)
 
 # PCE of the R + C + junction netlist against the schematic's at the bench point below: measured 0.58 on
 # 2026-12-16 at A = 0.40 V with the Vout-only settle (schematic 58.7 %, R + C + junctions 34.3 %); with every
-# node settled (issue 12) at the spec's ci_point A = 0.55 V: schematic 27.3 % at -15.33 dBm, C + junctions
-# 53.8 % at -18.98 dBm, R + C + junctions 39.2 % at -17.19 dBm (2026-12-17; the extracted netlists take less
-# power at the same amplitude and sit below the limiter's knee, so their PCE is the higher). The guard sits
-# far below, so a layout change that adds series resistance in the RF path (a single via back in a pumped
-# node's path, a narrowed rf feed) fails CI. The spec rows after extraction: make report-layout GATE=1.
+# node settled and verified (issue 12) at the spec's ci_point A = 0.55 V: see reports/tag_pex_point.json (the
+# extracted netlists take less power at the same amplitude and sit below the limiter's knee, so their PCE is
+# the higher). The guard sits far below, so a layout change that adds series resistance in the RF path (a
+# single via back in a pumped node's path, a narrowed rf feed) fails CI. The spec rows after extraction:
+# make report-layout GATE=1.
 RC_PCE_FLOOR = 0.5
+POINT = REPO / "reports" / "tag_pex_point.json"
+
+
+def current_netlists(pex_rc):
+    """Row name of reports/tag_pex_point.json -> the netlist this test run extracted and renamed."""
+    run([PY, "verify/pex_bench.py", "--no-bench", "--schematic", TAG / "tag.spice", "--raw", pex_rc, "--out", OUT])
+    return {"schematic tag.spice": TAG / "tag.spice",
+            "extracted tag_rect_pex_c_wells.spice": OUT / "tag_rect_pex_named_c_wells.spice",
+            "extracted tag_rect_pex_wells.spice": OUT / "tag_rect_pex_named_wells.spice"}
 
 
 def test_post_layout_bench_point(pex, pex_rc):
-    """Short post-layout bench: one settled point (spec ci_point: tt 27 C, A = 0.55 V, every node settled) on the schematic,
-    the extracted C + junction and the R + C + junction netlists side by side (verify/pex_bench.py, one
-    ngspice job each). All must settle. C + junctions: PCE at least 90 % of the schematic's (measured 53.8 vs
-    27.3 %), a guard against gross parasitic capacitance. R + C + junctions: PCE at least RC_PCE_FLOOR of the
-    schematic's, a guard against resistance in the RF current path (the input is high-Q: tenths of an Ohm
-    in the rf feed cost microwatts)."""
-    js = OUT / "bench.json"
-    p = subprocess.run([PY, "verify/pex_bench.py", "--schematic", TAG / "tag.spice", "--raw",
-                        OUT / "tag_rect_pex_c_wells.spice", pex_rc, "--out", OUT, "--json", js],
-                       cwd=REPO, env=ENV, capture_output=True, text=True)
-    print(p.stdout[-1500:])
-    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
-    rows = json.loads(js.read_text())["rows"]
+    """The post-layout point (spec ci_point: tt 27 C, A = 0.55 V) on the schematic, the extracted C + junction
+    and the R + C + junction netlists: a heavy run (make pex-point, every node settled and verified; the R + C
+    netlist alone takes about 20 min on 2 cores) committed as reports/tag_pex_point.json.  Here: its stamps
+    hold (the netlists this run extracts and the bench code are the ones it simulated), every row settled, and
+    each row's record run again from its stored state gives the stored Vout and Pin (the short form).
+    C + junctions: PCE at least 90 % of the schematic's, a guard against gross parasitic capacitance. R + C +
+    junctions: PCE at least RC_PCE_FLOOR of the schematic's, a guard against resistance in the RF path."""
+    from analysis import checktag as ct
+    from analysis import rectbench as rb
+    d = json.loads(POINT.read_text())
+    assert d["code"] == ct.code_hash(), "reports/tag_pex_point.json is stale (bench code): make pex-point"
+    nets = current_netlists(pex_rc)
+    rows = d["rows"]
+    assert [r["name"] for r in rows] == list(nets), [r["name"] for r in rows]
+    for r in rows:
+        assert r["netlist_hash"] == ct.netlist_hash(nets[r["name"]]), \
+            f"reports/tag_pex_point.json is stale ({r['name']}): make pex-point"
     sch, ext, rc = rows
     assert sch["settled"] and ext["settled"] and rc["settled"], rows
+    assert rc["seeded_from"] == ext["name"]
     assert ext["pce"] >= 0.9 * sch["pce"], (sch, ext)
     assert 0.5 * sch["vout"] < ext["vout"] <= sch["vout"] * 1.02, (sch, ext)
     assert rc["pce"] >= RC_PCE_FLOOR * sch["pce"], (sch, rc)
+    # the short form: the record of each row from its stored state, side by side
+    from analysis import runner
+    blk = ct.make_block(REPO / "variants" / "tag.toml", TAG / "tag.spice", {}, OUT / "short")
+    cond = rb.Cond(mos=d["corner"], temp=d["temp_c"])
+
+    def again(r):
+        return lambda: rb.run_state(nets[r["name"]], blk.subckt, cond, d["amp_v"], d["freq_hz"], d["rl_ohm"],
+                                    d["cl_f"], r["state"], OUT / "short" / r["netlist"].removesuffix(".spice"),
+                                    d["ncyc"], d["nmeas"], d["record_ppc"])
+    res = runner.pool([(r["name"], again(r)) for r in rows], "pex point short")
+    for r, w in zip(rows, res):
+        pin_dbm = 10 * math.log10(w["pin"] / 1e-3)
+        print(f"{r['name']:40s} Vout {r['vout']:.4f} / {w['vout']:.4f} V  Pin {r['pin_dbm']:.2f} / {pin_dbm:.2f} dBm")
+        assert abs(w["vout"] - r["vout"]) <= 1e-3 + 5e-3 * r["vout"], (r["name"], r["vout"], w["vout"])
+        assert abs(pin_dbm - r["pin_dbm"]) <= 0.1, (r["name"], r["pin_dbm"], pin_dbm)

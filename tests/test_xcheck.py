@@ -3,7 +3,8 @@ verify/xcheck/ (plain ngspice decks with meas/vecmax, a KLayout script for the a
 the gate reported for the same netlist and condition, within the tolerances of spec/xcheck.toml.
 
 Runs last in make test (stage test-xcheck): it reads the gate runs' JSON of the earlier stages (the CI gate,
-the monitor's short gate, the post-layout bench of tests/test_pex.py); a missing one is produced by the same
+the monitor's short gate, the post-layout point reports/tag_pex_point.json with the netlists tests/test_pex.py
+extracts); a missing gate JSON is produced by the same
 command.  The comparison must bite: four planted harness errors (power doubled, rising and falling
 thresholds swapped, a maximum reported where the row asks the minimum, the sign of Vx flipped) are fed
 through the same comparison and each must fail.  The committed reports/xcheck.md (make xcheck, with the

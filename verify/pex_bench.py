@@ -267,6 +267,7 @@ def main():
     ap.add_argument("--probe-ppc", type=int, default=PPC["probe"], help="points per RF cycle of the Jacobian runs")
     a = ap.parse_args()
     out = Path(a.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
     blk = ct.make_block(Path(a.variant), Path(a.schematic), {}, out)
     cond = rb.Cond(mos=a.corner, temp=a.temp)
     cname = f"{a.corner.replace('mos_', '')} {a.temp:g} C"
@@ -308,7 +309,8 @@ def main():
                 return name, None
             print(f"pex_bench: {name} done (Vout {r.vout:.4f} V)", flush=True)
             r.extra["state"] = w["state"]
-            r.extra["netlist"] = str(Path(nl).resolve())
+            r.extra["netlist"] = Path(nl).name
+            r.extra["netlist_hash"] = ct.netlist_hash(nl)
             if seed is not None:
                 r.extra["seeded_from"] = seed["name"]
             return name, r
@@ -334,11 +336,17 @@ def main():
         import json
         Path(a.json).write_text(json.dumps({
             "cond": cname, "amp_v": a.amp, "freq_hz": blk.freq, "rl_ohm": blk.rl, "cl_f": blk.cl,
-            "corner": cond.mos, "temp_c": cond.temp,
+            "corner": cond.mos, "temp_c": cond.temp, "record_ppc": a.record_ppc, "probe_ppc": a.probe_ppc,
+            "ncyc": rb.SHOOT_CYC, "nmeas": 50,
+            # the bench code that produced the rows (the gate's stamp: rectbench, the sweep code, the budgets)
+            "code": ct.code_hash(),
             "rows": [{"name": n, "vout": r.vout, "pin_dbm": r.pin_dbm, "pce": r.pce, "settled": r.settled,
                       "settle_err_v": r.settle_err_v, "settle_err_max_v": r.extra.get("settle_err_max_v"),
-                      "settle_node": r.extra.get("settle_node"), "state": r.extra.get("state"),
-                      "netlist": r.extra.get("netlist")} if r else {"name": n, "failed": True} for n, r in rows],
+                      "settle_node": r.extra.get("settle_node"), "lambda_max": r.extra.get("lambda_max"),
+                      "jacobians": r.extra.get("jacobians"), "seeded_from": r.extra.get("seeded_from"),
+                      "state": r.extra.get("state"), "netlist": r.extra.get("netlist"),
+                      "netlist_hash": r.extra.get("netlist_hash")} if r else {"name": n, "failed": True}
+                     for n, r in rows],
             "inventory": inv}, indent=1))
     bad = [n for n, r in rows if r is None or not r.settled]
     return 1 if bad else 0

@@ -6,7 +6,8 @@ Gate figures are read from the gate runs' JSON (make test runs them first; a mis
 by the same command):
   rectifier  reports/tag_gate_ci.json          make check-tag-ci (the heavy CI form, committed, stamped)
   monitor    build/checkmon/short.json         python -m analysis.checkmon --short  (make check-monitor-short)
-  post-layout build/test_pex/bench.json        tests/test_pex.py (verify/pex_bench.py on the R + C netlist)
+  post-layout reports/tag_pex_point.json      make pex-point (verify/pex_bench.py on the R + C netlist; the
+                                               netlist itself from build/test_pex/, extracted by tests/test_pex.py)
   area       the area row of the rectifier gate, against the GDS written here from the same variant
 The netlist and GDS are written here by the generator (build/xcheck/); the rectifier gate's stamp must
 match that netlist.
@@ -42,7 +43,8 @@ BUILD = REPO / "build"
 OUT = BUILD / "xcheck"
 GATE_JSON = REPO / "reports" / "tag_gate_ci.json"
 MON_JSON = BUILD / "checkmon" / "short.json"
-PEX_JSON = BUILD / "test_pex" / "bench.json"
+PEX_JSON = REPO / "reports" / "tag_pex_point.json"   # make pex-point (heavy), stamped per netlist
+PEX_DIR = BUILD / "test_pex"                          # the netlists tests/test_pex.py extracts and renames
 NETLIST = OUT / "netlist" / "tag.spice"
 GDS = OUT / "layout" / "tag.gds"
 BIN = REPO / "target" / "release" / "stagerect"
@@ -195,9 +197,15 @@ def pex_rows(pex: dict):
         return [{"figure": "post-layout point", "condition": "-", "gate": float("nan"), "deck": float("nan"),
                  "diff": float("nan"), "tol": float("nan"), "ok": False, "note": "no R + C bench row with its state"}]
     r = rc[-1]
+    nl = PEX_DIR / r["netlist"]
+    if not nl.is_file() or netlist_sha(nl) != r.get("netlist_hash"):
+        return [{"figure": "post-layout point", "condition": "-", "gate": float("nan"), "deck": float("nan"),
+                 "diff": float("nan"), "tol": float("nan"), "ok": False,
+                 "note": f"{nl.relative_to(REPO)} missing or not the netlist of {PEX_JSON.relative_to(REPO)} "
+                         "(tests/test_pex.py extracts it; make pex-point)"}]
     c, t = pex.get("corner", "mos_tt"), pex.get("temp_c", 27.0)
     nodes = [n.removeprefix("x1.") for n in r["state"] if n != "vout" and n.removeprefix("x1.") in deck.TAG_NODES]
-    d = deck.rect(Path(r["netlist"]), "tag_rect", c, t, pex["amp_v"], r["state"], OUT / "pex", META["ci_ncyc"],
+    d = deck.rect(nl, "tag_rect", c, t, pex["amp_v"], r["state"], OUT / "pex", META["ci_ncyc"],
                   META["ci_ppc"], META["ci_delta_v"], nodes)["mean"]
     cond = f"{cname(c, t)} R + C + junctions, A {pex['amp_v']:g} V"
     rows.append(compare.check("vout", cond, r["vout"], d["vout"]))
@@ -305,7 +313,7 @@ def collect(long=False):
     else:
         rows.append({"figure": "post-layout point", "condition": "-", "gate": float("nan"), "deck": float("nan"),
                      "diff": float("nan"), "tol": float("nan"), "ok": False,
-                     "note": f"no {PEX_JSON.relative_to(REPO)} (tests/test_pex.py writes it)"})
+                     "note": f"no {PEX_JSON.relative_to(REPO)} (make pex-point writes it)"})
     rows += area_rows(gate)
     longs = long_rows([p for p in points if p[1] == "mos_tt"], netlist) if long else []
     return {"rows": rows, "longs": longs, "points": points, "by": by, "gate_by": gate_by, "rect": res,

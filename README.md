@@ -34,10 +34,10 @@ Other entries: `make signoff-tag` (GDS, LEF, KLayout DRC with the kit's full dec
 area), `make check-tag` (full spec gate: 5 corners x 3 temperatures, 1 dB step, 40-run MC; writes
 `reports/tag_schematic.md`), `make check-tag-ci` (the CI form: the spec's ci_conditions tt 27 / ss 125 / ff -40 C,
 3 dB step, 40-run MC; every bench point settled by Newton shooting on every node (docs/settling.md), a heavy run
-of about 40 min on 8 cores committed as `reports/tag_gate_ci.json` / `.md`, stamped with the netlist's and the
+of about 60 min on 6 cores committed as `reports/tag_gate_ci.json` / `.md`, stamped with the netlist's and the
 bench code's hashes), `make mc N=500`, `make test-gate` (part of `make test`: refuses a stale
 `reports/tag_gate_ci.json`, simulates its deciding points again, holds its verdicts against `spec/unmet.toml`,
-and the planted circuit faults), `make xcheck` (independent ngspice decks and a KLayout script re-measure every
+and the planted circuit faults), `make pex-point` (the post-layout CI point on the schematic, C + junction and R + C + junction netlists, every node settled and verified: a heavy run of about 25 min on 2 cores committed as `reports/tag_pex_point.json`, stamped per netlist; `tests/test_pex.py` checks the stamps and runs each row's record again), `make xcheck` (independent ngspice decks and a KLayout script re-measure every
 figure kind of the reports, with the long settling proof from above and below: `reports/xcheck.md`;
 `make test-xcheck`, the last stage of `make test`, runs its CI form and the four planted harness errors). Every figure a gate runs at (Pin ranges and points, levels,
 MC runs, seeds and mismatch sections, conditions, post-layout pairs) is read from `spec/*.toml`.
