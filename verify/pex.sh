@@ -12,8 +12,29 @@ export PDK=ihp-sg13g2
 dir=$(dirname "$out")/magic_$mode
 rm -rf "$dir"; mkdir -p "$dir"
 rc=$(readlink -f "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
-PEX_GDS=$(readlink -f "$gds") PEX_TOP=$top PEX_DIR=$(readlink -f "$dir") PEX_MODE=$mode \
-    magic -dnull -noconsole -rcfile "$rc" "$(dirname "$0")/pex.tcl" </dev/null >"$dir/magic.log" 2>&1
+# Magic breaks ties between equivalent node names by heap-pointer order: the same GDS gave nets other names
+# (the same circuit, names permuted) in about one run of six, and with another environment or path every
+# time, which the stamps of reports/tag_pex_point.json (and the settled states keyed by node name) see.
+# So Magic runs in a fixed frame: address-space randomisation off (setarch -R), an empty environment but
+# for fixed-length values, and a fixed work folder holding a copy of the GDS (one extraction at a time:
+# flock); twelve runs from different callers, paths and environments then agreed.
+work=/tmp/stagerect_pex_$(id -u)
+adir=$(readlink -f "$dir")
+mkdir -p "$work"
+norand=()
+if setarch "$(uname -m)" -R true 2>/dev/null; then norand=(setarch "$(uname -m)" -R); fi
+(
+    flock 9
+    rm -rf "$work/run"; mkdir -p "$work/run"
+    cp "$gds" "$work/run/in.gds"
+    cp "$(dirname "$0")/pex.tcl" "$work/run/pex.tcl"
+    cd "$work/run" && env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=/nonexistent PDK_ROOT="$PDK_ROOT" PDK=ihp-sg13g2 \
+        PEX_GDS=in.gds PEX_TOP="$top" PEX_DIR=. PEX_MODE="$mode" \
+        "${norand[@]}" magic -dnull -noconsole -rcfile "$rc" pex.tcl \
+        </dev/null >magic.log 2>&1
+    rm -f in.gds pex.tcl
+    cp -r . "$adir/"
+) 9>"$work/lock"
 if [ ! -s "$dir/$top.spice" ]; then
     echo "pex: magic wrote no netlist; see $dir/magic.log" >&2
     tail -20 "$dir/magic.log" >&2
