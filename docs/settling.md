@@ -141,3 +141,51 @@ circuit never sits in. Listed in spec/unmet.toml (the settling proof not built a
 |---|---|---|---|
 | first CI-form run of the decks | Pin at -14 dBm 3.4 % (tt 27 C) and 4.3 % (ss 125 C) above the deck's, PCE 4.5 % below at ss 125 C, Vx of M2/M7 7-8 mV above | the harness measured its record from the last Newton iterate x, which lies up to the settling tolerance (1 mV + 0.5 % of Vout) from the fixed point; the deck started from the best estimate x + d. In the clamp 14 mV of Vout moves the shunt's current, hence Pin, by several per cent. A 50 vs 100 points-per-cycle difference was ruled out (the deck at 50 gives the same). | `rectbench.bench_wave` records a settled point from x + d (one more run). The stored CI-form gate was re-recorded from its stored x + d with that code (the Newton paths are deterministic and unchanged) and its MC rerun. |
 | the long form at -21.9 dBm | the copies move apart | an unstable fixed point on the knee (section 6) | listed; a stability test of the fixed point is the next step |
+
+## 8. A verified settled verdict, the fold, and a deterministic extraction (session 14)
+
+**What CI found.** The clean-clone CI run of session 13 failed three tests, each on a settled flag that did not
+hold up: the short form of the stored gate (ff -40 C, A = 0.552 V: stored "settled", a fresh Jacobian
+predicted 48 mV on g5), the post-layout R + C point (929 mV off after 22 runs), and with it the cross-check's
+post-layout row. The rule behind the first was that a Jacobian from within 10 % of the amplitude could declare
+a point settled: a chord Jacobian that puts a slow mode at 0.95 where it is 0.995 predicts a tenth of the true
+distance.
+
+**The verified verdict** (`rectbench.bench_wave`). When the predicted distance d = -(J - I)^-1 F meets the
+tolerance, one more run from x + d verifies it and is the record. Its own step dv gives the chord's
+contraction rho = |dv| / |d|; the distance of x + d from the fixed point is at most |dv| / (1 - rho), which
+must meet the same tolerance (1 mV + 0.5 % of Vout). rho >= 0.9 certifies nothing: Newton goes on from x + d
+with a fresh Jacobian. Below 0.2 mV the step is the map's noise and counts as is. This costs no run where the
+old code already made a record run. A fixed point whose map has an eigenvalue beyond 1.001 is not settled:
+Newton finds unstable fixed points as readily as stable ones, and the circuit never holds them.
+`tests/test_settling.py` holds both rules on known linear maps (a neighbour's Jacobian hiding a slow mode:
+settled only after a fresh Jacobian, at the true fixed point; an eigenvalue of 1.02: not settled).
+
+The stored ff -40 C point again, with the new rule and the CI budget: Vout 2.979 V (stored 3.001 V, 22 mV
+off), PCE 24.1 % (stored 25.2 %), verified at 11.0 mV (tolerance 15.9 mV) after 8 runs and one Jacobian.
+
+**The fold.** With unstable fixed points refused, the continuation down from -15 dBm at tt 27 C stops at the
+upper branch's fold, -18.92 dBm (A = 0.4775 V): five halved steps found no stable settled point below it.
+The rectifier with its Vx network is bistable there (section 6). Below a fold the sweep now takes a fresh
+point a little lower (ln A 0.05, then 0.1; the first point's budget) and goes on from the branch the circuit
+falls to: at tt 27 C the output falls from 2.58 V to 2.345 V at -19.57 dBm (A = 0.4542 V). A tag that loses
+power follows the upper branch down to the fold and then falls; one that gains power from zero follows the
+lower branch up to its own fold, which lies higher: the sweep reports the falling path.
+
+**The post-layout point** (`make pex-point`, `reports/tag_pex_point.json`). The R + C netlist needs four
+Jacobians to verify: its map has an eigenvalue of 0.9999991 (a near-floating net, tau about 1e8 RF cycles;
+the C + junction netlist has it too, the schematic's largest is 0.989), and Jacobian columns at 25 points per
+cycle against records at 100 did not contract. At 50 points per cycle for both, and started from the C +
+junction netlist's settled state, it settles in about 23 min on 2 cores: beyond CI's budget, so it is a heavy
+run, stamped with each netlist's hash and the bench code's. `tests/test_pex.py` checks the stamps against the
+netlists it extracts and runs each row's record again from its stored state (the short form); the
+cross-check deck re-measures the R + C row from the same state.
+
+**Magic's net names.** The stamps found that Magic names the nets it has no label for after a tile of the net,
+chosen by heap-pointer order: the same GDS gave permuted names in about one run of six, and with any other
+caller path or environment (four of four). The circuit was the same; the names, and so the stored states
+keyed by them, were not. `verify/pex.sh` now runs Magic in a fixed frame (address-space randomisation off,
+an empty environment but for fixed-length values, a fixed work folder holding a copy of the GDS, one
+extraction at a time): five callers with different paths and environments and two R + C runs agreed.
+Labels on the internal nets in the generator's layout would remove the cause (issue 13's manifest knows every
+net's role); noticed and left for then.
