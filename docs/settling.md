@@ -189,3 +189,14 @@ an empty environment but for fixed-length values, a fixed work folder holding a 
 extraction at a time): five callers with different paths and environments and two R + C runs agreed.
 Labels on the internal nets in the generator's layout would remove the cause (issue 13's manifest knows every
 net's role); noticed and left for then.
+
+**The long proof again** (`make xcheck`, 20000 cycles, copies 0.5 % of Vout either side, reports/xcheck.md).
+At -13.96 and -7.71 dBm the copies meet (gap 5.17 / 4.89 mV, tolerance 15.1 / 15.4 mV) and agree with
+the gate (PCE 19.91 vs 19.76 %, 4.92 vs 4.90 %): the 5.5 % PCE gap of section 6 at -13.7 dBm is gone
+with the verified settle. At -22.01 dBm (A = 0.3975 V, the lower branch) the copies end 34.97 mV apart
+on vout (tolerance 8.41 mV) while their mean agrees with the gate (Vout 1.4759 vs 1.4823 V). A fresh
+Jacobian there: largest eigenvalue 0.9913 at 25 points per cycle, 0.9932 at 50, a complex pair, so the
+point is linearly stable with a slowest time constant of 1.2e4..1.5e4 cycles; 20000 cycles is 1.4..1.6 of
+it, and a 7.4 mV kick on every node grows through the Vx loop before it decays. The gate's own stability
+test there used a neighbour's Jacobian (0.9921): near a fold a fresh one per point would be the safer
+test. The proof at that point needs about 1e5 cycles: listed as not built.
