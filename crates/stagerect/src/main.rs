@@ -9,7 +9,10 @@ usage:
   stagerect netlist <variant.toml> -o <outdir> [--set key=value ...] [--name NEW]
       write <outdir>/<name>.spice (simulation) and <outdir>/<name>.cdl (LVS):
       <name>_rect, and <name>_mon when the variant has a [monitor] table;
-      no .cdl when the circuit holds an ideal element (hand-analysis variant)
+      no .cdl when the circuit holds an ideal element (hand-analysis variant);
+      and <outdir>/<name>.manifest.json: every device with its model, sizes,
+      terminals, role and bulk rule, every net with its role and stage, the
+      n-well groups and the validated parameters (same circuit model)
   stagerect gds <variant.toml> -o <outdir> [--set ...] [--name NEW]
       write <outdir>/<name>.gds (top cell <name>_rect): device leaves from the
       kit PCells via pdk/leaves.py (klayout -zz -r, needs PDK_ROOT; leaves in
@@ -108,8 +111,9 @@ fn write_netlists(v: &params::Variant, src: &Path, out: &Path) -> Result<(), Str
         }
         Ok(files)
     });
+    let manifest = netlist::manifest::to_json(v, &c, mon.as_ref())?;
     std::fs::create_dir_all(out).map_err(|e| format!("{}: cannot create: {e}", out.display()))?;
-    let mut files = vec![(format!("{}.spice", v.name), spice)];
+    let mut files = vec![(format!("{}.spice", v.name), spice), (format!("{}.manifest.json", v.name), manifest)];
     match cdl {
         Ok(f) => files.extend(f),
         Err(why) => {

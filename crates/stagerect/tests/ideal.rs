@@ -112,7 +112,7 @@ fn netlist_of_the_ideal_variant_writes_the_spice_but_no_cdl() {
     let r = run(&["netlist", "variants/tag_ideal.toml"], &out);
     let err = String::from_utf8_lossy(&r.stderr);
     assert!(r.status.success(), "{err}");
-    assert_eq!(files_in(&out), ["tag_ideal.spice"]);
+    assert_eq!(files_in(&out), ["tag_ideal.manifest.json", "tag_ideal.spice"]);
     let spice = std::fs::read_to_string(out.join("tag_ideal.spice")).unwrap();
     assert!(spice.contains(".subckt tag_ideal_rect rf vout vss\n"), "{spice}");
     assert!(spice.lines().any(|l| l == "VX1 g1 vss 0.44"), "{spice}");
@@ -129,7 +129,7 @@ fn netlist_of_the_ideal_variant_writes_the_spice_but_no_cdl() {
     let err = String::from_utf8_lossy(&r.stderr);
     assert!(r.status.success(), "{err}");
     assert!(err.contains("tag_ideal.cdl not written") && !err.contains("stale"), "{err}");
-    assert_eq!(files_in(&out), ["tag_ideal.spice"]);
+    assert_eq!(files_in(&out), ["tag_ideal.manifest.json", "tag_ideal.spice"]);
 }
 
 /// Every element line of a CDL is a kit device: M (hv MOS), C (cap_cmim),
@@ -166,7 +166,7 @@ fn tag_still_gets_its_cdl_of_kit_devices_only() {
     let r = run(&["netlist", "variants/tag.toml"], &out);
     assert!(r.status.success(), "{}", String::from_utf8_lossy(&r.stderr));
     assert!(r.stderr.is_empty(), "{}", String::from_utf8_lossy(&r.stderr));
-    assert_eq!(files_in(&out), ["tag.cdl", "tag.spice", "tag_top.cdl"]);
+    assert_eq!(files_in(&out), ["tag.cdl", "tag.manifest.json", "tag.spice", "tag_top.cdl"]);
     let cdl = std::fs::read_to_string(out.join("tag.cdl")).unwrap();
     assert!(cdl.contains(".subckt tag_rect rf vout vss\n"));
     assert!(cdl.contains(".subckt tag_mon vdd pg vss\n"));

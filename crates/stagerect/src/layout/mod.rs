@@ -34,7 +34,7 @@
 pub mod geom;
 pub mod mon;
 
-use crate::netlist::{Circuit, Element, MosKind};
+use crate::netlist::{Circuit, Element, MosKind, NetRole};
 use geom::*;
 use gds21::{GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef};
 use serde::Deserialize;
@@ -298,12 +298,12 @@ fn cut_cols(x0: i32, x1: i32) -> Vec<i32> {
 /// RF current). Heavy nets first, then the gate nets, each in terminal order (deterministic). A vertical keeps
 /// V_SP to every vertical of another net on its layer whose y range overlaps; a vertical of the same net
 /// closer than that is touched (merged) instead. Never narrower than VW.
-fn widen(verts: &mut [Vert]) {
-    // the chain nets, then the main devices' gate nets g<k> (pumped through their gate caps); bias and
+fn widen(c: &Circuit, verts: &mut [Vert]) {
+    // the chain nets, then the main devices' gate nets (pumped through their gate caps); bias and
     // limiter nets stay at VW (no RF current; a wider vertical only adds capacitance)
-    let gate = |n: &str| n.len() > 1 && n.starts_with('g') && n[1..].chars().all(|c| c.is_ascii_digit());
-    let mut order: Vec<usize> = (0..verts.len()).filter(|&i| heavy(&verts[i].net)).collect();
-    order.extend((0..verts.len()).filter(|&i| !heavy(&verts[i].net) && gate(&verts[i].net)));
+    let gate = |n: &str| c.net_role(n) == Some(NetRole::Gate);
+    let mut order: Vec<usize> = (0..verts.len()).filter(|&i| heavy(c, &verts[i].net)).collect();
+    order.extend((0..verts.len()).filter(|&i| !heavy(c, &verts[i].net) && gate(&verts[i].net)));
     for i in order {
         let v = verts[i].clone();
         let (mut lf, mut rf) = (HW, HW); // free room left / right of x
@@ -690,10 +690,21 @@ fn rf_bus(
 }
 
 /// Nets that carry the chain's RF and ripple currents: the pumped and storage nodes, the output and
-/// the ground (the netlister names the chain nodes a<k>, b<k>).
-fn heavy(net: &str) -> bool {
-    let rest = net.trim_start_matches(['a', 'b']);
-    net == "vout" || net == "vss" || (rest.len() < net.len() && !rest.is_empty() && rest.chars().all(|c| c.is_ascii_digit()))
+/// the ground (their roles, stated by the netlister).
+fn heavy(c: &Circuit, net: &str) -> bool {
+    matches!(c.net_role(net), Some(NetRole::Pumped | NetRole::Storage | NetRole::Vout | NetRole::Vss))
+}
+
+/// N-well groups of a rectifier layout: every MOS tile has its own well and ring, so each pmos is a
+/// group of its own (bulk net, [device]), in netlist order.
+pub fn nwell_groups(c: &Circuit) -> Vec<(String, Vec<String>)> {
+    c.elements
+        .iter()
+        .filter_map(|e| match e {
+            Element::Mos { name, kind: MosKind::Pmos, b, .. } => Some((b.clone(), vec![name.clone()])),
+            _ => None,
+        })
+        .collect()
 }
 
 const STRAP_W: i32 = 1700; // TopMetal1 strap width (TM1.a 1.64 um; TV1.d: 0.42 um enclosure of the 0.42 um TopVia1)
@@ -716,14 +727,14 @@ const STRAP_END: i32 = 1100;
 /// one TopVia1, about 11 Ohm per riser, more than the track they were to bypass). A vertical is skipped where
 /// its riser would come too close to another net's Metal5 riser. Straps go in track order while they fit in
 /// the channel.
-fn straps(sh: &mut Shapes, tracks: &[String], verts: &[Vert], ch_bot: i32, ch_top: i32, track_y: &impl Fn(usize) -> i32) {
+fn straps(c: &Circuit, sh: &mut Shapes, tracks: &[String], verts: &[Vert], ch_bot: i32, ch_top: i32, track_y: &impl Fn(usize) -> i32) {
     let mut risers: Vec<(i32, i32, i32, i32)> = Vec::new(); // (x0, x1, y0, y1) of the Metal5 drawn
     // strap rows in track order (heavy nets with verticals, while they fit in the channel); risers are then
     // drawn for the pumped nodes a<k> first (they carry the coupling caps' RF current), then the others in
     // track order (the risers of Metal2 verticals run up through the rows above their strap)
     let mut rows: Vec<(usize, i32)> = Vec::new(); // (track, strap centre y)
     for (i, net) in tracks.iter().enumerate() {
-        if !heavy(net) || !verts.iter().any(|v| &v.net == net) {
+        if !heavy(c, net) || !verts.iter().any(|v| &v.net == net) {
             continue;
         }
         let ys = ch_bot + 1000 + rows.len() as i32 * STRAP_P;
@@ -732,7 +743,7 @@ fn straps(sh: &mut Shapes, tracks: &[String], verts: &[Vert], ch_bot: i32, ch_to
         }
         rows.push((i, ys));
     }
-    let pumped = |n: &str| n.len() > 1 && n.starts_with('a') && n[1..].chars().all(|c| c.is_ascii_digit());
+    let pumped = |n: &str| c.net_role(n) == Some(NetRole::Pumped);
     rows.sort_by_key(|&(i, _)| (!pumped(&tracks[i]), i));
     for (i, ys) in rows {
         let net = &tracks[i];
@@ -930,7 +941,7 @@ pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
         });
         vterm.push((i, t));
     }
-    widen(&mut verts);
+    widen(c, &mut verts);
     for (v, &(i, t)) in verts.iter().zip(&vterm) {
         let ty = track_y(i);
         let (wire, cut) = match t.layer {
@@ -988,7 +999,7 @@ pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
             }
         }
     }
-    straps(&mut sh, &tracks, &verts, ch_bot, ch_top, &track_y);
+    straps(c, &mut sh, &tracks, &verts, ch_bot, ch_top, &track_y);
     let core = bbox.ok_or("empty circuit")?;
     let mut core = core.union(&Rect::new(core.x0, ch_bot, core.x1, ch_top));
     // the pin column lies left of the substrate ring around the core (see below)
@@ -1009,7 +1020,7 @@ pub fn build(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
             sh.rect(pin(METAL3), Rect::new(pin_x, ty - TRACK_W / 2, pin_x + 1000, ty + TRACK_W / 2));
             sh.text(label(METAL3), pin_x + 500, ty, n);
         }
-        let tw = if heavy(n) && !c.ports.contains(n) { TRACK_W_HEAVY } else { TRACK_W };
+        let tw = if heavy(c, n) && !c.ports.contains(n) { TRACK_W_HEAVY } else { TRACK_W };
         sh.rect(METAL3, Rect::new(x0 - VW / 2, ty - tw / 2, x1 + VW / 2, ty + tw / 2));
         if n == "vss" {
             via_stack(&mut sh, ring_x, ty, METAL1, METAL3);
@@ -1093,7 +1104,7 @@ pub fn to_bytes(lib: &GdsLibrary) -> Result<Vec<u8>, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::netlist::{Circuit, Element, MosKind};
+    use crate::netlist::{Circuit, Element, MosKind, NetRole};
 
     /// Synthetic leaves shaped like the kit's (no KLayout needed).
     pub(super) fn fake_leaves(specs: &[LeafSpec]) -> Leaves {
@@ -1181,6 +1192,12 @@ mod tests {
             variant: "t".into(),
             ports: vec!["rf".into(), "vout".into(), "vss".into()],
             notes: vec![],
+            roles: Default::default(),
+            nets: ["a1", "vout", "vss"]
+                .iter()
+                .zip([NetRole::Pumped, NetRole::Vout, NetRole::Vss])
+                .map(|(n, r)| (n.to_string(), crate::netlist::NetInfo::new(r)))
+                .collect(),
             elements: vec![
                 mos("M1", "a1", "vss"),
                 mos("M2", "vout", "a1"),

@@ -138,6 +138,21 @@ fn cap_tile_down(
     Ok(Rect::new(tb.x0 + dx, -tb.y1 + dy, tb.x1 + dx, -tb.y0 + dy))
 }
 
+/// N-well groups of a block layout: every pmos of one bulk net in one group (one tap ring, one NWell),
+/// groups in first-use order, devices in netlist order.
+pub fn nwell_groups(c: &Circuit) -> Vec<(String, Vec<String>)> {
+    let mut g: Vec<(String, Vec<String>)> = Vec::new();
+    for e in &c.elements {
+        if let Element::Mos { name, kind: MosKind::Pmos, b, .. } = e {
+            match g.iter_mut().find(|(n, _)| n == b) {
+                Some((_, v)) => v.push(name.clone()),
+                None => g.push((b.clone(), vec![name.clone()])),
+            }
+        }
+    }
+    g
+}
+
 /// Compact block layout of circuit `c` (top cell `c.name`).
 pub fn build_block(c: &Circuit, leaves: &Leaves) -> Result<GdsLibrary, String> {
     super::signable(c)?;
@@ -540,6 +555,8 @@ mod tests {
             variant: "t".into(),
             ports: vec!["vdd".into(), "pg".into(), "vss".into()],
             notes: vec![],
+            roles: Default::default(),
+            nets: Default::default(),
             elements: vec![
                 mos("MP1", MosKind::Pmos, "pg", "x", "vdd", 1),
                 mos("MN1", MosKind::Nmos, "pg", "x", "vss", 2),

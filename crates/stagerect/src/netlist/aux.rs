@@ -16,7 +16,7 @@
 //! Shunt limiter at vout: `lim_diodes` pmos diodes (PL{j}, bulk = drain) from vout down to lg, sink NSL
 //! (lg -> vss, gate vbn) and the shunt ML (vout -> vss, gate lg): onset near
 //! vout = lim_diodes * Vsg(I_sink) + Vth(ML).
-use super::{Element, MosKind};
+use super::{Builder, DevInfo, DevRole, Element, MosKind, NetInfo, NetRole};
 use crate::params::{Aux, DiodeBulk};
 
 use super::mos;
@@ -32,9 +32,9 @@ fn cap(name: String, plus: &str, minus: &str, w: f64, l: f64) -> Element {
     }
 }
 
-/// Vx generator of one main pmos with index `idx`: drain node `d`, gate node `g`.
-pub fn gate_bias(a: &Aux, idx: i64, d: &str, g: &str) -> Vec<Element> {
-    let mut el = Vec::new();
+/// Vx generator of one main device with index `idx` (stage `k`): drain node `d`, gate node `g`.
+pub(crate) fn gate_bias(bl: &mut Builder, a: &Aux, idx: i64, k: i64, d: &str, g: &str) {
+    let dev = format!("M{idx}");
     let mut top = d.to_string();
     for j in 1..=a.diodes {
         let bot = if j == a.diodes {
@@ -42,188 +42,105 @@ pub fn gate_bias(a: &Aux, idx: i64, d: &str, g: &str) -> Vec<Element> {
         } else {
             format!("x{idx}_{j}")
         };
+        if j < a.diodes {
+            bl.net(&bot, NetInfo::new(NetRole::AuxStack).stage(k).device(&dev));
+        }
         // diode: drain = gate = low side, source = high side; bulk = drain (low side) or source
-        let bulk = match a.diode_bulk {
-            DiodeBulk::Drain => bot.clone(),
-            DiodeBulk::Source => top.clone(),
+        let (bulk, why) = match a.diode_bulk {
+            DiodeBulk::Drain => (bot.clone(), None),
+            DiodeBulk::Source => (top.clone(), Some("aux.diode_bulk = \"source\": each diode in its own n-well at its high side")),
         };
-        el.push(mos(
-            format!("PA{idx}_{j}"),
-            MosKind::Pmos,
-            &bot,
-            &bot,
-            &top,
-            &bulk,
-            a.diode_w_um,
-            a.diode_l_um,
-            1,
-            1,
-        ));
+        let mut info = DevInfo::new(DevRole::AuxDiode).stage(k).serves(&dev);
+        if let Some(w) = why {
+            info = info.bulk_reason(w);
+        }
+        bl.push(
+            mos(format!("PA{idx}_{j}"), MosKind::Pmos, &bot, &bot, &top, &bulk, a.diode_w_um, a.diode_l_um, 1, 1),
+            info,
+        );
         top = bot;
     }
-    el.push(cap(
-        format!("CG{idx}"),
-        d,
-        g,
-        a.gate_cap_w_um,
-        a.gate_cap_l_um,
-    ));
-    el.push(mos(
-        format!("NS{idx}"),
-        MosKind::Nmos,
-        g,
-        "vbn",
-        "vss",
-        "vss",
-        a.sink_w_um,
-        a.sink_l_um,
-        1,
-        1,
-    ));
-    el
+    bl.push(
+        cap(format!("CG{idx}"), d, g, a.gate_cap_w_um, a.gate_cap_l_um),
+        DevInfo::new(DevRole::GateCap).stage(k).serves(&dev),
+    );
+    bl.push(
+        mos(format!("NS{idx}"), MosKind::Nmos, g, "vbn", "vss", "vss", a.sink_w_um, a.sink_l_um, 1, 1),
+        DevInfo::new(DevRole::GateSink).stage(k).serves(&dev),
+    );
 }
 
 /// Gate bias of a first sg13_hv_nmos M1 (aux.first_gate = "diode"): g1 sits one aux diode drop above
 /// vss. PA1_1 (diode, drain = gate = bulk = vss, source g1), fed by MPG1 (pmos mirror of MRP1 from
 /// vout, bulk = source as MRP1/MRP2) at the sink current; CG1 holds g1 against vss.
-pub fn first_gate_bias(a: &Aux) -> Vec<Element> {
+pub(crate) fn first_gate_bias(bl: &mut Builder, a: &Aux) {
     let (w, l) = a.first_gate_source();
-    vec![
-        mos(
-            "PA1_1".into(),
-            MosKind::Pmos,
-            "vss",
-            "vss",
-            "g1",
-            "vss",
-            a.diode_w_um,
-            a.diode_l_um,
-            1,
-            1,
-        ),
+    bl.push(
+        mos("PA1_1".into(), MosKind::Pmos, "vss", "vss", "g1", "vss", a.diode_w_um, a.diode_l_um, 1, 1),
+        DevInfo::new(DevRole::AuxDiode).stage(1).serves("M1"),
+    );
+    bl.push(
         mos("MPG1".into(), MosKind::Pmos, "g1", "pb", "vout", "vout", w, l, 1, 1),
+        DevInfo::new(DevRole::FirstGateSource).stage(1).serves("M1").bulk_reason(MIRROR_BULK),
+    );
+    bl.push(
         cap("CG1".into(), "g1", "vss", a.gate_cap_w_um, a.gate_cap_l_um),
-    ]
+        DevInfo::new(DevRole::GateCap).stage(1).serves("M1"),
+    );
 }
 
+/// Why the reference's pmos mirrors have bulk = source (vout).
+const MIRROR_BULK: &str = "pmos mirror from vout: its drain sits volts below its source, so bulk = drain \
+     would forward-bias the source junction; bulk = source = vout";
+
 /// Reference, start-up and limiter (once per block).
-pub fn bias_and_limiter(a: &Aux) -> Vec<Element> {
+pub(crate) fn bias_and_limiter(bl: &mut Builder, a: &Aux) {
     let n = MosKind::Nmos;
     let p = MosKind::Pmos;
-    let mut el = vec![Element::Comment(
-        "--- reference: subthreshold beta multiplier from vout ---".into(),
-    )];
-    el.push(mos(
-        "MRN1".into(),
-        n,
-        "vbn",
-        "vbn",
-        "vss",
-        "vss",
-        a.ref_n_w_um,
-        a.ref_n_l_um,
-        1,
-        1,
-    ));
-    el.push(mos(
-        "MRN2".into(),
-        n,
-        "pb",
-        "vbn",
-        "rs",
-        "vss",
-        a.ref_n_w_um,
-        a.ref_n_l_um,
-        1,
-        a.ref_ratio,
-    ));
-    el.push(Element::Res {
-        name: "RREF".into(),
-        a: "rs".into(),
-        b: "vss".into(),
-        bulk: "vss".into(),
-        w_um: a.ref_res_w_um,
-        l_um: a.res_seg(),
-        bends: a.ref_res_bends,
-        m: 1,
-    });
-    el.push(mos(
-        "MRP1".into(),
-        p,
-        "pb",
-        "pb",
-        "vout",
-        "vout",
-        a.ref_p_w_um,
-        a.ref_p_l_um,
-        1,
-        1,
-    ));
-    el.push(mos(
-        "MRP2".into(),
-        p,
-        "vbn",
-        "pb",
-        "vout",
-        "vout",
-        a.ref_p_w_um,
-        a.ref_p_l_um,
-        1,
-        1,
-    ));
-    el.push(cap(
-        "CBN".into(),
-        "vbn",
-        "vss",
-        a.bias_cap_side_um,
-        a.bias_cap_side_um,
-    ));
-    el.push(Element::Comment("--- start-up ---".into()));
+    let r = || DevInfo::new(DevRole::Reference);
+    let su = || DevInfo::new(DevRole::Startup);
+    let lim = || DevInfo::new(DevRole::Limiter);
+    bl.net("vbn", NetInfo::new(NetRole::Bias).follows("vss"));
+    bl.net("rs", NetInfo::new(NetRole::Bias).follows("vss"));
+    bl.net("pb", NetInfo::new(NetRole::Bias).follows("vout"));
+    bl.net("su", NetInfo::new(NetRole::Startup).follows("vss"));
+    bl.comment("--- reference: subthreshold beta multiplier from vout ---");
+    bl.push(mos("MRN1".into(), n, "vbn", "vbn", "vss", "vss", a.ref_n_w_um, a.ref_n_l_um, 1, 1), r());
+    bl.push(mos("MRN2".into(), n, "pb", "vbn", "rs", "vss", a.ref_n_w_um, a.ref_n_l_um, 1, a.ref_ratio), r());
+    bl.push(
+        Element::Res {
+            name: "RREF".into(),
+            a: "rs".into(),
+            b: "vss".into(),
+            bulk: "vss".into(),
+            w_um: a.ref_res_w_um,
+            l_um: a.res_seg(),
+            bends: a.ref_res_bends,
+            m: 1,
+        },
+        r(),
+    );
+    bl.push(mos("MRP1".into(), p, "pb", "pb", "vout", "vout", a.ref_p_w_um, a.ref_p_l_um, 1, 1), r().bulk_reason(MIRROR_BULK));
+    bl.push(mos("MRP2".into(), p, "vbn", "pb", "vout", "vout", a.ref_p_w_um, a.ref_p_l_um, 1, 1), r().bulk_reason(MIRROR_BULK));
+    bl.push(cap("CBN".into(), "vbn", "vss", a.bias_cap_side_um, a.bias_cap_side_um), DevInfo::new(DevRole::BiasCap));
+    bl.comment("--- start-up ---");
     match a.startup_pullup_l_um {
-        None => el.push(mos(
-            "MSU".into(),
-            n,
-            "vout",
-            "su",
-            "su",
-            "vss",
-            a.startup_w_um,
-            a.startup_l_um,
-            1,
-            1,
-        )),
+        None => bl.push(mos("MSU".into(), n, "vout", "su", "su", "vss", a.startup_w_um, a.startup_l_um, 1, 1), su()),
         Some(l) => {
             // two long pmos in series, gates at vss, n-wells at vout (bulk = source of MSUB)
             let w = a.startup_pullup_w();
-            el.push(mos("MSUB".into(), p, "sa", "vss", "vout", "vout", w, l, 1, 1));
-            el.push(mos("MSUA".into(), p, "su", "vss", "sa", "vout", w, l, 1, 1));
+            let why = "long start-up pull-up from vout: both n-wells at vout, the highest potential";
+            bl.net("sa", NetInfo::new(NetRole::Startup));
+            bl.push(mos("MSUB".into(), p, "sa", "vss", "vout", "vout", w, l, 1, 1), su().bulk_reason(why));
+            bl.push(mos("MSUA".into(), p, "su", "vss", "sa", "vout", w, l, 1, 1), su().bulk_reason(why));
         }
     }
-    el.push(mos(
-        "MSD".into(),
-        n,
-        "su",
-        "vbn",
-        "vss",
-        "vss",
-        a.ref_n_w_um,
-        a.ref_n_l_um,
-        1,
-        a.startup_sink_m.unwrap_or(1),
-    ));
-    el.push(mos(
-        "MS1".into(),
-        n,
-        "pb",
-        "su",
-        "vss",
-        "vss",
-        a.startup_w_um,
-        a.startup_l_um,
-        1,
-        1,
-    ));
-    el.push(Element::Comment("--- shunt limiter at vout ---".into()));
+    bl.push(
+        mos("MSD".into(), n, "su", "vbn", "vss", "vss", a.ref_n_w_um, a.ref_n_l_um, 1, a.startup_sink_m.unwrap_or(1)),
+        su(),
+    );
+    bl.push(mos("MS1".into(), n, "pb", "su", "vss", "vss", a.startup_w_um, a.startup_l_um, 1, 1), su());
+    bl.comment("--- shunt limiter at vout ---");
     let mut top = "vout".to_string();
     for j in 1..=a.lim_diodes {
         let bot = if j == a.lim_diodes {
@@ -231,47 +148,18 @@ pub fn bias_and_limiter(a: &Aux) -> Vec<Element> {
         } else {
             format!("l{j}")
         };
-        let bulk = match a.lim_diode_bulk {
-            DiodeBulk::Drain => bot.clone(),
-            DiodeBulk::Source => top.clone(),
+        bl.net(&bot, NetInfo::new(NetRole::Limiter));
+        let (bulk, why) = match a.lim_diode_bulk {
+            DiodeBulk::Drain => (bot.clone(), None),
+            DiodeBulk::Source => (top.clone(), Some("aux.lim_diode_bulk = \"source\": each diode in its own n-well at its high side")),
         };
-        el.push(mos(
-            format!("PL{j}"),
-            p,
-            &bot,
-            &bot,
-            &top,
-            &bulk,
-            a.lim_diode_w_um,
-            a.lim_diode_l_um,
-            1,
-            1,
-        ));
+        let mut info = lim();
+        if let Some(w) = why {
+            info = info.bulk_reason(w);
+        }
+        bl.push(mos(format!("PL{j}"), p, &bot, &bot, &top, &bulk, a.lim_diode_w_um, a.lim_diode_l_um, 1, 1), info);
         top = bot;
     }
-    el.push(mos(
-        "NSL".into(),
-        n,
-        "lg",
-        "vbn",
-        "vss",
-        "vss",
-        a.lim_sink_w_um,
-        a.lim_sink_l_um,
-        1,
-        1,
-    ));
-    el.push(mos(
-        "ML".into(),
-        n,
-        "vout",
-        "lg",
-        "vss",
-        "vss",
-        a.lim_w_um,
-        a.lim_l_um,
-        a.lim_ng,
-        1,
-    ));
-    el
+    bl.push(mos("NSL".into(), n, "lg", "vbn", "vss", "vss", a.lim_sink_w_um, a.lim_sink_l_um, 1, 1), lim());
+    bl.push(mos("ML".into(), n, "vout", "lg", "vss", "vss", a.lim_w_um, a.lim_l_um, a.lim_ng, 1), lim());
 }

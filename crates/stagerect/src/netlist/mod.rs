@@ -8,8 +8,12 @@
 //! the SPICE element letter (`MM2`, `CCC1`, `CCS1`, `R<name>`).
 
 pub mod aux;
+pub mod manifest;
 pub mod monitor;
 pub mod rectifier;
+
+use serde::Serialize;
+use std::collections::BTreeMap;
 
 pub use monitor::monitor;
 pub use rectifier::rectifier;
@@ -89,6 +93,151 @@ pub enum Element {
     Comment(String),
 }
 
+/// What a device is for (the manifest's `role`). The builders state it when they make the device;
+/// every consumer (layout, gates, benches, fault tests) reads it instead of guessing from names.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
+#[serde(rename_all = "snake_case")]
+pub enum DevRole {
+    /// main-chain sg13_hv_pmos M2..M2N (bulk = drain), compensated by its gate net
+    Chain,
+    /// first device of the chain M1 (vss -> a1)
+    First,
+    /// diode of a Vx stack (drain -> gate of a main device), or of the first gate's bias
+    AuxDiode,
+    /// cap_cmim from a main device's drain to its gate (or the first gate to vss)
+    GateCap,
+    /// sg13_hv_nmos current sink of a main gate (gate vbn)
+    GateSink,
+    /// pmos mirror feeding the first gate's diode
+    FirstGateSource,
+    /// beta-multiplier reference (nmos, pmos mirror, rhigh)
+    Reference,
+    /// cap_cmim on the reference's vbn
+    BiasCap,
+    /// start-up of the reference
+    Startup,
+    /// shunt limiter at vout
+    Limiter,
+    /// coupling cap CCk (rf -> a_k)
+    CouplingCap,
+    /// storage cap CSk (b_k -> vss)
+    StorageCap,
+    /// ideal Vx source (hand-analysis variants only)
+    VxSource,
+    /// a device of the rail monitor (its `section` says which part)
+    Monitor,
+}
+
+/// Per-device facts stated by the builder (the circuit model's half of the manifest).
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct DevInfo {
+    pub role: DevRole,
+    /// Dickson stage (1..=N) of a chain device, its caps and its Vx network
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub stage: Option<i64>,
+    /// the gate net whose Vx compensates this device (main chain and first device)
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub compensated_by: Option<String>,
+    /// the main device this element belongs to (aux diode, gate cap, gate sink, Vx source, first gate source)
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub serves: Option<String>,
+    /// monitor part (bias, startup, reference, divider, comparator, lock, output)
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub section: Option<&'static str>,
+    /// why a pmos bulk is not its drain (bulk = source, or another net); None for bulk = drain
+    /// (the manifest writes it under the device's `bulk`)
+    #[serde(skip)]
+    pub bulk_reason: Option<String>,
+}
+
+impl DevInfo {
+    pub fn new(role: DevRole) -> Self {
+        DevInfo { role, stage: None, compensated_by: None, serves: None, section: None, bulk_reason: None }
+    }
+    pub fn stage(mut self, k: i64) -> Self {
+        self.stage = Some(k);
+        self
+    }
+    pub fn compensated_by(mut self, g: &str) -> Self {
+        self.compensated_by = Some(g.into());
+        self
+    }
+    pub fn serves(mut self, dev: &str) -> Self {
+        self.serves = Some(dev.into());
+        self
+    }
+    pub fn bulk_reason(mut self, why: &str) -> Self {
+        self.bulk_reason = Some(why.into());
+        self
+    }
+}
+
+/// What a net is (the manifest's net `role`).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
+#[serde(rename_all = "snake_case")]
+pub enum NetRole {
+    /// RF input port
+    Rf,
+    /// pumped node a_k (coupling cap from rf)
+    Pumped,
+    /// storage node b_k (storage cap to vss)
+    Storage,
+    /// output (b_N)
+    Vout,
+    /// ground
+    Vss,
+    /// gate net of a main device (its Vx is drain - gate)
+    Gate,
+    /// inner node of a Vx diode stack
+    AuxStack,
+    /// reference bias net
+    Bias,
+    /// start-up net
+    Startup,
+    /// node of the shunt limiter
+    Limiter,
+    /// supply port of a block supplied from outside (the monitor's vdd)
+    Supply,
+    /// logic output port (the monitor's pg)
+    Output,
+    /// inner node of the monitor
+    Internal,
+}
+
+/// Per-net facts stated by the builder.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct NetInfo {
+    pub role: NetRole,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub stage: Option<i64>,
+    /// the main device of a gate net or a Vx stack node
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub device: Option<String>,
+    /// quasi-static anchor of a node of the rectifier when its output moves: "vss" (held), "vout"
+    /// (moves with the output), a drain net (a gate moves with its drain, Vx kept); absent: the node
+    /// scales with the output
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub follows: Option<String>,
+}
+
+impl NetInfo {
+    pub fn new(role: NetRole) -> Self {
+        NetInfo { role, stage: None, device: None, follows: None }
+    }
+    pub fn stage(mut self, k: i64) -> Self {
+        self.stage = Some(k);
+        self
+    }
+    pub fn device(mut self, d: &str) -> Self {
+        self.device = Some(d.into());
+        self
+    }
+    pub fn follows(mut self, n: &str) -> Self {
+        self.follows = Some(n.into());
+        self
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Circuit {
     /// Subckt name.
@@ -99,9 +248,34 @@ pub struct Circuit {
     /// Extra header comment lines (without the leading `* `).
     pub notes: Vec<String>,
     pub elements: Vec<Element>,
+    /// Role of every device, by element base name (stated by the builder)
+    pub roles: BTreeMap<String, DevInfo>,
+    /// Role of every net (stated by the builder)
+    pub nets: BTreeMap<String, NetInfo>,
 }
 
 impl Element {
+    /// Base name (None for a comment).
+    pub fn name(&self) -> Option<&str> {
+        match self {
+            Element::Mos { name, .. } | Element::Cap { name, .. } | Element::Res { name, .. } | Element::IdealV { name, .. } => {
+                Some(name)
+            }
+            Element::Comment(_) => None,
+        }
+    }
+
+    /// Nets of the element's terminals, in terminal order (empty for a comment).
+    pub fn nets(&self) -> Vec<&str> {
+        match self {
+            Element::Mos { d, g, s, b, .. } => vec![d, g, s, b],
+            Element::Cap { plus, minus, .. } => vec![plus, minus],
+            Element::Res { a, b, bulk, .. } => vec![a, b, bulk],
+            Element::IdealV { pos, neg, .. } => vec![pos, neg],
+            Element::Comment(_) => vec![],
+        }
+    }
+
     /// `None` for a kit device (its model is one of [`KIT_MODELS`]) or a
     /// comment; otherwise a short description of the ideal element.
     ///
@@ -136,6 +310,77 @@ impl Circuit {
 
     pub fn has_ideal(&self) -> bool {
         self.elements.iter().any(|e| e.ideal().is_some())
+    }
+
+    /// Role of a net (None for a net the builder did not state).
+    pub fn net_role(&self, net: &str) -> Option<NetRole> {
+        self.nets.get(net).map(|n| n.role)
+    }
+
+    /// Err naming every element without a stated role, every net of an element without a stated
+    /// role, and every stated role of something the circuit does not hold: the manifest must describe
+    /// exactly the circuit.
+    pub fn check_roles(&self) -> Result<(), String> {
+        let mut bad = Vec::new();
+        let mut names = std::collections::BTreeSet::new();
+        let mut nets = std::collections::BTreeSet::new();
+        for e in &self.elements {
+            if let Some(n) = e.name() {
+                names.insert(n);
+                if !self.roles.contains_key(n) {
+                    bad.push(format!("device {n} has no role"));
+                }
+                for t in e.nets() {
+                    nets.insert(t);
+                }
+            }
+        }
+        for p in &self.ports {
+            nets.insert(p);
+        }
+        for n in &nets {
+            if !self.nets.contains_key(*n) {
+                bad.push(format!("net {n} has no role"));
+            }
+        }
+        for n in self.roles.keys() {
+            if !names.contains(n.as_str()) {
+                bad.push(format!("role stated for {n}, which the circuit does not hold"));
+            }
+        }
+        for n in self.nets.keys() {
+            if !nets.contains(n.as_str()) {
+                bad.push(format!("role stated for net {n}, which no device touches"));
+            }
+        }
+        if bad.is_empty() {
+            Ok(())
+        } else {
+            Err(format!("{}: {}", self.name, bad.join("; ")))
+        }
+    }
+}
+
+/// Collects elements with their roles (the block builders).
+#[derive(Default)]
+pub(crate) struct Builder {
+    pub el: Vec<Element>,
+    pub roles: BTreeMap<String, DevInfo>,
+    pub nets: BTreeMap<String, NetInfo>,
+}
+
+impl Builder {
+    pub fn push(&mut self, e: Element, info: DevInfo) {
+        let n = e.name().expect("a device").to_string();
+        assert!(self.roles.insert(n.clone(), info).is_none(), "device {n} stated twice");
+        self.el.push(e);
+    }
+    pub fn comment(&mut self, t: &str) {
+        self.el.push(Element::Comment(t.into()));
+    }
+    /// State a net's role (the first statement of a net wins: a port named by its block first).
+    pub fn net(&mut self, n: &str, info: NetInfo) {
+        self.nets.entry(n.into()).or_insert(info);
     }
 }
 
@@ -355,6 +600,8 @@ pub fn top_circuit(name: &str, rect: &Circuit, mon: &Circuit) -> Circuit {
         ports,
         notes: vec!["top: rectifier + rail monitor (monitor vdd = rectifier vout)".into()],
         elements: vec![],
+        roles: BTreeMap::new(),
+        nets: BTreeMap::new(),
     }
 }
 
@@ -423,6 +670,8 @@ mod tests {
             ports: vec!["rf".into(), "vout".into(), "vss".into()],
             notes: vec![],
             elements,
+            roles: BTreeMap::new(),
+            nets: BTreeMap::new(),
         }
     }
 

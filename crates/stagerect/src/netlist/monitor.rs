@@ -15,7 +15,7 @@
 //!
 //! Every sg13_hv_pmos has bulk = vdd, every sg13_hv_nmos bulk = vss, every rhigh body = vss.
 
-use super::{Circuit, Element, MosKind};
+use super::{Builder, Circuit, DevInfo, DevRole, Element, MosKind, NetInfo, NetRole};
 use crate::params::{Monitor, Variant};
 
 /// Width of the lock and delay current sources MPR, MPD (gate pb, mirrored from MP2). The bias core
@@ -33,8 +33,13 @@ const MS2_L_UM: f64 = 2.0;
 const COMP_M: i64 = 1;
 
 struct B {
-    el: Vec<Element>,
+    bl: Builder,
+    /// the part of the monitor the next devices belong to (set by `c`)
+    section: &'static str,
 }
+
+/// Why every pmos of the monitor has its bulk at vdd.
+const MON_BULK: &str = "monitor: every pmos in one n-well at vdd, the block's highest potential";
 
 #[allow(clippy::too_many_arguments)]
 impl B {
@@ -54,7 +59,11 @@ impl B {
             MosKind::Pmos => "vdd",
             MosKind::Nmos => "vss",
         };
-        self.el.push(super::mos(name.into(), kind, d, g, s, b, w, l, 1, m));
+        let mut info = self.info();
+        if kind == MosKind::Pmos && d != "vdd" {
+            info = info.bulk_reason(MON_BULK);
+        }
+        self.bl.push(super::mos(name.into(), kind, d, g, s, b, w, l, 1, m), info);
     }
     fn p(&mut self, name: &str, d: &str, g: &str, s: &str, w: f64, l: f64, m: i64) {
         self.mos(name, MosKind::Pmos, d, g, s, w, l, m)
@@ -62,8 +71,14 @@ impl B {
     fn n(&mut self, name: &str, d: &str, g: &str, s: &str, w: f64, l: f64, m: i64) {
         self.mos(name, MosKind::Nmos, d, g, s, w, l, m)
     }
+    fn info(&self) -> DevInfo {
+        let mut i = DevInfo::new(DevRole::Monitor);
+        i.section = Some(self.section);
+        i
+    }
     fn r(&mut self, name: &str, a: &str, b: &str, mon: &Monitor, total: f64) {
-        self.el.push(Element::Res {
+        let info = self.info();
+        self.bl.push(Element::Res {
             name: name.into(),
             a: a.into(),
             b: b.into(),
@@ -72,10 +87,12 @@ impl B {
             l_um: mon.seg(total),
             bends: mon.res_bends,
             m: 1,
-        });
+        }, info);
     }
-    fn c(&mut self, t: &str) {
-        self.el.push(Element::Comment(t.into()));
+    /// A section comment; `section` names the part for the devices that follow.
+    fn c(&mut self, section: &'static str, t: &str) {
+        self.section = section;
+        self.bl.comment(t);
     }
 }
 
@@ -84,14 +101,14 @@ pub fn monitor(v: &Variant) -> Option<Circuit> {
     let m = v.monitor.as_ref()?;
     let (nw, nl, pw, pl) = (m.nmos_w_um, m.nmos_l_um, m.pmos_w_um, m.pmos_l_um);
     let (bnw, bnl, bpw, bpl) = m.bias_sizes();
-    let mut b = B { el: Vec::new() };
-    b.c("--- bias: beta multiplier, I = n*UT*ln(beta_ratio)/R1 ---");
+    let mut b = B { bl: Builder::default(), section: "bias" };
+    b.c("bias", "--- bias: beta multiplier, I = n*UT*ln(beta_ratio)/R1 ---");
     b.p("MP1", "n1", "pb", "vdd", bpw, bpl, 1);
     b.p("MP2", "pb", "pb", "vdd", bpw, bpl, 1);
     b.n("MN1", "n1", "n1", "vss", bnw, bnl, 1);
     b.n("MN2", "pb", "n1", "ns", bnw, bnl, m.beta_ratio);
     b.r("R1", "ns", "vss", m, m.r1_l_um);
-    b.c("--- start-up ---");
+    b.c("startup", "--- start-up ---");
     b.p("MS1A", "su", "vss", "sa", 0.3, m.startup_l_um, 1);
     b.p("MS1B", "sa", "vss", "vdd", 0.3, m.startup_l_um, 1);
     // MS2 (gate vr) must sink MS1's ~0.1 uA at a 3.3 V rail. Gate vr, not n1: vr swings to ~0.75 V
@@ -99,16 +116,16 @@ pub fn monitor(v: &Variant) -> Option<Circuit> {
     // and leaks little at 125 C while the bias is dead (su must then rise to kick the bias).
     b.n("MS2", "su", "vr", "vss", MS2_W_UM, MS2_L_UM, 1);
     b.n("MS3", "pb", "su", "vss", 0.3, 2.0, 1);
-    b.c("--- reference vr = Vgs(MN3) + I*R2 ---");
+    b.c("reference", "--- reference vr = Vgs(MN3) + I*R2 ---");
     b.p("MP3", "vr", "pb", "vdd", bpw, bpl, 1);
     b.r("R2", "vr", "vr2", m, m.r2_l_um);
     b.n("MN3", "vr2", "vr2", "vss", bnw, bnl, 1);
-    b.c("--- divider with hysteresis (MH shorts RS while PG is low) ---");
+    b.c("divider", "--- divider with hysteresis (MH shorts RS while PG is low) ---");
     b.r("RT", "vdd", "tap", m, m.rt_l_um);
     b.r("RA", "tap", "h", m, m.ra_l_um);
     b.r("RS", "h", "vss", m, m.rs_l_um);
     b.n("MH", "h", "pgb", "vss", 1.0, 1.0, 1);
-    b.c("--- comparator (o2 high = rail good) ---");
+    b.c("comparator", "--- comparator (o2 high = rail good) ---");
     b.n("MN4", "d4", "vr", "tl", nw, nl, 2);
     b.n("MN5", "o1", "tap", "tl", nw, nl, 2);
     b.n("MN6", "tl", "n1", "vss", nw, nl, COMP_M);
@@ -116,27 +133,35 @@ pub fn monitor(v: &Variant) -> Option<Circuit> {
     b.p("MP5", "o1", "d4", "vdd", pw, pl, 1);
     b.p("MP6", "o2", "o1", "vdd", pw, pl, 1);
     b.n("MN7", "o2", "n1", "vss", nw, nl, COMP_M);
-    b.c("--- reference-ready lock with start-up delay ---");
+    b.c("lock", "--- reference-ready lock with start-up delay ---");
     b.p("MPR", "nr", "pb", "vdd", AUX_PMOS_W_UM, m.ready_pmos_l_um, 1);
     b.n("MNR", "nr", "vr", "nx", 0.5, m.ready_nmos_l_um, 1);
     b.n("MND", "nx", "nd", "vss", 0.5, 2.0, 1);
     b.p("MPD", "nd", "pb", "vdd", AUX_PMOS_W_UM, m.delay_pmos_l_um, 1);
-    b.el.push(Element::Cap {
+    let info = b.info();
+    b.bl.push(Element::Cap {
         name: "CD".into(),
         plus: "nd".into(),
         minus: "vss".into(),
         w_um: m.delay_cap_side_um,
         l_um: m.delay_cap_side_um,
         m: 1,
-    });
+    }, info);
     b.n("MNDR", "nd", "su", "vss", 0.5, 20.0, 1);
     b.n("MNQ2", "o2", "su", "vss", 1.0, 4.0, 1);
     b.n("MNQ", "o2", "nr", "vss", 1.0, 1.0, 1);
-    b.c("--- output: skewed inverters, PG low by default ---");
+    b.c("output", "--- output: skewed inverters, PG low by default ---");
     b.p("MP8", "pgb", "o2", "vdd", 2.0, 0.5, 1);
     b.n("MN8", "pgb", "o2", "vss", 0.5, 4.0, 1);
     b.p("MP9", "pg", "pgb", "vdd", 0.5, 4.0, 1);
     b.n("MN9", "pg", "pgb", "vss", 2.0, 0.5, 1);
+    b.bl.net("vdd", NetInfo::new(NetRole::Supply));
+    b.bl.net("pg", NetInfo::new(NetRole::Output));
+    b.bl.net("vss", NetInfo::new(NetRole::Vss));
+    let inner: Vec<String> = b.bl.el.iter().flat_map(|e| e.nets()).map(String::from).collect();
+    for n in inner {
+        b.bl.net(&n, NetInfo::new(NetRole::Internal));
+    }
     Some(Circuit {
         name: format!("{}_mon", v.name),
         variant: v.name.clone(),
@@ -150,6 +175,8 @@ pub fn monitor(v: &Variant) -> Option<Circuit> {
                 m.res_bends + 1
             ),
         ],
-        elements: b.el,
+        elements: b.bl.el,
+        roles: b.bl.roles,
+        nets: b.bl.nets,
     })
 }

@@ -5,7 +5,7 @@
 //! Stage k holds M(2k-1) (b(k-1) or vss -> a_k), M(2k) (a_k -> b_k), CCk, CSk.
 //! Every sg13_hv_pmos has bulk = drain; a first nmos has bulk = drain = vss.
 
-use super::{aux, Circuit, Element, MosKind};
+use super::{aux, Builder, Circuit, DevInfo, DevRole, Element, MosKind, NetInfo, NetRole};
 use crate::params::{FirstGate, FirstKind, Variant};
 
 fn a(k: i64) -> String {
@@ -45,6 +45,11 @@ fn vx(idx: i64, pos: String, neg: String, volts: f64, comment: &str) -> Element 
     }
 }
 
+/// State the gate net of main device `idx` (stage `k`, drain `d`): its Vx follows the drain.
+fn gate_net(bl: &mut Builder, idx: i64, k: i64, g: &str, d: &str) {
+    bl.net(g, NetInfo::new(NetRole::Gate).stage(k).device(&format!("M{idx}")).follows(d));
+}
+
 pub fn rectifier(v: &Variant) -> Circuit {
     let n = v.stages;
     let vxv = v.ideal_vx();
@@ -52,99 +57,127 @@ pub fn rectifier(v: &Variant) -> Circuit {
         crate::params::CompMode::Aux => v.aux.as_ref(),
         crate::params::CompMode::Ideal => None,
     };
-    let mut el = Vec::new();
+    let mut bl = Builder::default();
+    bl.net("rf", NetInfo::new(NetRole::Rf));
+    bl.net("vout", NetInfo::new(NetRole::Vout).stage(n));
+    bl.net("vss", NetInfo::new(NetRole::Vss));
     for k in 1..=n {
-        el.push(Element::Comment(format!("--- stage {k} ---")));
+        bl.comment(&format!("--- stage {k} ---"));
+        bl.net(&a(k), NetInfo::new(NetRole::Pumped).stage(k));
+        if k < n {
+            bl.net(&b(k, n), NetInfo::new(NetRole::Storage).stage(k));
+        }
         // M(2k-1): into a_k
         let idx = 2 * k - 1;
         if k == 1 {
             let f = &v.first;
             match f.device {
                 FirstKind::Nmos => {
-                    el.push(Element::Mos {
-                        name: "M1".into(),
-                        kind: MosKind::Nmos,
-                        d: "vss".into(),
-                        g: match ax {
-                            Some(x) if x.first_gate == FirstGate::Vbn => "vbn".into(),
-                            _ => "g1".into(),
+                    let g = match ax {
+                        Some(x) if x.first_gate == FirstGate::Vbn => "vbn".to_string(),
+                        _ => "g1".to_string(),
+                    };
+                    bl.push(
+                        Element::Mos {
+                            name: "M1".into(),
+                            kind: MosKind::Nmos,
+                            d: "vss".into(),
+                            g: g.clone(),
+                            s: a(1),
+                            b: "vss".into(),
+                            w_um: f.w_um,
+                            l_um: f.l_um,
+                            ng: f.ng,
+                            m: 1,
                         },
-                        s: a(1),
-                        b: "vss".into(),
-                        w_um: f.w_um,
-                        l_um: f.l_um,
-                        ng: f.ng,
-                        m: 1,
-                    });
+                        DevInfo::new(DevRole::First).stage(1).compensated_by(&g),
+                    );
+                    if g == "g1" {
+                        gate_net(&mut bl, 1, 1, "g1", "vss");
+                    }
                     if let Some(x) = vxv {
-                        el.push(vx(1, "g1".into(), "vss".into(), x, ""));
+                        bl.push(vx(1, "g1".into(), "vss".into(), x, ""), DevInfo::new(DevRole::VxSource).stage(1).serves("M1"));
                     }
                     if let Some(x) = ax {
                         if x.first_gate == FirstGate::Diode {
-                            el.extend(aux::first_gate_bias(x));
+                            aux::first_gate_bias(&mut bl, x);
                         }
                     }
                 }
                 FirstKind::Pmos => {
-                    el.push(Element::Mos {
-                        name: "M1".into(),
-                        kind: MosKind::Pmos,
-                        d: a(1),
-                        g: "g1".into(),
-                        s: "vss".into(),
-                        b: a(1),
-                        w_um: f.w_um,
-                        l_um: f.l_um,
-                        ng: f.ng,
-                        m: 1,
-                    });
+                    bl.push(
+                        Element::Mos {
+                            name: "M1".into(),
+                            kind: MosKind::Pmos,
+                            d: a(1),
+                            g: "g1".into(),
+                            s: "vss".into(),
+                            b: a(1),
+                            w_um: f.w_um,
+                            l_um: f.l_um,
+                            ng: f.ng,
+                            m: 1,
+                        },
+                        DevInfo::new(DevRole::First).stage(1).compensated_by("g1"),
+                    );
+                    gate_net(&mut bl, 1, 1, "g1", &a(1));
                     if let Some(x) = vxv {
-                        el.push(vx(1, a(1), "g1".into(), x, ""));
+                        bl.push(vx(1, a(1), "g1".into(), x, ""), DevInfo::new(DevRole::VxSource).stage(1).serves("M1"));
                     }
                     if let Some(ax) = ax {
-                        el.extend(aux::gate_bias(ax, 1, &a(1), "g1"));
+                        aux::gate_bias(&mut bl, ax, 1, 1, &a(1), "g1");
                     }
                 }
             }
         } else {
-            el.push(pmos(idx, a(k), b(k - 1, n), v));
+            let g = format!("g{idx}");
+            bl.push(pmos(idx, a(k), b(k - 1, n), v), DevInfo::new(DevRole::Chain).stage(k).compensated_by(&g));
+            gate_net(&mut bl, idx, k, &g, &a(k));
             if let Some(x) = vxv {
-                el.push(vx(idx, a(k), format!("g{idx}"), x, ""));
+                bl.push(vx(idx, a(k), g.clone(), x, ""), DevInfo::new(DevRole::VxSource).stage(k).serves(&format!("M{idx}")));
             }
             if let Some(ax) = ax {
-                el.extend(aux::gate_bias(ax, idx, &a(k), &format!("g{idx}")));
+                aux::gate_bias(&mut bl, ax, idx, k, &a(k), &g);
             }
         }
         // M(2k): a_k -> b_k
         let idx = 2 * k;
-        el.push(pmos(idx, b(k, n), a(k), v));
+        let g = format!("g{idx}");
+        bl.push(pmos(idx, b(k, n), a(k), v), DevInfo::new(DevRole::Chain).stage(k).compensated_by(&g));
+        gate_net(&mut bl, idx, k, &g, &b(k, n));
         if let Some(x) = vxv {
-            el.push(vx(idx, b(k, n), format!("g{idx}"), x, ""));
+            bl.push(vx(idx, b(k, n), g.clone(), x, ""), DevInfo::new(DevRole::VxSource).stage(k).serves(&format!("M{idx}")));
         }
         if let Some(ax) = ax {
-            el.extend(aux::gate_bias(ax, idx, &b(k, n), &format!("g{idx}")));
+            aux::gate_bias(&mut bl, ax, idx, k, &b(k, n), &g);
         }
-        el.push(Element::Cap {
-            name: format!("CC{k}"),
-            plus: "rf".into(),
-            minus: a(k),
-            w_um: v.caps.coupling_w_um,
-            l_um: v.caps.coupling_l_um,
-            m: 1,
-        });
-        if k < n {
-            el.push(Element::Cap {
-                name: format!("CS{k}"),
-                plus: b(k, n),
-                minus: "vss".into(),
-                w_um: v.caps.storage_w_um,
-                l_um: v.caps.storage_l_um,
+        bl.push(
+            Element::Cap {
+                name: format!("CC{k}"),
+                plus: "rf".into(),
+                minus: a(k),
+                w_um: v.caps.coupling_w_um,
+                l_um: v.caps.coupling_l_um,
                 m: 1,
-            });
+            },
+            DevInfo::new(DevRole::CouplingCap).stage(k),
+        );
+        if k < n {
+            bl.push(
+                Element::Cap {
+                    name: format!("CS{k}"),
+                    plus: b(k, n),
+                    minus: "vss".into(),
+                    w_um: v.caps.storage_w_um,
+                    l_um: v.caps.storage_l_um,
+                    m: 1,
+                },
+                DevInfo::new(DevRole::StorageCap).stage(k),
+            );
         }
     }
     if let Some(ax) = ax {
-        el.extend(aux::bias_and_limiter(ax));
+        aux::bias_and_limiter(&mut bl, ax);
     }
     let mut notes = vec![format!(
         "{} ({} stages, {} Hz)",
@@ -165,6 +198,8 @@ pub fn rectifier(v: &Variant) -> Circuit {
         variant: v.name.clone(),
         ports: vec!["rf".into(), "vout".into(), "vss".into()],
         notes,
-        elements: el,
+        elements: bl.el,
+        roles: bl.roles,
+        nets: bl.nets,
     }
 }
