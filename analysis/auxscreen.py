@@ -64,7 +64,7 @@ def make_block(variant: Path, sets: dict, outdir: Path):
 
 
 def screen_point(blk, cond: rb.Cond, vout: float, rundir: Path) -> dict:
-    ic = rb.dc_ic(blk.netlist, blk.subckt, blk.stages, cond, vout, rundir)
+    ic = rb.dc_ic(blk.netlist, blk.subckt, blk.cell, cond, vout, rundir)
     v = lambda n: 0.0 if n in ("vss", "0") else ic.get("vout" if n == "vout" else f"x1.{n}", float("nan"))  # noqa: E731
     vx = {d.name: (v(d.d) - v(d.g)) if d.pmos else (v(d.g) - v(d.d)) for d in blk.compensated}
     fwd = {d.name: v(d.s) - v(d.b) for d in blk.devices if d.pmos}

@@ -73,6 +73,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import circuit
 from . import rectbench as rb
 from . import runner
 from . import spec as specmod
@@ -100,105 +101,46 @@ CI_STEP_DB = STEP_DB["ci"]
 PCE_SPAN_LEVEL = _ROW["pce_span"]["level_pct"]   # [%], "PCE of at least 20%" (the row's limit is the 8 dB width)
 CL_DEFAULT = _SPEC["meta"]["load_cap_f"]
 
-DEV_RE = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\b(.*)$", re.I)
-CHAIN_RE = re.compile(r"^(vss|vout|a\d+|b\d+)$")
-# subnode suffix of an R + C extracted net (Magic extresist, renamed by verify/pex_bench.py): a3_t14, x.t9
-SUBNODE_RE = re.compile(r"(?:_t|\.t)\d+$")
-
-
-def base_net(n: str) -> str:
-    """The net a (sub)node belongs to: an R + C netlist puts each device terminal on a subnode of its net."""
-    return SUBNODE_RE.sub("", n)
-
-
-# ----------------------------------------------------------------- netlist
-
-@dataclass
-class Dev:
-    name: str
-    d: str
-    g: str
-    s: str
-    b: str
-    model: str
-    params: str
-
-    @property
-    def pmos(self) -> bool:
-        return self.model.lower().endswith("pmos")
-
-    def param(self, key):
-        m = re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)(u?)", self.params)
-        if not m:
-            return None
-        v = float(m.group(1))
-        return v if m.group(2) else v * 1e6   # in um when given without unit suffix (SI metres)
-
+# ----------------------------------------------------------------- the block as the generator built it
 
 @dataclass
 class Block:
+    """The rectifier under test: the netlist simulated (schematic, extracted or with a planted fault), its
+    MOS cards tied to the manifest devices they realise (analysis.circuit.instances) and the manifest's
+    rectifier cell, which says what every device and net is."""
     netlist: Path
     subckt: str
-    stages: int
-    devices: list
+    cell: circuit.Cell
+    devices: list          # circuit.Mos, netlist order
     rl: float
     cl: float
     freq: float
 
     @property
-    def chain_pairs(self):
-        order = ["vss"] + [n for k in range(1, self.stages + 1) for n in (f"a{k}", f"b{k}")][:-1] + ["vout"]
-        return {frozenset(p) for p in zip(order, order[1:])}
+    def stages(self) -> int:
+        return self.cell.stages
 
     @property
     def compensated(self):
-        """Main-chain devices (drain and source on adjacent chain nodes) whose gate is not a chain node.
-        Every main-chain device has its bulk tied to its drain, so the bulk-tied terminal is the drain: an
-        extracted netlist names drain and source per finger as it finds them (Magic: about half the
-        fingers the other way round), and such a finger is returned with d and s swapped (Vx is measured
-        from the drain)."""
-        pairs = self.chain_pairs
-        out = []
-        for d in self.devices:
-            dd, ss, gg, bb = (base_net(n) for n in (d.d, d.s, d.g, d.b))
-            if frozenset((dd, ss)) in pairs and not CHAIN_RE.match(gg) and gg != dd:
-                if bb == ss and bb != dd:
-                    d = Dev(d.name, d.s, d.g, d.d, d.b, d.model, d.params)
-                out.append(d)
-        return out
+        """The MOS cards that realise a compensated device of the manifest (the main chain and the first
+        device, each with the gate net that compensates it), with drain and source as the manifest names
+        them: an extracted netlist names them per finger as it finds them, and Vx is measured from the
+        drain."""
+        return [d.oriented() for d in self.devices if d.of is not None and d.of.compensated]
 
     @property
     def nodes(self):
         return sorted({n for d in self.devices for n in (d.d, d.g, d.s, d.b)} - {"vss", "0", "rf", "vout"})
 
     def main_geometry(self):
-        """Most common (w, l, ng) of the main-chain PMOS (a single faulted device does not move it).  The
-        instances on the same (d, g, s) nets are one device (an extracted netlist has one instance per
-        finger, in R + C each on its own subnodes): their widths and finger counts add."""
-        from collections import Counter
-        groups = {}
-        for x in self.compensated:
-            if x.pmos:
-                ng = int(float(re.search(r"\bng\s*=\s*(\d+)", x.params).group(1))) if "ng" in x.params else 1
-                key = tuple(base_net(n) for n in (x.d, x.g, x.s))
-                w, n, _ = groups.get(key, (0.0, 0, 0))
-                groups[key] = (w + x.param("w"), n + ng, x.param("l"))
-        w, ng, l = Counter(groups.values()).most_common(1)[0][0]
-        return {"w_um": w, "l_um": l, "ng": ng}
+        """Size of the main-chain pmos as the generator built it (the manifest's role chain)."""
+        return self.cell.main_geometry()
 
 
 def parse_netlist(nl: Path):
-    """First subckt with ports (rf vout vss): name, devices."""
-    text = Path(nl).read_text()
-    m = re.search(r"^\.subckt\s+(\S+)\s+rf\s+vout\s+vss\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise RuntimeError(f"{nl}: no '.subckt <name> rf vout vss' found")
-    devs = []
-    for line in m.group(2).splitlines():
-        dm = DEV_RE.match(line)
-        if dm:
-            devs.append(Dev(*dm.groups()[:6], dm.group(7)))
-    return m.group(1), devs
+    """First subckt with ports (rf vout vss): its name and its body (analysis.circuit.Subckt)."""
+    sub = circuit.block_subckt(Path(nl))
+    return sub.name, sub
 
 
 def parse_sets(items):
@@ -215,15 +157,16 @@ def parse_sets(items):
 
 
 def make_block(variant: Path, netlist: Path | None, sets: dict, outdir: Path) -> Block:
-    var = tomllib.loads(Path(variant).read_text())
+    """The variant netlisted into ``outdir``/netlist (its manifest says what the circuit is); ``netlist``:
+    simulate this netlist of the same variant instead (an extraction, a planted fault)."""
     meta = specmod.load("tag")["meta"]
-    if netlist is None:
-        netlist = runner.netlist(variant, outdir / "netlist", sets)
-    sub, devs = parse_netlist(netlist)
-    text = Path(netlist).read_text()
-    stages = len(set(re.findall(r"\ba(\d+)\b", text)))
-    cl = float(var.get("load", {}).get("c_out_pf", CL_DEFAULT * 1e12)) * 1e-12
-    return Block(Path(netlist).resolve(), sub, stages, devs, float(meta["load_ohm"]), cl, float(meta["freq_hz"]))
+    own = runner.netlist(variant, Path(outdir) / "netlist", sets)
+    man = circuit.of_netlist(own)
+    netlist = own if netlist is None else netlist
+    sub, body = parse_netlist(netlist)
+    devs = circuit.instances(body, man.rect)
+    cl = float(man.params["load"]["c_out_pf"]) * 1e-12
+    return Block(Path(netlist).resolve(), sub, man.rect, devs, float(meta["load_ohm"]), cl, float(meta["freq_hz"]))
 
 
 # ----------------------------------------------------------------- bench with node capture
@@ -233,7 +176,7 @@ vec_name = rb.vec_name
 
 def settle(blk: Block, cond: rb.Cond, amp, rundir: Path, vout_guess=None, nodes=(), **kw):
     """rectbench.bench_wave on this block (node waveforms saved for the per-device metrics)."""
-    return rb.bench_wave(blk.netlist, blk.subckt, blk.stages, cond, amp, blk.freq, blk.rl, blk.cl, rundir,
+    return rb.bench_wave(blk.netlist, blk.subckt, blk.cell, cond, amp, blk.freq, blk.rl, blk.cl, rundir,
                          vout_guess, nodes=nodes, **kw)
 
 
@@ -288,20 +231,21 @@ amp_guess = rb.amp_guess
 
 def scaled_state(blk: Block, q: dict, ratio: float) -> dict:
     """A start state for a neighbouring amplitude from one settled point q: every node scaled by the expected
-    output ratio (the chain, the limiter stack hanging from vout), except each compensated gate, moved with
-    its drain (its Vx kept), the reference mirror gate pb, moved with vout (its Vsg kept), and the bias
-    nodes set by a diode above vss (vbn, rs, su, the first gate), kept."""
+    output ratio (the chain, the limiter stack hanging from vout), except the nets the manifest anchors
+    (``follows``): a gate net moves with its drain (its Vx kept), a net anchored to vout moves with it (the
+    reference mirror gate: its Vsg kept), a net anchored to vss keeps its voltage (the bias nodes a diode
+    holds above vss)."""
     old = q["state"]
     st = {n: v * ratio for n, v in old.items()}
-    for d in blk.compensated:
-        g, dr = "x1." + d.g, ("vout" if d.d == "vout" else "x1." + d.d)
-        if g in st and dr in st:
-            st[g] = old[g] + (st[dr] - old[dr])
-    if "x1.pb" in st:
-        st["x1.pb"] = old["x1.pb"] + (st["vout"] - old["vout"])
-    for n in ("x1.vbn", "x1.rs", "x1.su", "x1.g1"):
-        if n in st:
-            st[n] = old[n]
+    key = lambda n: "vout" if n == "vout" else "x1." + n  # noqa: E731
+    for net in blk.cell.nets.values():
+        k = key(net.name)
+        if net.follows is None or k not in st:
+            continue
+        if net.follows == "vss":
+            st[k] = old[k]
+        elif key(net.follows) in st:
+            st[k] = old[k] + (st[key(net.follows)] - old[key(net.follows)])
     return st
 
 
@@ -585,6 +529,13 @@ def vx_opt_job(blk: Block, corner: str, temp: float, rundir: Path):
 CACHE = runner.BUILD / "checktag" / "cache"
 
 
+# what of analysis.circuit produces a block and its bench state (the parser, the manifest's cell, the tie of
+# netlist cards to manifest devices, the state-node rule): part of the code stamp
+CIRCUIT_CODE = (circuit.number, circuit.logical_lines, circuit.Card, circuit.card, circuit.Subckt, circuit.subckts,
+                circuit.block_subckt, circuit.node_kind, circuit.Device, circuit.Net, circuit.Cell, circuit.Manifest,
+                circuit.Mos, circuit.instances)
+
+
 def code_hash() -> str:
     """SHA-256 (first 16) of what produces a sweep or an MC: the bench module and deck, the MC module, the
     sweep, point and continuation code of this module and the forms' budgets (not the evaluation, so a
@@ -595,7 +546,7 @@ def code_hash() -> str:
     for f in ("rectbench.py", "mc.py"):
         h.update((runner.REPO / "analysis" / f).read_bytes())
     h.update((runner.REPO / "benches" / "rect_tran.cir").read_bytes())
-    for code in (sweep_segment, scaled_state, point_metrics, settle, make_block, parse_netlist, Block, Dev):
+    for code in CIRCUIT_CODE + (sweep_segment, scaled_state, point_metrics, settle, make_block, parse_netlist, Block):
         h.update(inspect.getsource(code).encode())
     h.update(repr((CI_BENCH, CI_MC_BENCH, FIRST_POINT_KW, STEP_KW, STEP_DLNA, MAX_POINTS, STEP_TRIES, JUMP_DLNA)).encode())
     return h.hexdigest()[:16]
@@ -624,7 +575,7 @@ def cached(blk: Block, key: str, fn):
     for f in ("rectbench.py", "mc.py"):
         h.update((runner.REPO / "analysis" / f).read_bytes())
     h.update((runner.REPO / "benches" / "rect_tran.cir").read_bytes())
-    for code in (sweep_segment, point_metrics, settle, make_block, parse_netlist, Block, Dev):
+    for code in CIRCUIT_CODE + (sweep_segment, point_metrics, settle, make_block, parse_netlist, Block):
         h.update(inspect.getsource(code).encode())
     p = CACHE / h.hexdigest()[:16] / f"{key}.json"
     if p.exists():
@@ -794,7 +745,7 @@ def sens_1v(blk: Block, rundir: Path, rl: float | None = None, cond: rb.Cond | N
     row = {r["id"]: r for r in nspec["row"]}["sens_1v"]
     rl = rl or float(nspec["meta"]["load_ohm"])
     cond = cond or rb.Cond(mos=row["corner"], temp=row["temp_c"])
-    ch = sweeps.Chain(blk.netlist, blk.subckt, blk.stages, cond, rl, rundir, bench_kw)
+    ch = sweeps.Chain(blk.netlist, blk.subckt, blk.cell, cond, rl, rundir, bench_kw)
     s = ch.solve(sweeps.m_vout_db, 20 * math.log10(row["vout_v"]), 1.0 / (2 * blk.stages) + 0.25, 25.0, 0.15,
                  max_iter=6)
     pred = row.get("predicted_dbm")
@@ -947,8 +898,10 @@ def main(argv=None):
     except runner.SpiceError as e:
         print(f"checktag: simulation error: {e}", file=sys.stderr)
         return 2
+    area = None
     if "area" in want:
         mm2, line = measure_area(variant, parse_sets(a.set), outdir)
+        area = {"mm2": mm2, "line": line}
         print(f"checktag: {line}", file=sys.stderr)
         verdicts.append(specmod.judge(rowmap["area"], mm2, "layout bbox (GDS)"))
     print("\n".join(table(verdicts, rowmap, want)))
@@ -962,8 +915,12 @@ def main(argv=None):
         Path(a.report).write_text(report_md(blk, a, verdicts, infos, mc, dt, rowmap, want, form))
     if a.json:
         Path(a.json).parent.mkdir(parents=True, exist_ok=True)
+        # everything the verdicts are judged from (points, Vx optimum per condition, MC, area), so a change
+        # of how rows are judged re-judges the stored run (judge_stored)
         Path(a.json).write_text(json.dumps({"verdicts": [v.__dict__ for v in verdicts], "runtime_s": dt,
                                             "points": raw, "mc": mc, "form": form,
+                                            "vx_opt": {n: i["vx_opt"] for n, i in infos.items()}, "area": area,
+                                            "conds": [[c, t] for c, t in conds], "rows": sorted(want),
                                             "stamp": {"netlist": netlist_hash(blk.netlist), "code": code_hash()}},
                                            indent=1, default=float))
     return 1 if fails else 0

@@ -22,6 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import circuit
 from . import runner
 
 BENCH = runner.REPO / "benches" / "rect_tran.cir"
@@ -68,14 +69,10 @@ OPTION_SETS = ["method=gear reltol=1e-4", "method=trap reltol=1e-4",
                "method=gear reltol=1e-4", "method=trap reltol=2e-4"]
 
 
-def node_ic(stages: int, vout: float) -> dict:
-    """Chain nodes placed proportionally: b_k at k/N*Vout, a_k (DC) at (k-0.5)/N*Vout."""
-    ic = {"vout": vout}
-    for k in range(1, stages + 1):
-        ic[f"x1.a{k}"] = (k - 0.5) / stages * vout
-        if k < stages:
-            ic[f"x1.b{k}"] = k / stages * vout
-    return ic
+def node_ic(cell, vout: float) -> dict:
+    """The Dickson ladder of ``cell`` (analysis.circuit.Cell, the manifest's rectifier) placed
+    proportionally: storage node b_k at k/N*Vout, pumped node a_k (DC) at (k-0.5)/N*Vout."""
+    return cell.chain_ic(vout)
 
 
 def render(netlist: Path, subckt: str, cond: Cond, amp: float, freq: float, rl: float, cl: float,
@@ -112,7 +109,7 @@ def _window_mean(t, y, t0, t1):
     return np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0])
 
 
-def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, ncyc, nmeas,
+def run_once(netlist, subckt, cell, cond, amp, freq, rl, cl, vout0, rundir, ncyc, nmeas,
              extra_vecs="", pts_per_cycle=100, nodes=()):
     """One transient from .ic: the chain proportional to vout0, every other DUT node at its quasi-static
     value (dc_ic); ``nodes``: DUT nodes saved."""
@@ -125,7 +122,7 @@ def run_once(netlist, subckt, stages, cond, amp, freq, rl, cl, vout0, rundir, nc
     def deck(attempt):
         # the retries of a failed start also move the .ic a little (2 % lower from the third on)
         v0 = vout0 * (1.0 - 0.02 * (attempt // 2))
-        started["ic"] = dc_ic(netlist, subckt, stages, cond, v0, Path(rundir))
+        started["ic"] = dc_ic(netlist, subckt, cell, cond, v0, Path(rundir))
         return render(netlist, subckt, cond, amp, freq, rl, cl, started["ic"], ncyc, min(nsave, ncyc),
                       "wave.txt", extra_vecs, pts_per_cycle=pts_per_cycle, attempt=attempt)
     _run_bench(deck, rundir)
@@ -231,7 +228,7 @@ def restart_error(args, names, x, phi, rundir, ncyc, ppc):
     return np.array([twice[n] - long[n] for n in names])
 
 
-def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq: float, rl: float,
+def bench_wave(netlist: Path, subckt: str, cell, cond: Cond, amp: float, freq: float, rl: float,
                cl: float, rundir: Path, vout_guess: float | None = None, nodes=(), ncyc: int = SHOOT_CYC,
                nmeas: int = 50, settle_tol: float = 0.005, settle_atol: float = 0.001, max_iter: int = 14,
                probe_ppc: int = 50, record_ppc: int = 100, state: dict | None = None, jac: dict | None = None,
@@ -257,13 +254,13 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
     rundir = Path(rundir)
     if state is None:
         if vout_guess is None:
-            vout_guess = min(max(0.05, 2 * stages * (amp - 0.2)), 2.5)
-        state = dc_ic(netlist, subckt, stages, cond, vout_guess, rundir)
+            vout_guess = min(max(0.05, 2 * cell.stages * (amp - 0.2)), 2.5)
+        state = dc_ic(netlist, subckt, cell, cond, vout_guess, rundir)
     names = state_nodes(state)
     if jac is not None and jac["names"] != names:
         jac = None
     # no node of a Dickson chain leaves [-A, 2 N A + A]: a start or a Newton step outside is clipped there
-    lo_v, hi_v = -amp, (2 * stages + 1) * amp
+    lo_v, hi_v = -amp, (2 * cell.stages + 1) * amp
     x = np.clip(np.array([state[n] for n in names]), lo_v, hi_v)
     args = (netlist, subckt, cond, amp, freq, rl, cl)
     hist = []
@@ -422,25 +419,20 @@ def bench_wave(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, 
     return res, wave
 
 
-def bench(netlist: Path, subckt: str, stages: int, cond: Cond, amp: float, freq: float, rl: float, cl: float,
+def bench(netlist: Path, subckt: str, cell, cond: Cond, amp: float, freq: float, rl: float, cl: float,
           rundir: Path, vout_guess: float | None = None, **kw) -> Result:
     """Settled 200-cycle bench (see bench_wave), without the node waveforms."""
-    return bench_wave(netlist, subckt, stages, cond, amp, freq, rl, cl, rundir, vout_guess, **kw)[0]
+    return bench_wave(netlist, subckt, cell, cond, amp, freq, rl, cl, rundir, vout_guess, **kw)[0]
 
 
 # ----------------------------------------------------------------- quasi-static start of the slow nodes
 
-def _dc_deck(netlist: Path, subckt: str, stages: int, cond: Cond, ic_chain: dict) -> str:
+def _dc_deck(netlist: Path, subckt: str, cond: Cond, ic_chain: dict) -> str:
     """A DC operating point of the DUT with the RF port at 0 V and every chain node (vout, a_k, b_k)
     forced to its .ic value: the bias network (gates, reference, limiter) then sits at its quasi-static
     value for that output.  The DUT's subckt is repeated with the chain nodes as extra ports."""
-    text = Path(netlist).read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+rf\s+vout\s+vss\b[^\n]*\n(.*?)^\.ends\b[^\n]*",
-                  text, re.M | re.S | re.I)
-    if not m:
-        raise RuntimeError(f"{netlist}: subckt {subckt} not found")
     chain = [k.split(".", 1)[1] for k in ic_chain if k.startswith("x1.")]
-    body = m.group(1)
+    body = circuit.block_subckt(Path(netlist), name=subckt).body
     sub = f".subckt {subckt}_dcq rf vout vss {' '.join(chain)}\n{body}.ends {subckt}_dcq\n"
     opts = "reltol=1e-4 gmin=1e-15"
     if cond.seed is not None:
@@ -467,40 +459,32 @@ print all
 """
 
 
-def dc_ic(netlist: Path, subckt: str, stages: int, cond: Cond, vout: float, rundir: Path) -> dict:
-    """.ic for every DUT node: chain nodes proportional (node_ic), the other nodes of X1 from the DC
-    operating point with the chain forced there (see _dc_deck)."""
-    ic = node_ic(stages, vout)
+def dc_ic(netlist: Path, subckt: str, cell, cond: Cond, vout: float, rundir: Path) -> dict:
+    """.ic for every DUT node: the ladder proportional (node_ic), the other nodes of X1 from the DC
+    operating point with the ladder forced there (see _dc_deck)."""
+    ic = node_ic(cell, vout)
     try:
-        log = runner.run_deck(_dc_deck(netlist, subckt, stages, cond, ic), rundir, "dcq")
+        log = runner.run_deck(_dc_deck(netlist, subckt, cond, ic), rundir, "dcq")
     except runner.SpiceError:
         return ic
     bases = set()
     # a node tied to another by an ideal source inside the block (the hand-analysis variants' Vx sources,
     # "VX2 b1 g2 0.75") is not a state of its own: the source fixes it from its other node
-    tied = set()
-    body = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+rf\s+vout\s+vss\b[^\n]*\n(.*?)^\.ends", Path(netlist).read_text(),
-                     re.M | re.S | re.I)
-    for line in (body.group(1).splitlines() if body else []):
-        f = line.split()
-        if len(f) >= 3 and f[0][0] in "VvEe":
-            pn = [n.lower() for n in f[1:3]]
-            chainish = [n for n in pn if n in ("vss", "0", "vout", "rf") or re.match(r"^[ab]\d+$", n)]
-            tied.add(pn[0] if pn[1] in chainish and pn[0] not in chainish else pn[1])
+    tied = {n.lower() for n in cell.tied_nets()}
     for mm in re.finditer(r"^x1\.(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M | re.I):
-        if mm.group(1).lower() in tied:
-            continue
         n = mm.group(1).lower()
-        sub = re.match(r"^([^.#]+)\.[tn]\d+$", n)
-        if sub and not sub.group(1).startswith("x"):
+        if n in tied:
+            continue
+        kind, group = circuit.node_kind(n)
+        if kind == "subnode_of_unnamed":
             # an R + C extracted net Magic named (a_17792_14834.t19): one of its subnodes stands for the net
             # (the others follow it through milliohms), so the net's slow state is not reset at a restart
-            if sub.group(1) in bases:
+            if group in bases:
                 continue
-            bases.add(sub.group(1))
-        elif n.startswith(("q_", "vq_")) or "#" in n or "." in n or re.search(r"_[tn]\d+$", n):
-            # not a state node: device-internal nodes (x...), and the subnodes of a renamed R + C net
-            # (net_t<k>, verify/pex_bench.py), whose net is a node of its own
+            bases.add(group)
+        elif kind != "node":
+            # not a state node: device-internal nodes (x...), the dc deck's own sources, and the subnodes
+            # of a renamed R + C net (net_t<k>, verify/pex_bench.py), whose net is a node of its own
             continue
         key = f"x1.{n}"
         if key not in ic:

@@ -35,6 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import circuit
 from . import rectbench as rb
 from . import runner
 
@@ -123,8 +124,10 @@ def m_vout_db(r):
 class Chain:
     """One configuration (netlist + condition + load) with a memory of simulated points."""
 
-    def __init__(self, nl, subckt, stages, cond, rl, rundir, bench_kw=None):
-        self.nl, self.subckt, self.stages, self.cond, self.rl = nl, subckt, stages, cond, rl
+    def __init__(self, nl, subckt, cell, cond, rl, rundir, bench_kw=None):
+        """cell: the netlist's rectifier as its manifest states it (analysis.circuit.Cell)."""
+        self.nl, self.subckt, self.cell, self.cond, self.rl = nl, subckt, cell, cond, rl
+        self.stages = cell.stages
         self.bench_kw = bench_kw or {}   # bench budget (rectbench.bench_wave keywords), e.g. checktag.CI_BENCH
         self.rundir = Path(rundir)
         self.results: list[rb.Result] = []
@@ -155,7 +158,7 @@ class Chain:
             if self.results:
                 p = min(self.results, key=lambda r: abs(math.log(r.amp / amp)))
                 guess = max(0.05, p.vout + 2 * self.stages * (amp - p.amp) * 0.8)
-        r, w = rb.bench_wave(self.nl, self.subckt, self.stages, self.cond, amp, FREQ, self.rl, CL,
+        r, w = rb.bench_wave(self.nl, self.subckt, self.cell, self.cond, amp, FREQ, self.rl, CL,
                              self.rundir / f"a{len(self.results):02d}", vout_guess=guess, state=state, jac=jac,
                              want_tangent=True, **kw)
         self.results.append(r)
@@ -250,7 +253,7 @@ def pin_targets_job(outdir, stages, w_um, vx, cond, rl, pins, tol=0.2, first=Non
         rundir = Path(outdir) / (f"s{stages}_w{w_um:g}_vx{vx:.2f}_{cond.tag}_rl{rl/1e3:g}k"
                                  + (f"_first{first}" if first else ""))
         nl, sub = make_netlist(rundir, stages, w_um, vx, first)
-        ch = Chain(nl, sub, stages, cond, rl, rundir)
+        ch = Chain(nl, sub, circuit.of_netlist(nl).rect, cond, rl, rundir)
         res = {}
         for p in sorted(pins):
             res[f"{p:g}"] = ch.solve(m_pin, p, amp_guess(stages, p, rl), 9.5, tol)
@@ -326,7 +329,7 @@ def sens_job(outdir, w_um, vx, cond, rl, stages=DESIGN_STAGES, lim=None):
         nl, sub = make_netlist(rundir, stages, w_um, vx)
         if lim:
             nl, sub = add_limiter(nl, sub, lim, rundir)
-        ch = Chain(nl, sub, stages, cond, rl, rundir)
+        ch = Chain(nl, sub, circuit.of_netlist(nl).rect, cond, rl, rundir)
         # Vout = 1 V needs A ~ 1/(2N) + 0.14 V (tt 27 C, 1 MOhm); Vout ~ A^1.5 there (13 dB per ln A)
         a0 = 1.0 / (2 * stages) + (0.14 if rl >= 1e6 else 0.2)
         s = ch.solve(m_vout_db, 0.0, a0, 13.0, 0.15, max_iter=6)
@@ -378,7 +381,7 @@ def stress(ch: Chain, r: rb.Result, rundir: Path):
     devs = devices_of(ch.nl)
     nodes = sorted({n for d in devs for n in d[1:5]} - {"vss", "0", "rf", "vout"})
     vecs = [rb.vec_name(n) for n in nodes]
-    rr = rb.run_once(ch.nl, ch.subckt, ch.stages, ch.cond, r.amp, FREQ, ch.rl, CL, r.extra["ic_vout"],
+    rr = rb.run_once(ch.nl, ch.subckt, ch.cell, ch.cond, r.amp, FREQ, ch.rl, CL, r.extra["ic_vout"],
                      rundir, 200, 50, extra_vecs=" ".join(vecs))
     ys = rr["ys"]
     wave = {"rf": ys[0], "vout": ys[2]}
@@ -407,14 +410,14 @@ def stress_job(outdir, w_um, vx, lim, stages=DESIGN_STAGES, pins=LIMIT_PINS, do_
         nl, sub = add_limiter(nl0, sub0, lim, rundir)
         out = {"limiter": lim, "tag": tag, "w_um": w_um, "vx": vx, "stages": stages}
         if pins:
-            ch = Chain(nl, sub, stages, rb.Cond(), RL, rundir)
+            ch = Chain(nl, sub, circuit.of_netlist(nl).rect, rb.Cond(), RL, rundir)
             # a limiter flattens Vout(Pin): lower first amplitude, steeper Pin(A)
             out["at"] = {f"{p:g}": ch.solve(m_pin, p, amp_guess(stages, p, RL, drop=0.25) if not lim
                                             else 0.45 + 0.025 * lim["k"], 9.5 if not lim else 20.0, 0.3)
                          for p in pins}
             out["points"] = ch.points()
         if do_stress:
-            ch = Chain(nl, sub, stages, rb.Cond(), RL, rundir)
+            ch = Chain(nl, sub, circuit.of_netlist(nl).rect, rb.Cond(), RL, rundir)
             # a limiter holds Vout near its clamp voltage: 0 dBm then needs about 1 V of amplitude
             a0 = amp_guess(stages, STRESS_PIN, RL, drop=0.3) if not lim else 1.0
             s = ch.solve(m_pin, STRESS_PIN, a0, 9.5, 0.5, max_iter=6)

@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from analysis import checktag as ct
+from analysis import circuit
 from analysis import rectbench as rb
 from analysis import runner
 
@@ -29,7 +30,8 @@ def block_nodes(netlist: Path, subckt: str) -> set:
 def test_state_is_every_node_of_the_block():
     d = runner.BUILD / "test_settling"
     nl = runner.netlist(REPO / "variants" / "tag.toml", d)
-    ic = rb.dc_ic(nl, "tag_rect", 5, rb.Cond(), 2.0, d)
+    cell = circuit.of_netlist(nl).rect
+    ic = rb.dc_ic(nl, cell.name, cell, rb.Cond(), 2.0, d)
     state = {k.removeprefix("x1.") for k in rb.state_nodes(ic)}
     want = block_nodes(nl, "tag_rect")
     assert {"g1", "g10", "vbn", "pb", "lg", "l1", "a5", "b4"} <= want
@@ -88,13 +90,19 @@ class LinearMap:
         return {"names": self.names, "J": self.M.copy(), "amp": 0.5}
 
 
+# a 5-stage rectifier cell (the bench reads its stage count and ladder from the manifest)
+FIVE = circuit.Cell({"name": "tag_rect", "kind": "rectifier", "ports": ["rf", "vout", "vss"], "stages": 5,
+                     "devices": [], "nwells": [],
+                     "nets": [{"name": "vout", "role": "vout", "stage": 5}, {"name": "vss", "role": "vss"}]})
+
+
 def _bench_on(monkeypatch, lm, start_off, jac=None, max_jac=3):
     import numpy as np
     monkeypatch.setattr(rb, "run_state", lm.run_state)
     monkeypatch.setattr(rb, "jacobian", lm.jacobian)
     monkeypatch.setattr(rb, "restart_error", lambda *a, **k: np.zeros(len(lm.names)))
     state = dict(zip(lm.names, (lm.xs + np.array(start_off)).tolist()))
-    r, w = rb.bench_wave(Path("x.spice"), "tag_rect", 5, rb.Cond(), 0.5, 920e6, 1e6, 1e-11, Path("/nonexistent"),
+    r, w = rb.bench_wave(Path("x.spice"), "tag_rect", FIVE, rb.Cond(), 0.5, 920e6, 1e6, 1e-11, Path("/nonexistent"),
                          state=state, jac=jac, max_jac=max_jac, max_iter=10)
     return r, np.array([w["state"][n] for n in lm.names]) - lm.xs
 

@@ -3,8 +3,8 @@
   .venv/bin/python verify/pex_bench.py [--variant variants/tag.toml] [--amp 0.4] [--raw X.spice ...]
                                        [--no-bench] [--json OUT.json]
 
-1. Renames the extracted chain nets to the schematic names (a1..aN, b1..bN-1, g2.., vbn) by walking the
-   main chain from vout (bulk-to-drain PMOS fingers of the main geometry, then the input NMOS), so the
+1. Renames the extracted chain nets to the manifest's names (pumped, storage and gate nets) by walking the
+   manifest's main chain from vout (bulk-to-drain PMOS fingers of the main geometry, then the first device), so the
    bench's .ic on x1.a1 .. x1.b4 lands; other nets keep Magic's names. In an RC netlist each net is split
    into subnodes (net.tN / net.nN): they become name_tN / name_nN and one terminal subnode is named `name`.
    Model subckts after the top subckt (the n-well junction model of verify/pex_wells.py) pass unchanged.
@@ -30,6 +30,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 from analysis import checktag as ct  # noqa: E402
+from analysis import circuit  # noqa: E402
 from analysis import rectbench as rb  # noqa: E402
 from analysis import runner  # noqa: E402
 from analysis import spec as specmod  # noqa: E402
@@ -45,7 +46,7 @@ def seed_state(netlist: Path, blk, cond, rundir: Path, seed: dict) -> dict:
     of the same layout: each node takes the voltage of its net (Magic's R subnodes net.nK / net.tK that of
     net); a node the C-only state lacks keeps its quasi-static start (rectbench.dc_ic)."""
     src = seed["state"]
-    st = rb.dc_ic(netlist, blk.subckt, blk.stages, cond, src["vout"], rundir)
+    st = rb.dc_ic(netlist, blk.subckt, blk.cell, cond, src["vout"], rundir)
     for k in st:
         m = SUB.match(k)
         b = m.group(1) if m else k
@@ -59,23 +60,16 @@ def base(n):
     return m.group(1) if m else n
 
 
-def lines_of(text):
-    """Logical lines: '+' continuations joined to the last non-comment line (ngspice skips comment
-    lines inside a continued card, e.g. the kit's '*+ikp=...' lines in diodes.lib)."""
-    out = []
-    last = None
-    for raw in text.splitlines():
-        if raw.startswith("+") and last is not None:
-            out[last] += " " + raw[1:]
-        else:
-            out.append(raw)
-            if not raw.startswith("*") and raw.strip():
-                last = len(out) - 1
-    return out
+lines_of = circuit.logical_lines   # the package's one SPICE reader
 
 
-def chain_map(lines, stages):
-    """base net -> schematic name, from the X lines of the extracted top subckt."""
+def chain_map(lines, cell):
+    """base net -> manifest net name, from the X lines of the extracted top subckt and the manifest's
+    rectifier ``cell`` (analysis.circuit.Cell): the walk follows the manifest's main chain (role chain)
+    from vout, drain to source: at each step the extracted finger group of the main geometry whose drain
+    (the bulk-tied diffusion) is the current net gives the device's source and gate nets, named as the
+    manifest names them; then the first device (role first): the finger(s) of its model between the
+    named net of its drain / source and the other one give its gate net."""
     mos = []
     for l in lines:
         f = l.split()
@@ -90,31 +84,32 @@ def chain_map(lines, stages):
             groups[(dd, g, ss, wl)] += 1
     top_n = max(groups.values())
     main = {k[0]: k for k, n in groups.items() if n == top_n}  # drain -> (d, g, s, wl)
-    names = {"vout": "vout", "rf": "rf", "vss": "vss"}
-    chain = [n for k in range(1, stages + 1) for n in (f"a{k}", f"b{k}")][:-1]  # a1 b1 ... aN
-    node, k = "vout", len(chain)
-    gi = 2 * stages
-    while node in main and k > 0:
+    names = {p: p for p in cell.ports}
+    by_drain = {x.terminals["d"]: x for x in cell.by_role("chain")}
+    node, mnode = "vout", "vout"
+    while mnode in by_drain:
+        dev = by_drain[mnode]
+        if node not in main:
+            raise RuntimeError(f"chain walk stopped at {dev.name} (manifest drain {mnode}, extracted {node})")
         d, g, s, _ = main[node]
-        names.setdefault(g, f"g{gi}")
-        gi -= 1
-        k -= 1
-        names[s] = chain[k]
-        node = s
-    if k:
-        raise RuntimeError(f"chain walk stopped at {node} with {k} nodes left")
-    a1 = [m for m in mos if m[0] == "sg13_hv_nmos" and "vss" in (m[1], m[3]) and names.get(m[1]) == "a1"
-          or m[0] == "sg13_hv_nmos" and names.get(m[3]) == "a1"]
-    if a1:
-        names.setdefault(a1[0][2], "vbn")
+        names.setdefault(g, dev.terminals["g"])
+        names[s] = dev.terminals["s"]
+        node, mnode = s, dev.terminals["s"]
+    inv = {v: k for k, v in names.items()}
+    for first in cell.by_role("first"):
+        t = first.terminals
+        ends = {inv.get(t["d"]), inv.get(t["s"])}
+        fin = [m for m in mos if m[0] == first.model and {m[1], m[3]} == ends]
+        if fin:
+            names.setdefault(fin[0][2], t["g"])
     return names
 
 
-def rename_text(text: str, stages: int):
-    """Extracted netlist text -> (text with the chain nets renamed to the schematic names, names).
+def rename_text(text: str, cell):
+    """Extracted netlist text -> (text with the chain nets renamed to the manifest's names, names).
     Only node names change (and Magic's trailing '#'); no element is added or removed."""
     lines = lines_of(text)
-    names = chain_map(lines, stages)
+    names = chain_map(lines, cell)
     out = []
     for l in lines:
         f = l.split()
@@ -194,16 +189,16 @@ def bench_ties(text: str, floating) -> str:
     return head + ties + tail
 
 
-def wrap(text: str, stages: int):
+def wrap(text: str, cell):
     """Extracted netlist text -> (bench-ready text, names, floating nodes): chain nets renamed, the
     extracted subckt otherwise unchanged, DC ties of its capacitor-only nodes after it (bench_ties)."""
-    text, names = rename_text(text, stages)
+    text, names = rename_text(text, cell)
     floating = floating_nodes(text)
     return bench_ties(text, floating), names, floating
 
 
-def rename(src: Path, dst: Path, stages: int):
-    text, names, floating = wrap(src.read_text(), stages)
+def rename(src: Path, dst: Path, cell):
+    text, names, floating = wrap(src.read_text(), cell)
     if floating:
         print(f"{dst.name}: tied {len(floating)} capacitor-only node(s) to ground by 1 TOhm (bench side, "
               f"outside the subckt): {' '.join(floating)}")
@@ -244,10 +239,7 @@ def cap_bottom_plates(spice: Path):
     return [(name, minus, cvss.get(minus, 0.0)) for name, plus, minus in caps]
 
 
-def value(tok: str) -> float:
-    m = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)", tok)
-    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-    return float(m.group(1)) * mult.get(m.group(2)[:1].lower(), 1.0)
+value = circuit.number
 
 
 def main():
@@ -275,7 +267,7 @@ def main():
     for raw in a.raw:
         raw = Path(raw)
         ren = out / (raw.stem.replace("_pex", "_pex_named") + ".spice")
-        names = rename(raw, ren, blk.stages)
+        names = rename(raw, ren, blk.cell)
         dev, nc, ncv, ctot, nr, nd = inventory(ren)
         inv[raw.name] = {"devices": dev, "c": nc, "c_to_vss": ncv, "c_to_vss_f": ctot, "r": nr, "d": nd}
         print(f"{ren.name}: {dev}; C {nc} ({ncv} to vss, {ctot * 1e15:.1f} fF), R {nr}, D {nd}; "
@@ -302,7 +294,7 @@ def main():
                 kw["warmup"] = SEEDED_WARMUP
             try:
                 # one point: the gate's first-point budget (warm-up, then Newton shooting on every node)
-                r, w = rb.bench_wave(nl, blk.subckt, blk.stages, cond, a.amp, blk.freq, blk.rl, blk.cl, d,
+                r, w = rb.bench_wave(nl, blk.subckt, blk.cell, cond, a.amp, blk.freq, blk.rl, blk.cl, d,
                                      state=seed_state(nl, blk, cond, d, seed) if seed else None, **kw)
             except Exception as e:  # a failed ngspice run: report it, keep the other rows
                 print(f"pex_bench: {name} FAILED: {str(e).splitlines()[0][:200]}", flush=True)
