@@ -109,17 +109,13 @@ check-tag-ci: setup
 	$(PY) -m analysis.checktag --ci --variant variants/tag.toml --out build/checktag/ci \
 	    --json reports/tag_gate_ci.json --report reports/tag_gate_ci.md
 
-# the gate's CI form on the tag with another stage count (issue 13: a different topology runs through the
-# same code): STAGES_ALT stage counts at tt 27 C, no MC; committed as reports/tag_stages/s<N>.json / .md
-# (stamped as check-tag-ci); make test refuses a stale stamp and re-simulates one point of each
-STAGES_ALT ?= 3 8
+# the gate's CI form on the tag with other stage counts (issue 13: a different topology runs through the
+# same code): spec/tag.toml [meta] stages_alt (counts, condition), no MC, one process per count, side by side;
+# committed as reports/tag_stages/s<N>.json / .md (stamped as check-tag-ci); make test refuses a stale stamp
+# and re-simulates one point of each
 .PHONY: check-tag-stages
 check-tag-stages: setup
-	for n in $(STAGES_ALT); do \
-	    $(PY) -m analysis.checktag --ci --variant variants/tag.toml --set stages=$$n --set name=tag_s$$n --conds tt:27 \
-	        --mc 0 --out build/checktag/stages/s$$n --json reports/tag_stages/s$$n.json \
-	        --report reports/tag_stages/s$$n.md & \
-	done; wait
+	$(PY) -m analysis.checktag --stages-alt
 
 # rail monitor spec gate (issue 5): full = 5 corners x -40/27/125 C, 40 mismatch runs at each of them,
 # start-up ramps 1 us/100 us/10 ms at every condition, plus the post-layout gate (check-monitor-pex), all in

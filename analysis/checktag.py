@@ -479,16 +479,17 @@ def evaluate(points: list, vx_opt: float | None, rowmap: dict, condname: str, wa
             continue
         v = specmod.judge(rowmap[rid], meas[rid], condname)
         un = sorted(ps[j] for j in dec.get(rid, ()) if not pts[j]["settled"])
+        v.settled = not un
         if un and rid in bounds and all(specmod.judge(rowmap[rid], x).ok == v.ok for x in bounds[rid]):
             # the residual drift of the unsettled points cannot change this verdict
             lo_, hi_ = min(bounds[rid]), max(bounds[rid])
-            v.condition += (f" [unsettled point(s) at {', '.join(f'{p:.1f}' for p in un)} dBm: residual drift "
-                            f"bounds the figure to {lo_:.4g}..{hi_:.4g}]")
+            v.notes.append(f"unsettled point(s) at {', '.join(f'{p:.1f}' for p in un)} dBm: residual drift "
+                           f"bounds the figure to {lo_:.4g}..{hi_:.4g}")
             un = []
-        nn = note + ([f"decided by unsettled point(s) at {', '.join(f'{p:.1f}' for p in un)} dBm"] if un else [])
-        if nn or not math.isfinite(meas[rid]):
-            v.ok = False
-            v.condition += " [" + "; ".join(nn or ["not finite"]) + "]"
+        for n_ in note + ([f"decided by unsettled point(s) at {', '.join(f'{p:.1f}' for p in un)} dBm"] if un else []):
+            v.fail(n_)
+        if not math.isfinite(meas[rid]):
+            v.fail("not finite")
         verdicts.append(v)
     grid = {}
     for p in range(int(PIN_LO), int(PIN_HI) + 1):
@@ -644,8 +645,7 @@ def short_check(blk: Block, data: dict, outdir: Path, bench_kw=None) -> list:
     return out
 
 
-def cond_label(corner, temp) -> str:
-    return f"{corner.replace('mos_', '')} {temp:g}C"
+cond_label = specmod.cond_name
 
 
 def resweep(blk: Block, cond: rb.Cond, points: list, p_lo, p_hi, rundir: Path, bench_kw=None, max_points=RESWEEP_POINTS):
@@ -683,7 +683,6 @@ def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PI
     bt = bench_tag(bench_kw)
     mc_bench_kw = bench_kw if mc_bench_kw is None else mc_bench_kw
     lo, hi = pin_range
-    rowmap = {r["id"]: r for r in specmod.rows("tag")}
     t0 = time.time()
     jobs, keys = [], []
     need_vx = "vx_error" in want
@@ -712,27 +711,47 @@ def run_gate(blk: Block, conds, step_db, want, mc_n, outdir: Path, pin_range=(PI
     by = {}
     for (kind, c), r in zip(keys, res):
         by.setdefault(c, {})[kind] = r
-    verdicts, infos, raw = [], {}, {}
+    raw, vx_opt = {}, {}
     for corner, temp in conds:
         r = by[(corner, temp)]
-        name = f"{corner.replace('mos_', '')} {temp:g}C"
-        pts = r["sweep"]
-        v, info = evaluate(pts, r.get("vx"), rowmap, name, want, pin_range)
-        verdicts += v
-        infos[name] = info
-        raw[name] = pts
+        name = cond_label(corner, temp)
+        raw[name] = r["sweep"]
+        vx_opt[name] = r.get("vx")
     mc = None
     if mc_n and "mc_pce_m10" in want:
         from . import mc as mcmod
-        mcc = f"{MC_ROW['corner'].replace('mos_', '')} {MC_ROW['temp_c']:g}C"
-        tt = raw.get(mcc)
+        tt = raw.get(cond_label(MC_ROW["corner"], MC_ROW["temp_c"]))
         mc = cached(blk, f"mc_{mc_n}{bench_tag(mc_bench_kw)}",
                     lambda: mcmod.run_mc(blk, mc_n, outdir / "mc", nominal_points=tt, bench_kw=mc_bench_kw))
-        verdicts.append(specmod.judge(rowmap["mc_pce_m10"], mc["min"], f"{mcc} MC {mc_n} runs"))
-        if mc["unsettled"]:
-            verdicts[-1].ok = False
-            verdicts[-1].condition += f" [{mc['unsettled']} runs unsettled]"
+    verdicts, infos = judge_run(raw, vx_opt, mc, want, pin_range)
     return verdicts, infos, raw, mc, time.time() - t0
+
+
+def judge_run(raw: dict, vx_opt: dict, mc: dict | None, want, pin_range=(PIN_LO, PIN_HI), area: dict | None = None):
+    """The verdicts of a gate run from what it measured: per condition its sweep's points (raw) and Vx
+    optimum, the MC, the layout's area.  The one place rows are judged: a run and a stored run
+    (judge_stored) give the same records.  Returns (verdicts, infos per condition)."""
+    rowmap = {r["id"]: r for r in specmod.rows("tag")}
+    verdicts, infos = [], {}
+    for name, pts in raw.items():
+        v, info = evaluate(pts, vx_opt.get(name), rowmap, name, want, pin_range)
+        verdicts += v
+        infos[name] = info
+    if mc is not None and "mc_pce_m10" in want:
+        mcc = cond_label(MC_ROW["corner"], MC_ROW["temp_c"])
+        verdicts.append(specmod.judge(rowmap["mc_pce_m10"], mc["min"], f"{mcc} MC {mc['n']} runs"))
+        if mc["unsettled"]:
+            verdicts[-1].settled = False
+            verdicts[-1].fail(f"{mc['unsettled']} runs unsettled")
+    if area is not None and "area" in want:
+        verdicts.append(specmod.judge(rowmap["area"], area["mm2"], "layout bbox (GDS)"))
+    return verdicts, infos
+
+
+def judge_stored(data: dict):
+    """Verdicts and infos of a stored gate run (its --json): judged again from its points, Vx optima, MC
+    and area with the current rules."""
+    return judge_run(data["points"], data["vx_opt"], data.get("mc"), set(data["rows"]), area=data.get("area"))
 
 
 # ----------------------------------------------------------------- 1 V sensitivity (spec/node.toml row sens_1v)
@@ -751,8 +770,10 @@ def sens_1v(blk: Block, rundir: Path, rl: float | None = None, cond: rb.Cond | N
     pred = row.get("predicted_dbm")
     out = {"pin_1v_dbm": s["pin_dbm"], "settled": s["settled"], "predicted_dbm": pred, "verdict": None}
     if isinstance(pred, (int, float)):
-        v = specmod.judge(row, abs(s["pin_dbm"] - pred), f"{cond.mos.replace('mos_', '')} {cond.temp:g}C {rl/1e3:g}k")
-        v.ok = v.ok and s["settled"]
+        v = specmod.judge(row, abs(s["pin_dbm"] - pred), f"{cond_label(cond.mos, cond.temp)} {rl/1e3:g}k")
+        v.settled = s["settled"]
+        if not s["settled"]:
+            v.fail("not settled")
         out["verdict"] = v
     return out
 
@@ -812,7 +833,7 @@ def report_md(blk, args, verdicts, infos, mc, dt, rowmap, want, form):
         vs = [v for v in verdicts if v.row == rid]
         if vs:
             w = min(vs, key=lambda v: v.margin)
-            L.append(f"| {rid} | {w.condition} | {w.measured:.4g} | {w.margin:+.4g} |")
+            L.append(f"| {rid} | {w.shown_condition()} | {w.measured:.4g} | {w.margin:+.4g} |")
     L += ["", "## Vout [V] / PCE [%] on the 1 dB grid (interpolated between simulated points)", ""]
     names = list(infos)
     L.append("| Pin [dBm] | " + " | ".join(names) + " |")
@@ -869,7 +890,17 @@ def main(argv=None):
                     help="simulated Pin step [dB] (default: 2 short, 1 full); report grid is always 1 dB")
     ap.add_argument("--out", default=None, help="run directory (default build/checktag/<form>)")
     ap.add_argument("--json", help="write measured verdicts as JSON here")
+    ap.add_argument("--rejudge", metavar="JSON",
+                    help="judge a stored run (its --json, same --variant / --set) again with the current rules: "
+                         "rewrite its verdicts (and --report) without simulating; its stamp must hold")
+    ap.add_argument("--stages-alt", action="store_true",
+                    help="the CI form on the variant at spec/tag.toml [meta] stages_alt counts (one process each, "
+                         "side by side): reports/tag_stages/s<N>.json and .md")
     a = ap.parse_args(argv)
+    if a.rejudge:
+        return rejudge(a)
+    if a.stages_alt:
+        return stages_alt(a)
 
     meta = specmod.load("tag")["meta"]
     rowmap = {r["id"]: r for r in specmod.rows("tag")}
@@ -903,7 +934,7 @@ def main(argv=None):
         mm2, line = measure_area(variant, parse_sets(a.set), outdir)
         area = {"mm2": mm2, "line": line}
         print(f"checktag: {line}", file=sys.stderr)
-        verdicts.append(specmod.judge(rowmap["area"], mm2, "layout bbox (GDS)"))
+        verdicts += judge_run({}, {}, None, want, area=area)[0]
     print("\n".join(table(verdicts, rowmap, want)))
     nr = [r for r in NOT_RUN if r in want]
     if nr:
@@ -917,12 +948,64 @@ def main(argv=None):
         Path(a.json).parent.mkdir(parents=True, exist_ok=True)
         # everything the verdicts are judged from (points, Vx optimum per condition, MC, area), so a change
         # of how rows are judged re-judges the stored run (judge_stored)
-        Path(a.json).write_text(json.dumps({"verdicts": [v.__dict__ for v in verdicts], "runtime_s": dt,
+        Path(a.json).write_text(json.dumps({"verdicts": [v.to_dict() for v in verdicts], "runtime_s": dt,
                                             "points": raw, "mc": mc, "form": form,
                                             "vx_opt": {n: i["vx_opt"] for n, i in infos.items()}, "area": area,
                                             "conds": [[c, t] for c, t in conds], "rows": sorted(want),
                                             "stamp": {"netlist": netlist_hash(blk.netlist), "code": code_hash()}},
                                            indent=1, default=float))
+    return 1 if fails else 0
+
+
+STAGES_ALT = _SPEC["meta"]["stages_alt"]
+
+
+def stages_alt(a) -> int:
+    """--stages-alt: this module's CI form, unchanged, on the variant at each of STAGES_ALT's counts (name
+    <name>_s<N>) at its condition, no MC; one process per count with a share of the jobs."""
+    import os
+    import subprocess
+    counts = STAGES_ALT["counts"]
+    corner, temp = STAGES_ALT["condition"]
+    name = runner.variant_manifest(Path(a.variant)).params["name"]
+    env = dict(os.environ, STAGERECT_JOBS=str(max(1, runner.nproc() // len(counts))))
+    procs = []
+    for n in counts:
+        cmd = [sys.executable, "-m", "analysis.checktag", "--ci", "--variant", a.variant, "--set", f"stages={n}",
+               "--set", f"name={name}_s{n}", "--conds", f"{corner.replace('mos_', '')}:{temp:g}", "--mc", "0",
+               "--out", str(OUT / "stages" / f"s{n}"), "--json", f"reports/tag_stages/s{n}.json",
+               "--report", f"reports/tag_stages/s{n}.md"]
+        print("checktag --stages-alt: " + " ".join(cmd[1:]), file=sys.stderr, flush=True)
+        procs.append(subprocess.Popen(cmd, cwd=runner.REPO, env=env))
+    rcs = [p.wait() for p in procs]
+    # the verdicts of another circuit against the tag's limits are information: only a simulation error fails
+    return 2 if any(rc > 1 for rc in rcs) else 0
+
+
+def rejudge(a) -> int:
+    """--rejudge: the stored run's verdicts again from its points (judge_stored), written back into its JSON
+    (and the report); refused when the stamp no longer holds (the circuit or the bench code changed)."""
+    p = Path(a.rejudge)
+    data = json.loads(p.read_text())
+    form = data["form"]
+    outdir = Path(a.out) if a.out else OUT / form
+    blk = make_block(Path(a.variant), Path(a.netlist) if a.netlist else None, parse_sets(a.set), outdir)
+    stamp = {"netlist": netlist_hash(blk.netlist), "code": code_hash()}
+    if data.get("stamp") != stamp:
+        print(f"checktag: {p}: stamp {data.get('stamp')} does not hold (now {stamp}): run the gate again",
+              file=sys.stderr)
+        return 2
+    verdicts, infos = judge_stored(data)
+    rowmap = {r["id"]: r for r in specmod.rows("tag")}
+    want = set(data["rows"])
+    data["verdicts"] = [v.to_dict() for v in verdicts]
+    p.write_text(json.dumps(data, indent=1, default=float))
+    print("\n".join(table(verdicts, rowmap, want)))
+    if a.report:
+        Path(a.report).write_text(report_md(blk, a, verdicts, infos, data.get("mc"), data["runtime_s"], rowmap, want,
+                                            form))
+    fails = [v for v in verdicts if not v.ok]
+    print(f"\n{'FAIL' if fails else 'PASS'}: {len(fails)} of {len(verdicts)} checks fail (stored run judged again)")
     return 1 if fails else 0
 
 

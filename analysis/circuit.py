@@ -90,6 +90,15 @@ def card(line: str) -> Card | None:
     return Card(f[0], pos[:2], pos[2] if len(pos) > 2 else None, params, line)
 
 
+def element_nodes(c: Card) -> list:
+    """The nodes of any element card by one rule: its positional tokens after the name, less the last one,
+    which is the model or subckt (a name: M, X, R / C of a kit model in a CDL) or the value (a number:
+    V, R, C of a bench).  ``card`` keeps two nodes for a non-X card; this is the rule for an M card (four
+    nodes) and a three-terminal R of a CDL."""
+    pos = [t for t in c.line.split()[1:] if "=" not in t]
+    return pos[:-1] if pos else []
+
+
 @dataclass
 class Subckt:
     name: str

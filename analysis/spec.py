@@ -7,7 +7,7 @@ from __future__ import annotations
 
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass, field
 
 from .runner import REPO
 
@@ -41,8 +41,17 @@ def fmt_limit(row) -> str:
     return f"{op} {lim:g} {unit}".strip()
 
 
+def cond_name(corner: str, temp: float) -> str:
+    """The one spelling of a corner and temperature in verdicts, reports and the unmet list: "tt 27C"."""
+    return f"{corner.replace('mos_', '')} {float(temp):g}C"
+
+
 @dataclass
 class Verdict:
+    """One figure held against one row at one condition: a typed record, rendered once (line, to_dict).
+    ``condition`` is the condition alone (cond_name, "tt 27C MC 40 runs", "layout bbox (GDS)"); what the
+    gate has to say about it (an unsettled deciding point, a sweep that fell short) is in ``notes``;
+    ``settled`` is False when a point that decides the figure did not settle."""
     row: str
     condition: str
     brief: str
@@ -50,11 +59,32 @@ class Verdict:
     measured: float
     margin: float
     ok: bool
+    settled: bool = True
+    notes: list = field(default_factory=list)
+
+    @property
+    def figure(self):
+        return self.measured
+
+    def fail(self, note: str) -> None:
+        """Not judged PASS, for the reason ``note``."""
+        self.ok = False
+        self.notes.append(note)
+
+    def shown_condition(self) -> str:
+        return self.condition + (f" [{'; '.join(self.notes)}]" if self.notes else "")
 
     def line(self) -> str:
         m = self.measured if isinstance(self.measured, str) else f"{self.measured:.4g}"
-        return (f"| {self.row} | {self.condition} | {self.brief} | {self.limit} | {m} | "
+        return (f"| {self.row} | {self.shown_condition()} | {self.brief} | {self.limit} | {m} | "
                 f"{self.margin:+.4g} | {'PASS' if self.ok else 'FAIL'} |")
+
+    def to_dict(self) -> dict:
+        return asdict(self)
+
+    @classmethod
+    def from_dict(cls, d: dict) -> "Verdict":
+        return cls(**d)
 
 
 def judge(row: dict, measured, condition: str = "") -> Verdict:

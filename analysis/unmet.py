@@ -34,11 +34,6 @@ def entries(data: dict | None = None) -> list[dict]:
     return (data or load()).get("unmet", [])
 
 
-def base_condition(c: str) -> str:
-    """The gate appends notes in brackets to a condition ("tt 27C [decided by ...]")."""
-    return c.split(" [")[0].strip()
-
-
 def spec_row(block: str, row_id: str) -> dict | None:
     if block not in specmod.TABLES:
         return None
@@ -83,7 +78,8 @@ def worse_by(row: dict, best: float, measured: float) -> float:
 # ----------------------------------------------------------------- checks against measurements
 
 def check(block: str, form: str, verdicts: list[dict], data: dict | None = None) -> list[str]:
-    """Problems between a gate's verdicts (dicts with row, condition, measured, ok) and the list's
+    """Problems between a gate's verdicts (analysis.spec.Verdict records as dicts: row, condition, measured,
+    ok, notes) and the list's
     entries of this block and form: a FAIL that is not listed, a listed row that PASSes, a listed
     figure worse than its best by more than the row's tolerance, a listed row the gate did not measure."""
     data = data or load()
@@ -91,7 +87,7 @@ def check(block: str, form: str, verdicts: list[dict], data: dict | None = None)
               if e["block"] == block and e["form"] == form and e["kind"] == "unmet"}
     out, seen = [], set()
     for v in verdicts:
-        key = (v["row"], base_condition(v["condition"]))
+        key = (v["row"], v["condition"])
         seen.add(key)
         e = listed.get(key)
         if not v["ok"] and e is None:

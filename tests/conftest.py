@@ -26,5 +26,29 @@ def tag_short():
     stamp = {"netlist": ct.netlist_hash(blk.netlist), "code": ct.code_hash()}
     assert data.get("stamp") == stamp, (f"reports/tag_gate_ci.json is stale (stamp {data.get('stamp')}, now "
                                         f"{stamp}): run make check-tag-ci")
+    # the rows judged again from the stored points with the current rules (typed verdict records)
+    data["verdicts"] = [v.to_dict() for v in ct.judge_stored(data)[0]]
     data["block"] = blk
     return data
+
+
+@pytest.fixture(scope="session")
+def tag_stages():
+    """The gate's CI form run on the tag at other stage counts (make check-tag-stages: tt 27 C, no MC),
+    committed as reports/tag_stages/s<N>.json with the same stamp as the CI gate: {N: data with block}."""
+    from analysis import checktag as ct
+    from analysis import runner
+    out = {}
+    for n in ct.STAGES_ALT["counts"]:
+        js = runner.REPO / "reports" / "tag_stages" / f"s{n}.json"
+        assert js.is_file(), f"{js.name} missing: run make check-tag-stages"
+        data = json.loads(js.read_text())
+        blk = ct.make_block(runner.REPO / "variants" / "tag.toml", None, {"stages": n, "name": f"tag_s{n}"},
+                            runner.BUILD / "checktag" / "stages_short" / f"s{n}")
+        stamp = {"netlist": ct.netlist_hash(blk.netlist), "code": ct.code_hash()}
+        assert data.get("stamp") == stamp, (f"reports/tag_stages/s{n}.json is stale (stamp {data.get('stamp')}, "
+                                            f"now {stamp}): run make check-tag-stages")
+        data["verdicts"] = [v.to_dict() for v in ct.judge_stored(data)[0]]
+        data["block"] = blk
+        out[n] = data
+    return out

@@ -25,14 +25,12 @@ caught and not listed fails, a fault caught and still listed fails (the list mus
 Needs $PDK_ROOT and ngspice.
 """
 import os
-import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from analysis import checktag as ct
-from analysis import rectbench as rb
+from analysis import circuit
 from analysis import runner
 from analysis import spec as specmod
 from analysis import unmet
@@ -49,45 +47,53 @@ CI = ct.FORMS["ci"]       # the CI form of the gate: step and bench budget
 
 
 def aux_mode() -> bool:
-    return tomllib.loads(VARIANT.read_text()).get("compensation", {}).get("mode") == "aux"
+    """The variant as the generator validated it (its manifest) is in compensation mode aux."""
+    nl = runner.netlist(VARIANT, OUT / "mode")
+    return circuit.of_netlist(nl).params["compensation"]["mode"] == "aux"
 
 
-# ----------------------------------------------------------------- netlist edits (pure text)
+# ----------------------------------------------------------------- faults planted by device role
 
 def middle_main_pmos(blk):
-    pm = [d for d in blk.compensated if d.pmos]
-    return pm[len(pm) // 2]
-
-
-def shrink_device(text: str, name: str, factor: float = 10.0) -> str:
-    """W -> W/factor (L kept: W/L a factor smaller); ng reduced if W/ng would fall below 0.30 um."""
-    pat = re.compile(rf"^({re.escape(name)}\s.*)$", re.M)
-    m = pat.search(text)
-    assert m, name
-    line = m.group(1)
-    w = float(re.search(r"\bw=([0-9.]+)u", line).group(1)) / factor
-    ng = int(re.search(r"\bng=(\d+)", line).group(1)) if "ng=" in line else 1
-    ng = max(1, min(ng, int(w / 0.30)))
-    new = re.sub(r"\bw=[0-9.]+u", f"w={w:g}u", line)
-    new = re.sub(r"\bng=\d+", f"ng={ng}", new)
-    return text.replace(line, new + f"   $ FAULT (a): W/{factor:g}", 1)
+    """The middle device of the main chain (role chain, in netlist order), as the manifest states it."""
+    chain = blk.cell.by_role("chain")
+    return chain[len(chain) // 2]
 
 
 def aux_diode_for(blk, dev):
-    """First diode of dev's Vx stack: a PMOS with gate = drain = bulk, source on dev's drain node,
-    not itself a main-chain device."""
-    main = {d.name for d in blk.compensated}
-    for d in blk.devices:
-        if d.pmos and d.name not in main and d.g == d.d == d.b and d.s == dev.d:
-            return d
+    """The first diode of dev's Vx stack: role aux_diode, serving dev, its source on dev's drain."""
+    for x in blk.cell.by_role("aux_diode"):
+        if x.serves == dev.name and x.terminals["s"] == dev.terminals["d"]:
+            return x
     return None
 
 
-def bulk_to_source(text: str, d) -> str:
-    pat = re.compile(rf"^{re.escape(d.name)}\s+\S+\s+\S+\s+\S+\s+\S+\s", re.M)
-    m = pat.search(text)
-    assert m, d.name
-    return text[:m.start()] + f"{d.name} {d.d} {d.g} {d.s} {d.s} " + text[m.end():]
+def _card(text: str, element: str):
+    """The card of element ``element`` (its name in the simulation netlist) in a netlist text."""
+    for line in text.splitlines():
+        c = circuit.card(line)
+        if c is not None and c.name.lower() == element.lower():
+            return c
+    raise AssertionError(f"no card {element}")
+
+
+def shrink_device(text: str, name: str, factor: float = 10.0) -> str:
+    """W -> W/factor (L kept: W/L a factor smaller); ng reduced if W/ng would fall below 0.30 um.
+    ``name``: the element's name in the netlist (the manifest's ``spice``)."""
+    c = _card(text, name)
+    w = c.param_um("w") / factor
+    ng = max(1, min(c.param_int("ng", 1), int(w / 0.30)))
+    p = dict(c.params, w=f"{w:g}u", ng=str(ng))
+    new = " ".join([c.name, *c.nodes, c.model] + [f"{k}={v}" for k, v in p.items()])
+    return text.replace(c.line, new + f"   $ FAULT (a): W/{factor:g}", 1)
+
+
+def bulk_to_source(text: str, dev) -> str:
+    """The bulk of manifest device ``dev`` tied to its source instead of its drain."""
+    c = _card(text, dev.spice)
+    d, g, s, _ = c.nodes
+    new = " ".join([c.name, d, g, s, s, c.model] + [f"{k}={v}" for k, v in c.params.items()])
+    return text.replace(c.line, new, 1)
 
 
 def faulted_block(blk, text: str, tag: str):
@@ -124,7 +130,7 @@ def faulted(base_blk, base):
     text = Path(base_blk.netlist).read_text()
     dev = middle_main_pmos(base_blk)
     start = {"tt 27C": base[1]}
-    jobs = [("fault (a)", lambda: (dev.name, gate(faulted_block(base_blk, shrink_device(text, dev.name), "a_shrink"),
+    jobs = [("fault (a)", lambda: (dev.name, gate(faulted_block(base_blk, shrink_device(text, dev.spice), "a_shrink"),
                                                   "a_shrink", ROWS_A, RANGE_A, start)))]
     keys = ["a"]
     d = aux_diode_for(base_blk, dev) if aux_mode() else None
@@ -156,7 +162,7 @@ def base(base_blk, tag_short):
         return vs, pts
     from types import SimpleNamespace
     return ({v["row"]: SimpleNamespace(**v) for v in tag_short["verdicts"]
-             if v["condition"].split(" [")[0] == "tt 27C" and v["row"] in ROWS_A | ROWS_B},
+             if v["condition"] == "tt 27C" and v["row"] in ROWS_A | ROWS_B},
             tag_short["points"]["tt 27C"])
 
 
@@ -170,10 +176,26 @@ def test_edits_on_text():
     text = ("XM5 a3 g5 b2 a3 sg13_hv_pmos w=32u l=0.4u ng=8 m=1\n"
             "XPA5_1 x5_1 x5_1 a3 x5_1 sg13_hv_pmos w=4u l=0.4u ng=1 m=1\n")
     t = shrink_device(text, "XM5")
-    assert "w=3.2u l=0.4u ng=8" in t and "XPA5_1 x5_1 x5_1 a3 x5_1 " in t
-    d = ct.Dev("XPA5_1", "x5_1", "x5_1", "a3", "x5_1", "sg13_hv_pmos", " w=4u")
+    assert "XM5 a3 g5 b2 a3 sg13_hv_pmos w=3.2u l=0.4u ng=8 m=1" in t and "XPA5_1 x5_1 x5_1 a3 x5_1 " in t
+    d = circuit.Device(name="PA5_1", spice="XPA5_1", kind="pmos", ideal=False, role="aux_diode", compensated=False,
+                       terminals={"d": "x5_1", "g": "x5_1", "s": "a3", "b": "x5_1"})
     t = bulk_to_source(text, d)
-    assert "XPA5_1 x5_1 x5_1 a3 a3 sg13_hv_pmos w=4u" in t and "XM5 a3 g5 b2 a3 " in t
+    assert "XPA5_1 x5_1 x5_1 a3 a3 sg13_hv_pmos w=4u l=0.4u ng=1 m=1" in t and "XM5 a3 g5 b2 a3 " in t
+
+
+def test_faults_are_chosen_by_role(base_blk):
+    """The faulted devices are the manifest's: the middle of the main chain (role chain) and the first
+    diode of its Vx stack (role aux_diode serving it, source on its drain)."""
+    dev = middle_main_pmos(base_blk)
+    chain = base_blk.cell.by_role("chain")
+    assert dev.role == "chain" and dev.kind == "pmos" and dev.compensated
+    assert chain.index(dev) == len(chain) // 2 and len(chain) == 2 * base_blk.stages - 1
+    d = aux_diode_for(base_blk, dev)
+    assert d is not None and d.role == "aux_diode" and d.serves == dev.name
+    assert d.terminals["s"] == dev.terminals["d"] and d.bulk["rule"] == "drain"
+    text = Path(base_blk.netlist).read_text()
+    assert _card(text, dev.spice).nodes == [dev.terminals[k] for k in "dgsb"]
+    assert _card(bulk_to_source(text, d), d.spice).nodes[3] == d.terminals["s"]
 
 
 # ----------------------------------------------------------------- (a) main PMOS shrunk

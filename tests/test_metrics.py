@@ -7,14 +7,29 @@ import math
 import numpy as np
 
 from analysis import checktag as ct
+from analysis import circuit
 from analysis import rectbench as rb
 from analysis import runner
 
 F = 920e6
 
 
+# one compensated main-chain pmos M2 (drain = bulk = vout, source a1, gate g), as a manifest states it
+M2 = circuit.Device(name="M2", spice="XM2", kind="pmos", model="sg13_hv_pmos", ideal=False, role="chain",
+                    compensated=True, compensated_by="g", terminals={"d": "vout", "g": "g", "s": "a1", "b": "vout"},
+                    bulk={"net": "vout", "rule": "drain"}, w_um=4.0, l_um=0.4, ng=1, m=1)
+CELL = circuit.Cell({"name": "t_rect", "kind": "rectifier", "ports": ["rf", "vout", "vss"], "stages": 1,
+                     "devices": [], "nwells": [],
+                     "nets": [{"name": n, "role": r} for n, r in (("rf", "rf"), ("vout", "vout"), ("vss", "vss"),
+                                                                  ("a1", "pumped"), ("g", "gate"))]})
+
+
 def block(devs):
-    return ct.Block(runner.REPO / "x.spice", "t_rect", 1, devs, 1e6, 10e-12, F)
+    return ct.Block(runner.REPO / "x.spice", "t_rect", CELL, devs, 1e6, 10e-12, F)
+
+
+def mos(d, g, s, b):
+    return circuit.Mos("XM2", d, g, s, b, "sg13_hv_pmos", 4.0, 0.4, 1, (d, g, s, b), M2)
 
 
 def waves():
@@ -32,8 +47,8 @@ def result():
 def test_metrics_do_not_depend_on_the_named_source():
     w = waves()
     # as the netlister writes it (drain = bulk = vout) and as an extracted finger may name it
-    named = ct.Dev("XM2", "vout", "g", "a1", "vout", "sg13_hv_pmos", "w=4u l=0.4u")
-    swapped = ct.Dev("XM2", "a1", "g", "vout", "vout", "sg13_hv_pmos", "w=4u l=0.4u")
+    named = mos("vout", "g", "a1", "vout")
+    swapped = mos("a1", "g", "vout", "vout")
     m1 = ct.point_metrics(block([named]), result(), w)
     m2 = ct.point_metrics(block([swapped]), result(), w)
     for k in ("vds_max", "vgs_max", "fwd_sb"):
@@ -49,7 +64,7 @@ def test_metrics_do_not_depend_on_the_named_source():
 def test_reverse_biased_pmos_has_no_forward_bias():
     w = waves()
     w["vout"] = np.full_like(w["t"], 2.0)     # well above a1 at all times
-    d = ct.Dev("XM2", "vout", "g", "a1", "vout", "sg13_hv_pmos", "w=4u l=0.4u")
+    d = mos("vout", "g", "a1", "vout")
     assert ct.point_metrics(block([d]), result(), w)["fwd_sb"] <= 0.0
 
 

@@ -1,7 +1,7 @@
 """verify/pex_bench.py: the DC ties of capacitor-only nodes stand in the bench, outside the extracted
 block's .subckt ... .ends, whose body stays the extracted circuit (only node names change: the chain nets
-get their schematic names, Magic's trailing '#' goes). Pure text: tiny extracted netlists written here,
-no tools."""
+get the manifest's names, Magic's trailing '#' goes). Tiny extracted netlists written here, mapped with
+the manifest of the tag variant at two stages (stagerect netlist); no simulator."""
 import re
 import sys
 from pathlib import Path
@@ -42,8 +42,18 @@ C9 inner c 1f
 .ends ddnwpsub_pex
 """
 
+# the gate of the first device (M1, an nmos whose gate is g1 in the manifest: first_gate = "diode")
 RENAMED = {"w_10_20#": "b1", "w_50_60#": "a1", "w_70_80#": "a2", "w_30_40#": "g2", "w_90_100#": "g3",
-           "w_110_120#": "g4", "w_130_140#": "vbn"}
+           "w_110_120#": "g4", "w_130_140#": "g1"}
+
+
+def _two_stage():
+    from analysis import circuit, runner
+    nl = runner.netlist(REPO / "variants" / "tag.toml", runner.BUILD / "test_pex_bench_ties", {"stages": 2})
+    return circuit.of_netlist(nl).rect
+
+
+CELL = _two_stage()
 
 
 def subckts(text):
@@ -70,7 +80,7 @@ def elements(lines):
 
 
 def test_subckt_body_is_the_extracted_circuit_and_ties_stand_outside():
-    out, names, floating = pex_bench.wrap(MAGIC, 2)
+    out, names, floating = pex_bench.wrap(MAGIC, CELL)
     # the chain walk named what the bench's .ic needs
     assert {k: v for k, v in names.items() if k not in ("rf", "vout", "vss")} == RENAMED
     assert floating == ["w_200_300"]
@@ -108,7 +118,7 @@ def test_schematic_named_block_passes_byte_for_byte():
     for k, v in RENAMED.items():
         plain = plain.replace(k, v)
     plain = plain.replace("#", "")
-    out, _, floating = pex_bench.wrap(plain, 2)
+    out, _, floating = pex_bench.wrap(plain, CELL)
     assert floating == ["w_200_300"]
     (top_in, model_in), _ = subckts(plain)
     (top, model), outside = subckts(out)
@@ -122,6 +132,6 @@ def test_schematic_named_block_passes_byte_for_byte():
 
 def test_no_floating_node_no_tie():
     text = MAGIC.replace("C0 w_200_300# vss 0.13p\n", "").replace("C1 w_200_300# w_150_160# 1.2f\n", "")
-    out, _, floating = pex_bench.wrap(text, 2)
+    out, _, floating = pex_bench.wrap(text, CELL)
     assert floating == []
     assert "Rfloat" not in out and "DC ties" not in out

@@ -21,8 +21,7 @@ from analysis import unmet
 PER_COND = ("vout_at_m14", "pce_span", "pce_peak", "vx_error", "stress", "fwd_sb")
 
 
-def cond_name(c, t):
-    return f"{c.replace('mos_', '')} {t:g}C"
+cond_name = specmod.cond_name
 
 
 @pytest.mark.gate
@@ -30,7 +29,7 @@ def test_every_row_measured_at_every_ci_condition(tag_short):
     vs = tag_short["verdicts"]
     meta = specmod.load("tag")["meta"]
     want = {(r, cond_name(c, t)) for r in PER_COND for c, t in meta["ci_conditions"]}
-    got = {(v["row"], v["condition"].split(" [")[0]) for v in vs}
+    got = {(v["row"], v["condition"]) for v in vs}
     assert want <= got, f"not measured: {sorted(want - got)}"
     assert {v["row"] for v in vs} == {r["id"] for r in specmod.rows("tag")}, "a spec row was not measured"
     for v in vs:
@@ -41,7 +40,7 @@ def test_every_row_measured_at_every_ci_condition(tag_short):
 def test_failing_rows_agree_with_the_unmet_list(tag_short):
     vs = tag_short["verdicts"]
     for v in vs:
-        print(f"{v['row']:>12} | {v['condition']:<28} | {v['measured']:.4g} | margin {v['margin']:+.4g} | "
+        print(f"{v['row']:>12} | {specmod.Verdict.from_dict(v).shown_condition():<28} | {v['measured']:.4g} | margin {v['margin']:+.4g} | "
               f"{'PASS' if v['ok'] else 'FAIL'}")
     problems = unmet.check("tag", "ci", vs)
     assert not problems, "\n".join(problems)
@@ -75,3 +74,42 @@ def test_short_form_reproduces_the_stored_gate(tag_short):
     meta = specmod.load("tag")["meta"]
     assert {r["condition"] for r in rows} == {cond_name(c, t) for c, t in meta["ci_conditions"]}
     assert all(r["ok"] for r in rows)
+
+
+# ----------------------------------------------------------------- other stage counts (issue 13)
+
+@pytest.mark.gate
+def test_other_stage_counts_run_through_the_ci_form(tag_stages):
+    """The tag at 3 and 8 stages went through the gate's CI form with no code change (the same command
+    with --set stages=N): every row measured at tt 27 C from a block read from its manifest (2N
+    compensated devices, the stress rows over every MOS of the manifest, every node of the block in the
+    shooting state), and the short form re-simulates its point near -14 dBm.  The verdicts are
+    information (the tag's limits on another circuit), printed, not held against the unmet list."""
+    from analysis import checktag as ct
+    corner, temp = ct.STAGES_ALT["condition"]
+    cond = cond_name(corner, temp)
+    assert sorted(tag_stages) == sorted(ct.STAGES_ALT["counts"])
+    for n, data in tag_stages.items():
+        blk = data["block"]
+        # what the run ran: the spec's condition, the CI form, no MC
+        assert data["conds"] == [[corner, float(temp)]] and data["form"] == "ci" and data["mc"] is None
+        assert blk.stages == n and len(blk.compensated) == 2 * n
+        assert [d.name for d in blk.devices] == [x.spice for x in blk.cell.devices if x.mos]
+        assert set(data["points"]) == {cond}
+        got = {(v["row"], v["condition"]) for v in data["verdicts"]}
+        assert {(r, cond) for r in PER_COND} <= got
+        for v in data["verdicts"]:
+            assert math.isfinite(v["measured"]), v
+            print(f"{n} stages: {v['row']:>12} | {specmod.Verdict.from_dict(v).shown_condition():<28} | "
+                  f"{v['measured']:.4g} | margin {v['margin']:+.4g} | {'PASS' if v['ok'] else 'FAIL'}")
+        pts = data["points"][cond]
+        want = {"x1." + m for m in blk.nodes} | {"vout"}
+        for q in pts:
+            if q.get("state"):
+                assert set(q["state"]) >= want, sorted(want - set(q["state"]))
+            assert set(q["vx"]) == {d.name for d in blk.compensated}
+        rows = ct.short_check(blk, data, runner.BUILD / "checktag" / "stages_short" / f"s{n}" / "points")
+        for r in rows:
+            print(f"{n} stages {r['condition']}: A {r['amp']:.4f} V, Vout {r['vout']:.4f} / {r['vout_again']:.4f} V, "
+                  f"PCE {100 * r['pce']:.2f} / {100 * r['pce_again']:.2f} % {'ok' if r['ok'] else 'DIFFERS'}")
+        assert len(rows) == 1 and rows[0]["ok"]

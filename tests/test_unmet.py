@@ -60,7 +60,7 @@ def _verdicts(entries, over=None):
     """The gate's verdicts as if it measured exactly the listed figures (all FAIL)."""
     out = []
     for e in entries:
-        v = {"row": e["row"], "condition": e["condition"] + " [a note]", "measured": e["best"], "ok": False,
+        v = {"row": e["row"], "condition": e["condition"], "notes": ["a note"], "measured": e["best"], "ok": False,
              "margin": -1.0}
         v.update((over or {}).get((e["row"], e["condition"]), {}))
         out.append(v)
@@ -119,17 +119,23 @@ def test_check_fault_both_ways():
 
 # ----------------------------------------------------------------- the forms held against the committed reports
 
+def _shown(cell: str) -> str:
+    """The condition of a rendered verdict cell: Verdict.shown_condition writes its notes after it in
+    brackets ("tt 27C [decided by ...]")."""
+    return re.sub(r"\s*\[.*\]$", "", cell)
+
+
 def _report_rows(path, post=False):
-    """(row, base condition) -> (figure, verdict) from a generated report's verdict table."""
+    """(row, condition) -> (figure, verdict) from a generated report's verdict table."""
     out = {}
     for line in (REPO / path).read_text().splitlines():
         c = [x.strip() for x in re.split(r"(?<!\\)\|", line)[1:-1]]
         if post:
             if len(c) < 8 or " / " not in c[6] or not c[6].replace(" ", "").replace("/", "").isalpha():
                 continue
-            out[(c[0], unmet.base_condition(c[1]))] = (float(c[5]), c[6].split("/")[1].strip())
+            out[(c[0], _shown(c[1]))] = (float(c[5]), c[6].split("/")[1].strip())
         elif len(c) >= 7 and c[-1] in ("PASS", "FAIL"):
-            out.setdefault((c[0], unmet.base_condition(c[1])), (float(c[-3]), c[-1]))
+            out.setdefault((c[0], _shown(c[1])), (float(c[-3]), c[-1]))
     return out
 
 

@@ -262,7 +262,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     blk = ct.make_block(Path(a.variant), Path(a.schematic), {}, out)
     cond = rb.Cond(mos=a.corner, temp=a.temp)
-    cname = f"{a.corner.replace('mos_', '')} {a.temp:g} C"
+    cname = specmod.cond_name(a.corner, a.temp)
     inv, named = {}, []
     for raw in a.raw:
         raw = Path(raw)

@@ -435,8 +435,8 @@ def main(argv=None):
         if vs is None or ve is None:
             L.append("The gate ended with a simulation error: see build/<v>/pex/gate/gate_*.log.")
         else:
-            # the gate appends "[decided by unsettled point(s) ...]" to a condition: join on the base condition
-            key = lambda x: (x["row"], re.sub(r"\s*\[.*\]$", "", x["condition"]))  # noqa: E731
+            # verdict records (analysis.spec.Verdict): the condition alone, the gate's notes beside it
+            key = lambda x: (x["row"], x["condition"])  # noqa: E731
             esc = lambda t: str(t).replace("|", "\\|")  # noqa: E731
             es = {key(x): x for x in ve}
             L.append("| row | condition | brief | limit | schematic | post-layout | verdict (sch / post) | note |")
@@ -447,9 +447,8 @@ def main(argv=None):
                 vp = ("PASS" if y["ok"] else "FAIL") if y else "-"
                 note = ""
                 for tag_, v_ in (("sch", x), ("post", y)):
-                    m_ = re.search(r"\[(.*)\]$", v_["condition"]) if v_ else None
-                    if m_:
-                        note += f" {tag_}: {m_.group(1)}."
+                    if v_ and v_.get("notes"):
+                        note += f" {tag_}: {'; '.join(v_['notes'])}."
                 L.append(f"| {x['row']} | {key(x)[1]} | {esc(x['brief'])} | {esc(x['limit'])} | {x['measured']:.4g} | "
                          f"{post} | {'PASS' if x['ok'] else 'FAIL'} / {vp} |{esc(note)} |")
     L.append("")
