@@ -23,6 +23,7 @@ import re
 from pathlib import Path
 
 from . import checktag as ct
+from . import circuit
 from . import rectbench as rb
 from . import runner
 
@@ -51,13 +52,15 @@ def make_block(variant: Path, sets: dict, outdir: Path):
     if not resize:
         return blk
     text = blk.netlist.read_text()
+    mos = circuit.block_subckt(blk.netlist, name=blk.subckt).mos()
     for rx, wl in resize.items():
         w, l = (float(x) for x in str(wl).split(","))
-        pat = re.compile(rf"^((?:{rx})\s.*)$", re.M)
-        hits = pat.findall(text)
+        hits = [c for c in mos if re.fullmatch(rx, c.name)]   # the user's pattern over element names
         if not hits:
             raise SystemExit(f"auxscreen: no instance matches {rx!r}")
-        text = pat.sub(lambda m: re.sub(r"\bl=\S+", f"l={l:g}u", re.sub(r"\bw=\S+", f"w={w:g}u", m.group(1))), text)
+        for c in hits:
+            p_ = dict(c.params, w=f"{w:g}u", l=f"{l:g}u")
+            text = text.replace(c.line, " ".join([c.name, *c.nodes, c.model] + [f"{k}={v}" for k, v in p_.items()]), 1)
     p = outdir / "resized.spice"
     p.write_text(text)
     return ct.make_block(variant, p, {}, outdir)
@@ -70,7 +73,8 @@ def screen_point(blk, cond: rb.Cond, vout: float, rundir: Path) -> dict:
     fwd = {d.name: v(d.s) - v(d.b) for d in blk.devices if d.pmos}
     worst = max(fwd, key=fwd.get)
     return {"vx": vx, "fwd_sb": fwd[worst], "fwd_dev": worst,
-            "nodes": {k: ic[k] for k in ic if not re.match(r"x1\.[ab]\d+$", k)}}
+            "nodes": {k: ic[k] for k in ic
+                      if blk.cell.net_role(k.removeprefix("x1.")) not in ("pumped", "storage")}}
 
 
 def main(argv=None):

@@ -786,8 +786,8 @@ NOT_RUN: dict = {}
 def measure_area(variant: Path, sets: dict, outdir: Path) -> tuple[float, str]:
     """Bounding box of the generated rectifier layout (stagerect gds, then verify/area.py): (mm2, line)."""
     import subprocess
-    import tomllib as _t
-    name = sets.get("name") or _t.loads(Path(variant).read_text())["name"]
+    man = runner.variant_manifest(Path(variant), sets)   # the name as the generator validated it
+    name = man.params["name"]
     d = Path(outdir) / "layout"
     cmd = [str(runner.stagerect_bin()), "gds", str(variant), "-o", str(d)]
     for k, v in sets.items():
@@ -796,7 +796,7 @@ def measure_area(variant: Path, sets: dict, outdir: Path) -> tuple[float, str]:
     if p.returncode != 0:
         raise RuntimeError("stagerect gds failed: " + p.stderr.strip()[-500:])
     q = subprocess.run(["klayout", "-b", "-r", str(runner.REPO / "verify" / "area.py"), "-rd",
-                        f"gds={d / (name + '.gds')}", "-rd", f"top={name}_rect"],
+                        f"gds={d / (name + '.gds')}", "-rd", f"top={man.rect.name}"],
                        capture_output=True, text=True, env=runner.kit_env())
     m = re.search(r"area (\S+): ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) mm2", q.stdout)
     if not m:

@@ -28,7 +28,6 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 import xml.etree.ElementTree as ET
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -246,17 +245,20 @@ def main(argv=None):
     ap.add_argument("--form", choices=("short", "ci"), default="short",
                     help="form of the gate: short (2 dB, default bench budget) or ci (3 dB, CI bench budget)")
     a = ap.parse_args(argv)
+    from analysis import runner as _runner
+    from analysis import spec as _spec
     if a.conds is None:
-        pairs = tomllib.loads((REPO / "spec" / "tag.toml").read_text())["postlayout"]["pairs"]
+        pairs = _spec.load("tag")["postlayout"]["pairs"]
         a.conds = ",".join(f"{c.replace('mos_', '')}:{t:g}" for kind, c, t in pairs if kind == a.pex)
         if not a.conds:
             ap.error(f"spec/tag.toml [postlayout] pairs hold no '{a.pex}' extraction: give --conds")
     variant = Path(a.variant)
-    v = tomllib.loads(variant.read_text())["name"]
+    man = _runner.variant_manifest(variant)     # the variant as the generator validated it, and its cells
+    v = man.params["name"]
     b = REPO / "build"
     cells = [
-        ("rectifier", f"{v}_rect", b / v / f"{v}.gds", b / v, b / v / f"{v}.lef"),
-        ("rail monitor", f"{v}_mon", b / f"{v}_mon" / f"{v}_mon.gds", b / f"{v}_mon", b / f"{v}_mon" / f"{v}_mon.lef"),
+        ("rectifier", man.rect.name, b / v / f"{v}.gds", b / v, b / v / f"{v}.lef"),
+        ("rail monitor", man.mon.name, b / f"{v}_mon" / f"{v}_mon.gds", b / f"{v}_mon", b / f"{v}_mon" / f"{v}_mon.lef"),
         ("top: rectifier + monitor", v, b / f"{v}_top" / f"{v}_top.gds", b / f"{v}_top", b / f"{v}_top" / f"{v}_top.lef"),
     ]
     pex = b / v / "pex"
