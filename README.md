@@ -82,10 +82,26 @@ stagerect lef variants/tag.toml -o build/tag
 
 ## CLI
 ```
-stagerect netlist variants/tag.toml -o build/tag [--set main.w_um=40 ...]   # tag.spice (simulation), tag.cdl (LVS)
+stagerect netlist variants/tag.toml -o build/tag [--set main.w_um=40 ...]   # tag.spice (simulation), tag.cdl (LVS),
+                                                                           # tag.manifest.json (what was built)
 stagerect check variants/tag.toml
 ```
 A bad variant file exits non-zero with one message naming the file, the field and the rule, and writes nothing.
+
+## The manifest: the generator says what it built
+`stagerect netlist` writes `<name>.manifest.json` from the same circuit model as the netlists (the tag's is
+committed as `tests/cases/tag.manifest.json`): every device with its kit model, sizes, terminals, **role**
+(`chain`, `first`, `aux_diode`, `gate_cap`, `gate_sink`, `first_gate_source`, `reference`, `bias_cap`,
+`startup`, `limiter`, `coupling_cap`, `storage_cap`, `vx_source`, `monitor` with its section), the gate net
+that compensates it, its bulk and the rule that allows it (bulk = drain; bulk = source or another net only with
+the builder's stated reason); every net with its role (`rf`, `pumped` a_k, `storage` b_k, `vout`, `vss`,
+`gate`, `aux_stack`, `bias`, `startup`, `limiter`; the monitor's `supply`, `output`, `internal`), its stage and
+its quasi-static anchor; the n-well groups of the layout; the variant's parameters as validated. The layout
+reads the net roles from the model; the Python side reads the manifest through `analysis/circuit.py`, which is
+also the package's one SPICE parser: the gates' compensated set and stress device list, the benches' ladder
+start and tied nodes, the fault tests' faulted devices and the extraction's chain walk
+(`verify/pex_bench.py`) come from roles, never from names. `make check-tag-stages` runs the gate's CI form
+unchanged on the tag at 3 and 8 stages (`reports/tag_stages/`).
 
 ## Benches
 Every ngspice run happens in its own directory under `build/` with the kit's `.spiceinit` copied in and
