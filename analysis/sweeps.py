@@ -233,15 +233,27 @@ def rect_variant() -> Path:
     return out
 
 
-def make_netlist(outdir, stages, w_um, vx, first=None):
+def lim_tag(lim: dict | None) -> str:
+    """Tag of a shunt limiter (LIMITERS entry) in run directories and variant names."""
+    return "nolim" if not lim else f"lim{lim['k']}p{lim['w_um']:g}"
+
+
+def make_netlist(outdir, stages, w_um, vx, first=None, lim=None):
     """first=None: the variant's first device (sg13_hv_nmos 8u/0.45u); first="pmos": an sg13_hv_pmos
-    of the main size (bulk = drain = a1), so every device sees the same Vx - Vth."""
+    of the main size (bulk = drain = a1), so every device sees the same Vx - Vth.
+    lim (a LIMITERS entry {"k", "w_um", "ng"}): the generator's shunt limiter ([shunt] of the variant,
+    k diode-connected sg13_hv_pmos from vout to vss, l = L_UM, bulk = source); its tag is in the name
+    (e.g. s5w32vx440lim4p40), so the subckt is <name>_rect."""
     ng = max(1, int(round(w_um / W_PER_FINGER)))
-    name = f"s{stages}w{w_um:g}vx{int(round(vx * 1000))}" + (f"f{first}" if first else "")
+    name = (f"s{stages}w{w_um:g}vx{int(round(vx * 1000))}" + (f"f{first}" if first else "")
+            + (lim_tag(lim) if lim else ""))
     sets = {"stages": stages, "main.w_um": float(w_um), "main.ng": ng, "main.l_um": L_UM,
             "compensation.vx_v": float(vx), "name": name}
     if first == "pmos":
         sets.update({"first.device": "pmos", "first.w_um": float(w_um), "first.ng": ng, "first.l_um": L_UM})
+    if lim:
+        sets.update({"shunt.diodes": int(lim["k"]), "shunt.w_um": float(lim["w_um"]), "shunt.l_um": L_UM,
+                     "shunt.ng": int(lim["ng"])})
     nl = runner.netlist(rect_variant(), outdir, sets)
     return nl, f"{name}_rect"
 
@@ -326,9 +338,7 @@ def sens_job(outdir, w_um, vx, cond, rl, stages=DESIGN_STAGES, lim=None):
     def job():
         tag = "" if not lim else f"_lim{lim['k']}"
         rundir = Path(outdir) / f"sens_s{stages}_{cond.tag}_rl{rl/1e3:g}k{tag}"
-        nl, sub = make_netlist(rundir, stages, w_um, vx)
-        if lim:
-            nl, sub = add_limiter(nl, sub, lim, rundir)
+        nl, sub = make_netlist(rundir, stages, w_um, vx, lim=lim)
         ch = Chain(nl, sub, circuit.of_netlist(nl).rect, cond, rl, rundir)
         # Vout = 1 V needs A ~ 1/(2N) + 0.14 V (tt 27 C, 1 MOhm); Vout ~ A^1.5 there (13 dB per ln A)
         a0 = 1.0 / (2 * stages) + (0.14 if rl >= 1e6 else 0.2)
@@ -345,30 +355,6 @@ def sweep_sens(outdir, w_um, vx, conds=CORNERS, rls=(RL, RL_LOW)):
 
 
 # ----------------------------------------------------------------- (d) stress and limiter
-
-
-
-def add_limiter(nl: Path, subckt: str, lim: dict | None, out: Path):
-    """Copy the generated netlist, renaming the subckt and (optionally) inserting a shunt limiter:
-    k diode-connected sg13_hv_pmos from vout to vss, gate = drain, bulk = source (own n-well each)."""
-    text = Path(nl).read_text()
-    tag = "nolim" if not lim else f"lim{lim['k']}p{lim['w_um']:g}"
-    new = f"{subckt[:-5]}_{tag}_rect"
-    text = text.replace(f".subckt {subckt} ", f".subckt {new} ")
-    if lim:
-        k = lim["k"]
-        nodes = ["vout"] + [f"lim{j}" for j in range(1, k)] + ["vss"]
-        lines = [f"* --- shunt limiter: {k} diode-connected sg13_hv_pmos, bulk = source ---"]
-        for j in range(k):
-            s, d = nodes[j], nodes[j + 1]
-            lines.append(f"XML{j + 1} {d} {d} {s} {s} sg13_hv_pmos w={lim['w_um']:g}u l={L_UM:g}u ng={lim['ng']} m=1")
-        text = text.replace(".ends", "\n".join(lines) + "\n.ends", 1)
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{new}.spice"
-    path.write_text(text)
-    return path, new
-
 
 def devices_of(nl: Path):
     """(name, d, g, s, b, model) of every MOS in the DUT subckt (the gate's netlist parser)."""
@@ -404,10 +390,9 @@ def stress(ch: Chain, r: rb.Result, rundir: Path):
 
 def stress_job(outdir, w_um, vx, lim, stages=DESIGN_STAGES, pins=LIMIT_PINS, do_stress=True):
     def job():
-        tag = "nolim" if not lim else f"lim{lim['k']}p{lim['w_um']:g}"
+        tag = lim_tag(lim)
         rundir = Path(outdir) / f"stress_{tag}" / ("hi" if do_stress else "pce")
-        nl0, sub0 = make_netlist(rundir, stages, w_um, vx)
-        nl, sub = add_limiter(nl0, sub0, lim, rundir)
+        nl, sub = make_netlist(rundir, stages, w_um, vx, lim=lim)
         out = {"limiter": lim, "tag": tag, "w_um": w_um, "vx": vx, "stages": stages}
         if pins:
             ch = Chain(nl, sub, circuit.of_netlist(nl).rect, rb.Cond(), RL, rundir)
@@ -612,7 +597,7 @@ def run_full(quick=False, reuse_ab=False):
     firstp = sorted([r for r in res if r.get("first") == "pmos"], key=lambda r: r["vx"])
     st = []
     for lim in (None,) + LIMITERS:
-        tag = "nolim" if not lim else f"lim{lim['k']}p{lim['w_um']:g}"
+        tag = lim_tag(lim)
         merged = {}
         for r in res:
             if r.get("tag") == tag:

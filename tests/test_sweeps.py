@@ -9,7 +9,7 @@ import math
 import numpy as np
 import pytest
 
-from analysis import sweeps
+from analysis import circuit, sweeps
 
 
 # ----------------------------------------------------------------- helpers (no simulator)
@@ -49,16 +49,38 @@ def test_vx_optimum_parabola():
     assert y == pytest.approx(0.7, abs=1e-6)
 
 
-def test_limiter_insertion(tmp_path):
-    nl = tmp_path / "t.spice"
-    nl.write_text(".subckt t_rect rf vout vss\nXM1 vss g1 a1 vss sg13_hv_nmos w=8u l=0.45u ng=2 m=1\n.ends t_rect\n")
-    out, sub = sweeps.add_limiter(nl, "t_rect", {"k": 3, "w_um": 40.0, "ng": 10}, tmp_path / "o")
-    devs = sweeps.devices_of(out)
-    assert sub == "t_lim3p40_rect"
-    assert [d[0] for d in devs] == ["XM1", "XML1", "XML2", "XML3"]
-    # stack from vout to vss, each diode-connected (gate = drain), bulk = source
-    assert devs[1][1:5] == ("lim1", "lim1", "vout", "vout")
-    assert devs[3][1:5] == ("vss", "vss", "lim2", "lim2")
+def test_limiter_netlisted_by_the_generator(tmp_path):
+    # the shunt limiter is the generator's [shunt] (mode "ideal"), passed with --set; its tag is in the name
+    nl, sub = sweeps.make_netlist(tmp_path, 5, 32.0, 0.44, lim={"k": 3, "w_um": 40.0, "ng": 10})
+    assert sub == "s5w32vx440lim3p40_rect"
+    assert nl == tmp_path / "s5w32vx440lim3p40.spice"
+    text = nl.read_text()
+    assert f".subckt {sub} rf vout vss\n" in text
+    # stack from vout to vss through lim1, lim2; each diode-connected (gate = drain), bulk = source
+    assert [ln for ln in text.splitlines() if ln.startswith("XML")] == [
+        "XML1 lim1 lim1 vout vout sg13_hv_pmos w=40u l=0.4u ng=10 m=1",
+        "XML2 lim2 lim2 lim1 lim1 sg13_hv_pmos w=40u l=0.4u ng=10 m=1",
+        "XML3 vss vss lim2 lim2 sg13_hv_pmos w=40u l=0.4u ng=10 m=1",
+    ]
+    man = circuit.of_netlist(nl)
+    assert man.params["shunt"] == {"diodes": 3, "w_um": 40.0, "l_um": sweeps.L_UM, "ng": 10}
+    cell = man.rect
+    assert cell.name == sub
+    lim = cell.by_role("limiter")
+    assert [d.name for d in lim] == ["ML1", "ML2", "ML3"]
+    assert [d.spice for d in lim] == ["XML1", "XML2", "XML3"]
+    nodes = ["vout", "lim1", "lim2", "vss"]
+    for j, d in enumerate(lim):
+        assert d.model == "sg13_hv_pmos"
+        assert d.terminals == {"d": nodes[j + 1], "g": nodes[j + 1], "s": nodes[j], "b": nodes[j]}
+        assert d.bulk["rule"] == "source" and d.bulk["net"] == nodes[j] and d.bulk["reason"]
+        assert (d.w_um, d.l_um, d.ng, d.m) == (40.0, 0.4, 10, 1)
+    assert sorted(n for n, x in cell.nets.items() if x.role == "limiter") == ["lim1", "lim2"]
+    # without a limiter: the plain name, no limiter device
+    nl0, sub0 = sweeps.make_netlist(tmp_path / "plain", 5, 32.0, 0.44)
+    assert sub0 == "s5w32vx440_rect"
+    assert "XML" not in nl0.read_text()
+    assert circuit.of_netlist(nl0).rect.by_role("limiter") == []
 
 
 # ----------------------------------------------------------------- quick simulation run

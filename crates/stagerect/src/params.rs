@@ -47,6 +47,45 @@ pub struct Variant {
     /// Optional rail monitor (brown-out detector), emitted as `<name>_mon`.
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub monitor: Option<Monitor>,
+    /// Optional shunt limiter at vout of a hand-analysis variant (`compensation.mode = "ideal"`
+    /// only; the aux network has its own limiter, `aux.lim_*`).
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub shunt: Option<Shunt>,
+}
+
+/// Shunt limiter of a hand-analysis variant: `diodes` diode-connected sg13_hv_pmos in series from
+/// vout down to vss (gate = drain = low side, bulk = source = high side: each diode in its own n-well),
+/// all of one size, m = 1. Widths and lengths in um.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Shunt {
+    /// number of diodes in the stack, integer 1..=20
+    pub diodes: i64,
+    #[serde(deserialize_with = "de_f64")]
+    pub w_um: f64,
+    #[serde(deserialize_with = "de_f64")]
+    pub l_um: f64,
+    pub ng: i64,
+}
+
+impl Shunt {
+    fn validate(&self) -> Result<(), FieldError> {
+        if !(1..=20).contains(&self.diodes) {
+            return Err(FieldError::new(
+                "shunt.diodes",
+                format!("{} is out of range 1..=20", self.diodes),
+            ));
+        }
+        mos_checks(
+            "shunt",
+            self.w_um,
+            self.l_um,
+            self.ng,
+            "sg13_hv_pmos",
+            L_MIN_HV_PMOS_UM,
+            "Gat.a4",
+        )
+    }
 }
 
 /// Rail monitor sizes (see docs/monitor_design.md). All lengths and widths in um.
@@ -956,6 +995,16 @@ impl Variant {
                 }
             },
         }
+        if let Some(sh) = &self.shunt {
+            if self.compensation.mode == CompMode::Aux {
+                return Err(FieldError::new(
+                    "shunt",
+                    "table [shunt] is only for compensation.mode = \"ideal\" (hand-analysis variants); \
+                     with mode = \"aux\" the [aux] network has its own shunt limiter (aux.lim_*)",
+                ));
+            }
+            sh.validate()?;
+        }
         if let Some(m) = &self.monitor {
             m.validate()?;
         }
@@ -1134,6 +1183,47 @@ mod tests {
         )
         .unwrap();
         assert_eq!(v.ideal_vx(), Some(0.44));
+    }
+
+    #[test]
+    fn shunt_table() {
+        let ok = [
+            "shunt.diodes=4".to_string(),
+            "shunt.w_um=40".into(),
+            "shunt.l_um=0.4".into(),
+            "shunt.ng=10".into(),
+        ];
+        let v = variant_from_str(TAG_IDEAL, &ok).unwrap();
+        let sh = v.shunt.as_ref().expect("shunt set");
+        assert_eq!((sh.diodes, sh.w_um, sh.l_um, sh.ng), (4, 40.0, 0.4, 10));
+        assert!(variant_from_str(TAG_IDEAL, &[]).unwrap().shunt.is_none());
+        for (set, field, rule) in [
+            ("shunt.diodes=0", "shunt.diodes", "1..=20"),
+            ("shunt.diodes=21", "shunt.diodes", "1..=20"),
+            ("shunt.l_um=0.3", "shunt.l_um", "Gat.a4"),
+            ("shunt.ng=0", "shunt.ng", ">= 1"),
+            ("shunt.w_um=2", "shunt.w_um", "width per finger"),
+            ("shunt.w_um=-1", "shunt.w_um", "> 0"),
+            ("shunt.bogus=1", "shunt.bogus", "unknown key"),
+            ("shunt.diodes=4.0", "shunt.diodes", ""),
+        ] {
+            let mut sets = ok.to_vec();
+            sets.push(set.into());
+            let e = variant_from_str(TAG_IDEAL, &sets).unwrap_err();
+            assert_eq!(e.field, field, "{set}");
+            assert!(e.msg.contains(rule), "{set}: {e}");
+        }
+        // missing key
+        let e = variant_from_str(TAG_IDEAL, &ok[..3]).unwrap_err();
+        assert_eq!(e.field, "shunt.ng");
+        // refused in mode aux, with a message naming the reason
+        let e = variant_from_str(TAG, &ok).unwrap_err();
+        assert_eq!(e.field, "shunt");
+        assert!(
+            e.msg.contains("only for compensation.mode = \"ideal\""),
+            "{e}"
+        );
+        assert!(e.msg.contains("aux.lim_"), "{e}");
     }
 
     #[test]

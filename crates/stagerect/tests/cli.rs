@@ -11,7 +11,7 @@ fn bin() -> Command {
 }
 
 /// (case file, field that the error must name)
-const BAD: [(&str, &str); 14] = [
+const BAD: [(&str, &str); 15] = [
     ("bad_zero_stages.toml", "stages"),
     ("bad_l_below_min.toml", "main.l_um"),
     ("bad_negative_w.toml", "main.w_um"),
@@ -26,6 +26,7 @@ const BAD: [(&str, &str); 14] = [
     ("bad_aux_vx_given.toml", "compensation.vx_v"),
     ("bad_aux_unknown_key.toml", "aux.diode_m"),
     ("bad_aux_ratio.toml", "aux.ref_ratio"),
+    ("bad_shunt_mode_aux.toml", "shunt"),
 ];
 
 fn assert_one_line_error(stderr: &[u8], file: &str, field: &str) {
@@ -71,6 +72,10 @@ fn bad_rule_names_appear() {
         ("bad_aux_diode_l.toml", "rule Gat.a4"),
         ("bad_aux_res_segment.toml", "rule Rhi.f"),
         ("bad_unknown_key.toml", "unknown key"),
+        (
+            "bad_shunt_mode_aux.toml",
+            "only for compensation.mode = \"ideal\"",
+        ),
     ] {
         let r = bin()
             .args(["check", &format!("tests/cases/{case}")])

@@ -3,10 +3,14 @@
 //! Ports `rf vout vss`. Pumped nodes a1..aN (coupling cap CCk from rf),
 //! storage nodes b1..b(N-1) (storage cap CSk to vss), bN is `vout`.
 //! Stage k holds M(2k-1) (b(k-1) or vss -> a_k), M(2k) (a_k -> b_k), CCk, CSk.
-//! Every sg13_hv_pmos has bulk = drain; a first nmos has bulk = drain = vss.
+//! Every main-chain sg13_hv_pmos has bulk = drain; a first nmos has bulk = drain = vss.
+//!
+//! Optional shunt limiter of a hand-analysis variant (`[shunt]`, mode "ideal" only): `diodes`
+//! diode-connected sg13_hv_pmos ML1..MLk from vout down to vss through lim1..lim(k-1); ML{j} has
+//! drain = gate = its lower node, source = bulk = its upper node (each diode in its own n-well).
 
-use super::{aux, Builder, Circuit, DevInfo, DevRole, Element, MosKind, NetInfo, NetRole};
-use crate::params::{FirstGate, FirstKind, Variant};
+use super::{aux, mos, Builder, Circuit, DevInfo, DevRole, Element, MosKind, NetInfo, NetRole};
+use crate::params::{FirstGate, FirstKind, Shunt, Variant};
 
 fn a(k: i64) -> String {
     format!("a{k}")
@@ -48,6 +52,28 @@ fn vx(idx: i64, pos: String, neg: String, volts: f64, comment: &str) -> Element 
 /// State the gate net of main device `idx` (stage `k`, drain `d`): its Vx follows the drain.
 fn gate_net(bl: &mut Builder, idx: i64, k: i64, g: &str, d: &str) {
     bl.net(g, NetInfo::new(NetRole::Gate).stage(k).device(&format!("M{idx}")).follows(d));
+}
+
+/// Why the shunt diodes have bulk = source.
+const SHUNT_BULK: &str = "shunt limiter diode: each diode in its own n-well at its high side (bulk = source), \
+     so no diode's source junction is forward-biased by the stack below it";
+
+/// Shunt limiter at vout (`[shunt]`): a stack of diode-connected sg13_hv_pmos from vout to vss.
+fn shunt(bl: &mut Builder, sh: &Shunt) {
+    let k = sh.diodes;
+    bl.comment(&format!("--- shunt limiter: {k} diode-connected sg13_hv_pmos, bulk = source ---"));
+    let mut top = "vout".to_string();
+    for j in 1..=k {
+        let bot = if j == k { "vss".to_string() } else { format!("lim{j}") };
+        if j < k {
+            bl.net(&bot, NetInfo::new(NetRole::Limiter));
+        }
+        bl.push(
+            mos(format!("ML{j}"), MosKind::Pmos, &bot, &bot, &top, &top, sh.w_um, sh.l_um, sh.ng, 1),
+            DevInfo::new(DevRole::Limiter).bulk_reason(SHUNT_BULK),
+        );
+        top = bot;
+    }
 }
 
 pub fn rectifier(v: &Variant) -> Circuit {
@@ -179,6 +205,9 @@ pub fn rectifier(v: &Variant) -> Circuit {
     if let Some(ax) = ax {
         aux::bias_and_limiter(&mut bl, ax);
     }
+    if let Some(sh) = &v.shunt {
+        shunt(&mut bl, sh);
+    }
     let mut notes = vec![format!(
         "{} ({} stages, {} Hz)",
         v.description, n, v.freq_hz
@@ -191,6 +220,15 @@ pub fn rectifier(v: &Variant) -> Circuit {
     }
     if ax.is_some() {
         notes.push("compensation: auxiliary Vx network (diode stacks, beta-multiplier reference, shunt limiter); kit devices only".into());
+    }
+    if let Some(sh) = &v.shunt {
+        notes.push(format!(
+            "shunt limiter: {} diode-connected sg13_hv_pmos from vout to vss (w={} l={} ng={}), bulk = source",
+            sh.diodes,
+            super::um(sh.w_um),
+            super::um(sh.l_um),
+            sh.ng
+        ));
     }
     notes.push("output capacitor and load are added by the bench, not in this block".into());
     Circuit {
