@@ -205,9 +205,10 @@ RECT_KEYS = ("name", "description", "stages", "freq_hz", "operating", "load", "m
 def rect_variant() -> Path:
     """Snapshot of the ideal-Vx variant with only the rectifier's keys and compensation mode "ideal"
     (other blocks, e.g. a monitor or the aux network, are not needed here)."""
-    import tomllib
-    src = tomllib.loads((VARIANT if VARIANT.exists() else runner.REPO / "variants" / "tag.toml").read_text())
-    src["compensation"] = {"mode": "ideal", "vx_v": float(src.get("compensation", {}).get("vx_v", VX_A))}
+    # the variant as the generator validated it (its manifest's params), not its file read again untyped
+    src = runner.variant_manifest(VARIANT if VARIANT.exists() else runner.REPO / "variants" / "tag.toml").params
+    vx = src.get("compensation", {}).get("vx_v")
+    src["compensation"] = {"mode": "ideal", "vx_v": float(VX_A if vx is None else vx)}
 
     def val(v):
         if isinstance(v, bool):
@@ -222,7 +223,7 @@ def rect_variant() -> Path:
             continue
         if isinstance(src[k], dict):
             tables.append(f"\n[{k}]")
-            tables += [f"{kk} = {val(vv)}" for kk, vv in src[k].items()]
+            tables += [f"{kk} = {val(vv)}" for kk, vv in src[k].items() if vv is not None]
         else:
             lines.append(f"{k} = {val(src[k])}")
     out = OUT / "variant_rect.toml"
