@@ -36,12 +36,13 @@ Pin sweep (rows vout_at_m14, pce_span, pce_peak)
     Vout^2), and a verdict that holds at both ends is kept (the condition says so).  Vx, stress and
     fwd_sb depend on the bias nodes: unsettled deciding points taint them.
 Vx (row vx_error)
-    Compensated transistors = main-chain devices (drain and source both on chain nodes
-    vss/a<k>/b<k>/vout, gate elsewhere).  Vx = mean over the measured window of v(d)-v(g) for
+    Compensated transistors = the manifest's compensated devices (role chain and first, each with the
+    gate net that compensates it; analysis.circuit), their netlist cards tied to them by name or, in an
+    extracted netlist, by their nets.  Vx = mean over the measured window of v(d)-v(g) for
     PMOS, v(g)-v(d) for the NMOS first device.  Error = max over devices and over Pin in
     -20..-5 dBm (simulated points inside plus values interpolated at both ends) of
     |Vx - Vx_opt|, Vx_opt = analysis.handcalc.vx_opt_corrected(RL) of the main PMOS geometry
-    (parsed from the netlist) extracted at the *same* corner and temperature; sf and fs are
+    (the manifest's role chain) extracted at the *same* corner and temperature; sf and fs are
     extracted directly (the kit has mos_sf/mos_fs, the DC bench is a PMOS bench), not
     approximated by a neighbour.  The NMOS first device is held against the same PMOS optimum.
 Stress (rows stress, fwd_sb)
