@@ -30,7 +30,9 @@ What is measured (analysis/monitor.py benches, the cell is our netlister's <name
     startup_end  (gate extra, not a spec row) PG/rail at the end of the hold must be >= 0.9: the monitor
                  must release PG once the rail is up, else a "pass" of the startup row means nothing
     ratings      (INFO row, not in the exit code) max over devices and time of |Vds| and |Vgs| of every
-                 monitor MOS on a rail ramp 0 -> 3.6 V in 1 ms, hold 3 ms, against 3.6 V; the figure also
+                 monitor MOS (the devices of the manifest's monitor cell, <name>.manifest.json beside the
+                 netlist, tied to their cards by analysis.circuit.instances) on a rail ramp 0 -> 3.6 V in
+                 1 ms, hold 3 ms, against 3.6 V; the figure also
                  gives the excess over the rail (no node above the rail / below vss means the devices
                  see at most the rail).  At a 3.6 V rail, devices with the full rail across them reach it
                  (margin ~0): the row documents the stress, it cannot be met with margin at that rail.
@@ -46,6 +48,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import circuit
 from . import monitor as mon
 from . import runner
 from . import spec as specmod
@@ -70,7 +73,6 @@ EXTRA = {
     "ratings": {"id": "ratings", "brief": "(INFO) max |Vds|, |Vgs| of every monitor MOS, rail to 3.6 V",
                 "op": "<=", "limit": RATING_V, "unit": "V"},
 }
-DEV_RE = re.compile(r"^\s*X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\b", re.I)
 
 RATINGS_DECK = """* stagerect monitor device ratings: rail 0 -> {vhi} V in {tr} s, hold {th} s
 .lib cornerMOShv.lib {mos}
@@ -119,16 +121,30 @@ def parse_sets(items) -> dict:
     return over
 
 
-def mon_devices(spice: Path, sub: str):
-    """(name, kind, d, g, s, b) of every MOS inside subckt ``sub``."""
-    text = spice.read_text()
-    body = text[text.index(f".subckt {sub} "):]
-    body = body[:body.index(".ends")]
-    devs = []
-    for line in body.splitlines():
-        m = DEV_RE.match(line)
-        if m:
-            devs.append((m.group(1), m.group(6).lower(), *m.group(2, 3, 4, 5)))
+def mon_devices(spice: Path, sub: str, cell: circuit.Cell | None = None):
+    """(name, model, d, g, s, b) of every monitor MOS, the device list as the manifest's monitor cell states
+    it (kind nmos / pmos, role monitor; ``cell`` defaults to the manifest beside ``spice``), each with the
+    nodes of the card(s) of subckt ``sub`` that realise it (``circuit.instances``: by element name in our
+    netlist, by nets in an extracted one, drain / source as the manifest names them).  A MOS card tied to no
+    device is kept under its own name, so every MOS card of ``sub`` is covered: in an extracted monitor
+    netlist (Magic names the internal nets, only vdd / pg / vss are labelled) no card can be tied and all MOS
+    cards are taken, as the figure always did.  When every card is tied, a manifest device with no card is an
+    error (the netlist does not hold the circuit the manifest states)."""
+    cell = cell if cell is not None else circuit.of_netlist(spice).mon
+    if cell is None:
+        raise RuntimeError(f"{spice}: its manifest has no monitor cell")
+    insts = circuit.instances(circuit.block_subckt(Path(spice), ports=("vdd", "pg", "vss"), name=sub), cell)
+    cards = {}
+    for m in insts:
+        if m.of is not None:
+            cards.setdefault(m.of.name, []).append(m.oriented())
+    untied = [m for m in insts if m.of is None or m.of.role != "monitor"]
+    want = [x for x in cell.devices if x.mos and x.role == "monitor"]
+    missing = [x.name for x in want if x.name not in cards]
+    if missing and not untied:
+        raise RuntimeError(f"{spice}: subckt {sub} has no card of the monitor devices {', '.join(missing)}")
+    devs = [(x.name, m.model.lower(), m.d, m.g, m.s, m.b) for x in want for m in cards.get(x.name, [])]
+    devs += [(m.name.removeprefix("X").removeprefix("x"), m.model.lower(), m.d, m.g, m.s, m.b) for m in untied]
     return devs
 
 

@@ -79,7 +79,7 @@ import argparse
 import json
 import math
 import sys
-import tomllib
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -107,11 +107,17 @@ VG_STEP = -0.005
 N_WINDOW_TOL = 0.05  # weak-inversion window: local n within 5 % of its minimum
 
 
+@lru_cache(maxsize=None)
+def _main_params(variant: Path) -> tuple:
+    """The validated [main] table of a variant, as the netlister states it (manifest ``params``)."""
+    return tuple(runner.variant_manifest(variant).params["main"].items())
+
+
 def device() -> dict:
     """Main-chain device of the tag variant (defaults if the file is absent)."""
     d = {"w_um": 16.0, "l_um": 0.4, "ng": 4}
     if VARIANT.exists():
-        m = tomllib.loads(VARIANT.read_text()).get("main", {})
+        m = dict(_main_params(VARIANT))
         d.update({k: m[k] for k in d if k in m})
     d["ng"] = int(d["ng"])
     return d

@@ -18,13 +18,12 @@ from __future__ import annotations
 
 import argparse
 import json
-import tomllib
 from dataclasses import dataclass, asdict, field
 from pathlib import Path
 
 import numpy as np
 
-from . import runner
+from . import circuit, runner
 
 BENCHES = runner.REPO / "benches"
 VARIANT = runner.REPO / "variants" / "tag.toml"
@@ -39,14 +38,12 @@ SWITCH_GUARD = 20e-6
 
 
 def sizes(variant: Path = VARIANT, overrides: dict | None = None) -> dict:
-    """The [monitor] table of the variant with dotted ``monitor.*`` overrides applied (for the record)."""
-    t = tomllib.loads(Path(variant).read_text()).get("monitor")
+    """The [monitor] table of the variant with dotted ``monitor.*`` overrides applied (for the record): the
+    validated parameters the netlister states in the manifest (``params["monitor"]``), not the file."""
+    t = runner.variant_manifest(Path(variant), overrides).params.get("monitor")
     if t is None:
         raise ValueError(f"{variant}: no [monitor] table")
-    t = dict(t)
-    for k, v in (overrides or {}).items():
-        t[k.removeprefix("monitor.")] = v
-    return t
+    return dict(t)
 
 
 def cell(rundir: Path, variant: Path = VARIANT, overrides: dict | None = None,
@@ -60,10 +57,13 @@ def cell(rundir: Path, variant: Path = VARIANT, overrides: dict | None = None,
     if cellsrc is not None:
         return extracted_cell(rundir, Path(cellsrc))
     path = runner.netlist(Path(variant), Path(rundir), overrides)
-    name = path.stem
-    if f".subckt {name}_mon vdd pg vss" not in path.read_text():
-        raise RuntimeError(f"{path}: no {name}_mon subckt (does the variant have a [monitor] table?)")
-    return path.name, f"{name}_mon"
+    mon = circuit.of_netlist(path).mon
+    if mon is None:
+        raise RuntimeError(f"{path}: no monitor cell in its manifest (does the variant have a [monitor] table?)")
+    sub = circuit.block_subckt(path, ports=("vdd", "pg", "vss"), name=mon.name)
+    if [p.lower() for p in sub.ports] != ["vdd", "pg", "vss"]:
+        raise RuntimeError(f"{path}: subckt {sub.name} has ports {' '.join(sub.ports)}, expected vdd pg vss")
+    return path.name, sub.name
 
 
 def extracted_cell(rundir: Path, src: Path) -> tuple[str, str]:
@@ -72,11 +72,11 @@ def extracted_cell(rundir: Path, src: Path) -> tuple[str, str]:
     Magic writes ``.subckt <top> <ports...>`` with the ports in label order; the benches call the cell as
     ``X1 vdd pg 0 <sub>``, so a wrapper subckt ``<top>_bench vdd pg vss`` maps the ports by name."""
     text = src.read_text()
-    import re
-    m = re.search(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.M | re.I)
-    if not m:
+    subs = circuit.subckts(text)
+    if not subs:
         raise RuntimeError(f"{src}: no .subckt")
-    sub, ports = m.group(1), m.group(2).split()
+    top = next(iter(subs.values()))     # the first .subckt of the file, as Magic writes the extracted cell
+    sub, ports = top.name, top.ports
     low = [p.lower() for p in ports]
     for need in ("vdd", "pg", "vss"):
         if need not in low:

@@ -15,11 +15,14 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 import zlib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
+
+from . import circuit
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
@@ -183,18 +186,35 @@ def stagerect_bin() -> Path:
 
 
 def netlist(variant: Path, outdir: Path, sets: dict | None = None) -> Path:
-    """Run our netlister with dotted-path overrides; return the .spice path."""
-    import tomllib
-    cmd = [str(stagerect_bin()), "netlist", str(variant), "-o", str(outdir)]
-    name = tomllib.loads(Path(variant).read_text())["name"]
-    for k, v in (sets or {}).items():
-        if k == "name":
-            name = v
-        cmd += ["--set", f"{k}={_toml_value(v)}"]
-    proc = subprocess.run(cmd, capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise RuntimeError(proc.stderr.strip())
-    return Path(outdir) / f"{name}.spice"
+    """Run our netlister with dotted-path overrides; return the .spice path.
+
+    The netlister writes ``<name>.spice`` and ``<name>.manifest.json`` (and the CDL); the name is the
+    validated variant's (``params["name"]`` of the manifest, after the overrides), so the variant file is
+    not read here: the netlister writes into a private directory inside ``outdir`` and its files are moved
+    into ``outdir``."""
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=outdir, prefix=".netlist-") as tmp:
+        cmd = [str(stagerect_bin()), "netlist", str(variant), "-o", tmp]
+        for k, v in (sets or {}).items():
+            cmd += ["--set", f"{k}={_toml_value(v)}"]
+        proc = subprocess.run(cmd, capture_output=True, text=True)
+        if proc.returncode != 0:
+            raise RuntimeError(proc.stderr.strip())
+        mans = sorted(Path(tmp).glob("*.manifest.json"))
+        if len(mans) != 1:
+            raise RuntimeError(f"stagerect netlist {variant}: expected one manifest, found {[m.name for m in mans]}")
+        name = circuit.load(mans[0]).params["name"]
+        for f in sorted(Path(tmp).iterdir()):
+            os.replace(f, outdir / f.name)
+    return outdir / f"{name}.spice"
+
+
+def variant_manifest(variant: Path, sets: dict | None = None) -> "circuit.Manifest":
+    """The manifest of a variant (its validated ``params``, cells, devices) without keeping a netlist:
+    the variant is netlisted into a temporary directory."""
+    with tempfile.TemporaryDirectory(prefix="stagerect-manifest-") as tmp:
+        return circuit.of_netlist(netlist(Path(variant), Path(tmp), sets))
 
 
 def _toml_value(v) -> str:

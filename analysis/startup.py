@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import runner
+from . import circuit, runner
 from .rectbench import Cond
 
 BENCH = runner.REPO / "benches" / "rect_startup.cir"
@@ -83,13 +83,12 @@ def main(argv=None):
     ap.add_argument("--cl", type=float, default=1e-12)
     ap.add_argument("--tstop", type=float, default=3e-6)
     a = ap.parse_args(argv)
-    import tomllib
-    name = tomllib.loads(Path(a.variant).read_text())["name"]
     out = runner.BUILD / "startup"
     nl = runner.netlist(Path(a.variant), out / "netlist")
+    rect = circuit.of_netlist(nl).rect.name      # <name>_rect, as the netlister named it
     cond = Cond(mos=a.mos, temp=a.temp)
     amps = a.amp or [0.35]
-    jobs = [(f"A={x:g}", (lambda x=x: startup(nl, f"{name}_rect", cond, x, out / f"{cond.tag}_a{x:g}",
+    jobs = [(f"A={x:g}", (lambda x=x: startup(nl, rect, cond, x, out / f"{cond.tag}_a{x:g}",
                                               cl=a.cl, tstop=a.tstop))) for x in amps]
     res = runner.pool(jobs, "startup")
     for r in res:

@@ -57,15 +57,60 @@ def test_divider_top_1p3x_fails_vth_rise():
     assert vth1 > vth0, "a longer top resistor must raise the threshold"
 
 
+def _mon_manifest(devices):
+    """A minimal manifest (analysis/circuit.py schema) with a monitor cell t_mon of these MOS devices."""
+    devs = [{"name": n, "spice": "X" + n, "kind": k, "model": f"sg13_hv_{k}", "ideal": False, "role": "monitor",
+             "section": "bias", "compensated": False, "terminals": dict(zip("dgsb", t)), "w_um": 2.0, "l_um": 10.0,
+             "ng": 1, "m": 1} for n, k, t in devices]
+    nets = sorted({x for _, _, t in devices for x in t} | {"vdd", "pg", "vss"})
+    role = {"vdd": "supply", "pg": "output", "vss": "vss"}
+    return {"schema": "stagerect-manifest/1", "variant": "t", "params": {"name": "t"},
+            "cells": [{"name": "t_mon", "kind": "monitor", "ports": ["vdd", "pg", "vss"], "devices": devs,
+                       "nets": [{"name": n, "role": role.get(n, "internal")} for n in nets], "nwells": []}]}
+
+
 def test_checkmon_helpers(tmp_path):
     assert checkmon.parse_conds("tt:27,mos_ss:125") == [("mos_tt", 27.0), ("mos_ss", 125.0)]
     assert checkmon.parse_sets(["rt_l_um=6000.5", "monitor.beta_ratio=16"]) == {
         "monitor.rt_l_um": 6000.5, "monitor.beta_ratio": 16}
+    # the devices come from the manifest beside the netlist, their nodes from the cards that realise them
     p = tmp_path / "t.spice"
     p.write_text(".subckt t_rect a b\nXM1 a b a a sg13_hv_nmos w=1u l=1u\n.ends t_rect\n"
                  ".subckt t_mon vdd pg vss\nXMP1 n1 pb vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=1\n"
                  "XR1 ns vss vss rhigh w=0.5u l=540u b=9 m=1\n.ends t_mon\n")
+    man = _mon_manifest([("MP1", "pmos", ("n1", "pb", "vdd", "vdd"))])
+    (tmp_path / "t.manifest.json").write_text(json.dumps(man))
     assert checkmon.mon_devices(p, "t_mon") == [("MP1", "sg13_hv_pmos", "n1", "pb", "vdd", "vdd")]
+    # a manifest device no card realises is an error, not a shorter list
+    man2 = _mon_manifest([("MP1", "pmos", ("n1", "pb", "vdd", "vdd")), ("MN1", "nmos", ("n1", "n1", "vss", "vss"))])
+    (tmp_path / "t.manifest.json").write_text(json.dumps(man2))
+    with pytest.raises(RuntimeError, match="MN1"):
+        checkmon.mon_devices(p, "t_mon")
+
+
+def test_checkmon_devices_of_an_extracted_netlist(tmp_path):
+    """An extracted netlist names its cards and splits fingers its own way: the cards are tied to the
+    manifest devices by their nets (circuit.instances), drain / source as the manifest names them."""
+    from analysis import circuit
+    cell = circuit.Manifest(_mon_manifest([("MP1", "pmos", ("n1", "pb", "vdd", "vdd")),
+                                           ("MN1", "nmos", ("n1", "n1", "vss", "vss"))])).mon
+    p = tmp_path / "x_pex.spice"
+    p.write_text(".subckt t_mon pg vss vdd\n"
+                 "X0 vdd pb n1 vdd sg13_hv_pmos w=1u l=10u\n"         # MP1, drain / source swapped
+                 "X1 n1 pb vdd vdd sg13_hv_pmos w=1u l=10u\n"         # MP1, a second finger
+                 "X2 n1 n1 vss vss sg13_hv_nmos w=2u l=10u\n"         # MN1
+                 "X3 a_1_2# pg vss vss sg13_hv_nmos w=1u l=1u\n"      # a card of no manifest device
+                 ".ends\n")
+    devs = checkmon.mon_devices(p, "t_mon", cell)
+    assert devs == [("MP1", "sg13_hv_pmos", "n1", "pb", "vdd", "vdd"), ("MP1", "sg13_hv_pmos", "n1", "pb", "vdd", "vdd"),
+                    ("MN1", "sg13_hv_nmos", "n1", "n1", "vss", "vss"), ("3", "sg13_hv_nmos", "a_1_2#", "pg", "vss", "vss")]
+    # Magic names the monitor's internal nets itself (only vdd / pg / vss are labelled): no card ties, every
+    # MOS card is taken under its own name (the figure covers every MOS, as before)
+    q = tmp_path / "y_pex.spice"
+    q.write_text(".subckt t_mon vdd vss pg\nX0 a_5_6# a_7_8# vdd vdd sg13_hv_pmos w=1u l=10u\n"
+                 "X1 a_7_8# a_7_8# vss vss sg13_hv_nmos w=2u l=10u\n.ends\n")
+    assert checkmon.mon_devices(q, "t_mon", cell) == [("0", "sg13_hv_pmos", "a_5_6#", "a_7_8#", "vdd", "vdd"),
+                                                      ("1", "sg13_hv_nmos", "a_7_8#", "a_7_8#", "vss", "vss")]
 
 
 def _ramp(mos, temp, vr, seed=1):
