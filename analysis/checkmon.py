@@ -97,7 +97,8 @@ wrdata {out} {vecs}
 
 
 def cond_name(mos: str, temp: float, seed: int | None = None) -> str:
-    s = f"{mos.removeprefix('mos_')} {temp:g} C"
+    """The condition of a verdict: analysis.spec.cond_name (one spelling with the tag gate), and the seed."""
+    s = specmod.cond_name(mos, temp)
     return s + (f" seed {seed}" if seed is not None else "")
 
 
@@ -564,8 +565,8 @@ def main(argv=None):
                                             "Spec gate: rail monitor (schematic)", cmd, pex))
     if a.json:
         Path(a.json).parent.mkdir(parents=True, exist_ok=True)
-        out = dict(data, info=[v.__dict__ for v in data["info"]])
-        Path(a.json).write_text(json.dumps({"verdicts": [v.__dict__ for v in verdicts], **out},
+        out = dict(data, info=[v.to_dict() for v in data["info"]])
+        Path(a.json).write_text(json.dumps({"verdicts": [v.to_dict() for v in verdicts], **out},
                                            indent=1, default=float))
     return 1 if fails else 0
 

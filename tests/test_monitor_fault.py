@@ -129,9 +129,9 @@ def test_report_has_mismatch_and_post_layout_sections():
             "rates": [], "ramp_tr": 3.0, "cell": None}
     # seed 3 (1.30 V) fails the 1.296 V limit and is listed with its margin
     assert [v.ok for v in verdicts] == [True, True, True, True, False]
-    pex = dict(data, verdicts=[v.__dict__ for v in verdicts[:2]], cell="build/x.spice", cell_rel="build/x.spice")
+    pex = dict(data, verdicts=[v.to_dict() for v in verdicts[:2]], cell="build/x.spice", cell_rel="build/x.spice")
     md = checkmon.report_md(None, verdicts, data, "full", pex=pex)
-    assert "| ss_mismatch 125 C | 3 | 1.2800 | 1.3000 |" in md
+    assert "| ss_mismatch 125C | 3 | 1.2800 | 1.3000 |" in md
     assert "FAIL (1 of 3)" in md and "Failing mismatch runs" in md
     assert "## Post-layout (extracted netlist) beside the schematic" in md
-    assert "| ss 125 C | 1.2700 / 1.2700 |" in md
+    assert "| ss 125C | 1.2700 / 1.2700 |" in md
