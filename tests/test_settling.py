@@ -13,27 +13,15 @@ from analysis import runner
 REPO = runner.REPO
 
 
-def block_nodes(netlist: Path, subckt: str) -> set:
-    """Every node of the subckt's device lines but its ports (node tokens before the model name)."""
-    text = netlist.read_text()
-    body = re.search(rf"^\.subckt {subckt} rf vout vss\n(.*?)^\.ends", text, re.M | re.S).group(1)
-    nodes = set()
-    for line in body.splitlines():
-        f = line.split()
-        if not f or not f[0][0] in "Xx":
-            continue
-        toks = [t for t in f[1:] if "=" not in t]
-        nodes.update(toks[:-1])
-    return nodes - {"rf", "vout", "vss", "0"}
-
-
 def test_state_is_every_node_of_the_block():
     d = runner.BUILD / "test_settling"
     nl = runner.netlist(REPO / "variants" / "tag.toml", d)
     cell = circuit.of_netlist(nl).rect
     ic = rb.dc_ic(nl, cell.name, cell, rb.Cond(), 2.0, d)
     state = {k.removeprefix("x1.") for k in rb.state_nodes(ic)}
-    want = block_nodes(nl, "tag_rect")
+    # every net of the block as the generator states it (its manifest), but its ports
+    want = set(cell.nets) - set(cell.ports)
+    assert want == {n for c in circuit.block_subckt(nl, name=cell.name).cards for n in c.nodes} - set(cell.ports)
     assert {"g1", "g10", "vbn", "pb", "lg", "l1", "a5", "b4"} <= want
     assert want <= state, f"not in the shooting state: {sorted(want - state)}"
     assert "vout" in state
@@ -52,7 +40,8 @@ def test_stored_gate_points_carry_every_node():
     data = json.loads((REPO / "reports" / "tag_gate_ci.json").read_text())
     d = runner.BUILD / "test_settling"
     nl = runner.netlist(REPO / "variants" / "tag.toml", d)
-    want = block_nodes(nl, "tag_rect") | {"vout"}
+    cell = circuit.of_netlist(nl).rect
+    want = (set(cell.nets) - set(cell.ports)) | {"vout"}
     n = 0
     for pts in data["points"].values():
         for q in pts:

@@ -147,20 +147,13 @@ TOP = re.compile(r"^\.subckt\s+\S+\s+(rf\s+vout\s+vss\b.*)$", re.M | re.I)
 def floating_nodes(text: str):
     """Nodes of the top subckt (ports rf vout vss) reached only by capacitors (e.g. Magic's node under
     the rhigh body): they float at DC, ngspice's operating point is then singular and the .ic is lost."""
-    top = TOP.search(text)
-    ports = top.group(1).split()
+    top = circuit.block_subckt(text)
     cap_nodes, dev_nodes = set(), set()
-    for l in top_body(text).splitlines():
-        f = l.split()
-        if not f or f[0][0] not in "XxRrCcDd":
+    for c in top.cards:
+        if c.letter not in "XRCD":
             continue
-        if f[0][0] in "Cc":
-            cap_nodes.update(f[1:3])
-        elif f[0][0] in "Xx":
-            dev_nodes.update(t for t in f[1:] if "=" not in t and not t.startswith(("sg13_", "cap_", "rhigh")))
-        else:
-            dev_nodes.update(f[1:3])
-    return sorted(cap_nodes - dev_nodes - set(ports))
+        (cap_nodes if c.letter == "C" else dev_nodes).update(c.nodes)
+    return sorted(cap_nodes - dev_nodes - set(top.ports))
 
 
 BENCH_INSTANCE = "x1"  # the DUT instance of every rectifier bench: X1 rf vout 0 <subckt> (analysis/rectbench.py)
@@ -213,29 +206,27 @@ def top_body(text: str) -> str:
 
 
 def inventory(p: Path):
-    ls = lines_of(top_body(p.read_text()))
-    el = Counter(l[0].upper() for l in ls if l[:1].isalpha() and not l.startswith("Rfloat"))
-    cv = [l for l in ls if l[:1] and l[:1] in "Cc" and "vss" in l.split()[1:3]]
-    tot = sum(float(re.sub(r"([0-9.e+-]+)([fpn]?).*", lambda m: str(float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1}[m.group(2)]), l.split()[3])) for l in cv)
-    dev = Counter(next((x for x in l.split()[1:] if x.startswith(("sg13_", "cap_", "rhigh", "ddnwpsub"))), "?")
-                  for l in ls if l[:1] and l[:1] in "Xx")
+    """(devices by model, C count, C to vss count, C to vss total [F], R count, D count) of the top subckt
+    (the bench's DC ties, Rfloat*, are not in it)."""
+    cards = [c for c in circuit.block_subckt(p).cards if not c.name.startswith("Rfloat")]
+    el = Counter(c.letter for c in cards)
+    cv = [c for c in cards if c.letter == "C" and "vss" in c.nodes]
+    tot = sum(circuit.number(c.model) for c in cv)
+    dev = Counter(c.model for c in cards if c.letter == "X")
     return dict(dev), el.get("C", 0), len(cv), tot, el.get("R", 0), el.get("D", 0)
 
 
 def cap_bottom_plates(spice: Path):
     """Per cap_cmim: its MINUS (Metal5 bottom plate) net and the extracted C of that net to vss."""
-    ls = lines_of(top_body(spice.read_text()))
+    cards = circuit.block_subckt(spice).cards
     cvss = Counter()
     caps = []
-    for l in ls:
-        f = l.split()
-        if not f:
-            continue
-        if f[0][0] in "Cc" and len(f) > 3 and "vss" in f[1:3]:
-            n = f[2] if f[1] == "vss" else f[1]
-            cvss[base(n)] += value(f[3])
-        elif f[0][0] in "Xx" and "cap_cmim" in f:
-            caps.append((f[0], base(f[1]), base(f[2])))
+    for c in cards:
+        if c.letter == "C" and "vss" in c.nodes:
+            n = c.nodes[1] if c.nodes[0] == "vss" else c.nodes[0]
+            cvss[base(n)] += circuit.number(c.model)
+        elif c.letter == "X" and c.model == "cap_cmim":
+            caps.append((c.name, base(c.nodes[0]), base(c.nodes[1])))
     return [(name, minus, cvss.get(minus, 0.0)) for name, plus, minus in caps]
 
 
