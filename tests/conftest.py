@@ -38,10 +38,19 @@ def tag_stages():
     committed as reports/tag_stages/s<N>.json with the same stamp as the CI gate: {N: data with block}."""
     from analysis import checktag as ct
     from analysis import runner
+    from analysis import unmet
+    corner, temp = ct.STAGES_ALT["condition"]
+    listed = {e["condition"] for e in unmet.entries() if e["block"] == "tag" and e["row"] == "stages_alt"
+              and e["kind"] == "not built"}
     out = {}
     for n in ct.STAGES_ALT["counts"]:
         js = runner.REPO / "reports" / "tag_stages" / f"s{n}.json"
-        assert js.is_file(), f"{js.name} missing: run make check-tag-stages"
+        cond = f"{n} stages, {ct.cond_label(corner, temp)}"
+        if not js.is_file():
+            # not run yet: it must be on the unmet list as not built (and nothing else may be missing)
+            assert cond in listed, f"{js.name} missing and '{cond}' not listed in spec/unmet.toml: run make check-tag-stages"
+            continue
+        assert cond not in listed, f"{js.name} is committed: take '{cond}' off spec/unmet.toml (the list must shrink)"
         data = json.loads(js.read_text())
         blk = ct.make_block(runner.REPO / "variants" / "tag.toml", None, {"stages": n, "name": f"tag_s{n}"},
                             runner.BUILD / "checktag" / "stages_short" / f"s{n}")

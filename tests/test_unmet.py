@@ -18,6 +18,7 @@ import sys
 
 import pytest
 
+from analysis import spec
 from analysis import unmet
 from analysis.runner import REPO
 from analysis.spec import brief_text
@@ -173,6 +174,9 @@ BRIEF_ITEMS = {
     # issue 12: the long settling proof of reports/xcheck.md (copies from above and below meet) at every point
     ("tag", "settling proven from above and below at every cross-checked drive"):
         lambda: "| NO |" not in (REPO / "reports" / "xcheck.md").read_text().split("## Settling proof", 1)[-1],
+    # issue 13: the gate's CI form on the tag at every stage count of spec/tag.toml meta.stages_alt, committed
+    ("tag", "stages_alt"): lambda: all((REPO / "reports" / "tag_stages" / f"s{n}.json").is_file()
+                                       for n in spec.load("tag")["meta"]["stages_alt"]["counts"]),
     ("next release", "cross-coupled differential variant"): lambda: _exists("variants/*diff*.toml"),
     ("next release", "output clamp for strong fields"): lambda: _exists("spec/clamp.toml"),
 }
